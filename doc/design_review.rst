@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan (ONDRIP architecture) was checked before any design work by readers who had no part in writing it. They were given only the requirements (the statement of work, the locked limits and the signoff manual) and the plan. Concrete cases were worked through the plan step by step at the worst corner, with real loads and parasitics, the budgets were recomputed, and a fault was reported only when a failing case could be shown. Some cases rest on short ngspice runs of a schematic SABL AND2 at tt (row 5). The plan was then fixed.
+
+Each row gives the fix that went into the plan and the test or run that must catch the fault. Where a row is still open, the status names the part of the library that brings its test.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 17 15
+
+   * - \#
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 1
+     - CI budget. Three balance rows per cell with 30 mismatch samples came to 320 bench runs of up to a minute each, which is 160 min on two cores against the 60 min limit. Loading the kit's models alone takes about 6 s per process.
+     - high
+     - 20 mismatch samples, one characterisation session per cell and corner, and no project balance pass in CI. The budget is a table in core-minutes at 8 s per balance run (the plan, section Budgets).
+     - CI wall time measured at the first landing, and a test that times the 65-cycle bench of sabl_ao21_1 against 8 s.
+     - Partly open. The wall time is given in the closing note of the first landing. The timing test comes with sabl_ao21_1.
+   * - 2
+     - Clock tree on a rail. Arcs from CLK to X and X_N let the timer carry the clock onto the rails, so clock tree synthesis treats each SABL cell as a clock gate and buffers X alone. A 2.1 fF buffer input on one rail adds about 6.8 fJ to that rail.
+     - high
+     - The Liberty arcs stop the clock at CLK, the block constraints stop clock propagation at every SABL output, and every rail net is checked after clock tree synthesis and after each resizer step (the plan, sections Characterisation and Block).
+     - The rail-net check of the block script, run with a buffer planted on one rail, which must fail.
+     - Open. Comes with the Liberty from the characterisation step and with the routed block.
+   * - 3
+     - Missing ordered pair. A de Bruijn sequence driven once gives only k² - 1 adjacent pairs. For drp_enc_1 the sequence 0 0 1 1 never has D falling.
+     - high
+     - An unmeasured start-up cycle holds the last vector, and k² measured cycles follow (the plan, section Balance).
+     - NED tests that assert exactly k² pairs, and a sequence that lacks one pair, which must fail.
+     - Open. Comes with the balance bench.
+   * - 4
+     - Empty rebuilt check. The build copied its LEF and Liberty over the committed views, so the rebuilt check compared each file with its own copy.
+     - high
+     - The build writes only under build/. ``make views`` copies the views and CI never runs it, and ``[[rebuilt]]`` covers lef/, lib/ and verilog/ (the plan, section Flow).
+     - A ``[[fault]]`` entry whose patch makes the committed LEF of sabl_and2_1 stale, which must fail the rebuilt check.
+     - Fixed for lef/ and verilog/. The lib/ part comes with the Liberty.
+   * - 5
+     - Function fault not caught. With the always-on nfet deleted every output is still right (schematic run at tt, NED 2.3% with the device and 3.5% without), so the logic check cannot see the fault.
+     - high
+     - The balance bench prints the residual inner-node voltage at the end of evaluation, and a binding row holds it under 10% of VDD. The inner nodes are labelled in the layout, and the logic entry stays as a listed miss (the plan, sections Circuit and Faults).
+     - Fault entries on the discharge row, on LVS and on the logic check of sabl_and2_1.
+     - Partly fixed. The probe labels NX, NY, N1 and W are drawn in the layout of sabl_and2_1. The bench and the fault entries are open.
+   * - 6
+     - Narrow nfet. nfet_01v8 has no model under 0.42 um, and Magic extracts a narrower nfet under the standard-cell marker as special_nfet_01v8. A 0.36 um always-on device therefore fails simulation and LVS.
+     - high
+     - nfet_01v8 is used from 0.42 um, and 0.36 and 0.39 um devices are written as special_nfet_01v8 as in the kit's CDL. No other width under 0.42 um is allowed (the plan, section Template).
+     - Reader tests that pick the model at 0.36, 0.39 and 0.42 um and refuse 0.40 um, and the netlister round-trip test.
+     - Fixed.
+   * - 7
+     - drp_dff_1 cannot meet its binding row as planned. A set-reset master and a static slave flip only when the data changes, about 19 fJ against a 1% budget of 0.3 to 0.6 fJ, which puts NED near 30%. The inverter option of drp_enc_1 misses by about 17%.
+     - high
+     - Every node of a sequential cell is budgeted, the capture stages are dual-rail and return to zero, Q has a dummy node matched to the stated load, and the inverter option is dropped. A central row that misses after three recorded attempts stays pending with its records (the plan, section Sequential cells).
+     - Balance benches of drp_dff_1 and drp_enc_1 at tt and ss, and the curve of NED against the load on Q.
+     - Open. Comes with drp_enc_1 and drp_dff_1.
+   * - 8
+     - Sizing budget. Eleven free widths under default differential evolution need 165 evaluations a generation at about 2 min each, and 0.26% of numerical noise decides the ranking near the limit.
+     - medium
+     - Four to six variables per cell with one trim, a local search or a small population, and a budget of generations x population x measured time. The transient runs with reltol 1e-4 and a 5 ps step (the plan, section Sizing loop).
+     - A test that two cycles with the same vector pair agree within 0.05%, and the run record of the Pareto table.
+     - Partly fixed. sabl_and2_1 has six free widths with one trim (w_san_f). The rest comes with the balance bench and the sizing loop.
+   * - 9
+     - Longer-rail fault too small. 1% is about 85 aF on one rail and the clean imbalance can have either sign, so a 1 um extension can leave NED under the limit.
+     - medium
+     - The patch adds at least 2% of the cycle energy (about 0.25 fF, or 3 um of li1), and this is checked again after every sizing run (the plan, section Faults).
+     - The fault entry on the NED row of sabl_and2_1, run in every CI.
+     - Open. Comes with the balance bench.
+   * - 10
+     - Topology reader too strict. Each input rail of the AND2 network drives one gate, and Q and Y have no complement, so the reader refused three central cells.
+     - medium
+     - Ports count as terminals, and single-rail outputs are flagged in the topology file. An undeclared one is refused (the plan, section Topology file).
+     - Reader tests for an input on one gate, a dangling inner net, and declared and undeclared single-rail outputs.
+     - Fixed.
+
+Second review
+-------------
+
+The fixed plan was read again against the statement of work. The three cases below were found by reading the plan and the specification only, and nothing was simulated. The parts they concern are not built yet, so each fix stands as a rule in the description of that part, and each case is on the signoff pending list until the part brings its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 17 15
+
+   * - \#
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 11
+     - Input pin charge not counted. The bench drives both input rails from ideal sources and integrates only the VPWR current of the cell itself. A cell whose A pin is 0.3 fF larger than A_N can read near 0% NED while the driving cell draws 0.3 fF x (1.8 V)² = 0.97 fJ more when its X rises, about 3.5% of a 28 fJ cycle.
+     - high
+     - The bench also computes NED with VDD times the charge that each dual-rail input source delivers on its rising edge added to the cycle energy, and both NED figures are held to 1%. The characterisation reports the pin capacitance of each rail pair.
+     - The balance bench. The A and A_N pin capacitance of the extracted sabl_and2_1 has not been measured yet.
+     - Open, pending as ``ondrip:todo:balance_input_charge``.
+   * - 12
+     - Clock skew can erase the data of drp_dff_1. An upstream X falls one cell delay d after its CLK falls, so a register whose CLK falls s later with s plus its hold time above d sees both rails low and captures nothing. Buffers on dual-rail nets are forbidden, so hold cannot be repaired in the usual way, and no row fails on negative hold slack.
+     - high
+     - The first stage of drp_dff_1 is set by D or D_N while CLK is high and holds while both rails are low, so the capture no longer needs valid rails at the register's falling edge. The block fails on negative hold slack with propagated clocks.
+     - The hold check of the routed block with propagated clocks, and the hold arcs of drp_dff_1.
+     - Open, pending as ``ondrip:todo:drp_dff_1`` and ``ondrip:todo:block_hold``.
+   * - 13
+     - No fixed output load for NED. NED divides by the cycle energy, which includes the load, so 10 fF more on each rail of a cell with a 0.6 fJ difference on 28 fJ turns 2.1% (fail) into 0.6 / 60.4 = 0.99% (pass) with the same leak.
+     - high
+     - Every balance figure is stated at one sabl_and2_1 input pin plus a short wire on each rail, and the 1% limit applies at that load. Heavier loads are reported separately.
+     - The balance bench at the stated load.
+     - Open, pending as ``ondrip:todo:balance_load``.

@@ -1,0 +1,45 @@
+import argparse
+import sys
+from pathlib import Path
+
+from ondrip import gdsout, layout, lef, netlist, verilog
+from ondrip.topology import TopologyError, load
+
+
+def build(name, root=".", out="build"):
+    root, out = Path(root), Path(root) / out
+    cell = load(name, root)
+    paths = {
+        "cdl": out / "cdl" / f"{name}.cdl",
+        "gds": out / "gds" / f"{name}.gds",
+        "lef": out / "lef" / f"{name}.lef",
+        "verilog": out / "verilog" / f"{name}.v",
+    }
+    for path in paths.values():
+        path.parent.mkdir(parents=True, exist_ok=True)
+
+    netlist.write_cdl(cell, paths["cdl"])
+    design = layout.generate(cell, layout.load_plan(name, root))
+    gdsout.write(design, paths["gds"], name)
+    lef.write_lef(cell, paths["gds"], paths["lef"])
+    verilog.write_functional(cell, paths["verilog"])
+    return paths
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ondrip.build")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--root", default=".")
+    args = parser.parse_args(argv)
+    for name in args.cells:
+        try:
+            paths = build(name, args.root)
+        except (TopologyError, layout.LayoutError) as error:
+            print(f"build: {error}", file=sys.stderr)
+            return 1
+        print(f"{name}: " + " ".join(str(p) for p in paths.values()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
