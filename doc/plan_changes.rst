@@ -1,0 +1,44 @@
+Changes to the plan
+===================
+
+These changes to the ONDRIP plan (the architecture note) were made while the first cell
+was drawn and after the second review of the plan. The plan holds wherever this note is
+silent.
+
+Layout of sabl_and2_1
+---------------------
+
+- The cell is 18 unithd sites wide (8.28 um by 2.72 um, 22.52 um2).
+- The foot is drawn as two nfet fingers (MF1 and MF2) in parallel between W and VGND, each
+  of width ``w_eval``, so that the pull-down network fits one diffusion strip with a
+  shared VGND contact.
+- The n row holds four strips: the true output inverter, the true sense nfet with the whole
+  pull-down network and the foot, the always-on nfet with the false sense nfet, and the
+  false output inverter. The p row holds two strips, one per output side.
+- The output inverters, precharge pfets, sense amplifier halves and the output rails X and
+  X_N are mirror images about the vertical centre line. The pull-down network sits between
+  them and is not symmetric.
+- Inside the cell, li1 carries the output rails, the straps and the nested arcs of W, N1
+  and NX. met1 carries four wires: NY, the two cross-coupled sense nodes OUT_T and OUT_F,
+  and CLK. The met1 track at y = 2.21 um stays free over the input pins for the router.
+- Input pins A, A_N, B_N and B sit on poly contacts along the top of the cell, each on an
+  li1 track. CLK is a pin on li1 over the two foot gates, joined by met1 to the precharge
+  gates.
+
+Balance figures
+---------------
+
+- The stated load of every balance figure is one sabl_and2_1 input pin plus a short wire on
+  each output rail. The 1% limit applies at that load, and heavier loads are reported
+  separately.
+- The balance bench also computes NED with VDD times the charge delivered by each dual-rail
+  input source on its rising edge added to the cycle energy. Both NED figures are held to
+  1%.
+
+Sequential cells and the block
+------------------------------
+
+- The first stage of drp_dff_1 is set by D or D_N while CLK is high and holds while both
+  rails are low, and the register transfers it on its own falling edge. A late falling
+  edge at the register therefore cannot erase the captured value.
+- The routed block fails on negative hold slack with propagated clocks.
