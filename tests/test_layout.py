@@ -1,0 +1,87 @@
+import copy
+
+import gdstk
+import pytest
+
+from ondrip import gdsout, layout, mirror
+from ondrip.primitives import licon_rows
+from ondrip.template import RULES, SITE
+from ondrip.topology import load
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return load("sabl_and2_1")
+
+
+@pytest.fixture(scope="module")
+def plan():
+    return layout.load_plan("sabl_and2_1")
+
+
+def build(cell, plan, path):
+    gdsout.write(layout.generate(cell, plan), path, cell.name)
+    return path
+
+
+def polygons(path):
+    top = gdstk.read_gds(str(path)).top_level()[0]
+    return sorted((p.layer, p.datatype, tuple(map(tuple, p.points.round(4).tolist())))
+                  for p in top.polygons)
+
+
+def test_cell_is_mirrored_and_on_the_site_grid(cell, plan, tmp_path):
+    path = build(cell, plan, tmp_path / "cell.gds")
+    result = mirror.compare(path)
+    assert result.passed
+    top = gdstk.read_gds(str(path)).top_level()[0]
+    box = [p for p in top.polygons if (p.layer, p.datatype) == (81, 4)][0]
+    width = box.bounding_box()[1][0]
+    assert round(width * 1000) == plan["sites"] * SITE
+
+
+def test_build_is_repeatable(cell, plan, tmp_path):
+    first = polygons(build(cell, plan, tmp_path / "first.gds"))
+    second = polygons(build(cell, plan, tmp_path / "second.gds"))
+    assert first == second
+
+
+def test_every_port_is_labelled(cell, plan, tmp_path):
+    top = gdstk.read_gds(str(build(cell, plan, tmp_path / "cell.gds"))).top_level()[0]
+    texts = {label.text for label in top.labels}
+    assert set(cell.ports) <= texts
+    assert {"NX", "NY", "N1", "W"} <= texts
+
+
+def test_device_between_wrong_nets_is_refused(cell, plan):
+    broken = copy.deepcopy(plan)
+    strip = broken["strips"]["n"][1]
+    strip[2], strip[4] = strip[4], strip[2]
+    with pytest.raises(layout.LayoutError, match="not its drain and source"):
+        layout.generate(cell, broken)
+
+
+def test_unknown_device_in_strip_is_refused(cell, plan):
+    broken = copy.deepcopy(plan)
+    broken["strips"]["n"][0][1] = "MNOPE"
+    with pytest.raises(layout.LayoutError, match="unknown device"):
+        layout.generate(cell, broken)
+
+
+def test_missing_plan_fails(tmp_path):
+    with pytest.raises(layout.LayoutError):
+        layout.load_plan("sabl_and2_1", tmp_path)
+
+
+def test_garbled_plan_fails(tmp_path):
+    (tmp_path / "layout").mkdir()
+    (tmp_path / "layout" / "sabl_and2_1.yaml").write_text("columns: [unclosed\n")
+    with pytest.raises(layout.LayoutError):
+        layout.load_plan("sabl_and2_1", tmp_path)
+
+
+def test_licon_rows_at_the_limit():
+    size, pitch = RULES["licon"], RULES["licon_pitch"]
+    assert len(licon_rows(0, size + pitch)) == 2
+    assert len(licon_rows(0, size + pitch - 5)) == 1
+    assert licon_rows(0, size - 5) == []
