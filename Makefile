@@ -16,7 +16,9 @@ $(VENV)/installed: pyproject.toml
 cells: $(VENV)/installed
 	$(PY) -m ondrip.kitedges --check
 	$(PY) -m ondrip.build $(CELLS)
-	$(PY) -m ondrip.mirror build/gds/sabl_and2_1.gds --pair X X_N --report build/mirror/sabl_and2_1.txt
+	for cell in $(CELLS); do \
+		$(PY) -m ondrip.mirror build/gds/$$cell.gds --pair X X_N --report build/mirror/$$cell.txt || exit 1; \
+	done
 
 # Copies the built views over the committed ones. CI never runs this target.
 views: cells

@@ -40,7 +40,7 @@ First review
      - Empty rebuilt check. The build copied its LEF and Liberty over the committed views, so the rebuilt check compared each file with its own copy.
      - high
      - The build writes only under build/. ``make views`` copies the views and CI never runs it, and ``[[rebuilt]]`` covers lef/, lib/ and verilog/ (the plan, section Flow).
-     - A ``[[fault]]`` entry whose patch makes the committed LEF of sabl_and2_1 stale, which must fail the rebuilt check.
+     - The ``[[fault]]`` entry stale_lef, whose patch makes pin A of the committed LEF of sabl_and2_1 taller than the drawn pin, and which must fail the rebuilt check.
      - Fixed for lef/ and verilog/. The lib/ part comes with the Liberty.
    * - 5
      - Function fault not caught. With the always-on nfet deleted every output is still right (schematic run at tt, NED 2.3% with the device and 3.5% without), so the logic check cannot see the fault.
@@ -82,7 +82,7 @@ First review
 Second review
 -------------
 
-The fixed plan was read again against the statement of work. The three cases below were found by reading the plan and the specification only, and nothing was simulated. The parts they concern are not built yet, so each fix stands as a rule in the description of that part, and each case is on the signoff pending list until the part brings its test.
+The fixed plan was read again against the statement of work. The three cases below were found by reading the plan and the specification only, and nothing was simulated. The parts they concern are not built yet, so each fix stands as a rule in the changes to the plan (doc/plan_changes.rst) and in the reason of its row on the pending list, until the part brings its test.
 
 .. list-table::
    :header-rows: 1
@@ -99,16 +99,16 @@ The fixed plan was read again against the statement of work. The three cases bel
      - high
      - The bench also computes NED with VDD times the charge that each dual-rail input source delivers on its rising edge added to the cycle energy, and both NED figures are held to 1%. The characterisation reports the pin capacitance of each rail pair.
      - The balance bench. The A and A_N pin capacitance of the extracted sabl_and2_1 has not been measured yet.
-     - Open, pending as ``ondrip:todo:balance_input_charge``.
+     - Open, pending as ``open:balance_input_charge``.
    * - 12
      - Clock skew can erase the data of drp_dff_1. An upstream X falls one cell delay d after its CLK falls, so a register whose CLK falls s later with s plus its hold time above d sees both rails low and captures nothing. Buffers on dual-rail nets are forbidden, so hold cannot be repaired in the usual way, and no row fails on negative hold slack.
      - high
      - The first stage of drp_dff_1 is set by D or D_N while CLK is high and holds while both rails are low, so the capture no longer needs valid rails at the register's falling edge. The block fails on negative hold slack with propagated clocks.
      - The hold check of the routed block with propagated clocks, and the hold arcs of drp_dff_1.
-     - Open, pending as ``ondrip:todo:drp_dff_1`` and ``ondrip:todo:block_hold``.
+     - Open, pending as ``open:drp_dff_1`` and ``open:block_hold``.
    * - 13
      - No fixed output load for NED. NED divides by the cycle energy, which includes the load, so 10 fF more on each rail of a cell with a 0.6 fJ difference on 28 fJ turns 2.1% (fail) into 0.6 / 60.4 = 0.99% (pass) with the same leak.
      - high
      - Every balance figure is stated at one sabl_and2_1 input pin plus a short wire on each rail, and the 1% limit applies at that load. Heavier loads are reported separately.
      - The balance bench at the stated load.
-     - Open, pending as ``ondrip:todo:balance_load``.
+     - Open, pending as ``open:balance_load``.

@@ -138,6 +138,7 @@ def main(argv=None):
         sys.stdout.write(text)
         status = 0 if comparison.passed else 1
     if arguments.report:
+        arguments.report.parent.mkdir(parents=True, exist_ok=True)
         arguments.report.write_text(text)
     return status
 
