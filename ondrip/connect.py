@@ -3,23 +3,12 @@ from pathlib import Path
 
 import gdstk
 
+from ondrip.template import LABEL_LAYERS, LAYERS
+
 # GDS LAYERS
-DRAWING = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "areaid.standardc": (81, 4),
-}
-TEXT = {
-    "nwell": (64, 5),
-    "li1": (67, 5),
-    "met1": (68, 5),
-    "pwell": (64, 59),
-}
+DRAWING = {name: LAYERS[name] for name in
+           ("nwell", "diff", "poly", "licon", "li1", "mcon", "met1", "areaid.standardc")}
+TEXT = LABEL_LAYERS
 CONDUCTORS = ("li1", "met1", "nwell")
 VIA = ("mcon", ("li1", "met1"))
 
