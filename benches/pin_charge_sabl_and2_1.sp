@@ -14,34 +14,37 @@ Cx X 0 2f
 Cxn X_N 0 2f
 
 * CLOCK
-* rises at 2, 6, 10 and 14 ns; 50% duty measured at the edge midpoints
+* pw 1.95n gives 50% duty between edge midpoints
 Vclk CLK 0 PULSE(0 {vdd} 2n 50p 50p 1.95n 4n)
 
 * INPUT RAILS
-* cycles in order: A=1 B=1, A=1 B=0, A=0 B=1, A=0 B=0
-* a rail ramps 100 ps after CLK starts rising and falls with CLK
-Va A 0 PWL(0 0 2.1n 0 2.15n {vdd} 4n {vdd} 4.05n 0
-+ 6.1n 0 6.15n {vdd} 8n {vdd} 8.05n 0)
-Van A_N 0 PWL(0 0 10.1n 0 10.15n {vdd} 12n {vdd} 12.05n 0
-+ 14.1n 0 14.15n {vdd} 16n {vdd} 16.05n 0)
-Vb B 0 PWL(0 0 2.1n 0 2.15n {vdd} 4n {vdd} 4.05n 0
+* AB per cycle: 00 11 10 01 00
+* the first 00 is not measured: it settles inner nodes that float after the operating point
+* (about 0.07 fC on the first edge), and puts each measured cycle after its repeated-sequence predecessor
+Va A 0 PWL(0 0 6.1n 0 6.15n {vdd} 8n {vdd} 8.05n 0
 + 10.1n 0 10.15n {vdd} 12n {vdd} 12.05n 0)
-Vbn B_N 0 PWL(0 0 6.1n 0 6.15n {vdd} 8n {vdd} 8.05n 0
+Van A_N 0 PWL(0 0 2.1n 0 2.15n {vdd} 4n {vdd} 4.05n 0
++ 14.1n 0 14.15n {vdd} 16n {vdd} 16.05n 0
++ 18.1n 0 18.15n {vdd} 20n {vdd} 20.05n 0)
+Vb B 0 PWL(0 0 6.1n 0 6.15n {vdd} 8n {vdd} 8.05n 0
 + 14.1n 0 14.15n {vdd} 16n {vdd} 16.05n 0)
+Vbn B_N 0 PWL(0 0 2.1n 0 2.15n {vdd} 4n {vdd} 4.05n 0
++ 10.1n 0 10.15n {vdd} 12n {vdd} 12.05n 0
++ 18.1n 0 18.15n {vdd} 20n {vdd} 20.05n 0)
 
 * TRANSIENT
-.tran 1p 18n
+.tran 1p 22n
 
 * CHARGE PER RISING EDGE
-* integ of a source current, in coulombs; the current is positive into the plus node
-.meas tran ia_b1 integ i(va) from=2.1n to=3.1n
-.meas tran ia_b0 integ i(va) from=6.1n to=7.1n
-.meas tran ian_b1 integ i(van) from=10.1n to=11.1n
-.meas tran ian_b0 integ i(van) from=14.1n to=15.1n
-.meas tran ib_a1 integ i(vb) from=2.1n to=3.1n
-.meas tran ib_a0 integ i(vb) from=10.1n to=11.1n
-.meas tran ibn_a1 integ i(vbn) from=6.1n to=7.1n
-.meas tran ibn_a0 integ i(vbn) from=14.1n to=15.1n
+* coulombs; a source current is positive into its plus node
+.meas tran ia_b1 integ i(va) from=6.1n to=7.1n
+.meas tran ia_b0 integ i(va) from=10.1n to=11.1n
+.meas tran ian_b1 integ i(van) from=14.1n to=15.1n
+.meas tran ian_b0 integ i(van) from=18.1n to=19.1n
+.meas tran ib_a1 integ i(vb) from=6.1n to=7.1n
+.meas tran ib_a0 integ i(vb) from=14.1n to=15.1n
+.meas tran ibn_a1 integ i(vbn) from=10.1n to=11.1n
+.meas tran ibn_a0 integ i(vbn) from=18.1n to=19.1n
 
 * DELIVERED CHARGE
 .meas tran qa_b1_fc param='-1e15*ia_b1'
@@ -66,7 +69,6 @@ Vbn B_N 0 PWL(0 0 6.1n 0 6.15n {vdd} 8n {vdd} 8.05n 0
 .meas tran eb_fj param='(qb_fc-qbn_fc)*vdd'
 
 * WORST SINGLE VECTOR
-* the largest spread between any rising edge of a pair, whatever the other input
 .meas tran qa_max_fc param='max(max(qa_b1_fc,qa_b0_fc),max(qan_b1_fc,qan_b0_fc))'
 .meas tran qa_min_fc param='min(min(qa_b1_fc,qa_b0_fc),min(qan_b1_fc,qan_b0_fc))'
 .meas tran qb_max_fc param='max(max(qb_a1_fc,qb_a0_fc),max(qbn_a1_fc,qbn_a0_fc))'

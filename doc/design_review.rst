@@ -82,7 +82,7 @@ First review
 Second review
 -------------
 
-The fixed plan was read again against the statement of work. The three cases below were found by reading the plan and the specification only, and nothing was simulated. The parts they concern are not built yet, so each fix stands as a rule in the changes to the plan (doc/plan_changes.rst) and in the reason of its row on the pending list, until the part brings its test.
+The fixed plan was read again against the statement of work. The three cases below were found by reading the plan and the specification only, and nothing was simulated in that reading. Case 11 was then run on the extracted sabl_and2_1 with the bench pin_charge_sabl_and2_1 at tt. The parts they concern are not built yet, so each fix stands as a rule in the changes to the plan (doc/plan_changes.rst) and in the reason of its row on the pending list, until the part brings its test.
 
 .. list-table::
    :header-rows: 1
@@ -98,8 +98,8 @@ The fixed plan was read again against the statement of work. The three cases bel
      - Input pin charge not counted. The bench drives both input rails from ideal sources and integrates only the VPWR current of the cell itself. A cell whose A pin is 0.3 fF larger than A_N can read near 0% NED while the driving cell draws 0.3 fF x (1.8 V)² = 0.97 fJ more when its X rises, about 3.5% of a 28 fJ cycle.
      - high
      - The bench also computes NED with VDD times the charge that each dual-rail input source delivers on its rising edge added to the cycle energy, and both NED figures are held to 1%. The characterisation reports the pin capacitance of each rail pair.
-     - The balance bench. The A and A_N pin capacitance of the extracted sabl_and2_1 has not been measured yet.
-     - Open, pending as ``open:balance_input_charge``.
+     - The balance bench. Until then the bench pin_charge_sabl_and2_1 reports the case on the extracted sabl_and2_1 as the stretch rows sabl_and2_1_pin_charge_a and _b.
+     - Holds for the drawn cell. At tt a driver raising A delivers 0.26 fJ more than one raising A_N (0.081 fF, 0.94% of a 28 fJ cycle, 1.8% for the worst single vector), and B against B_N gives -0.26 fJ. Open, pending as ``open:balance_input_charge``.
    * - 12
      - Clock skew can erase the data of drp_dff_1. An upstream X falls one cell delay d after its CLK falls, so a register whose CLK falls s later with s plus its hold time above d sees both rails low and captures nothing. Buffers on dual-rail nets are forbidden, so hold cannot be repaired in the usual way, and no row fails on negative hold slack.
      - high
@@ -112,3 +112,25 @@ The fixed plan was read again against the statement of work. The three cases bel
      - Every balance figure is stated at one sabl_and2_1 input pin plus a short wire on each rail, and the 1% limit applies at that load. Heavier loads are reported separately.
      - The balance bench at the stated load.
      - Open, pending as ``open:balance_load``.
+
+Probes of the drawn cell
+------------------------
+
+The case below was seen in the waveforms of the pin charge bench on the extracted sabl_and2_1 at tt. It is not a finding of a review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 17 15
+
+   * - \#
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 14
+     - Unequal clock coupling to the sense nodes. The CLK wire in met1 runs beside the OUT_T wire across the cell, so CLK couples about 0.60 fF to OUT_T and 0.14 fF to OUT_F. At the start of evaluation OUT_T sits at 2.08 V and OUT_F at 1.94 V, which biases the sense amplifier and may move the energy of one output side.
+     - medium
+     - To be decided when the balance bench measures it. Moving the CLK wire away from both sense nodes, or giving both the same neighbour, is the layout fix, and the trim w_san_f can take what remains.
+     - The balance bench of sabl_and2_1 at tt and ss.
+     - Open, pending as ``open:clock_coupling``.
