@@ -37,14 +37,16 @@ Vbn B_N 0 PWL(0 0 2.1n 0 2.15n {vdd} 4n {vdd} 4.05n 0
 
 * CHARGE PER RISING EDGE
 * coulombs; a source current is positive into its plus node
-.meas tran ia_b1 integ i(va) from=6.1n to=7.1n
-.meas tran ia_b0 integ i(va) from=10.1n to=11.1n
-.meas tran ian_b1 integ i(van) from=14.1n to=15.1n
-.meas tran ian_b0 integ i(van) from=18.1n to=19.1n
-.meas tran ib_a1 integ i(vb) from=6.1n to=7.1n
-.meas tran ib_a0 integ i(vb) from=14.1n to=15.1n
-.meas tran ibn_a1 integ i(vbn) from=10.1n to=11.1n
-.meas tran ibn_a0 integ i(vbn) from=18.1n to=19.1n
+* Each window runs from the start of the rise to the start of the fall, because gate charge
+* keeps flowing after the ramp while the inner nodes discharge.
+.meas tran ia_b1 integ i(va) from=6.1n to=8n
+.meas tran ia_b0 integ i(va) from=10.1n to=12n
+.meas tran ian_b1 integ i(van) from=14.1n to=16n
+.meas tran ian_b0 integ i(van) from=18.1n to=20n
+.meas tran ib_a1 integ i(vb) from=6.1n to=8n
+.meas tran ib_a0 integ i(vb) from=14.1n to=16n
+.meas tran ibn_a1 integ i(vbn) from=10.1n to=12n
+.meas tran ibn_a0 integ i(vbn) from=18.1n to=20n
 
 * DELIVERED CHARGE
 .meas tran qa_b1_fc param='-1e15*ia_b1'

@@ -113,10 +113,10 @@ The fixed plan was read again against the statement of work. The three cases bel
      - The balance bench at the stated load.
      - Open, pending as ``open:balance_load``.
 
-Probes of the drawn cell
-------------------------
+Review of the changes to the plan
+---------------------------------
 
-The case below was seen in the waveforms of the pin charge bench on the extracted sabl_and2_1 at tt. It is not a finding of a review of the plan.
+The changes made while sabl_and2_1 was drawn (doc/plan_changes.rst) were given, with the statement of work and the plan, to a reader who had no part in them. The cases below rest on schematic ngspice probes of a SABL AND2 at tt with the reader's own widths (3.0% NED, 42 fJ a cycle), on Magic extraction of plain wires and on one OpenSTA run, so the figures are sensitivities, not measurements of the drawn cell. Row 16 also holds what the pin charge bench showed on the extracted sabl_and2_1. The split foot, the asymmetric pull-down network and the block hold check were found sound: 0.3 fF added to NX or NY moved every vector alike within 0.05 fJ, and OpenSTA still checked hold at D of a register through a CLK-to-X arc with clock propagation stopped at X (-0.12 ns in that run).
 
 .. list-table::
    :header-rows: 1
@@ -128,9 +128,39 @@ The case below was seen in the waveforms of the pin charge bench on the extracte
      - fix
      - covered by
      - status
-   * - 14
-     - Unequal clock coupling to the sense nodes. The CLK wire in met1 runs beside the OUT_T wire across the cell, so CLK couples about 0.60 fF to OUT_T and 0.14 fF to OUT_F. At the start of evaluation OUT_T sits at 2.08 V and OUT_F at 1.94 V, which biases the sense amplifier and may move the energy of one output side.
+   * - 15
+     - The holding first stage of drp_dff_1 is a static latch. A small stage of that kind drew 15.8 fJ in each cycle where D changed and none where it repeated, against 0.3 fJ for 1% NED.
+     - high
+     - The stage keeps its hold but is cleared once in every cycle, inside the cell, after the second stage holds the value.
+     - A schematic balance probe of drp_dff_1 over the four ordered D pairs before layout, then its balance bench.
+     - Open, in the reason of ``open:drp_dff_1``.
+   * - 16
+     - The sense nodes are not mirror images. OUT_T and OUT_F cross in met1 and need two tracks with different neighbours, and the sense gates have different poly neighbours (the A gate on one side, the VPWR gate of the always-on nfet on the other). In the drawn cell CLK couples about 0.60 fF to OUT_T and 0.14 fF to OUT_F, and OUT_T starts evaluation at 2.08 V against 1.94 V. A schematic probe with capacitors of that kind moved NED from 3.0% to 4.9%.
+     - high
+     - CLK on both outer met1 tracks with OUT_T and OUT_F between them and NY in the centre, diffusion breaks beside both sense nfets, and a table of OUT_T against OUT_F capacitance with a 0.1 fF limit. The trim w_san_f takes what remains.
+     - The extraction table of the sense nodes and the balance bench printing the energy of each input vector.
+     - Open, pending as ``open:sense_node_symmetry``.
+   * - 17
+     - The output pins are far apart. X and X_N of sabl_and2_1 sit at the two cell edges, 7.4 um apart, so for a receiver outside that span the two routes differ by about 6 um, or 0.5 fF and 1.7 fJ. The cell still passes at its stated load.
      - medium
-     - To be decided when the balance bench measures it. Moving the CLK wire away from both sense nodes, or giving both the same neighbour, is the layout fix, and the trim w_san_f can take what remains.
-     - The balance bench of sabl_and2_1 at tt and ss.
-     - Open, pending as ``open:clock_coupling``.
+     - The pins of every rail pair sit symmetric about the centre line at one separation shared by all cells, the load is stated as a fixed capacitance, and the block holds each routed pair to a stated difference or lists the miss.
+     - The block script's routed pair check, and the cell bench run again at the worst routed pair.
+     - Open, pending as ``open:output_pin_spacing``.
+   * - 18
+     - The stated load does not fit Q of drp_dff_1, which drives a D pin of drp_enc_1 over the feedback route. A 10 um route adds about 0.85 fF, or 2.8 fJ in the cycles where Q rises.
+     - medium
+     - The load of Q is one drp_enc_1 D pin plus a stated wire length, and the routed Q net of the block is reported against the dummy.
+     - The drp_dff_1 bench at the stated load and at the Q load extracted from the block.
+     - Open, pending as ``open:q_load``.
+   * - 19
+     - The input charge depends on its window. In the reader's probe the charge over the 50 ps ramp and the charge up to the falling edge gave opposite signs of A less A_N, and the second NED read 2.43% against 2.70%.
+     - medium
+     - The charge is integrated from the start of each rise to the start of the next fall, which is what the driving pull-up supplies. The pin charge bench of sabl_and2_1 now uses that window, and on the extracted cell it gave the same figures to four digits as a 1 ns window.
+     - A check that drives one vector from a real sabl_and2_1 output stage with its own supply, whose energy must match VDD times the measured charge within 5%.
+     - Fixed in the pin charge bench. The balance bench is open, pending as ``open:balance_input_charge``.
+   * - 20
+     - The balance budget cannot hold. Loading the kit's models alone took 8.0, 8.9 and 13.0 s in three runs, against 8 s for a whole run, and ten benches of 218 cycles in all need about 48 core-minutes, near 110 of the 120 core-minutes.
+     - medium
+     - Model loading and the transient are budgeted apart, and what is cut past 120 core-minutes is stated before the benches are added.
+     - The timing test of the balance bench, split into model load and transient.
+     - Open, pending as ``open:balance_budget``.

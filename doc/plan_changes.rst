@@ -32,13 +32,29 @@ Balance figures
   each output rail. The 1% limit applies at that load, and heavier loads are reported
   separately.
 - The balance bench also computes NED with VDD times the charge delivered by each dual-rail
-  input source on its rising edge added to the cycle energy. Both NED figures are held to
-  1%.
+  input source added to the cycle energy. The charge is integrated from the start of each
+  rise to the start of the next fall. Both NED figures are held to 1%.
+- The stated load of the single-rail Q of drp_dff_1 is one drp_enc_1 D pin plus a stated
+  wire length.
 
 Sequential cells and the block
 ------------------------------
 
 - The first stage of drp_dff_1 is set by D or D_N while CLK is high and holds while both
   rails are low, and the register transfers it on its own falling edge. A late falling
-  edge at the register therefore cannot erase the captured value.
+  edge at the register therefore cannot erase the captured value. The stage is cleared once
+  in every cycle, inside the cell, after the second stage holds the value, so that it draws
+  the same energy whatever the data.
 - The routed block fails on negative hold slack with propagated clocks.
+
+Open layout rules
+-----------------
+
+These rules came from the review of the changes above and apply from the next layout
+change of sabl_and2_1 and to every later cell.
+
+- CLK takes both outer met1 tracks inside a cell, OUT_T and OUT_F run between them and NY
+  in the centre, and both sense nfets have a diffusion break beside them, so the sense
+  nodes see the same neighbours.
+- The pins of every rail pair sit symmetric about the centre line, at one separation shared
+  by all cells.
