@@ -34,6 +34,7 @@ class Generator:
         self.plan = plan
         self.width = plan["sites"] * SITE
         self.design = Design(name=cell.name, libname="ondrip")
+        self.devices = {d.name: d for d in cell.devices}
         self.columns = self._columns()
         self.regions = []
         self.pads = {}
@@ -67,13 +68,12 @@ class Generator:
         return {"x": x, "y": nm(entry["y"]), "long": entry["long"]}
 
     def place_strips(self):
-        devices = {d.name: d for d in self.cell.devices}
         for row in ("n", "p"):
             for number, sequence in enumerate(self.plan["strips"][row]):
                 nets, names = sequence[0::2], sequence[1::2]
                 gates = []
                 for k, name in enumerate(names):
-                    device = devices.get(name)
+                    device = self.devices.get(name)
                     if device is None:
                         raise LayoutError(f"{self.cell.name}: strip names unknown device {name}")
                     if {nets[k], nets[k + 1]} != {device.drain, device.source}:
@@ -110,9 +110,8 @@ class Generator:
         return (0, li_rail_top - space - LI), 0
 
     def place_pads(self):
-        devices = {d.name: d for d in self.cell.devices}
         for name, column in self.columns.items():
-            device = devices[column["n"] or column["p"]]
+            device = self.devices[column["n"] or column["p"]]
             position = self._pad_position(name)
             params = dict(position, net=device.gate)
             instance = POLY_CONTACT.generate(name=f"pad_{name}", params=params)
@@ -136,15 +135,14 @@ class Generator:
                     self.add(rect(first[1][0], y0, second[0][0], y1, "npc"))
 
     def draw_columns(self):
-        devices = {d.name: d for d in self.cell.devices}
         for name, column in self.columns.items():
             low, high = [], []
             if column["n"]:
                 low.append(RULES["diff_bottom"] - RULES["poly_endcap"])
-                high.append(RULES["diff_bottom"] + nm(devices[column["n"]].width))
+                high.append(RULES["diff_bottom"] + nm(self.devices[column["n"]].width))
             if column["p"]:
                 high.append(RULES["diff_top"] + RULES["poly_endcap"])
-                low.append(RULES["diff_top"] - nm(devices[column["p"]].width))
+                low.append(RULES["diff_top"] - nm(self.devices[column["p"]].width))
             poly = self.pads[name]["poly"]
             low.append(poly[0][1])
             high.append(poly[1][1])
@@ -292,10 +290,10 @@ def route_sabl(gen):
     out_right = gen.strap(false_out, gen.width)
 
     # SENSE NODES
-    inverter_left = next(n for n, c in columns.items() if c["n"] and
-                         any(d.name == c["n"] and d.drain == true_out for d in cell.devices))
-    inverter_right = next(n for n, c in columns.items() if c["n"] and
-                          any(d.name == c["n"] and d.drain == false_out for d in cell.devices))
+    inverter_left = next(n for n, c in columns.items()
+                         if c["n"] and gen.devices[c["n"]].drain == true_out)
+    inverter_right = next(n for n, c in columns.items()
+                          if c["n"] and gen.devices[c["n"]].drain == false_out)
     sense_true = pads[inverter_left]["net"]
     sense_false = pads[inverter_right]["net"]
     left = gen.strap(sense_true, columns[inverter_left]["x"] + 2 * SITE)
