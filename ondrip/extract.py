@@ -1,0 +1,444 @@
+import argparse
+import csv
+import math
+import re
+import subprocess
+import sys
+import textwrap
+from dataclasses import dataclass
+from pathlib import Path
+
+from ondrip import topology, wirecap
+from ondrip.topology import TopologyError
+
+CONFIG = Path("signoff") / "ondrip.toml"
+NETLISTS = Path("build") / "extracted"
+TABLES = Path("build") / "extract"
+GDS = Path("build") / "gds"
+LIMIT = 0.1  # fF, largest difference allowed between the rails of an output pair
+FEMTO = 1e15
+HAND_CELL, HAND_NET = "sabl_and2_1", "X"
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
+WIDTH = 96  # report line length
+CSV_FIELDS = ("cell", "true_rail", "false_rail", "true_ff", "false_ff", "difference_ff", "difference_pct", "limit_ff", "result")
+
+
+class ExtractError(Exception):
+    pass
+
+
+@dataclass
+class Capacitance:
+    cell: str
+    path: Path
+    couplings: dict  # net -> {other net: fF}
+
+    def net(self, name):
+        matches = [net for net in self.couplings if net.lower() == name.lower()]
+        if not matches:
+            raise ExtractError(f"{self.cell}: net {name} has no capacitor in {self.path}")
+        return matches[0]
+
+    def total(self, name):
+        return sum(self.couplings[self.net(name)].values())
+
+    def coupling(self, name, other):
+        return self.couplings[self.net(name)].get(self.net(other), 0.0)
+
+
+@dataclass
+class RailRow:
+    cell: str
+    true_rail: str
+    false_rail: str
+    true_ff: float
+    false_ff: float
+
+    @property
+    def difference_ff(self):
+        return self.true_ff - self.false_ff
+
+    @property
+    def difference_pct(self):
+        return 100 * self.difference_ff / max(self.true_ff, self.false_ff)
+
+    @property
+    def passed(self):
+        return abs(self.difference_ff) < LIMIT
+
+
+# NETLIST READER
+
+def parse_value(text):
+    """Return a SPICE value in farads, or None if the text is not one."""
+    match = VALUE.fullmatch(text)
+    if not match:
+        return None
+    value = float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+    return value if math.isfinite(value) else None
+
+
+def _statements(path, cell):
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ExtractError(f"{cell}: no extracted netlist {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ExtractError(f"{cell}: cannot read {path}: {error}") from error
+
+    # Continuation lines join the statement above, which keeps its own line number.
+    statements = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not statements:
+                raise ExtractError(f"{cell}: {path}:{number}: continuation with nothing to continue")
+            statements[-1][1].extend(stripped[1:].split())
+            continue
+        statements.append((number, stripped.split()))
+    return statements
+
+
+def read_netlist(path, cell):
+    path = Path(path)
+    couplings = {}
+    subcircuits = []
+    for number, words in _statements(path, cell):
+        where = f"{cell}: {path}:{number}"
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 2:
+                raise ExtractError(f"{where}: .subckt without a name")
+            subcircuits.append(words[1])
+            continue
+        if head[0] == "r":
+            # Resistors would split a net into sub-nodes and its total would be lost.
+            raise ExtractError(f"{where}: resistor {words[0]} in a netlist that must hold capacitors only")
+        if head[0] != "c":
+            continue
+
+        if len(words) != 4:
+            raise ExtractError(f"{where}: capacitor line needs a name, two nets and a value: {' '.join(words)}")
+        _, first, second, text = words
+        value = parse_value(text)
+        if value is None:
+            raise ExtractError(f"{where}: capacitor {words[0]} has a value that is not a number: {text}")
+        if first == second:
+            raise ExtractError(f"{where}: capacitor {words[0]} has both ends on {first}")
+        for net, other in ((first, second), (second, first)):
+            row = couplings.setdefault(net, {})
+            row[other] = row.get(other, 0.0) + value * FEMTO
+
+    if [name.lower() for name in subcircuits] != [cell.lower()]:
+        found = ", ".join(subcircuits) or "none"
+        raise ExtractError(f"{cell}: {path} must hold exactly the subcircuit {cell}, found {found}")
+    if not couplings:
+        raise ExtractError(f"{cell}: {path} holds no capacitor")
+    by_case = {}
+    for net in couplings:
+        if net.lower() in by_case:
+            raise ExtractError(f"{cell}: {path} has nets {by_case[net.lower()]} and {net}, which differ only in case")
+        by_case[net.lower()] = net
+    return Capacitance(cell=cell, path=path, couplings=couplings)
+
+
+# RAIL TABLE
+
+def rail_table(capacitance, pairs):
+    rows = []
+    for true_rail, false_rail in pairs:
+        row = RailRow(
+            cell=capacitance.cell,
+            true_rail=true_rail,
+            false_rail=false_rail,
+            true_ff=capacitance.total(true_rail),
+            false_ff=capacitance.total(false_rail),
+        )
+        if row.true_ff <= 0 or row.false_ff <= 0:
+            raise ExtractError(f"{capacitance.cell}: rails {true_rail} and {false_rail} need a positive total, "
+                               f"got {row.true_ff:.6f} and {row.false_ff:.6f} fF in {capacitance.path}")
+        rows.append(row)
+    return rows
+
+
+def format_table(rows):
+    lines = [f"{'cell':<14} {'pair':<10} {'C true fF':>10} {'C false fF':>11} {'diff fF':>9} {'diff %':>7}  result"]
+    for row in rows:
+        lines.append(
+            f"{row.cell:<14} {row.true_rail + '/' + row.false_rail:<10} {row.true_ff:>10.4f} {row.false_ff:>11.4f} "
+            f"{row.difference_ff:>+9.4f} {row.difference_pct:>+7.2f}  {'pass' if row.passed else 'FAIL'}"
+        )
+    return "\n".join(lines) + "\n"
+
+
+def write_csv(rows, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(CSV_FIELDS)
+        for row in rows:
+            writer.writerow([
+                row.cell, row.true_rail, row.false_rail,
+                f"{row.true_ff:.6f}", f"{row.false_ff:.6f}", f"{row.difference_ff:.6f}",
+                f"{row.difference_pct:.4f}", f"{LIMIT:g}", "pass" if row.passed else "fail",
+            ])
+
+
+# SIGNOFF
+
+def signoff_extract(cell, root):
+    netlist = root / NETLISTS / f"{cell}.spice"
+    command = ["signoff", "extract", str(CONFIG), cell]
+
+    # The old netlist goes first, so a run that writes nothing cannot leave it to be read as new.
+    netlist.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise ExtractError(f"{cell}: signoff is not on PATH") from None
+    if result.returncode != 0:
+        tail = " | ".join((result.stdout + result.stderr).strip().splitlines()[-5:])
+        raise ExtractError(f"{cell}: {' '.join(command)} exited with status {result.returncode}: {tail}")
+    if not netlist.exists():
+        raise ExtractError(f"{cell}: {' '.join(command)} did not write {netlist}")
+    return netlist
+
+
+def extract_cell(cell, root):
+    try:
+        description = topology.load(cell, root)
+    except TopologyError as error:
+        raise ExtractError(str(error)) from error
+    if not description.outputs:
+        raise ExtractError(f"{cell}: the topology file lists no dual-rail output")
+    capacitance = read_netlist(signoff_extract(cell, root), cell)
+    rows = rail_table(capacitance, description.outputs)
+    write_csv(rows, root / TABLES / f"{cell}.csv")
+    return description, capacitance, rows
+
+
+# HAND CHECK
+
+def hand_check(root, description, capacitance):
+    kit = wirecap.read_tech(wirecap.tech_path())
+    gds = root / GDS / f"{HAND_CELL}.gds"
+    substrates = (description.supplies["pwell"], description.supplies["nwell"])
+    return wirecap.compare(gds, capacitance, HAND_NET, substrates, kit)
+
+
+def format_check(check):
+    return (
+        f"hand check {check.hand.cell} {check.hand.net}: "
+        f"substrate {check.hand.substrate_af:.1f} aF against Magic {check.magic_substrate_af:.1f} aF "
+        f"({100 * check.substrate_error:+.1f}%), "
+        f"total {check.hand.total_af:.1f} aF against Magic {check.magic_total_af:.1f} aF "
+        f"({100 * check.total_error:+.1f}%), "
+        f"limit {100 * wirecap.TOLERANCE:.0f}%: {'pass' if check.passed else 'FAIL'}\n"
+    )
+
+
+# REPORT
+
+def _list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}".rstrip())
+        lines.extend(f"     - {cell}".rstrip() for cell in row[1:])
+    return lines + [""]
+
+
+def _neighbour_rows(check, capacitance):
+    hand = check.hand
+    faced = {}
+    for wiring in hand.wiring:
+        for side in wiring.sides:
+            if math.isinf(side.distance) or side.neighbour == hand.net:
+                continue
+            length, gap = faced.get(side.neighbour, (0.0, math.inf))
+            faced[side.neighbour] = (length + side.length, min(gap, side.distance))
+
+    magic = {}
+    for net, value in capacitance.couplings[capacitance.net(hand.net)].items():
+        if net.lower() not in [substrate.lower() for substrate in check.substrates]:
+            magic[net] = value * 1000
+    rows = []
+    for net, (length, gap) in sorted(faced.items(), key=lambda item: -hand.sidewall_af[item[0]]):
+        matched = next((name for name in magic if name.lower() == net.lower()), None)
+        value = f"{magic.pop(matched):.1f}" if matched else ""
+        rows.append([net, f"{length:.3f}", f"{gap:.3f}", f"{hand.sidewall_af[net]:.1f}", value])
+    for net, value in sorted(magic.items(), key=lambda item: -item[1]):
+        rows.append([net, "", "", "", f"{value:.1f}"])
+    return rows
+
+
+def _paragraph(text, bullet=False):
+    # Literals are kept whole so that a command never breaks across lines.
+    text = re.sub(r"``[^`]*``", lambda match: match.group(0).replace(" ", "\0"), text)
+    if bullet:
+        wrapped = textwrap.fill(text, WIDTH, initial_indent="- ", subsequent_indent="  ", break_on_hyphens=False)
+    else:
+        wrapped = textwrap.fill(text, WIDTH, break_on_hyphens=False) + "\n"
+    return wrapped.replace("\0", " ").split("\n")
+
+
+def report_text(rows, check, capacitance, command):
+    hand = check.hand
+    cells = list(dict.fromkeys(row.cell for row in rows))
+    substrates = " and ".join(check.substrates)
+    tolerance = f"{100 * wirecap.TOLERANCE:.0f}%"
+
+    lines = ["Rail capacitance", "================", ""]
+    lines += _paragraph(f"This file is generated by ``{' '.join(command)}`` from the built layout. It is not edited by hand.")
+    lines += _paragraph(
+        "Each cell is extracted with ``signoff extract signoff/ondrip.toml CELL``, which runs Magic on the drawn "
+        "layout with the kit's nominal wire capacitance and writes a flat netlist of capacitors between pairs of "
+        "nets. The capacitance of a rail is the sum of every capacitor on it, to the substrate, the wells, the "
+        "supplies and the other signals. The difference is the true rail less the false rail, and its percentage "
+        f"is taken of the larger rail. The rails of an output pair must differ by less than {LIMIT:g} fF."
+    )
+    lines += ["Output rails", "------------", ""]
+    lines += _list_table(
+        ["cell", "true rail", "C true (fF)", "false rail", "C false (fF)", "difference (fF)", "difference (%)", "result"],
+        [[row.cell, row.true_rail, f"{row.true_ff:.4f}", row.false_rail, f"{row.false_ff:.4f}",
+          f"{row.difference_ff:+.4f}", f"{row.difference_pct:+.2f}", "pass" if row.passed else "fail"] for row in rows],
+    )
+
+    # HAND CALCULATION
+    lines += ["Hand calculation", "----------------", ""]
+    lines += _paragraph(
+        f"C of {hand.net} in {hand.cell} is checked against a hand calculation from the wire capacitance figures "
+        f"of the kit's Magic technology file (extract section, style {wirecap.STYLE}, nominal variant)."
+    )
+    used = [wiring.layer for wiring in hand.wiring]
+    lines += _paragraph(f"{hand.net} is drawn on {' and '.join(used)} alone, with these figures:")
+    lines += _list_table(
+        ["layer", "area (aF/um2)", "perimeter (aF/um)", "sidewall (aF)", "sidewall offset (um)", "height (um)"],
+        [[name, f"{item.area:g}", f"{item.perimeter:g}", f"{item.sidewall:g}", f"{item.offset:g}", f"{item.height:g}"]
+         for name, item in hand.kit.layers.items() if name in used],
+    )
+    lines += _paragraph("The hand figure has four parts.")
+    lines += _paragraph("Area. The wiring outside diffusion and poly (for met1, also outside li1), times the area "
+                        "figure.", bullet=True)
+    lines += _paragraph("Open edges. Every edge that no shape on the same layer faces within the side halo of "
+                        f"{hand.kit.halo:g} um, times the perimeter figure.", bullet=True)
+    lines += _paragraph("Gap fringe. An edge faced by another shape at a distance d keeps the share 2/pi atan(d/h) "
+                        "of its perimeter figure. This is the part of the fringe field of a line at height h that "
+                        "lands on the substrate within d.", bullet=True)
+    lines += _paragraph("Sidewall. The sidewall figure times L / (d + offset), to the net across the gap.", bullet=True)
+    lines += [""]
+    lines += _list_table(
+        ["layer", "area (um2)", "over diffusion or poly (um2)", "perimeter (um)", "open edges (um)"],
+        [[wiring.layer, f"{wiring.area:.4f}", f"{wiring.covered:.4f}", f"{wiring.perimeter:.3f}",
+          f"{sum(side.length for side in wiring.sides if math.isinf(side.distance)):.3f}"] for wiring in hand.wiring],
+    )
+    lines += _paragraph(f"The nets beside {hand.net} on its own layers, and every other net that Magic couples to it:")
+    lines += _list_table(
+        ["net", "faced length (um)", "nearest gap (um)", "hand sidewall (aF)", "Magic (aF)"],
+        _neighbour_rows(check, capacitance),
+    )
+    lines += _paragraph("A net without a label in the layout is named here by the lower left corner of its shapes. "
+                        "Magic's netlist names it after the schematic.")
+    lines += _list_table(
+        ["part", "hand (aF)", "Magic (aF)", "hand against Magic"],
+        [
+            ["area", f"{hand.area_af:.1f}", "", ""],
+            ["open edges", f"{hand.open_af:.1f}", "", ""],
+            ["gap fringe", f"{hand.gap_af:.1f}", "", ""],
+            [f"substrate and wells ({substrates})", f"{hand.substrate_af:.1f}", f"{check.magic_substrate_af:.1f}",
+             f"{100 * check.substrate_error:+.1f}%"],
+            ["other nets", f"{sum(hand.sidewall_af.values()):.1f}",
+             f"{check.magic_total_af - check.magic_substrate_af:.1f}", ""],
+            ["total", f"{hand.total_af:.1f}", f"{check.magic_total_af:.1f}", f"{100 * check.total_error:+.1f}%"],
+        ],
+    )
+    lines += _paragraph(
+        f"The substrate part and the total must each agree with Magic within {tolerance}, and "
+        f"{'both do' if check.passed else 'they do not'}. The substrate part is the cleaner comparison, because "
+        f"it rests on the area and perimeter figures alone. It is compared as the sum of {substrates}, because "
+        "the share of a fringe that lands on the n-well rather than the substrate depends on how far the well "
+        "reaches past the edge."
+    )
+    lines += _paragraph(
+        "The hand figure counts wiring against wiring of the same layer and against the substrate only. Magic "
+        "also counts the fringe from the edges of the net onto poly, diffusion and met1 of other nets nearby, "
+        "which pulls the hand total below Magic's. Magic also spreads the fringe further than the line-charge "
+        "share, so less of a faced edge reaches the substrate, and part of an open edge lands on diffusion or "
+        "poly instead. Both pull the hand substrate figure above Magic's."
+    )
+
+    # RUN
+    lines += ["Run", "---", ""]
+    for cell in cells:
+        lines += _paragraph(f"``signoff extract signoff/ondrip.toml {cell}``, read from "
+                            f"``{NETLISTS.as_posix()}/{cell}.spice``.", bullet=True)
+    lines += _paragraph(f"The shapes of {hand.net} from ``{GDS.as_posix()}/{hand.cell}.gds``, traced by "
+                        "``ondrip.connect``.", bullet=True)
+    lines += _paragraph(f"The kit figures from ``$PDK_ROOT/{wirecap.TECH.as_posix()}``.", bullet=True)
+    return "\n".join(lines) + "\n"
+
+
+def write_report(path, rows, check, capacitance, command):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(report_text(rows, check, capacitance, command))
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m ondrip.extract",
+        description="Extract cells with signoff and write their rail capacitance tables.",
+    )
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--report", type=Path, help="write the rail capacitance report (reStructuredText)")
+    parser.add_argument("--root", type=Path, default=Path("."), help="project root")
+    arguments = parser.parse_args(argv)
+
+    status = 0
+    failed = False
+    tables = []
+    reference = None
+    for cell in arguments.cells:
+        try:
+            description, capacitance, rows = extract_cell(cell, arguments.root)
+        except ExtractError as error:
+            sys.stderr.write(f"extract {cell}: FAIL, {error}\n")
+            failed = True
+            continue
+        sys.stdout.write(format_table(rows))
+        tables.extend(rows)
+        if not all(row.passed for row in rows):
+            status = 1
+        if cell == HAND_CELL:
+            reference = (description, capacitance)
+
+    if failed:
+        return 1
+    if arguments.report is None:
+        return status
+    if reference is None:
+        sys.stderr.write(f"extract: FAIL, the report needs {HAND_CELL}, whose {HAND_NET} is checked by hand\n")
+        return 1
+    try:
+        check = hand_check(arguments.root, *reference)
+    except (wirecap.WireCapError, ExtractError) as error:
+        sys.stderr.write(f"extract: FAIL, hand check of {HAND_CELL} {HAND_NET}: {error}\n")
+        return 1
+    sys.stdout.write(format_check(check))
+    if not check.passed:
+        status = 1
+
+    command = ["python", "-m", "ondrip.extract", *arguments.cells, "--report", arguments.report.as_posix()]
+    write_report(arguments.report, tables, check, reference[1], command)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

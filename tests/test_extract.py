@@ -1,0 +1,380 @@
+import math
+import os
+import shutil
+import stat
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from ondrip import extract, topology, wirecap
+from ondrip.extract import ExtractError
+from ondrip.wirecap import WireCapError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "extract"
+CELL = "sabl_and2_1"
+PAIRS = [["X", "X_N"]]
+
+
+def read(case):
+    return extract.read_netlist(CASES / f"{case}.spice", CELL)
+
+
+def table(case):
+    return extract.rail_table(read(case), PAIRS)[0]
+
+
+def project(tmp_path):
+    for name in (f"topology/{CELL}.yaml", f"sizing/{CELL}.yaml", "sizing/bounds.csv"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    return tmp_path
+
+
+def fake_extraction(monkeypatch, case):
+    def run(cell, root):
+        netlist = root / extract.NETLISTS / f"{cell}.spice"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        if case:
+            shutil.copy(CASES / f"{case}.spice", netlist)
+        return netlist
+    monkeypatch.setattr(extract, "signoff_extract", run)
+
+
+# NETLIST READER
+
+def test_clean_netlist_totals_and_couplings():
+    capacitance = read("clean")
+    assert capacitance.total("X") == pytest.approx(0.198)
+    assert capacitance.total("X_N") == pytest.approx(0.198)
+    assert capacitance.total("CLK") == pytest.approx(0.765)
+    assert capacitance.coupling("CLK", "out_t") == pytest.approx(0.597)
+    assert capacitance.coupling("out_t", "CLK") == pytest.approx(0.597)
+    assert capacitance.coupling("X", "X_N") == 0.0
+
+
+def test_inner_nets_match_whatever_the_case():
+    capacitance = read("clean")
+    assert capacitance.net("OUT_T") == "out_t"
+    assert capacitance.net("x_n") == "X_N"
+    assert capacitance.total("Out_F") == pytest.approx(0.205)
+
+
+@pytest.mark.parametrize("text, farads", [
+    ("7.5e-17", 7.5e-17), ("75a", 7.5e-17), ("0.044f", 4.4e-17), ("6.5E-17", 6.5e-17),
+    ("1.2p", 1.2e-12), ("3meg", 3e6), ("-2e-18", -2e-18), (".5f", 5e-16),
+])
+def test_values_with_and_without_scale(text, farads):
+    assert extract.parse_value(text) == pytest.approx(farads)
+
+
+@pytest.mark.parametrize("text", ["4.4o-17", "1.2ff", "f", "1e", "nan", "inf", "", "1.2.3"])
+def test_garbled_values_are_refused(text):
+    assert extract.parse_value(text) is None
+
+
+# RAIL TABLE
+
+def test_clean_pair_passes():
+    row = table("clean")
+    assert (row.true_rail, row.false_rail) == ("X", "X_N")
+    assert row.difference_ff == pytest.approx(0.0)
+    assert row.passed
+
+
+@pytest.mark.parametrize("case, difference", [("x_larger", 0.05), ("x_n_larger", -0.05)])
+def test_difference_is_true_less_false_in_both_orders(case, difference):
+    row = table(case)
+    assert row.difference_ff == pytest.approx(difference)
+    assert row.difference_pct == pytest.approx(100 * difference / 0.248)
+    assert row.passed
+
+
+@pytest.mark.parametrize("case, difference, passed", [
+    ("under_limit", 0.099, True),
+    ("past_limit_x", 0.101, False),
+    ("past_limit_x_n", -0.101, False),
+])
+def test_limit_of_a_tenth_of_a_femtofarad(case, difference, passed):
+    row = table(case)
+    assert row.difference_ff == pytest.approx(difference)
+    assert row.passed is passed
+
+
+def test_table_and_csv(tmp_path):
+    rows = extract.rail_table(read("x_n_larger"), PAIRS)
+    printed = extract.format_table(rows)
+    assert "sabl_and2_1    X/X_N          0.1980      0.2480   -0.0500  -20.16  pass" in printed
+    extract.write_csv(rows, tmp_path / "table.csv")
+    assert (tmp_path / "table.csv").read_text().splitlines() == [
+        ",".join(extract.CSV_FIELDS),
+        "sabl_and2_1,X,X_N,0.198000,0.248000,-0.050000,-20.1613,0.1,pass",
+    ]
+
+
+# REFUSED INPUT
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled_value", r"garbled_value.spice:8: capacitor Cw5 has a value that is not a number: 4\.4o-17"),
+    ("empty", r"holds no capacitor"),
+    ("other_cell", r"must hold exactly the subcircuit sabl_and2_1, found sabl_or2_1"),
+    ("resistor", r"resistor.spice:3: resistor R0 in a netlist that must hold capacitors only"),
+    ("short_line", r"short_line.spice:4: capacitor line needs a name, two nets and a value"),
+    ("case_clash", r"has nets X and x, which differ only in case"),
+])
+def test_unreadable_netlists_fail(case, message):
+    with pytest.raises(ExtractError, match=message) as caught:
+        read(case)
+    assert str(caught.value).startswith(f"{CELL}: ")
+
+
+def test_missing_netlist_fails():
+    with pytest.raises(ExtractError, match=r"sabl_and2_1: no extracted netlist .*absent.spice"):
+        extract.read_netlist(CASES / "absent.spice", CELL)
+
+
+def test_missing_rail_fails():
+    with pytest.raises(ExtractError, match=r"sabl_and2_1: net X_N has no capacitor in .*missing_rail.spice"):
+        extract.rail_table(read("missing_rail"), PAIRS)
+
+
+# COMMAND LINE
+
+def test_command_prints_and_writes_the_table(tmp_path, monkeypatch, capsys):
+    root = project(tmp_path)
+    fake_extraction(monkeypatch, "x_larger")
+    assert extract.main([CELL, "--root", str(root)]) == 0
+    assert "X/X_N          0.2480      0.1980   +0.0500  +20.16  pass" in capsys.readouterr().out
+    rows = (root / "build" / "extract" / f"{CELL}.csv").read_text().splitlines()
+    assert rows[1] == "sabl_and2_1,X,X_N,0.248000,0.198000,0.050000,20.1613,0.1,pass"
+
+
+def test_command_fails_past_the_limit(tmp_path, monkeypatch, capsys):
+    root = project(tmp_path)
+    fake_extraction(monkeypatch, "past_limit_x_n")
+    assert extract.main([CELL, "--root", str(root)]) == 1
+    assert capsys.readouterr().out.rstrip().endswith("FAIL")
+    assert (root / "build" / "extract" / f"{CELL}.csv").read_text().splitlines()[1].endswith(",fail")
+
+
+@pytest.mark.parametrize("case, message", [
+    (None, "no extracted netlist"),
+    ("garbled_value", "Cw5 has a value that is not a number"),
+    ("missing_rail", "net X_N has no capacitor"),
+    ("empty", "holds no capacitor"),
+])
+def test_command_fails_on_unreadable_netlists(tmp_path, monkeypatch, capsys, case, message):
+    root = project(tmp_path)
+    fake_extraction(monkeypatch, case)
+    assert extract.main([CELL, "--root", str(root)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"extract {CELL}: FAIL, {CELL}: ")
+    assert message in error
+    assert not (root / "build" / "extract" / f"{CELL}.csv").exists()
+
+
+def test_command_fails_on_an_unknown_cell(tmp_path, monkeypatch, capsys):
+    fake_extraction(monkeypatch, "clean")
+    assert extract.main(["sabl_nand9_1", "--root", str(project(tmp_path))]) == 1
+    assert "sabl_nand9_1" in capsys.readouterr().err
+
+
+# SIGNOFF CALL
+
+def fake_signoff(tmp_path, monkeypatch, script):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    program = bin_folder / "signoff"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(program.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def stale_netlist(root):
+    netlist = root / extract.NETLISTS / f"{CELL}.spice"
+    netlist.parent.mkdir(parents=True)
+    shutil.copy(CASES / "clean.spice", netlist)
+    return netlist
+
+
+def test_signoff_writes_the_netlist(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, f'echo "$@" > called\ncp {CASES / "x_larger.spice"} build/extracted/"$3".spice\n')
+    stale_netlist(tmp_path)
+    netlist = extract.signoff_extract(CELL, tmp_path)
+    assert (tmp_path / "called").read_text().split() == ["extract", "signoff/ondrip.toml", CELL]
+    assert extract.read_netlist(netlist, CELL).total("X") == pytest.approx(0.248)
+
+
+def test_signoff_failure_is_reported(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, "echo 'LVS mismatch' >&2\nexit 2\n")
+    with pytest.raises(ExtractError, match=r"sabl_and2_1: signoff extract .* exited with status 2: LVS mismatch"):
+        extract.signoff_extract(CELL, tmp_path)
+
+
+def test_old_netlist_is_not_read_again(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, "exit 0\n")
+    netlist = stale_netlist(tmp_path)
+    with pytest.raises(ExtractError, match="did not write"):
+        extract.signoff_extract(CELL, tmp_path)
+    assert not netlist.exists()
+
+
+def test_signoff_not_on_path(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ExtractError, match="signoff is not on PATH"):
+        extract.signoff_extract(CELL, tmp_path)
+
+
+# KIT FIGURES
+
+def tech_copy(tmp_path, old="", new=""):
+    text = (CASES / "nominal.tech").read_text()
+    assert old in text
+    path = tmp_path / "case.tech"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_nominal_figures_are_taken():
+    kit = wirecap.read_tech(CASES / "nominal.tech")
+    li1 = kit.layers["li1"]
+    assert (li1.area, li1.perimeter, li1.sidewall, li1.offset, li1.height) == (36.99, 40.70, 25.5, 0.14, 0.9361)
+    assert kit.layers["met1"].area == 25.78
+    assert kit.halo == 8.0
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" defaultperimeter   allli locali 40.70\n", "", "no defaultperimeter line for allli"),
+    ("allli locali 36.99", "allli locali 36.9x", r"case.tech:17: defaultareacap has a value that is not a number"),
+    (" defaultareacap     allli locali 36.99\n", " defaultareacap     allli locali 36.99\n defaultareacap     allli locali 40\n",
+     r"case.tech:18: second defaultareacap line for allli"),
+    (" sidehalo 8\n", "", "no sidehalo line"),
+])
+def test_broken_technology_files_fail(tmp_path, old, new, message):
+    with pytest.raises(WireCapError, match=message):
+        wirecap.read_tech(tech_copy(tmp_path, old, new))
+
+
+def test_missing_technology_file_fails(tmp_path):
+    with pytest.raises(WireCapError, match="cannot read"):
+        wirecap.read_tech(tmp_path / "absent.tech")
+
+
+def test_kit_is_found_through_pdk_root(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    assert wirecap.tech_path() == Path("/kits/sky130A/libs.tech/magic/sky130A.tech")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(WireCapError, match="PDK_ROOT is not set"):
+        wirecap.tech_path()
+
+
+# HAND CALCULATION ON SMALL LAYOUTS
+
+def layout(tmp_path, shapes):
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    top = library.new_cell("wires")
+    for name, layer, points in shapes:
+        number = {"li1": (67, 20), "diff": (65, 20)}[layer]
+        polygon = gdstk.Polygon(points, layer=number[0], datatype=number[1])
+        top.add(polygon)
+        if name:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            top.add(gdstk.Label(name, (x0 + 0.01, y0 + 0.01), layer=67, texttype=5))
+    path = tmp_path / "wires.gds"
+    library.write_gds(path)
+    return path
+
+
+def box(x0, y0, x1, y1):
+    return [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
+
+
+def test_strip_beside_a_partial_neighbour(tmp_path):
+    path = layout(tmp_path, [
+        ("X", "li1", box(0, 0, 0.17, 2.0)),
+        ("Y", "li1", box(0.34, 0.5, 0.51, 2.0)),
+        ("FAR", "li1", box(-8.67, 0, -8.5, 2.0)),
+        (None, "diff", box(0, 0, 0.17, 0.5)),
+    ])
+    kit = wirecap.read_tech(CASES / "nominal.tech")
+    hand = wirecap.hand_capacitance(path, "X", kit)
+    li1 = kit.layers["li1"]
+
+    wiring = hand.wiring[0]
+    assert wiring.area == pytest.approx(0.34)
+    assert wiring.covered == pytest.approx(0.085)
+    assert wiring.perimeter == pytest.approx(4.34)
+    assert hand.area_af == pytest.approx(0.255 * li1.area)
+    assert hand.open_af == pytest.approx((2.0 + 0.17 + 0.17 + 0.5) * li1.perimeter)
+    assert hand.gap_af == pytest.approx(1.5 * li1.perimeter * 2 / math.pi * math.atan(0.17 / li1.height))
+    assert hand.sidewall_af == {"Y": pytest.approx(li1.sidewall * 1.5 / (0.17 + li1.offset))}
+    assert hand.total_af == pytest.approx(hand.area_af + hand.open_af + hand.gap_af + hand.sidewall_af["Y"])
+
+
+def test_arms_of_one_net_shield_without_coupling(tmp_path):
+    outline = [(0, 0), (1, 0), (1, 0.2), (0.2, 0.2), (0.2, 0.8), (1, 0.8), (1, 1), (0, 1)]
+    path = layout(tmp_path, [("X", "li1", outline)])
+    hand = wirecap.hand_capacitance(path, "X", wirecap.read_tech(CASES / "nominal.tech"))
+    inner = [side for side in hand.wiring[0].sides if side.neighbour == "X"]
+    assert [(round(side.length, 3), round(side.distance, 3)) for side in inner] == [(0.8, 0.6), (0.8, 0.6)]
+    assert hand.sidewall_af == {}
+    assert hand.open_af == pytest.approx((1 + 0.2 + 0.6 + 0.2 + 1 + 1) * 40.70)
+
+
+def test_unlabelled_neighbour_is_named_by_its_corner(tmp_path):
+    path = layout(tmp_path, [("X", "li1", box(0, 0, 0.17, 1.0)), (None, "li1", box(0.5, 0.2, 0.67, 0.8))])
+    hand = wirecap.hand_capacitance(path, "X", wirecap.read_tech(CASES / "nominal.tech"))
+    assert list(hand.sidewall_af) == ["unlabelled li1 node at (0.500, 0.200)"]
+
+
+def test_slanted_edge_fails(tmp_path):
+    path = layout(tmp_path, [("X", "li1", [(0, 0), (0.5, 0), (0.7, 0.5), (0, 0.5)])])
+    with pytest.raises(WireCapError, match="is not Manhattan"):
+        wirecap.hand_capacitance(path, "X", wirecap.read_tech(CASES / "nominal.tech"))
+
+
+def test_unlabelled_net_fails(tmp_path):
+    path = layout(tmp_path, [("Y", "li1", box(0, 0, 0.17, 1.0))])
+    with pytest.raises(WireCapError, match="net X has no labelled shape"):
+        wirecap.hand_capacitance(path, "X", wirecap.read_tech(CASES / "nominal.tech"))
+
+
+def test_report_names_its_command(tmp_path):
+    path = layout(tmp_path, [("X", "li1", box(0, 0, 0.17, 2.0)), ("X_N", "li1", box(0.34, 0, 0.51, 2.0))])
+    netlist = tmp_path / "netlist.spice"
+    shutil.copy(CASES / "clean.spice", netlist)
+    capacitance = extract.read_netlist(netlist, CELL)
+    check = wirecap.compare(path, capacitance, "X", ("VNB", "VPB"), wirecap.read_tech(CASES / "nominal.tech"))
+    rows = extract.rail_table(capacitance, PAIRS)
+    text = extract.report_text(rows, check, capacitance, ["python", "-m", "ondrip.extract", CELL, "--report", "r.rst"])
+    assert "generated by ``python -m ondrip.extract sabl_and2_1 --report r.rst``" in text
+    assert "   * - sabl_and2_1\n     - X\n     - 0.1980\n     - X_N\n     - 0.1980\n     - +0.0000" in text
+    assert f"substrate and wells (VNB and VPB)\n     - {check.hand.substrate_af:.1f}\n     - 75.0" in text
+
+
+def test_netlist_older_than_the_layout_fails(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    shutil.copy(CASES / "clean.spice", netlist)
+    path = layout(tmp_path, [("X", "li1", box(0, 0, 0.17, 2.0))])
+    os.utime(netlist, (path.stat().st_mtime - 10, path.stat().st_mtime - 10))
+    capacitance = extract.read_netlist(netlist, CELL)
+    with pytest.raises(WireCapError, match="is older than"):
+        wirecap.compare(path, capacitance, "X", ("VNB", "VPB"), wirecap.read_tech(CASES / "nominal.tech"))
+
+
+# HAND CALCULATION AGAINST MAGIC
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set, so the kit's Magic technology file cannot be read")
+def test_hand_calculation_of_x_agrees_with_magic():
+    gds = ROOT / extract.GDS / f"{CELL}.gds"
+    netlist = ROOT / extract.NETLISTS / f"{CELL}.spice"
+    for path in (gds, netlist):
+        if not path.exists():
+            pytest.fail(f"{path} is missing, so run `make cells` and `python -m ondrip.extract {CELL}` first")
+
+    capacitance = extract.read_netlist(netlist, CELL)
+    check = extract.hand_check(ROOT, topology.load(CELL, ROOT), capacitance)
+    print(extract.format_check(check))
+    assert abs(check.substrate_error) < 0.30
+    assert abs(check.total_error) < 0.30
