@@ -1,0 +1,436 @@
+import argparse
+import glob
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy
+from liberty.parser import parse_liberty
+
+GRID_TOLERANCE = 1e-5  # relative, enough for six printed digits
+LEVEL_LIMIT = 0.1  # share of VDD that a rail at rest may reach, as in the logic check
+CURRENT = 20e-6  # A, about a 90 ps rise of pin A
+CURRENT_START = 0.5  # ns
+CURRENT_RISE = 0.001  # ns
+REFERENCE_CAPACITANCE = 2e-15  # F
+ARRIVAL = 2.0  # ns, start of the A ramp, 1 ns after CLK has risen
+NGSPICE_TIMEOUT = 600  # s
+
+TIME_UNITS = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 0.1, "1ns": 1.0}
+CAPACITANCE_UNITS = {"ff": 1e-3, "pf": 1.0}
+SLEW_AXIS = "input_net_transition"
+LOAD_AXIS = "total_output_net_capacitance"
+MEASURES = ("arc_delay", "arc_slew", "arc_x_early", "arc_xn_peak", "arc_x_end", "cap_full", "reference_full")
+
+
+class SecondOpinionError(Exception):
+    pass
+
+
+@dataclass
+class Thresholds:
+    input_rise: float  # percent of VDD
+    output_rise: float
+    slew_low: float
+    slew_high: float
+    slew_derate: float
+
+
+@dataclass
+class LibertyFigures:
+    delay_ns: float
+    slew_ns: float
+    capacitance_pf: float
+    thresholds: Thresholds
+
+
+# CORNER TO LIBERTY
+
+def _configuration_corners(config_path, root, seen):
+    config_path = Path(config_path)
+    if config_path.resolve() in seen:
+        return []
+    seen.add(config_path.resolve())
+    try:
+        config = tomllib.loads(config_path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SecondOpinionError(f"cannot read configuration {config_path}: {error}") from error
+    corners = list(config.get("corner", []))
+    includes = config.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        corners += _configuration_corners(Path(root) / name, root, seen)
+    return corners
+
+
+def corner_patterns(config_path, corner, root="."):
+    patterns = []
+    for entry in _configuration_corners(Path(root) / config_path, root, set()):
+        if entry.get("name") == corner:
+            patterns += entry.get("lib", [])
+    if not patterns:
+        raise SecondOpinionError(f"corner {corner} has no lib in {config_path}")
+    return patterns
+
+
+def corner_libraries(config_path, corner, root="."):
+    paths = []
+    for pattern in corner_patterns(config_path, corner, root):
+        matches = sorted(glob.glob(str(Path(root) / os.path.expandvars(pattern))))
+        if not matches:
+            raise SecondOpinionError(f"corner {corner}: no Liberty file at {pattern}")
+        paths += [Path(match) for match in matches]
+    return paths
+
+
+# LIBERTY READING
+
+def _text(value):
+    return str(getattr(value, "value", value)).strip().strip('"')
+
+
+def _number(group, key):
+    value = group.get(key)
+    if value is None:
+        raise SecondOpinionError(f"{group.group_name} {_text(group.args[0]) if group.args else ''} has no {key}")
+    try:
+        return float(_text(value))
+    except ValueError as error:
+        raise SecondOpinionError(f"{key} is not a number: {value}") from error
+
+
+def read_library(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SecondOpinionError(f"cannot read Liberty {path}: {error}") from error
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise SecondOpinionError(f"cannot parse Liberty {path}: {error}") from error
+    if library.group_name != "library":
+        raise SecondOpinionError(f"{path} holds a {library.group_name} group, not a library")
+    return library
+
+
+def find_cell(paths, cell_name):
+    found = []
+    for path in paths:
+        library = read_library(path)
+        cells = [cell for cell in library.get_groups("cell") if _text(cell.args[0]) == cell_name]
+        found += [(path, library, cell) for cell in cells]
+    if len(found) != 1:
+        where = ", ".join(str(path) for path, _, _ in found) or ", ".join(str(path) for path in paths)
+        raise SecondOpinionError(f"cell {cell_name} appears {len(found)} times in {where}")
+    return found[0]
+
+
+def units(library):
+    time_unit = _text(library.get("time_unit", "")).replace(" ", "").lower()
+    if time_unit not in TIME_UNITS:
+        raise SecondOpinionError(f"time_unit {time_unit or 'missing'} is not one of {', '.join(TIME_UNITS)}")
+    load_unit = library.get_attributes("capacitive_load_unit")
+    if len(load_unit) != 1 or len(load_unit[0]) != 2:
+        raise SecondOpinionError("capacitive_load_unit missing or malformed")
+    scale, name = load_unit[0]
+    name = _text(name).lower()
+    if name not in CAPACITANCE_UNITS:
+        raise SecondOpinionError(f"capacitive_load_unit {name} is not ff or pf")
+    return TIME_UNITS[time_unit], float(_text(scale)) * CAPACITANCE_UNITS[name]
+
+
+def thresholds(library):
+    return Thresholds(
+        input_rise=_number(library, "input_threshold_pct_rise"),
+        output_rise=_number(library, "output_threshold_pct_rise"),
+        slew_low=_number(library, "slew_lower_threshold_pct_rise"),
+        slew_high=_number(library, "slew_upper_threshold_pct_rise"),
+        slew_derate=_number(library, "slew_derate_from_library") if "slew_derate_from_library" in library else 1.0,
+    )
+
+
+def grid_index(axis, value, name):
+    for index, point in enumerate(axis):
+        if abs(point - value) <= GRID_TOLERANCE * abs(value):
+            return index
+    raise SecondOpinionError(f"{name} {value:g} is not a point of the table axis {', '.join(f'{p:g}' for p in axis)}")
+
+
+def _array(group, key):
+    try:
+        return numpy.asarray(group.get_array(key), dtype=float)
+    except (TypeError, ValueError, AttributeError) as error:
+        raise SecondOpinionError(f"{group.group_name}: {key} is not a table of numbers") from error
+
+
+def _axis(group, key):
+    if key not in group:
+        return None
+    return _array(group, key).ravel()
+
+
+def table_value(library, table, slew, load):
+    template_name = _text(table.args[0]) if table.args else ""
+    templates = library.get_groups("lu_table_template", template_name)
+    if len(templates) != 1:
+        raise SecondOpinionError(f"{table.group_name}: template {template_name or 'missing'} is not defined once")
+    template = templates[0]
+    variables = (_text(template.get("variable_1", "")), _text(template.get("variable_2", "")))
+    if variables == (SLEW_AXIS, LOAD_AXIS):
+        points = (slew, load)
+    elif variables == (LOAD_AXIS, SLEW_AXIS):
+        points = (load, slew)
+    else:
+        raise SecondOpinionError(f"{table.group_name}: template {template_name} has variables {variables}")
+
+    indices = []
+    for number, point in enumerate(points, start=1):
+        key = f"index_{number}"
+        axis = _axis(table, key)
+        if axis is None:
+            axis = _axis(template, key)
+        if axis is None:
+            raise SecondOpinionError(f"{table.group_name}: no {key} in the table or its template")
+        indices.append((axis, point, variables[number - 1]))
+
+    if "values" not in table:
+        raise SecondOpinionError(f"{table.group_name}: no values")
+    values = _array(table, "values")
+    if values.shape != (len(indices[0][0]), len(indices[1][0])):
+        raise SecondOpinionError(f"{table.group_name}: values are {values.shape}, axes are {len(indices[0][0])} x {len(indices[1][0])}")
+    row, column = (grid_index(axis, point, name) for axis, point, name in indices)
+    return float(values[row, column])
+
+
+def arc_group(cell, output, related):
+    pins = cell.get_groups("pin", output)
+    if len(pins) != 1:
+        raise SecondOpinionError(f"pin {output} is defined {len(pins)} times")
+    groups = [
+        timing for timing in pins[0].get_groups("timing")
+        if related in _text(timing.get("related_pin", "")).split()
+        and _text(timing.get("timing_type", "combinational")) == "combinational"
+    ]
+    if len(groups) != 1:
+        raise SecondOpinionError(f"{related} to {output}: {len(groups)} combinational timing groups")
+    sense = _text(groups[0].get("timing_sense", ""))
+    if sense != "positive_unate":
+        raise SecondOpinionError(f"{related} to {output}: timing_sense is {sense or 'missing'}, not positive_unate")
+    return groups[0]
+
+
+def arc_tables(cell, output, related, edge):
+    group = arc_group(cell, output, related)
+    tables = []
+    for name in (f"cell_{edge}", f"{edge}_transition"):
+        found = group.get_groups(name)
+        if len(found) != 1:
+            raise SecondOpinionError(f"{related} to {output}: {name} appears {len(found)} times")
+        tables.append(found[0])
+    return tables
+
+
+def pin_capacitance(cell, pin, key):
+    pins = cell.get_groups("pin", pin)
+    if len(pins) != 1:
+        raise SecondOpinionError(f"pin {pin} is defined {len(pins)} times")
+    value = _number(pins[0], key)
+    if not value > 0:
+        raise SecondOpinionError(f"pin {pin}: {key} is {value}")
+    return value
+
+
+def check_corner(library, vdd, temperature):
+    voltage = _number(library, "nom_voltage")
+    if abs(voltage - vdd) > 1e-3:
+        raise SecondOpinionError(f"Liberty nom_voltage {voltage:g} V is not the corner's {vdd:g} V")
+    nominal = _number(library, "nom_temperature")
+    if abs(nominal - temperature) > 0.01:
+        raise SecondOpinionError(f"Liberty nom_temperature {nominal:g} C is not the corner's {temperature:g} C")
+
+
+def liberty_figures(library, cell, slew_ns, load_pf, output="X", related="A", edge="rise"):
+    time_scale, capacitance_scale = units(library)
+    delay_table, slew_table = arc_tables(cell, output, related, edge)
+    slew = slew_ns / time_scale
+    load = load_pf / capacitance_scale
+    return LibertyFigures(
+        delay_ns=table_value(library, delay_table, slew, load) * time_scale,
+        slew_ns=table_value(library, slew_table, slew, load) * time_scale,
+        capacitance_pf=pin_capacitance(cell, related, f"{edge}_capacitance") * capacitance_scale,
+        thresholds=thresholds(library),
+    )
+
+
+# DECK
+
+def ramp_ns(slew_ns, limits):
+    return slew_ns / limits.slew_derate / ((limits.slew_high - limits.slew_low) / 100)
+
+
+def write_deck(template_path, deck_path, header, netlist, vdd, slew_ns, load_pf, limits):
+    ramp = ramp_ns(slew_ns, limits)
+    values = {
+        "header": header,
+        "netlist": netlist,
+        "vdd": f"{vdd:g}",
+        "a_start": f"{ARRIVAL:.9g}",
+        "a_end": f"{ARRIVAL + ramp:.9g}",
+        "load_farad": f"{load_pf * 1e-12:.9g}",
+        "current": f"{CURRENT:.9g}",
+        "current_start": f"{CURRENT_START:.9g}",
+        "current_end": f"{CURRENT_START + CURRENT_RISE:.9g}",
+        "reference_farad": f"{REFERENCE_CAPACITANCE:.9g}",
+        "stop": f"{ARRIVAL + ramp + 4.0:.9g}",
+        "input_level": f"{vdd * limits.input_rise / 100:.9g}",
+        "output_level": f"{vdd * limits.output_rise / 100:.9g}",
+        "slew_low": f"{vdd * limits.slew_low / 100:.9g}",
+        "slew_high": f"{vdd * limits.slew_high / 100:.9g}",
+        "end_probe": f"{ARRIVAL + ramp + 3.9:.9g}",
+    }
+    try:
+        text = Template(Path(template_path).read_text()).substitute(values)
+    except (OSError, KeyError, ValueError) as error:
+        raise SecondOpinionError(f"cannot fill deck template {template_path}: {error}") from error
+    Path(deck_path).write_text(text)
+    return values
+
+
+def run_ngspice(deck_path, folder):
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    log_path = folder / "second_opinion.log"
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", str(Path(deck_path).resolve())],
+                cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment, timeout=NGSPICE_TIMEOUT,
+            )
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise SecondOpinionError(f"ngspice did not finish: {error}") from error
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SecondOpinionError(f"ngspice exited with {result.returncode}, see {log_path}")
+    return text
+
+
+# NGSPICE OUTPUT
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def read_measures(text, names=MEASURES):
+    errors = [line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise SecondOpinionError(f"ngspice reported: {errors[0]}")
+    measures = {}
+    for name in names:
+        pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise SecondOpinionError(f"measure {name} appears {len(found)} times in the ngspice output")
+        if not re.fullmatch(NUMBER, found[0]):
+            raise SecondOpinionError(f"measure {name} reads {found[0]}")
+        value = float(found[0])
+        if not math.isfinite(value):
+            raise SecondOpinionError(f"measure {name} is {value}")
+        measures[name] = value
+    return measures
+
+
+def simulated_figures(measures, vdd):
+    limit = LEVEL_LIMIT * vdd
+    if measures["arc_x_early"] > limit:
+        raise SecondOpinionError(f"X reached {measures['arc_x_early']:.3g} V before A arrived")
+    if measures["arc_xn_peak"] > limit:
+        raise SecondOpinionError(f"X_N reached {measures['arc_xn_peak']:.3g} V while A evaluated X")
+    if measures["arc_x_end"] < vdd - limit:
+        raise SecondOpinionError(f"X ended at {measures['arc_x_end']:.3g} V")
+
+    start = (CURRENT_START + CURRENT_RISE / 2) * 1e-9
+    charge_time = measures["cap_full"] - start
+    reference_time = measures["reference_full"] - start
+    if charge_time <= 0 or reference_time <= 0:
+        raise SecondOpinionError("pin A or the reference reached VDD before the current started")
+    return {
+        "delay_ns": measures["arc_delay"] * 1e9,
+        "slew_ns": measures["arc_slew"] * 1e9,
+        "capacitance_pf": CURRENT * charge_time / vdd * 1e12,
+        "reference_ratio": CURRENT * reference_time / vdd / REFERENCE_CAPACITANCE,
+    }
+
+
+def report(liberty, simulated):
+    for name, value in (("delay_ns", simulated["delay_ns"]), ("slew_ns", simulated["slew_ns"]),
+                        ("capacitance_pf", simulated["capacitance_pf"])):
+        if not value > 0:
+            raise SecondOpinionError(f"simulated {name} is {value}")
+    return [
+        ("a_x_delay_ps", simulated["delay_ns"] * 1e3),
+        ("a_x_delay_lib_ps", liberty.delay_ns * 1e3),
+        ("a_x_delay_ratio", liberty.delay_ns / simulated["delay_ns"]),
+        ("a_x_slew_ps", simulated["slew_ns"] * 1e3),
+        ("a_x_slew_lib_ps", liberty.slew_ns * 1e3),
+        ("a_x_slew_ratio", liberty.slew_ns / simulated["slew_ns"]),
+        ("a_cap_ff", simulated["capacitance_pf"] * 1e3),
+        ("a_cap_lib_ff", liberty.capacitance_pf * 1e3),
+        ("a_cap_ratio", liberty.capacitance_pf / simulated["capacitance_pf"]),
+        ("reference_cap_ratio", simulated["reference_ratio"]),
+    ]
+
+
+# COMMAND LINE
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SecondOpinionError(f"{name} is not set; run this under signoff")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ondrip.second_opinion",
+                                     description="Compare one input arc and one pin capacitance with ngspice.")
+    parser.add_argument("--config", type=Path, default=Path("signoff/ondrip.toml"))
+    parser.add_argument("--cell", default="sabl_and2_1")
+    parser.add_argument("--deck", type=Path)
+    parser.add_argument("--slew-ns", type=float, default=0.0531329)
+    parser.add_argument("--load-pf", type=float, default=0.00340849)
+    arguments = parser.parse_args(argv)
+    template = arguments.deck or Path("benches") / f"second_opinion_{arguments.cell}.sp"
+
+    try:
+        corner = _environment("SIGNOFF_CORNER")
+        vdd = float(_environment("SIGNOFF_VDD"))
+        temperature = float(_environment("SIGNOFF_TEMP"))
+        folder = Path(_environment("SIGNOFF_DIR"))
+        header = _environment("SIGNOFF_HEADER")
+        netlist = _environment("SIGNOFF_NETLIST")
+
+        paths = corner_libraries(arguments.config, corner)
+        path, library, cell = find_cell(paths, arguments.cell)
+        check_corner(library, vdd, temperature)
+        liberty = liberty_figures(library, cell, arguments.slew_ns, arguments.load_pf)
+
+        deck = folder / "second_opinion.sp"
+        write_deck(template, deck, header, netlist, vdd, arguments.slew_ns, arguments.load_pf, liberty.thresholds)
+        measures = read_measures(run_ngspice(deck, folder))
+        figures = report(liberty, simulated_figures(measures, vdd))
+    except SecondOpinionError as error:
+        sys.stderr.write(f"second opinion: FAIL, {error}\n")
+        return 1
+
+    print(f"# {arguments.cell} at {corner} against {path}, slew {arguments.slew_ns:g} ns, load {arguments.load_pf:g} pF")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

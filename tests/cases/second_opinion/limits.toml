@@ -1,0 +1,19 @@
+kind = "cells"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 25
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.6
+temp = 100
+
+[[corner]]
+name = "ff"
+process = "ff"
+vdd = 1.95
+temp = -40
