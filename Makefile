@@ -1,9 +1,14 @@
 CELLS := sabl_and2_1
+CORNERS := tt ss
+TYPICAL := tt
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
 
-.PHONY: all cells views test unit signoff clean
+RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/characterise/$(corner)/$(cell).json))
+
+.PHONY: all cells characterise views test unit signoff clean
 
 all: cells
 
@@ -13,18 +18,34 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet -e .
 	touch $@
 
+# Layout, abstract, extraction, then the Liberty and Verilog views of every corner.
 cells: $(VENV)/installed
 	$(PY) -m ondrip.kitedges --check
 	$(PY) -m ondrip.build $(CELLS)
 	for cell in $(CELLS); do \
 		$(PY) -m ondrip.mirror build/gds/$$cell.gds --pair X X_N --report build/mirror/$$cell.txt || exit 1; \
 	done
+	$(PY) -m ondrip.extract $(CELLS)
+	$(MAKE) --no-print-directory -j$(JOBS) characterise
+
+# One ngspice session for each cell and corner, each in its own run folder.
+define CHARACTERISE
+build/characterise/$(1)/$(2).json: build/extracted/$(2).spice
+	$(PY) -m ondrip.characterise $(2) $(1)
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call CHARACTERISE,$(corner),$(cell)))))
+
+characterise: $(RESULTS)
+	for corner in $(CORNERS); do $(PY) -m ondrip.liberty $$corner $(CELLS) || exit 1; done
+	$(PY) -m ondrip.verilog $(CELLS) --corner $(TYPICAL)
 
 # Copies the built views over the committed ones. CI never runs this target.
 views: cells
-	mkdir -p lef verilog
+	mkdir -p lef lib verilog
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+	cp build/lib/*.lib lib/
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
+	$(PY) -m ondrip.extract $(CELLS) --report doc/rail_capacitance.rst
 
 unit: $(VENV)/installed
 	$(PY) -m pytest -q
@@ -32,7 +53,7 @@ unit: $(VENV)/installed
 signoff:
 	signoff run signoff/ondrip.toml
 
-test: unit cells signoff
+test: cells unit signoff
 
 clean:
 	rm -rf build

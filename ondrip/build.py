@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ondrip import gdsout, layout, lef, netlist, verilog
+from ondrip import gdsout, layout, lef, netlist
 from ondrip.topology import TopologyError, load
 
 
@@ -13,7 +13,6 @@ def build(name, root=".", out="build"):
         "cdl": out / "cdl" / f"{name}.cdl",
         "gds": out / "gds" / f"{name}.gds",
         "lef": out / "lef" / f"{name}.lef",
-        "verilog": out / "verilog" / f"{name}.v",
     }
     for path in paths.values():
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -22,7 +21,6 @@ def build(name, root=".", out="build"):
     design = layout.generate(cell, layout.load_plan(name, root))
     gdsout.write(design, paths["gds"], name)
     lef.write_lef(cell, paths["gds"], paths["lef"])
-    verilog.write_functional(cell, paths["verilog"])
     return paths
 
 

@@ -1,9 +1,13 @@
+import argparse
+import sys
 from pathlib import Path
 
 SUPPLY_NETS = {"power": "supply1", "ground": "supply0", "nwell": "supply1", "pwell": "supply0"}
+SPECIFY_SLEW = 0.0531329  # ns, a grid point of the kit's tables
+SPECIFY_LOAD = 0.00340849  # pF, about one input pin and a short wire
 
 
-def functional_text(cell):
+def functional_text(cell, specify=()):
     supplies = {net: role for role, net in cell.supplies.items()}
     signals = [port for port in cell.ports if port not in supplies]
     power = [port for port in cell.ports if port in supplies]
@@ -47,12 +51,75 @@ def functional_text(cell):
         if entry["direction"] == "output" and "function" in entry:
             lines.append(f"    assign {entry['name']} = {entry['function']};")
 
+    if specify:
+        lines += ["", "    specify"] + [f"        {line}" for line in specify] + ["    endspecify"]
+
     lines += ["", "endmodule", "", "`default_nettype wire"]
     return "\n".join(lines) + "\n"
 
 
-def write_functional(cell, path):
+def write_functional(cell, path, specify=()):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(functional_text(cell))
+    path.write_text(functional_text(cell, specify))
     return path
+
+
+# SPECIFY
+
+def specify_lines(cell, library):
+    """Path delays read from the Liberty tables at one grid point (SPECIFY_SLEW, SPECIFY_LOAD)."""
+    from ondrip import liberty
+
+    cell_group = liberty.find_cell(library, cell.name)
+    lines = [f"// delays in ns from the Liberty tables at slew {SPECIFY_SLEW * 1000:g} ps and load {SPECIFY_LOAD * 1000:g} fF"]
+    for rail in [rail for pair in cell.outputs for rail in pair]:
+        pin = liberty.find_pin(cell_group, rail)
+        rise = liberty.arcs(pin, cell.clock, "rising_edge")
+        fall = liberty.arcs(pin, cell.clock, "falling_edge")
+        if len(rise) != 1 or len(fall) != 1:
+            raise liberty.LibertyError(f"{cell.name}/{rail}: needs one rising_edge and one falling_edge arc from {cell.clock}")
+        evaluate = liberty.table_value(rise[0], "cell_rise", SPECIFY_SLEW, SPECIFY_LOAD)
+        precharge = liberty.table_value(fall[0], "cell_fall", SPECIFY_SLEW, SPECIFY_LOAD)
+        lines.append(f"({cell.clock} => {rail}) = ({evaluate:.3f}, {precharge:.3f});")
+        for pair in cell.inputs:
+            for source in pair:
+                found = liberty.arcs(pin, source, "combinational")
+                if not found:
+                    continue
+                if len(found) != 1:
+                    raise liberty.LibertyError(f"{cell.name}/{rail}: more than one arc from {source}")
+                # Inputs only rise while the clock is high, so one delay covers the path.
+                lines.append(f"({source} => {rail}) = {liberty.table_value(found[0], 'cell_rise', SPECIFY_SLEW, SPECIFY_LOAD):.3f};")
+    return lines
+
+
+def main(argv=None):
+    from ondrip import characterise, liberty, topology
+
+    parser = argparse.ArgumentParser(prog="python -m ondrip.verilog")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", default="tt", help="corner whose Liberty gives the specify delays")
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--limits", default="signoff/ondrip.limits.toml")
+    parser.add_argument("--libraries", default="build/lib")
+    parser.add_argument("--out", default="build/verilog")
+    arguments = parser.parse_args(argv)
+    root = Path(arguments.root)
+    try:
+        corners = characterise.read_corners(root / arguments.limits)
+        if arguments.corner not in corners:
+            raise liberty.LibertyError(f"no corner {arguments.corner} in {arguments.limits}")
+        library = liberty.load(root / arguments.libraries / f"{corners[arguments.corner].library}.lib")
+        for name in arguments.cells:
+            cell = topology.load(name, root)
+            path = write_functional(cell, root / arguments.out / f"{name}.v", specify_lines(cell, library))
+            print(f"{name}: {path}")
+    except (liberty.LibertyError, characterise.CharacteriseError, topology.TopologyError) as error:
+        print(f"verilog: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

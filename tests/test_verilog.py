@@ -42,7 +42,7 @@ def test_text(cell):
     assert "module sabl_and2_1 (" in text and "endmodule" in text
     assert "`ifdef USE_POWER_PINS" in text
     assert "assign X = CLK & (A & B);" in text
-    assert "assign X_N = CLK & (A_N | B_N);" in text
+    assert "assign X_N = CLK & ((A_N & B) | B_N);" in text
     ports = text.split("module sabl_and2_1 (")[1].split(");")[0]
     assert ports.split("`ifdef")[0].split(",") == ["\n    A", "\n    A_N", "\n    B", "\n    B_N", "\n    CLK", "\n    X", "\n    X_N\n"]
 

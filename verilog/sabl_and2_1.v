@@ -40,7 +40,18 @@ module sabl_and2_1 (
 `endif
 
     assign X = CLK & (A & B);
-    assign X_N = CLK & (A_N | B_N);
+    assign X_N = CLK & ((A_N & B) | B_N);
+
+    specify
+        // delays in ns from the Liberty tables at slew 53.1329 ps and load 3.40849 fF
+        (CLK => X) = (0.233, 0.353);
+        (A => X) = 0.227;
+        (B => X) = 0.242;
+        (CLK => X_N) = (0.189, 0.331);
+        (A_N => X_N) = 0.180;
+        (B => X_N) = 0.189;
+        (B_N => X_N) = 0.161;
+    endspecify
 
 endmodule
 

@@ -1,0 +1,108 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+# The kit's combined models want the hsa compatibility mode. One thread keeps
+# parallel workers from fighting over cores.
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def library(self):
+        volts = f"{self.vdd:.2f}".replace(".", "v")
+        return f"ondrip__{self.process}_{round(self.temp):03d}C_{volts}"
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def header(corner, root=None):
+    models = Path(root or pdk_root()) / MODELS
+    if not models.is_file():
+        raise SpiceError(f"no model library at {models}")
+    return "\n".join([
+        f".lib {models} {corner.process}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+    ]) + "\n"
+
+
+def run(deck, folder, name):
+    """Run one batch ngspice session in its own folder and return the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    result = subprocess.run(
+        ["ngspice", "-b", deck_path.name, "-o", log_path.name],
+        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+    )
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
+    if result.returncode != 0 or errors:
+        detail = "; ".join(errors[:3]) or result.stderr.strip()[-300:] or f"exit status {result.returncode}"
+        raise SpiceError(f"ngspice failed on {deck_path}: {detail}")
+    return log
+
+
+# RAW FILES
+
+def read_raw(path):
+    """Read the first plot of a binary ngspice raw file into a dict of arrays, keyed by lower-case name."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise SpiceError(f"cannot read raw file {path}: {error}") from error
+
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path} is not a binary raw file")
+    fields, names = {}, []
+    lines = data[:marker].decode("ascii", errors="replace").splitlines()
+    for index, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            names = [entry.split()[1].lower() for entry in lines[index + 1:] if entry.strip()]
+            break
+        fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise SpiceError(f"{path} has no variable or point count") from error
+    if "complex" in fields.get("Flags", "") or len(names) != count:
+        raise SpiceError(f"{path} lists {len(names)} of {count} variables or holds complex data")
+
+    body = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if body.size < count * points:
+        raise SpiceError(f"{path} ends after {body.size // max(count, 1)} of {points} points")
+    table = body[:count * points].reshape(points, count)
+    return {name: table[:, column].copy() for column, name in enumerate(names)}
