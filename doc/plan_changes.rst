@@ -58,3 +58,43 @@ change of sabl_and2_1 and to every later cell.
   nodes see the same neighbours.
 - The pins of every rail pair sit symmetric about the centre line, at one separation shared
   by all cells.
+
+Liberty of the SABL cells
+-------------------------
+
+These changes were made while sabl_and2_1 was characterised. They replace the parts of the
+plan's Characterisation and Block sections that they name.
+
+- The arcs from CLK to each output rail are edge arcs. A ``rising_edge`` arc carries the
+  evaluation (``cell_rise`` and ``rise_transition``) and a ``falling_edge`` arc carries the
+  precharge (``cell_fall`` and ``fall_transition``). The plan kept combinational arcs
+  because an earlier probe of signoff simulated no delay for edge arcs. signoff 1.6c
+  re-simulates both edge arcs and finds no arc missing (the arcs check passed 44 of 44 items
+  at tt and ss in the first CI run of this Liberty).
+- With edge arcs OpenSTA lists every CLK pin as a register clock pin and no output rail
+  carries the clock. It also times the evaluation wave itself, from CLK rising through X of
+  the first cell and the input arcs of the next ones to a capture on the falling edge. In a
+  two-cell chain at tt it reported 0.192 ns to X of the first cell and 0.375 ns to X of the
+  second. The block may therefore not need ``set_disable_timing`` on the CLK arcs or its own
+  check of the wave; the block step decides that, and the rail-net check stays.
+- Each input arc is a combinational, positive-unate arc with rise tables only, because an
+  input only rises while CLK is high. An arc exists wherever that rail, arriving last, lets
+  the pull-down network reach ground. Every table point takes the slowest side state, for
+  the CLK arcs as well.
+- The output functions follow the pull-down network, so X_N of sabl_and2_1 reads
+  ``CLK&((A_N&B)|B_N)``. This equals ``CLK&(A_N|B_N)`` for every legal vector, but it also
+  gives the timer the arc from a late B to X_N while A_N is already high, and the Verilog
+  model keeps X_N low while the B pair is still at its spacer.
+- Pin capacitance is the charge over swing with CLK low, as the kit states it. A rail that
+  rises during evaluation draws more, 1.39 to 1.42 fF for the inputs of sabl_and2_1 at tt
+  against 0.91 to 1.06 fF with CLK low, because the inner nodes discharge behind it. That
+  figure is kept in the characterisation output and is not in the Liberty.
+- Leakage is given for every legal vector with CLK low and high. An evaluated sense
+  amplifier has two DC solutions, because the always-on nfet gives both sides a path to W,
+  and an operating point at ss found the metastable one (11 uW). Each state is therefore
+  reached by a transient and read 10 ns after the edge, at a gmin of 1e-15.
+- The least CLK high and low pulses are found by trials of shrinking widths at three slews
+  (the kit's constraint template), and the Liberty gives the narrowest width above which
+  every trial worked. signoff does not simulate pulse widths, so the second-opinion bench
+  does that at one point.
+- The Verilog specify delays are the tt table values at 53 ps slew and 3.4 fF load.

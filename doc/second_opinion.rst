@@ -42,7 +42,7 @@ The method was checked in two ways at tt.
      - 2.000 fF
      - 1.99994 fF
    * - pin A, CLK high and B_N high, inner nodes at 0 V
-     - 1.461 fF by hand
+     - 1.461 fF, hand calculation
      - 1.417 fF
 
 The hand figure adds the gate oxide of MA (toxe 4.148 nm, so 8.32 fF/um2, over 0.65 um by

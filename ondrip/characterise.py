@@ -373,7 +373,7 @@ def deck(cell, corner, netlist, runs):
 def crossing(time, wave, level, rising, start, stop):
     """First time in [start, stop) at which the wave crosses level in the given sense, or None."""
     first = max(np.searchsorted(time, start) - 1, 0)
-    last = np.searchsorted(time, stop)
+    last = np.searchsorted(time, stop, side="right") + 1
     offset = wave[first:last] - level
     times = time[first:last]
     if rising:
@@ -526,16 +526,23 @@ def pulse_passes(cell, waves, measure):
     return True
 
 
-def least_width(cell, waves, run):
+def least_width(cell, waves, run, judge=None):
     """Narrowest trial width above which every trial passed."""
+    judge = judge or (lambda measure: pulse_passes(cell, waves, measure))
     passing = None
     for measure in run.measures:
-        if not pulse_passes(cell, waves, measure):
+        if not judge(measure):
             break
         passing = measure["width"]
     if passing is None:
-        raise CharacteriseError(f"{cell.name} {waves.where}: even the widest clock pulse fails")
+        where = waves.where if waves is not None else run.kind
+        raise CharacteriseError(f"{cell.name} {where}: even the widest clock pulse fails")
     return passing
+
+
+def keep_slowest(table, point, value):
+    """Each table point keeps the slowest of the states measured there."""
+    table[point] = np.fmax(table[point], value)
 
 
 def measure_leakage(cell, waves, run):
@@ -575,7 +582,7 @@ def summarise(cell, corner, runs, waves_of):
             for entry in clocked:
                 for rail, figures in entry["rails"].items():
                     for key, value in figures.items():
-                        clock_tables[rail][key][point] = np.fmax(clock_tables[rail][key][point], value)
+                        keep_slowest(clock_tables[rail][key], point, value)
                     energies[rail].append((entry["energy_rise"], entry["energy_fall"]))
                 if point == (0, 0):
                     clock_charges.append((entry["clock_charge_rise"], entry["clock_charge_fall"]))
@@ -585,8 +592,8 @@ def summarise(cell, corner, runs, waves_of):
                 power[rail]["fall"][point] = np.mean([fall for _, fall in pairs])
             for entry in arrivals:
                 tables = input_tables.setdefault((entry["rail"], entry["output"]), {"delay": empty(), "slew": empty()})
-                tables["delay"][point] = np.fmax(tables["delay"][point], entry["delay"])
-                tables["slew"][point] = np.fmax(tables["slew"][point], entry["slew"])
+                keep_slowest(tables["delay"], point, entry["delay"])
+                keep_slowest(tables["slew"], point, entry["slew"])
                 if point == (0, 0):
                     arrival_charges.setdefault(entry["rail"], []).append(entry["charge"])
         elif run.kind == "quiet":

@@ -15,7 +15,11 @@ set ng_nomodcheck
 set num_threads=1
 """
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+# ngspice in batch mode exits with status 0 after most of these, so the log is read too.
+ERROR_LINE = re.compile(
+    r"^\s*(error|fatal)\b|warning from checkvalid|timestep too small|is not available|no such vector|could not find",
+    re.IGNORECASE,
+)
 
 
 class SpiceError(RuntimeError):
@@ -66,7 +70,7 @@ def run(deck, folder, name):
         cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
     )
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
+    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
     if result.returncode != 0 or errors:
         detail = "; ".join(errors[:3]) or result.stderr.strip()[-300:] or f"exit status {result.returncode}"
         raise SpiceError(f"ngspice failed on {deck_path}: {detail}")

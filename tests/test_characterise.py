@@ -1,0 +1,213 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ondrip import characterise, spice, topology
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.8
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return topology.load("sabl_and2_1", ROOT)
+
+
+def waves(time_ns, **vectors):
+    raw = {"time": np.asarray(time_ns, dtype=float) * 1e-9}
+    raw.update({name: np.asarray(values, dtype=float) for name, values in vectors.items()})
+    return characterise.Waves(raw, VDD, "case")
+
+
+# LOGIC
+
+def test_vectors_are_one_hot(cell):
+    found = list(characterise.vectors(cell))
+    assert len(found) == 4
+    for vector in found:
+        assert vector["A"] + vector["A_N"] == 1 and vector["B"] + vector["B_N"] == 1
+
+
+def test_pull_down_network_matches_function_on_legal_vectors(cell):
+    for vector in characterise.vectors(cell):
+        for rail in characterise.output_rails(cell):
+            assert characterise.conducts(cell, rail, vector) == characterise.rises(cell, rail, vector)
+
+
+def test_spacer_on_b_holds_both_rails(cell):
+    # A_N alone reaches W only through MB, so X_N waits for B
+    waiting = {"A": 0, "A_N": 1, "B": 0, "B_N": 0}
+    assert not characterise.conducts(cell, "X_N", waiting)
+    assert not characterise.conducts(cell, "X", waiting)
+
+
+def test_input_arcs(cell):
+    arcs = characterise.input_arcs(cell)
+    assert set(arcs) == {("A", "X"), ("B", "X"), ("A_N", "X_N"), ("B_N", "X_N"), ("B", "X_N")}
+    assert arcs[("B", "X_N")] == [{"A": 0, "A_N": 1, "B": 1, "B_N": 0}]
+    assert len(arcs[("B_N", "X_N")]) == 2
+
+
+# STIMULUS
+
+def test_source_refuses_to_step_back():
+    source = characterise.Source(0)
+    source.move(2.0, 1, 0.1)
+    with pytest.raises(characterise.CharacteriseError, match="before its last point"):
+        source.move(1.0, 0, 0.1)
+
+
+def test_source_joins_edges_at_one_time():
+    source = characterise.Source(0)
+    source.move(1.0, 1, 0.5)
+    source.move(1.5, 0, 0.5)
+    assert source.points == [(0.0, 0), (1.0, 0), (1.5, 1), (2.0, 0)]
+    values = source.pwl(VDD)
+    assert values[-2] > 1e-3 and values[-1] == 0.0
+
+
+def test_table_run_timeline(cell):
+    run = characterise.table_run(cell, characterise.SLEWS[2], characterise.LOADS[2])
+    clock = run.sources["CLK"].points
+    assert [point[1] for point in clock[1:5]] == [0, 1, 1, 0]
+    clocked = [measure for measure in run.measures if measure["type"] == "clock"]
+    assert [measure["vector"] for measure in clocked] == list(characterise.vectors(cell))
+    for measure in run.measures:
+        if measure["type"] != "input":
+            continue
+        rail = measure["rail"]
+        pair = next(pair for pair in cell.inputs if rail in pair)
+        arrival = measure["arrival"]
+        rise = measure["start"] + measure["half"]
+        assert arrival > rise + run.ramp
+        for other in pair:
+            assert np.interp(arrival - 1e-6, *zip(*run.sources[other].points)) == 0
+    assert run.end > max(measure["start"] for measure in run.measures) + 3 * run.measures[-1]["half"] - 1e-9
+
+
+def test_pulse_widths_end_at_the_ramp():
+    widths = characterise.pulse_widths(1.5)
+    assert widths[-1] == pytest.approx(2.5)
+    assert widths == sorted(widths, reverse=True)
+    assert widths[0] == pytest.approx(2.5 + characterise.PULSE_EXCESS[0])
+
+
+def test_plan_counts(cell):
+    runs = characterise.plan(cell)
+    kinds = [run.kind for run in runs]
+    assert kinds.count("leakage") == 8
+    assert kinds.count("table") == 49
+    assert kinds.count("quiet") == 1
+    assert kinds.count("pulse_high") == 3 * 4 and kinds.count("pulse_low") == 3 * 3
+
+
+# MEASUREMENT
+
+def test_crossing_in_both_senses():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 1.0, 1.0, 0.0])
+    assert characterise.crossing(time, wave, 0.25, True, 0.0, 3.0) == pytest.approx(0.25)
+    assert characterise.crossing(time, wave, 0.25, False, 0.0, 3.0) == pytest.approx(2.75)
+    assert characterise.crossing(time, wave, 0.25, False, 0.0, 2.5) is None
+    assert characterise.crossing(time, wave, 2.0, True, 0.0, 3.0) is None
+
+
+def test_crossing_ignores_edges_before_window():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([0.0, 1.0, 0.0, 1.0, 1.0])
+    assert characterise.crossing(time, wave, 0.5, True, 1.0, 4.0) == pytest.approx(2.5)
+
+
+def test_integral_is_per_second():
+    time = np.linspace(0.0, 10.0, 11)
+    assert characterise.integral(time, np.full(11, 2.0), 2.5, 7.5) == pytest.approx(10.0e-9)
+    assert characterise.integral(time, time, 0.0, 10.0) == pytest.approx(50.0e-9)
+
+
+def test_edge_delay_and_slew():
+    case = waves([0.0, 1.0, 2.0, 3.0], out=[0.0, 0.0, VDD, VDD])
+    delay, slew = characterise.edge(case, case.get("out"), True, 1.0, 0.0, 3.0, "case")
+    assert delay == pytest.approx(0.5)
+    assert slew == pytest.approx(0.6)
+
+
+def test_edge_missing_fails():
+    case = waves([0.0, 1.0, 2.0], out=[0.0, 0.1, 0.2])
+    with pytest.raises(characterise.CharacteriseError, match="no rising edge"):
+        characterise.edge(case, case.get("out"), True, 0.0, 0.0, 2.0, "case")
+
+
+def test_missing_vector_fails():
+    case = waves([0.0, 1.0], out=[0.0, 0.0])
+    with pytest.raises(characterise.CharacteriseError, match=r"no vector v\(x\)"):
+        case.voltage("X")
+
+
+def test_keep_slowest_in_both_orders():
+    for values in ((0.2, 0.3), (0.3, 0.2)):
+        table = np.full((1, 1), np.nan)
+        for value in values:
+            characterise.keep_slowest(table, (0, 0), value)
+        assert table[0, 0] == 0.3
+
+
+def test_least_width_stops_at_first_failure(cell):
+    # widths 3, 2, 1, 0.5: the trial at 1 fails, so 0.5 passing again does not count
+    measures = [{"width": width, "pass": result} for width, result in ((3, True), (2, True), (1, False), (0.5, True))]
+    run = characterise.Run("pulse_high", 0.01, 0.0005, {}, measures)
+    assert characterise.least_width(cell, None, run, judge=lambda measure: measure["pass"]) == 2
+    run.measures[0]["pass"] = False
+    with pytest.raises(characterise.CharacteriseError, match="widest clock pulse fails"):
+        characterise.least_width(cell, None, run, judge=lambda measure: measure["pass"])
+
+
+def test_pulse_high_judgement_at_the_limits(cell):
+    vector = {"A": 1, "A_N": 0, "B": 1, "B_N": 0}
+    measure = {"type": "pulse_high", "rise": 0.0, "fall": 1.0, "end": 3.0, "width": 1.0, "vector": vector}
+    time = [0.0, 1.0, 2.0, 3.0]
+    for top, other, expected in ((0.9 * VDD + 0.01, 0.1 * VDD - 0.01, True),
+                                 (0.9 * VDD - 0.01, 0.0, False),
+                                 (VDD, 0.1 * VDD + 0.01, False)):
+        case = waves(time, **{"v(x)": [0.0, top, 0.0, 0.0], "v(x_n)": [0.0, other, 0.0, 0.0]})
+        assert characterise.pulse_passes(cell, case, measure) is expected
+
+
+def test_leakage_adds_every_source(cell):
+    state = {"A": 1, "A_N": 0, "B": 0, "B_N": 1, "CLK": 1}
+    run = characterise.leakage_run(cell, state)
+    currents = {"i(vdd)": [-1e-6, -1e-11], "i(va)": [0.0, -2e-12], "i(va_n)": [0.0, -5e-12],
+                "i(vb)": [0.0, 0.0], "i(vb_n)": [0.0, -3e-12], "i(vclk)": [0.0, -4e-12]}
+    case = waves([0.0, 10.0], **currents)
+    # A_N sits at 0 V, so its current carries no power
+    assert characterise.measure_leakage(cell, case, run) == pytest.approx(VDD * (1e-11 + 2e-12 + 3e-12 + 4e-12))
+
+
+# CORNERS
+
+def test_corner_library_names():
+    corners = characterise.read_corners(ROOT / "signoff" / "ondrip.limits.toml")
+    assert corners["tt"].library == "ondrip__tt_025C_1v80"
+    assert corners["ss"].library == "ondrip__ss_100C_1v60"
+
+
+def test_corners_missing_or_garbled(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="cannot read"):
+        characterise.read_corners(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]]\nname = \"tt\"\nvdd = \"high\"\n")
+    with pytest.raises(characterise.CharacteriseError, match="lacks"):
+        characterise.read_corners(garbled)
+    empty = tmp_path / "empty.toml"
+    empty.write_text("kind = \"cells\"\n")
+    with pytest.raises(characterise.CharacteriseError, match="no \\[\\[corner\\]\\]"):
+        characterise.read_corners(empty)
+
+
+def test_deck_runs_every_plan_entry(cell):
+    runs = characterise.plan(cell)
+    corner = spice.Corner("tt", "tt", 1.8, 25)
+    text = characterise.deck(cell, corner, ROOT / "missing.spice", runs)
+    assert text.count("\ntran ") == len(runs)
+    assert text.count("write run") == len(runs)
+    assert text.index("option gmin=1e-15") < text.index("option gmin=1e-12")

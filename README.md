@@ -19,8 +19,10 @@ and false rails, single-rail ports, the precharge clock and the named width vari
 chosen widths are in sizing/CELL.yaml and the search bounds in sizing/bounds.csv. From these
 the build writes the CDL schematic, and a layout generator draws the cell from its own
 laygo2 primitives on the template grid, with the placement and wire heights of each cell in
-layout/CELL.yaml. The LEF abstract is read back from the drawn GDS, and the Verilog model is
-written from the topology.
+layout/CELL.yaml. The LEF abstract is read back from the drawn GDS. `signoff extract` then
+writes the netlist with parasitics, which every simulation of the project uses, and our own
+ngspice runs on it give the Liberty of each corner. The Verilog model is written from the
+topology with its specify delays read from the tt Liberty.
 
 | template item | value |
 |---|---|
@@ -48,9 +50,49 @@ reason.
 
 | cell | inputs | outputs | function | size | kit cell compared |
 |---|---|---|---|---|---|
-| sabl_and2_1 | A A_N B B_N CLK | X X_N | X = A & B, X_N = A_N \| B_N | 8.28 um x 2.72 um (22.52 um2) | and2_1, 2.30 um x 2.72 um (6.26 um2) |
+| sabl_and2_1 | A A_N B B_N CLK | X X_N | X = A & B, X_N = (A_N & B) \| B_N | 8.28 um x 2.72 um (22.52 um2) | and2_1, 2.30 um x 2.72 um (6.26 um2) |
+
+X_N is written as the pull-down network conducts. For legal inputs it equals A_N | B_N, and
+it stays low while the B pair is still low, as the cell does.
 
 The other cells of the core are listed in signoff/pending until they are built.
+
+## Timing and power views
+
+The Liberty files lib/ondrip__tt_025C_1v80.lib and lib/ondrip__ss_100C_1v60.lib are written
+by `python -m ondrip.characterise` and `python -m ondrip.liberty` from one ngspice session per
+cell and corner, each in its own run folder under build/characterise/. Thresholds, the
+straight-ramp driver waveform and the 7 x 7 grid of slew and load follow the kit's hd
+libraries, so a table compares point for point with a kit cell.
+
+| group | content |
+|---|---|
+| CLK to each rail | `rising_edge` arc for evaluation, `falling_edge` arc for precharge, delay and transition tables of the slowest input vector |
+| input rail to its output rail | combinational, positive unate, rise tables only, for a rail that arrives while CLK is high and is the last one the pull-down network waits for |
+| CLK | `min_pulse_width` high and low at 0.01, 0.5 and 1.5 ns slew |
+| input pins | charge over swing with CLK low, and the supply energy of each pair toggling with CLK low |
+| output pins | supply energy of evaluation and precharge from CLK, less the load's C V^2 |
+| leakage | every legal vector with CLK low and high, reached by a transient |
+
+Because the CLK arcs are edge arcs, a static timer ends the clock at CLK and launches X and
+X_N as data. OpenSTA lists every CLK pin as a register clock pin and times the evaluation
+wave from a rising CLK through the input arcs of the following cells.
+
+| figure at tt, 53 ps slew, 3.4 fF load | sabl_and2_1 | kit and2_1 |
+|---|---|---|
+| CLK to X, evaluation | 0.233 ns | |
+| CLK to X_N, evaluation | 0.189 ns | |
+| CLK to X, precharge | 0.353 ns | |
+| A to X, rising | 0.227 ns | 0.117 ns |
+| B to X, rising | 0.242 ns | 0.122 ns |
+| supply energy per cycle with X rising, load included | 57.1 fJ | 29.5 fJ per rise and fall of X |
+| CLK pin | 5.36 fF | |
+| pin A | 1.03 fF | 1.46 fF |
+
+The sabl_and2_1 figures are read from the committed Liberty files, which `make views` wrote,
+and the and2_1 figures from the kit's tt library (its A-related tables). Note that
+sabl_and2_1 draws its energy in every cycle, while and2_1 draws it only when X toggles, and
+that the clock driver adds 5.36 fF x (1.8 V)^2 = 17.4 fJ per cycle to the SABL figure.
 
 ## Use
 
@@ -61,12 +103,20 @@ make          # rebuild every cell into build/
 make test     # unit tests, rebuild every cell, then signoff run signoff/ondrip.toml
 ```
 
-`make views` copies the built LEF and Verilog into lef/ and verilog/. CI never runs it, and
-the sign-off configuration holds the committed views equal to the rebuilt ones.
+`make` draws, extracts and characterises every cell. The characterisation takes about 1.5
+minutes per corner on one core, and the corners run in parallel. `make views` copies the
+built LEF, Liberty and Verilog into lef/, lib/ and verilog/ and writes the rail capacitance
+report doc/rail_capacitance.rst. CI never runs it, and the sign-off configuration holds the
+committed views equal to the rebuilt ones.
+
+`python -m ondrip.extract CELL` runs `signoff extract`, which writes
+build/extracted/CELL.spice, and writes the capacitance of each output rail to
+build/extract/CELL.csv. The rails of a pair must differ by less than 0.1 fF.
 
 The project needs the `signoff` command, which is installed on the machine, together with
 Magic, Netgen, KLayout, ngspice, Yosys, Icarus Verilog, OpenROAD and the sky130A kit under
-$PDK_ROOT. `signoff run signoff/ondrip.toml` judges what the build wrote. Only a last line
+$PDK_ROOT. The Liberty files are read back with the PyPI package liberty-parser.
+`signoff run signoff/ondrip.toml` judges what the build wrote. Only a last line
 of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is
 on signoff/pending, which lists every figure not yet met and every part of the library not
 built yet, each with its reason.
@@ -80,10 +130,11 @@ built yet, each with its reason.
 | topology/ | one topology file per cell |
 | sizing/ | bounds table and chosen widths |
 | layout/ | placement and wire heights of each cell's layout |
-| ondrip/ | the Python package (template, primitives, topology, netlist, layout, views, checks) |
-| lef/ verilog/ | committed views, equal to the rebuilt ones |
+| ondrip/ | the Python package (template, primitives, topology, netlist, layout, extraction, characterisation, views, checks) |
+| benches/ | SPICE testbenches that signoff runs |
+| lef/ lib/ verilog/ | committed views, equal to the rebuilt ones |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
-| doc/ | design review table and changes to the plan |
+| doc/ | design review table, changes to the plan, rail capacitance report, second opinion on the Liberty |
 | tests/ | unit tests, tests/cases/ (own inputs), tests/faults/ (planted bugs) |
 
 GDS, extraction output, waveforms and logs stay in build/ and are never committed.
