@@ -1,3 +1,4 @@
+# Written by python -m ondrip.lef from the drawn GDS of sabl_and2_1.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

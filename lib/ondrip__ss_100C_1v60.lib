@@ -1,3 +1,4 @@
+/* Written by python -m ondrip.liberty from the ngspice runs of python -m ondrip.characterise. */
 library ("ondrip__ss_100C_1v60") {
     technology ("cmos");
     delay_model : "table_lookup";

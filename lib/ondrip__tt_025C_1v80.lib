@@ -1,3 +1,4 @@
+/* Written by python -m ondrip.liberty from the ngspice runs of python -m ondrip.characterise. */
 library ("ondrip__tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -86,6 +86,7 @@ def lef_text(cell, gds_path):
         (inputs if entry["direction"] == "input" else outputs).add(entry["name"])
 
     lines = [
+        f"# Written by python -m ondrip.lef from the drawn GDS of {cell.name}.",
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',

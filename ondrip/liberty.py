@@ -10,6 +10,7 @@ from ondrip import characterise, spice, topology
 
 # Energy in pJ, capacitance in pF, time in ns, as the kit's hd libraries.
 HEADER = """\
+/* Written by python -m ondrip.liberty from the ngspice runs of python -m ondrip.characterise. */
 library ("{library}") {{
     technology ("cmos");
     delay_model : "table_lookup";

@@ -19,6 +19,7 @@ def functional_text(cell, specify=()):
 
     lines = [
         f"// Behavioural model of {cell.name}, with both output rails low while {cell.clock} is low.",
+        "// Written by python -m ondrip.verilog from the topology and the typical Liberty.",
         "",
         "`timescale 1ns / 1ps",
         "`default_nettype none",

@@ -72,7 +72,7 @@ def xor_area(first, second):
 
 def test_header_and_size(tmp_path):
     _, text = write(tmp_path, Drawing())
-    assert text.startswith("VERSION 5.8 ;\n")
+    assert text.startswith(f"# Written by python -m ondrip.lef from the drawn GDS of {NAME}.\nVERSION 5.8 ;\n")
     assert text.endswith("END LIBRARY\n")
     body = macro_of(text)
     assert kitedges.read_size(body, NAME) == (1840, 2720)

@@ -158,3 +158,20 @@ def test_opensta_reads_it(cell, tmp_path):
     assert result.returncode == 0, result.stderr
     assert "sabl_and2_1" in result.stdout
     assert "Warning" not in result.stdout + result.stderr
+
+
+def test_commands_fail_without_inputs(tmp_path, capsys):
+    assert liberty.main(["tt", "sabl_and2_1", "--root", str(ROOT), "--results", str(tmp_path / "none")]) == 1
+    assert "cannot read characterisation" in capsys.readouterr().err
+    assert liberty.main(["nokit", "sabl_and2_1", "--root", str(ROOT)]) == 1
+    assert "no corner nokit" in capsys.readouterr().err
+    assert verilog.main(["sabl_and2_1", "--root", str(ROOT), "--libraries", str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_garbled_result_fails(cell, tmp_path, capsys):
+    results = tmp_path / "tt"
+    results.mkdir()
+    (results / "sabl_and2_1.json").write_text('{"cell": "sabl_and2_1", ')
+    assert liberty.main(["tt", "sabl_and2_1", "--root", str(ROOT), "--results", str(tmp_path)]) == 1
+    assert "cannot read characterisation" in capsys.readouterr().err

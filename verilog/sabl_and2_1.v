@@ -1,4 +1,5 @@
 // Behavioural model of sabl_and2_1, with both output rails low while CLK is low.
+// Written by python -m ondrip.verilog from the topology and the typical Liberty.
 
 `timescale 1ns / 1ps
 `default_nettype none
