@@ -2,10 +2,12 @@ Second opinion on sabl_and2_1
 =============================
 
 signoff's arcs check does not simulate the arcs from an input rail, because no allowed input
-sequence shows them. The bench ``second_opinion_sabl_and2_1`` therefore simulates one point
-of the A to X arc and the capacitance of pin A in a deck of its own
-(benches/second_opinion_sabl_and2_1.sp), on the extracted netlist that signoff hands it, and
-compares them with the Liberty of the same corner. signoff runs it once at tt and once at ss.
+sequence shows them, and it does not simulate pulse widths either. The bench
+``second_opinion_sabl_and2_1`` therefore simulates one point of the A to X arc and the
+capacitance of pin A in a deck of its own (benches/second_opinion_sabl_and2_1.sp), and the
+least CLK high pulse in a second deck (benches/second_opinion_pulse_sabl_and2_1.sp). Both run on
+the extracted netlist that signoff hands the bench, and the figures are compared with the
+Liberty of the same corner. signoff runs the bench once at tt and once at ss.
 
 Arc
 ---
@@ -81,6 +83,96 @@ The cell state moves the figure much more. With CLK high, the same 20 uA method 
 Liberty figure taken while CLK is high fails the row, so the characteriser must measure the
 input capacitance with CLK low as well, or the two must agree on another state.
 
+Least CLK high pulse
+--------------------
+
+The pulse deck finds the least CLK high pulse at a related_pin_transition of 0.01 ns and
+compares it with the rise_constraint of the min_pulse_width group on CLK. The bench fails when
+that group is missing or when 0.01 ns is not a point of its axis.
+
+Each trial starts from the operating point with CLK low and one legal vector of A, A_N, B and
+B_N applied, and CLK then makes a single high pulse. Both edges are straight ramps of
+0.01 / 0.6 ns, and the width is taken between the input thresholds that the Liberty states
+(50%). X and X_N carry 0.5 fF each. A trial works when the rail that the vector raises reaches
+90% of VDD and the other rail stays below 10% of VDD, from the rising edge of CLK until 0.5 ns
+after its falling edge. For each of the four vectors, a loop in the ngspice control language
+tries a 1 ns pulse and the narrowest one (a 1 ps flat top), and then bisects on a log scale
+until the two ends of the bracket are within 0.5%. The bench reads every trial back, judges it
+again and takes the least working width of each vector. The widest of the four is
+pulse_high_ps, and the row binds the Liberty figure over it.
+
+The characteriser shrinks the flat top of its trial pulses by 0.8 from one trial to the next
+and reports the last width that worked, so its figure can be up to 1.25 times the least
+pulse. The row allows 0.95 to 1.35, which is that range with 5% below and about 8% above for
+the differences between the two methods. A second row tries every vector once at 0.7 times the
+Liberty figure and requires at least one of them to fail, because a sign-off tool treats any
+shorter pulse as a violation. The figure is at most 1.25 times the least pulse, so 0.7 times
+the figure is at most 0.875 times the least pulse of the slowest vector.
+
+These figures come from ``signoff run signoff/ondrip.toml --only spec -v`` on the netlist
+extracted from the layout and on the Liberty files that ``make cells`` writes at f54b9e8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - least pulse, A and B high (X rises)
+     - 145.0 ps
+     - 264.9 ps
+   * - least pulse, A high and B low
+     - 94.0 ps
+     - 165.7 ps
+   * - least pulse, A low and B high
+     - 120.4 ps
+     - 216.7 ps
+   * - least pulse, A and B low
+     - 92.5 ps
+     - 163.2 ps
+   * - Liberty rise_constraint
+     - 150.9 ps
+     - 278.8 ps
+   * - pulse_high_ratio
+     - 1.041
+     - 1.052
+   * - every vector works at 0.7 times the Liberty figure
+     - no
+     - no
+
+The Liberty figures sit on the characteriser's trial grid. The next narrower trial, which
+failed, was 124.0 ps at tt and 226.4 ps at ss, and both bisected figures lie between the two.
+The deck runs 52 transients and adds about 3 s to each corner.
+
+These checks of the method were run at tt. The load rows use the bench's ``--pulse-load-pf``
+option, and the row with an earlier evaluation used a separate deck with a PWL clock, stepping
+the width by 1 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - slowest vector
+   * - none
+     - 145.0 ps
+   * - largest time step 1 or 2 ps instead of 5 ps
+     - 145.0 ps, every trial decided the same way
+   * - gear integration instead of trapezoidal
+     - 145.0 ps
+   * - a full evaluation of any vector, ending 2.5 ns before the trial
+     - 142.9 ps
+   * - 3.4 fF on each rail instead of 0.5 fF
+     - 183.6 ps
+   * - 23.2 fF on each rail
+     - 461.8 ps
+
+Starting from the operating point thus reads about 1.5% wider than starting after a real
+evaluation. The load moves the figure far more. The Liberty constraint has no load axis and is
+taken at 0.5 fF, so it holds only for a cell that drives almost nothing.
+
+The 90% test does not ask the rail to stay up. At the 145.0 ps pulse, X crosses 50% 37 ps
+after CLK has fallen through 50%, reaches 90% 105 ps after it, and stays above 90% for 11 ps.
+
 Figures
 -------
 
@@ -109,6 +201,12 @@ The bench prints these figures. A ratio is the Liberty value over the ngspice va
      -
      - 1.0000
      - 1.0000
+   * - pulse_high_ps
+     - ps
+     - 145.0
+     - 264.9
 
-It also prints a_x_delay_lib_ps, a_x_slew_lib_ps and a_cap_lib_ff as read from the Liberty,
-and the ratios a_x_delay_ratio, a_x_slew_ratio and a_cap_ratio that the rows bind.
+It also prints a_x_delay_lib_ps, a_x_slew_lib_ps, a_cap_lib_ff and pulse_high_lib_ps as read
+from the Liberty, the ratios a_x_delay_ratio, a_x_slew_ratio, a_cap_ratio and pulse_high_ratio
+that the rows bind, and pulse_high_short_works (1 when every vector works at
+pulse_high_short_ps), which a row holds at 0.

@@ -28,6 +28,20 @@ SLEW_AXIS = "input_net_transition"
 LOAD_AXIS = "total_output_net_capacitance"
 MEASURES = ("arc_delay", "arc_slew", "arc_x_early", "arc_xn_peak", "arc_x_end", "cap_full", "reference_full")
 
+# CLOCK PULSE
+PULSE_AXIS = "related_pin_transition"
+PULSE_VECTORS = ((1, 1), (1, 0), (0, 1), (0, 0))  # A and B, with A_N and B_N their complements
+PULSE_HIGH_LIMIT = 0.9  # share of VDD that the evaluated rail must reach
+PULSE_DELAY = 0.1  # ns, CLK rises after the operating point
+PULSE_SETTLE = 0.5  # ns, after the fall ramp, while the rails are still watched
+PULSE_WIDEST = 1.0  # ns
+PULSE_TOP = 0.001  # ns, least flat top, because ngspice reads a zero pulse width as the whole run
+PULSE_RESOLUTION = 1.005  # ratio of the bracket ends at which a search stops
+PULSE_STEP_LIMIT = 30
+PULSE_STEP = 0.005  # ns, largest time step
+PULSE_SHORT = 0.7  # share of the Liberty figure that must disturb the cell
+WIDTH_TOLERANCE = 1e-4  # relative, for six printed digits
+
 
 class SecondOpinionError(Exception):
     pass
@@ -40,6 +54,22 @@ class Thresholds:
     slew_low: float
     slew_high: float
     slew_derate: float
+
+
+@dataclass
+class PulseLiberty:
+    width_ns: float
+    ramp_ns: float
+    edge_share_ns: float  # width between the input thresholds of a pulse without a flat top
+
+
+@dataclass
+class Trial:
+    phase: int  # 0 in the search, 1 at the short width
+    vector: int
+    width_ns: float
+    x_peak: float
+    x_n_peak: float
 
 
 @dataclass
@@ -174,12 +204,16 @@ def _axis(group, key):
     return _array(group, key).ravel()
 
 
-def table_value(library, table, slew, load):
+def _template(library, table):
     template_name = _text(table.args[0]) if table.args else ""
     templates = library.get_groups("lu_table_template", template_name)
     if len(templates) != 1:
         raise SecondOpinionError(f"{table.group_name}: template {template_name or 'missing'} is not defined once")
-    template = templates[0]
+    return template_name, templates[0]
+
+
+def table_value(library, table, slew, load):
+    template_name, template = _template(library, table)
     variables = (_text(template.get("variable_1", "")), _text(template.get("variable_2", "")))
     if variables == (SLEW_AXIS, LOAD_AXIS):
         points = (slew, load)
@@ -267,6 +301,49 @@ def liberty_figures(library, cell, slew_ns, load_pf, output="X", related="A", ed
     )
 
 
+def pulse_constraint(library, cell, pin, transition, constraint="rise_constraint"):
+    pins = cell.get_groups("pin", pin)
+    if len(pins) != 1:
+        raise SecondOpinionError(f"pin {pin} is defined {len(pins)} times")
+    groups = [timing for timing in pins[0].get_groups("timing")
+              if _text(timing.get("timing_type", "")) == "min_pulse_width"]
+    if len(groups) != 1:
+        raise SecondOpinionError(f"pin {pin}: {len(groups)} min_pulse_width groups")
+    tables = groups[0].get_groups(constraint)
+    if len(tables) != 1:
+        raise SecondOpinionError(f"pin {pin}: {constraint} appears {len(tables)} times in min_pulse_width")
+    table = tables[0]
+
+    template_name, template = _template(library, table)
+    variable = _text(template.get("variable_1", ""))
+    if variable != PULSE_AXIS or "variable_2" in template:
+        raise SecondOpinionError(f"{constraint}: template {template_name} is not a table of {PULSE_AXIS} alone")
+    axis = _axis(table, "index_1")
+    if axis is None:
+        axis = _axis(template, "index_1")
+    if axis is None:
+        raise SecondOpinionError(f"{constraint}: no index_1 in the table or its template")
+    if "values" not in table:
+        raise SecondOpinionError(f"{constraint}: no values")
+    values = _array(table, "values").ravel()
+    if len(values) != len(axis):
+        raise SecondOpinionError(f"{constraint}: {len(values)} values, axis has {len(axis)}")
+
+    value = float(values[grid_index(axis, transition, PULSE_AXIS)])
+    if not value > 0:
+        raise SecondOpinionError(f"{constraint} of pin {pin} is {value}")
+    return value
+
+
+def pulse_liberty(library, cell, transition_ns, pin="CLK"):
+    time_scale, _ = units(library)
+    width = pulse_constraint(library, cell, pin, transition_ns / time_scale) * time_scale
+    ramp = ramp_ns(transition_ns, thresholds(library))
+    rise = _number(library, "input_threshold_pct_rise") / 100
+    fall = _number(library, "input_threshold_pct_fall") / 100
+    return PulseLiberty(width_ns=width, ramp_ns=ramp, edge_share_ns=ramp * (2 - rise - fall))
+
+
 # DECK
 
 def ramp_ns(slew_ns, limits):
@@ -301,11 +378,46 @@ def write_deck(template_path, deck_path, header, netlist, vdd, slew_ns, load_pf,
     return values
 
 
+def narrowest_ns(liberty):
+    return liberty.edge_share_ns + PULSE_TOP
+
+
+def write_pulse_deck(template_path, deck_path, header, netlist, vdd, liberty, load_pf):
+    values = {
+        "header": header,
+        "netlist": netlist,
+        "vdd": f"{vdd:g}",
+        "delay": f"{PULSE_DELAY:.9g}",
+        "ramp": f"{liberty.ramp_ns:.9g}",
+        "edge_share": f"{liberty.edge_share_ns * 1e-9:.9g}",
+        "settle": f"{PULSE_SETTLE:.9g}",
+        "step_max": f"{PULSE_STEP:.9g}",
+        "load_farad": f"{load_pf * 1e-12:.9g}",
+        "a_levels": " ".join(str(a) for a, _ in PULSE_VECTORS),
+        "b_levels": " ".join(str(b) for _, b in PULSE_VECTORS),
+        "x_rises": " ".join(str(int(x_rises(vector))) for vector in range(len(PULSE_VECTORS))),
+        "vector_count": str(len(PULSE_VECTORS)),
+        "widest": f"{PULSE_WIDEST * 1e-9:.9g}",
+        "narrowest": f"{narrowest_ns(liberty) * 1e-9:.9g}",
+        "short_width": f"{PULSE_SHORT * liberty.width_ns * 1e-9:.9g}",
+        "resolution": f"{PULSE_RESOLUTION:.9g}",
+        "step_limit": str(PULSE_STEP_LIMIT),
+        "high_level": f"{PULSE_HIGH_LIMIT * vdd:.9g}",
+        "low_level": f"{LEVEL_LIMIT * vdd:.9g}",
+    }
+    try:
+        text = Template(Path(template_path).read_text()).substitute(values)
+    except (OSError, KeyError, ValueError) as error:
+        raise SecondOpinionError(f"cannot fill deck template {template_path}: {error}") from error
+    Path(deck_path).write_text(text)
+    return values
+
+
 def run_ngspice(deck_path, folder):
     folder = Path(folder)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    log_path = folder / "second_opinion.log"
+    log_path = folder / f"{Path(deck_path).stem}.log"
     with open(log_path, "w") as log:
         try:
             result = subprocess.run(
@@ -325,10 +437,14 @@ def run_ngspice(deck_path, folder):
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def read_measures(text, names=MEASURES):
+def _check_errors(text):
     errors = [line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")]
     if errors:
         raise SecondOpinionError(f"ngspice reported: {errors[0]}")
+
+
+def read_measures(text, names=MEASURES):
+    _check_errors(text)
     measures = {}
     for name in names:
         pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -366,6 +482,88 @@ def simulated_figures(measures, vdd):
     }
 
 
+def read_trials(text):
+    _check_errors(text)
+    trials = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "pulse_trial":
+            continue
+        try:
+            if len(words) != 6:
+                raise ValueError
+            phase, vector = int(words[1]), int(words[2])
+            width, x_peak, x_n_peak = (float(word) for word in words[3:])
+        except ValueError as error:
+            raise SecondOpinionError(f"pulse trial reads {line.strip()}") from error
+        if phase not in (0, 1) or not 0 <= vector < len(PULSE_VECTORS):
+            raise SecondOpinionError(f"pulse trial reads {line.strip()}")
+        if not all(math.isfinite(value) for value in (width, x_peak, x_n_peak)) or not width > 0:
+            raise SecondOpinionError(f"pulse trial reads {line.strip()}")
+        trials.append(Trial(phase, vector, width * 1e9, x_peak, x_n_peak))
+    if not any(line.strip() == "pulse_done" for line in text.splitlines()):
+        raise SecondOpinionError("the pulse search did not finish")
+    return trials
+
+
+def x_rises(vector):
+    a, b = PULSE_VECTORS[vector]
+    return bool(a and b)
+
+
+def trial_works(trial, vdd):
+    if x_rises(trial.vector):
+        rising, other = trial.x_peak, trial.x_n_peak
+    else:
+        rising, other = trial.x_n_peak, trial.x_peak
+    return rising >= PULSE_HIGH_LIMIT * vdd and other <= LEVEL_LIMIT * vdd
+
+
+def vector_threshold(trials, vdd, narrowest_ns):
+    working = [trial.width_ns for trial in trials if trial_works(trial, vdd)]
+    failing = [trial.width_ns for trial in trials if not trial_works(trial, vdd)]
+    if not working:
+        raise SecondOpinionError(f"even a {max(failing):.4g} ns pulse fails")
+    least = min(working)
+    if failing:
+        greatest = max(failing)
+        if greatest >= least:
+            raise SecondOpinionError(f"a {greatest:.4g} ns pulse fails above a working {least:.4g} ns pulse")
+        if least > greatest * (PULSE_RESOLUTION + WIDTH_TOLERANCE):
+            raise SecondOpinionError(f"the search stopped between {greatest:.4g} and {least:.4g} ns")
+    elif abs(least - narrowest_ns) > WIDTH_TOLERANCE * narrowest_ns:
+        raise SecondOpinionError(f"no pulse failed, and the narrowest, {narrowest_ns:.4g} ns, was not tried")
+    return least
+
+
+def pulse_figures(trials, vdd, liberty):
+    thresholds, short = [], []
+    for vector in range(len(PULSE_VECTORS)):
+        searched = [trial for trial in trials if trial.phase == 0 and trial.vector == vector]
+        if not searched:
+            raise SecondOpinionError(f"no pulse trials for vector {vector}")
+        try:
+            thresholds.append(vector_threshold(searched, vdd, narrowest_ns(liberty)))
+        except SecondOpinionError as error:
+            raise SecondOpinionError(f"vector A={PULSE_VECTORS[vector][0]} B={PULSE_VECTORS[vector][1]}: {error}") from error
+
+        found = [trial for trial in trials if trial.phase == 1 and trial.vector == vector]
+        expected = PULSE_SHORT * liberty.width_ns
+        if len(found) != 1 or abs(found[0].width_ns - expected) > WIDTH_TOLERANCE * expected:
+            raise SecondOpinionError(f"vector {vector} has no single trial at the short width {expected:.4g} ns")
+        short += found
+
+    widest = max(thresholds)
+    figures = [
+        ("pulse_high_ps", widest * 1e3),
+        ("pulse_high_lib_ps", liberty.width_ns * 1e3),
+        ("pulse_high_ratio", liberty.width_ns / widest),
+        ("pulse_high_short_ps", PULSE_SHORT * liberty.width_ns * 1e3),
+        ("pulse_high_short_works", int(all(trial_works(trial, vdd) for trial in short))),
+    ]
+    return thresholds, figures
+
+
 def report(liberty, simulated):
     for name, value in (("delay_ns", simulated["delay_ns"]), ("slew_ns", simulated["slew_ns"]),
                         ("capacitance_pf", simulated["capacitance_pf"])):
@@ -396,14 +594,18 @@ def _environment(name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ondrip.second_opinion",
-                                     description="Compare one input arc and one pin capacitance with ngspice.")
+                                     description="Compare one input arc, one pin capacitance and the least CLK high pulse with ngspice.")
     parser.add_argument("--config", type=Path, default=Path("signoff/ondrip.toml"))
     parser.add_argument("--cell", default="sabl_and2_1")
     parser.add_argument("--deck", type=Path)
     parser.add_argument("--slew-ns", type=float, default=0.0531329)
     parser.add_argument("--load-pf", type=float, default=0.00340849)
+    parser.add_argument("--pulse-deck", type=Path)
+    parser.add_argument("--pulse-transition-ns", type=float, default=0.01)
+    parser.add_argument("--pulse-load-pf", type=float, default=0.0005)
     arguments = parser.parse_args(argv)
     template = arguments.deck or Path("benches") / f"second_opinion_{arguments.cell}.sp"
+    pulse_template = arguments.pulse_deck or Path("benches") / f"second_opinion_pulse_{arguments.cell}.sp"
 
     try:
         corner = _environment("SIGNOFF_CORNER")
@@ -417,16 +619,25 @@ def main(argv=None):
         path, library, cell = find_cell(paths, arguments.cell)
         check_corner(library, vdd, temperature)
         liberty = liberty_figures(library, cell, arguments.slew_ns, arguments.load_pf)
+        pulse = pulse_liberty(library, cell, arguments.pulse_transition_ns)
 
         deck = folder / "second_opinion.sp"
         write_deck(template, deck, header, netlist, vdd, arguments.slew_ns, arguments.load_pf, liberty.thresholds)
         measures = read_measures(run_ngspice(deck, folder))
         figures = report(liberty, simulated_figures(measures, vdd))
+
+        pulse_deck = folder / "second_opinion_pulse.sp"
+        write_pulse_deck(pulse_template, pulse_deck, header, netlist, vdd, pulse, arguments.pulse_load_pf)
+        thresholds, pulse_report = pulse_figures(read_trials(run_ngspice(pulse_deck, folder)), vdd, pulse)
+        figures += pulse_report
     except SecondOpinionError as error:
         sys.stderr.write(f"second opinion: FAIL, {error}\n")
         return 1
 
     print(f"# {arguments.cell} at {corner} against {path}, slew {arguments.slew_ns:g} ns, load {arguments.load_pf:g} pF")
+    print(f"# least CLK high pulse at {arguments.pulse_transition_ns:g} ns, load {arguments.pulse_load_pf:g} pF, "
+          "by vector (A, B): " + ", ".join(f"({a}, {b}) {width * 1e3:.1f} ps"
+                                           for (a, b), width in zip(PULSE_VECTORS, thresholds)))
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

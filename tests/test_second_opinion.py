@@ -7,6 +7,8 @@ from ondrip.second_opinion import SecondOpinionError
 
 CASES = Path(__file__).parent / "cases" / "second_opinion"
 DECK = Path(__file__).parent.parent / "benches" / "second_opinion_sabl_and2_1.sp"
+PULSE_DECK = Path(__file__).parent.parent / "benches" / "second_opinion_pulse_sabl_and2_1.sp"
+TT_PULSE = second_opinion.PulseLiberty(width_ns=0.1508843947, ramp_ns=0.01 / 0.6, edge_share_ns=0.01 / 0.6)
 
 
 def small(name="small.lib"):
@@ -300,16 +302,235 @@ def test_deck_filled(tmp_path):
     assert text.splitlines()[0].startswith("second opinion")
 
 
+# CLOCK PULSE IN THE LIBERTY
+
+@pytest.mark.parametrize("transition, width", [(0.01, 0.150884), (0.5, 0.83), (1.5, 2.5)])
+def test_pulse_constraint_at_grid_points(transition, width):
+    library, cell = small()
+    assert second_opinion.pulse_constraint(library, cell, "CLK", transition) == pytest.approx(width)
+
+
+@pytest.mark.parametrize("transition", [0.01 * (1 + 2e-5), 0.02, 1.0, 0.0])
+def test_pulse_constraint_off_grid_fails(transition):
+    library, cell = small()
+    with pytest.raises(SecondOpinionError, match="not a point"):
+        second_opinion.pulse_constraint(library, cell, "CLK", transition)
+
+
+def test_rise_constraint_taken_where_it_is_less():
+    library, cell = small()
+    assert second_opinion.pulse_constraint(library, cell, "CLK", 0.01) == pytest.approx(0.150884)
+    assert second_opinion.pulse_constraint(library, cell, "CLK", 0.01, "fall_constraint") == pytest.approx(0.43)
+
+
+def test_rise_constraint_taken_where_it_is_greater(tmp_path):
+    library, cell = edited(tmp_path, 'values ("0.150884, 0.83, 2.5"); }', 'values ("0.45, 0.90, 2.7"); }')
+    assert second_opinion.pulse_constraint(library, cell, "CLK", 0.01) == pytest.approx(0.45)
+
+
+def test_pulse_liberty_in_ns():
+    library, cell = small()
+    pulse = second_opinion.pulse_liberty(library, cell, 0.01)
+    assert pulse.width_ns == pytest.approx(0.150884)
+    assert pulse.ramp_ns == pytest.approx(0.01 / 0.6)
+    assert pulse.edge_share_ns == pytest.approx(0.01 / 0.6)
+
+
+def test_pulse_thresholds_move_the_edge_share(tmp_path):
+    library, cell = edited(tmp_path, "input_threshold_pct_fall : 50;", "input_threshold_pct_fall : 30;")
+    assert second_opinion.pulse_liberty(library, cell, 0.01).edge_share_ns == pytest.approx(1.2 * 0.01 / 0.6)
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ('timing_type : "min_pulse_width"', 'timing_type : "setup_rising"', "0 min_pulse_width"),
+    ('rise_constraint ("constraint_3")', 'fall_constraint ("constraint_3")', "rise_constraint appears 0 times"),
+    ('variable_1 : "related_pin_transition"', 'variable_1 : "constrained_pin_transition"', "related_pin_transition alone"),
+    ('values ("0.150884, 0.83, 2.5")', 'values ("0.150884, 0.83")', "2 values"),
+    ('values ("0.150884, 0.83, 2.5")', 'values ("0.150884, short, 2.5")', "numbers"),
+    ('values ("0.150884, 0.83, 2.5")', 'values ("0, 0.83, 2.5")', "is 0"),
+    ("input_threshold_pct_fall : 50;", "", "input_threshold_pct_fall"),
+])
+def test_broken_pulse_group_fails(tmp_path, old, new, match):
+    library, cell = edited(tmp_path, old, new)
+    with pytest.raises(SecondOpinionError, match=match):
+        second_opinion.pulse_liberty(library, cell, 0.01)
+
+
+def test_library_without_clock_pulse_fails():
+    library, cell = small("template_axes.lib")
+    with pytest.raises(SecondOpinionError, match="pin CLK is defined 0 times"):
+        second_opinion.pulse_constraint(library, cell, "CLK", 0.01)
+
+
+# CLOCK PULSE TRIALS
+
+def trial(vector, width, x_peak, x_n_peak, phase=0):
+    return second_opinion.Trial(phase, vector, width, x_peak, x_n_peak)
+
+
+def trial_peaks(vector, rising, other):
+    return (rising, other) if second_opinion.x_rises(vector) else (other, rising)
+
+
+def search(vector, threshold):
+    works, fails = trial_peaks(vector, 1.8, 0.01), (0.01, 0.01)
+    return [trial(vector, 1.0, *works), trial(vector, 0.0177, *fails),
+            trial(vector, threshold / 1.004, *fails), trial(vector, threshold, *works)]
+
+
+def short(vector, works):
+    peaks = trial_peaks(vector, 1.8, 0.01) if works else (0.01, 0.01)
+    return [trial(vector, 0.7 * TT_PULSE.width_ns, *peaks, phase=1)]
+
+
+@pytest.mark.parametrize("vector", range(4))
+@pytest.mark.parametrize("rising, other, works", [
+    (1.621, 0.179, True),
+    (1.619, 0.179, False),
+    (1.621, 0.181, False),
+    (1.8, 0.0, True),
+])
+def test_trial_judged_at_both_limits(vector, rising, other, works):
+    assert second_opinion.trial_works(trial(vector, 0.15, *trial_peaks(vector, rising, other)), 1.8) is works
+
+
+def test_trial_judged_on_the_rail_that_the_vector_raises():
+    assert second_opinion.trial_works(trial(0, 0.15, 1.8, 0.0), 1.8)
+    assert not second_opinion.trial_works(trial(0, 0.15, 0.0, 1.8), 1.8)
+    assert second_opinion.trial_works(trial(3, 0.15, 0.0, 1.8), 1.8)
+    assert not second_opinion.trial_works(trial(3, 0.15, 1.8, 0.0), 1.8)
+
+
+@pytest.mark.parametrize("order", [list, lambda trials: list(reversed(trials))])
+def test_threshold_is_least_working_width(order):
+    trials = order(search(0, 0.145) + [trial(0, 0.16, 1.8, 0.0), trial(0, 0.12, 0.5, 0.0)])
+    assert second_opinion.vector_threshold(trials, 1.8, 0.0177) == pytest.approx(0.145)
+
+
+def test_threshold_at_narrowest_pulse():
+    trials = [trial(0, 1.0, 1.8, 0.0), trial(0, 0.0177, 1.8, 0.0)]
+    assert second_opinion.vector_threshold(trials, 1.8, 0.0177) == pytest.approx(0.0177)
+    with pytest.raises(SecondOpinionError, match="narrowest"):
+        second_opinion.vector_threshold(trials, 1.8, 0.0166)
+
+
+@pytest.mark.parametrize("trials, match", [
+    ([trial(0, 1.0, 0.5, 0.0), trial(0, 0.0177, 0.0, 0.0)], "even a 1 ns pulse fails"),
+    ([trial(0, 1.0, 1.8, 0.0), trial(0, 0.2, 0.5, 0.0), trial(0, 0.15, 1.8, 0.0)], "fails above"),
+    ([trial(0, 1.0, 1.8, 0.0), trial(0, 0.14, 0.5, 0.0), trial(0, 0.15, 1.8, 0.0)], "stopped between"),
+])
+def test_bad_search_fails(trials, match):
+    with pytest.raises(SecondOpinionError, match=match):
+        second_opinion.vector_threshold(trials, 1.8, 0.0177)
+
+
+@pytest.mark.parametrize("thresholds, widest", [
+    ((0.145, 0.094, 0.120, 0.092), 0.145),
+    ((0.092, 0.094, 0.120, 0.145), 0.145),
+    ((0.092, 0.160, 0.120, 0.145), 0.160),
+])
+def test_widest_threshold_over_vectors(thresholds, widest):
+    trials = [each for vector, width in enumerate(thresholds) for each in search(vector, width) + short(vector, False)]
+    found, figures = second_opinion.pulse_figures(trials, 1.8, TT_PULSE)
+    assert found == pytest.approx(list(thresholds))
+    figures = dict(figures)
+    assert figures["pulse_high_ps"] == pytest.approx(widest * 1e3)
+    assert figures["pulse_high_ratio"] == pytest.approx(TT_PULSE.width_ns / widest)
+
+
+@pytest.mark.parametrize("working, expected", [((True, True, True, True), 1), ((True, False, True, True), 0),
+                                               ((False, True, True, True), 0), ((False,) * 4, 0)])
+def test_short_pulse_works_only_if_every_vector_evaluates(working, expected):
+    trials = [each for vector, works in enumerate(working) for each in search(vector, 0.1) + short(vector, works)]
+    assert dict(second_opinion.pulse_figures(trials, 1.8, TT_PULSE)[1])["pulse_high_short_works"] == expected
+
+
+def test_missing_vector_or_short_trial_fails():
+    trials = [each for vector in range(4) for each in search(vector, 0.1) + short(vector, False)]
+    with pytest.raises(SecondOpinionError, match="no pulse trials for vector 2"):
+        second_opinion.pulse_figures([each for each in trials if each.vector != 2 or each.phase], 1.8, TT_PULSE)
+    with pytest.raises(SecondOpinionError, match="short width"):
+        second_opinion.pulse_figures([each for each in trials if each.vector != 1 or not each.phase], 1.8, TT_PULSE)
+    with pytest.raises(SecondOpinionError, match="short width"):
+        second_opinion.pulse_figures(trials + short(3, False), 1.8, TT_PULSE)
+
+
+def test_pulse_run_read():
+    trials = second_opinion.read_trials((CASES / "pulse_tt.out").read_text())
+    thresholds, figures = second_opinion.pulse_figures(trials, 1.8, TT_PULSE)
+    assert thresholds == pytest.approx([0.144956, 0.0939598, 0.120443, 0.0924901])
+    figures = dict(figures)
+    assert figures["pulse_high_ratio"] == pytest.approx(0.1508843947 / 0.144956)
+    assert figures["pulse_high_short_works"] == 0
+
+
+@pytest.mark.parametrize("new, match", [
+    ("pulse_trial 0 0 1.44956E-10 1.6x2171 0.0120432", "reads"),
+    ("pulse_trial 0 0 1.44956E-10 nan 0.0120432", "reads"),
+    ("pulse_trial 0 0 1.44956E-10 inf 0.0120432", "reads"),
+    ("pulse_trial 0 0 1.44956E-10 1.62171", "reads"),
+    ("pulse_trial 0 0 1.44956E-10 1.62171 0.0120432 0.0120432", "reads"),
+    ("pulse_trial 0 4 1.44956E-10 1.62171 0.0120432", "reads"),
+    ("pulse_trial 2 0 1.44956E-10 1.62171 0.0120432", "reads"),
+    ("pulse_trial 0.5 0 1.44956E-10 1.62171 0.0120432", "reads"),
+    ("pulse_trial 0 0 -1.44956E-10 1.62171 0.0120432", "reads"),
+    ("pulse_trial 0 0 1.44956E-10 1.62171 0.0120432\nError: measure x_peak failed", "ngspice reported"),
+])
+def test_garbled_pulse_output_fails(new, match):
+    text = (CASES / "pulse_tt.out").read_text()
+    old = "pulse_trial 0 0 1.44956E-10 1.62171 0.0120432"
+    assert old in text
+    with pytest.raises(SecondOpinionError, match=match):
+        second_opinion.read_trials(text.replace(old, new, 1))
+
+
+def test_cut_pulse_output_fails():
+    lines = (CASES / "pulse_tt.out").read_text().splitlines()
+    with pytest.raises(SecondOpinionError, match="did not finish"):
+        second_opinion.read_trials("\n".join(lines[:len(lines) // 2]))
+    with pytest.raises(SecondOpinionError, match="did not finish"):
+        second_opinion.read_trials("")
+    with pytest.raises(SecondOpinionError, match="did not finish"):
+        second_opinion.read_trials("\n".join(line for line in lines if line != "pulse_done"))
+
+
+def test_lost_trial_fails():
+    lines = (CASES / "pulse_tt.out").read_text().splitlines()
+    text = "\n".join(line for line in lines if not line.startswith("pulse_trial 0 2 1.1997E-10"))
+    with pytest.raises(SecondOpinionError, match="stopped between"):
+        second_opinion.pulse_figures(second_opinion.read_trials(text), 1.8, TT_PULSE)
+
+
+def test_pulse_deck_filled(tmp_path):
+    deck = tmp_path / "pulse.sp"
+    second_opinion.write_pulse_deck(PULSE_DECK, deck, "h.spice", "n.spice", 1.8, TT_PULSE, 0.0005)
+    text = deck.read_text()
+    assert "${" not in text and "$&width" in text and "$$&width" not in text
+    assert "compose a_levels values 1 1 0 0" in text
+    assert "compose b_levels values 1 0 1 0" in text
+    assert "compose x_rises values 1 0 0 0" in text
+    assert f"let width = {0.7 * 0.1508843947e-9:.9g}" in text
+    assert "rising_peak ge 1.62" in text and "other_peak le 0.18" in text
+    assert "Cx x 0 5e-16" in text and "Cx_n x_n 0 5e-16" in text
+    assert text.splitlines()[0].startswith("second opinion")
+
+
 # COMMAND LINE
 
-def run_main(monkeypatch, tmp_path, log, corner="tt", vdd="1.8", temp="25"):
+def run_main(monkeypatch, tmp_path, log, corner="tt", vdd="1.8", temp="25", pulse_log="pulse_tt.out",
+             config="corners.toml"):
     monkeypatch.chdir(CASES)
     for name, value in {"SIGNOFF_CORNER": corner, "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp,
                         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
                         "SIGNOFF_NETLIST": "cells.spice"}.items():
         monkeypatch.setenv(name, value)
-    monkeypatch.setattr(second_opinion, "run_ngspice", lambda deck, folder: (CASES / log).read_text())
-    return second_opinion.main(["--config", "corners.toml", "--deck", str(DECK), "--slew-ns", "0.05", "--load-pf", "0.004"])
+
+    def run_ngspice(deck, folder):
+        return (CASES / (pulse_log if "pulse" in Path(deck).name else log)).read_text()
+
+    monkeypatch.setattr(second_opinion, "run_ngspice", run_ngspice)
+    return second_opinion.main(["--config", str(config), "--deck", str(DECK), "--pulse-deck", str(PULSE_DECK),
+                                "--slew-ns", "0.05", "--load-pf", "0.004"])
 
 
 def test_command_prints_ratios(monkeypatch, tmp_path, capsys):
@@ -319,7 +540,12 @@ def test_command_prints_ratios(monkeypatch, tmp_path, capsys):
     assert float(printed["a_x_delay_ratio"]) == pytest.approx(211 / 220.8033, rel=1e-5)
     assert float(printed["a_x_slew_ratio"]) == pytest.approx(71 / 69.35991, rel=1e-5)
     assert float(printed["a_cap_ratio"]) == pytest.approx(1.4 / float(printed["a_cap_ff"]), rel=1e-5)
+    assert float(printed["pulse_high_ps"]) == pytest.approx(144.956, rel=1e-5)
+    assert float(printed["pulse_high_lib_ps"]) == pytest.approx(150.884, rel=1e-5)
+    assert float(printed["pulse_high_ratio"]) == pytest.approx(150.884 / 144.956, rel=1e-5)
+    assert printed["pulse_high_short_works"] == "0"
     assert (tmp_path / "second_opinion.sp").exists()
+    assert (tmp_path / "second_opinion_pulse.sp").exists()
 
 
 def test_command_fails_on_failed_measure(monkeypatch, tmp_path, capsys):
@@ -330,6 +556,32 @@ def test_command_fails_on_failed_measure(monkeypatch, tmp_path, capsys):
 def test_command_fails_on_wrong_corner_library(monkeypatch, tmp_path, capsys):
     assert run_main(monkeypatch, tmp_path, "run_ss.out", corner="ss", vdd="1.6", temp="100") == 1
     assert "nom_voltage" in capsys.readouterr().err
+
+
+def pulse_config(tmp_path, old, new):
+    text = (CASES / "small.lib").read_text()
+    assert old in text
+    (tmp_path / "small.lib").write_text(text.replace(old, new))
+    config = tmp_path / "pulse.toml"
+    config.write_text(f'[[corner]]\nname = "tt"\nlib = ["{tmp_path / "small.lib"}"]\n')
+    return config
+
+
+def test_command_fails_without_pulse_group(monkeypatch, tmp_path, capsys):
+    config = pulse_config(tmp_path, 'timing_type : "min_pulse_width"', 'timing_type : "hold_rising"')
+    assert run_main(monkeypatch, tmp_path, "run_tt.out", config=config) == 1
+    assert "min_pulse_width" in capsys.readouterr().err
+
+
+def test_command_fails_off_the_pulse_grid(monkeypatch, tmp_path, capsys):
+    config = pulse_config(tmp_path, 'index_1 ("0.01, 0.5, 1.5"); values ("0.150884', 'index_1 ("0.02, 0.5, 1.5"); values ("0.150884')
+    assert run_main(monkeypatch, tmp_path, "run_tt.out", config=config) == 1
+    assert "related_pin_transition 0.01 is not a point" in capsys.readouterr().err
+
+
+def test_command_fails_on_garbled_pulse_output(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, "run_tt.out", pulse_log="run_cut.out") == 1
+    assert "did not finish" in capsys.readouterr().err
 
 
 def test_command_fails_outside_signoff(monkeypatch, tmp_path):

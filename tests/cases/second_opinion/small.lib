@@ -5,6 +5,7 @@ library ("small") {
   nom_voltage : 1.8;
   nom_temperature : 25;
   input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
   slew_lower_threshold_pct_rise : 20;
   slew_upper_threshold_pct_rise : 80;
@@ -15,12 +16,23 @@ library ("small") {
     index_1 ("1, 2, 3");
     index_2 ("1, 2, 3");
   }
+  lu_table_template ("constraint_3") {
+    variable_1 : "related_pin_transition";
+    index_1 ("1, 2, 3");
+  }
   cell ("sabl_and2_1") {
   pin ("A") { direction : "input"; capacitance : 0.0016; rise_capacitance : 0.0014; fall_capacitance : 0.0016; }
   pin ("A_N") { direction : "input"; capacitance : 0.0016; rise_capacitance : 0.0016; fall_capacitance : 0.0014; }
   pin ("B") { direction : "input"; capacitance : 0.0014; rise_capacitance : 0.0014; fall_capacitance : 0.0014; }
   pin ("B_N") { direction : "input"; capacitance : 0.0014; rise_capacitance : 0.0014; fall_capacitance : 0.0014; }
-  pin ("CLK") { direction : "input"; capacitance : 0.002; rise_capacitance : 0.002; fall_capacitance : 0.002; clock : true; }
+  pin ("CLK") {
+    direction : "input"; capacitance : 0.002; rise_capacitance : 0.002; fall_capacitance : 0.002; clock : true;
+    timing () {
+      related_pin : "CLK"; timing_type : "min_pulse_width";
+      fall_constraint ("constraint_3") { index_1 ("0.01, 0.5, 1.5"); values ("0.43, 0.88, 2.6"); }
+      rise_constraint ("constraint_3") { index_1 ("0.01, 0.5, 1.5"); values ("0.150884, 0.83, 2.5"); }
+    }
+  }
   pin ("X") {
     direction : "output"; function : "(CLK&A&B)";
     timing () {
