@@ -29,7 +29,7 @@ First review
      - high
      - The Liberty arcs stop the clock at CLK, the block constraints stop clock propagation at every SABL output, and every rail net is checked after clock tree synthesis and after each resizer step (the plan, sections Characterisation and Block).
      - The rail-net check of the block script, run with a buffer planted on one rail, which must fail.
-     - Open. Comes with the Liberty from the characterisation step and with the routed block.
+     - Partly fixed. The CLK arcs of the Liberty are edge arcs (row 21), so OpenSTA ends the clock at CLK. The rail-net check comes with the routed block.
    * - 3
      - Missing ordered pair. A de Bruijn sequence driven once gives only k² - 1 adjacent pairs. For drp_enc_1 the sequence 0 0 1 1 never has D falling.
      - high
@@ -40,8 +40,8 @@ First review
      - Empty rebuilt check. The build copied its LEF and Liberty over the committed views, so the rebuilt check compared each file with its own copy.
      - high
      - The build writes only under build/. ``make views`` copies the views and CI never runs it, and ``[[rebuilt]]`` covers lef/, lib/ and verilog/ (the plan, section Flow).
-     - The ``[[fault]]`` entry stale_lef, whose patch makes pin A of the committed LEF of sabl_and2_1 taller than the drawn pin, and which must fail the rebuilt check.
-     - Fixed for lef/ and verilog/. The lib/ part comes with the Liberty.
+     - The ``[[fault]]`` entries stale_lef, whose patch makes pin A of the committed LEF of sabl_and2_1 taller than the drawn pin, and stale_lib, whose patch makes one CLK to X delay of the committed tt Liberty 5% faster. Both must fail the rebuilt check.
+     - Fixed for lef/, lib/ and verilog/.
    * - 5
      - Function fault not caught. With the always-on nfet deleted every output is still right (schematic run at tt, NED 2.3% with the device and 3.5% without), so the logic check cannot see the fault.
      - high
@@ -164,3 +164,63 @@ The changes made while sabl_and2_1 was drawn (doc/plan_changes.rst) were given, 
      - Model loading and the transient are budgeted apart, and what is cut past 120 core-minutes is stated before the benches are added.
      - The timing test of the balance bench, split into model load and transient.
      - Open, pending as ``open:balance_budget``.
+
+Characterisation of sabl_and2_1
+-------------------------------
+
+These cases were found while sabl_and2_1 was characterised at tt and ss, by the characteriser's
+own checks, by signoff's arcs check, by a two-cell OpenSTA probe and by the second-opinion
+bench. The changes they brought are in the changes to the plan (Liberty of the SABL cells).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 17 15
+
+   * - \#
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 21
+     - The clock runs through combinational CLK arcs. In a two-cell chain at tt with such arcs, OpenSTA started the path to the second cell's X at the clock source and counted 0.30 ns of cell delay as clock network delay, so the rails are clock nets to every tool that follows the timer.
+     - high
+     - The CLK arcs are edge arcs, ``rising_edge`` for evaluation and ``falling_edge`` for precharge. signoff 1.6c re-simulates both, and OpenSTA then lists CLK as a register clock pin, launches X as data and times the evaluation wave to a falling-edge capture.
+     - signoff's arcs and liberty checks at tt and ss, and the Liberty test of the arc kinds.
+     - Fixed in the Liberty. The block step shows what clock tree synthesis does with it.
+   * - 22
+     - An evaluated sense amplifier has two DC solutions, because the always-on nfet gives both sides a path to W. An operating point at ss with A_N, B_N and CLK high found the metastable one and gave 11.2 uW of leakage against 15.78 pW after a real evaluation.
+     - high
+     - Every leakage state is reached by a transient from the precharged state and read 10 ns after the clock edge, at a gmin of 1e-15.
+     - signoff's leakage items at tt and ss.
+     - Fixed.
+   * - 23
+     - ngspice in batch mode exits with status 0 when a requested vector does not exist, and only prints a warning, so a missing waveform would reach the measurement unseen.
+     - medium
+     - The SPICE runner fails on such warnings and on a time step that is too small, as well as on errors.
+     - The SPICE runner test with a missing vector.
+     - Fixed.
+   * - 24
+     - An input that rises while CLK is high draws 1.39 to 1.42 fF at tt, because the inner nodes discharge behind it, while the Liberty states 0.91 to 1.06 fF taken with CLK low. In a domino cascade the driving cell's delay is computed with up to 0.4 fF too little load.
+     - medium
+     - None yet. The Liberty keeps the figure with CLK low, as the kit states pin capacitance and as signoff measures it, and the figure with CLK high stays in the characterisation output.
+     - The capacitance row of the second-opinion bench, which measures with CLK low.
+     - Open. To be settled with the block, where routed loads show how much it matters.
+   * - 25
+     - The least CLK high pulse depends on the load. At tt it was 145 ps at 0.5 fF, 184 ps at 3.4 fF and 462 ps at 23 fF, and a pulse width in Liberty has no load axis.
+     - medium
+     - The pulse widths are taken at 3.4 fF, just above the stated load of one input pin and a short wire. A heavier load needs a wider pulse than the Liberty states.
+     - The pulse rows of the second-opinion bench at 3.4 fF.
+     - Partly fixed. The limit for heavier loads is stated, not checked.
+   * - 26
+     - At 0.5 and 1.5 ns slew every pulse trial works, so the Liberty gives the ramp itself (0.833 and 2.5 ns) and not a measured threshold. The low pulse is not compared with a second simulation at all.
+     - low
+     - None. A pulse shorter than its own ramp never reaches the supply, which is also how the kit's registers state it.
+     - The trial series of the characteriser.
+     - Open, stated here.
+   * - 27
+     - Characterisation takes about 100 s at tt and 90 s at ss per cell on one core each, against the plan's 60 s per cell and corner, so ten cells would need about 32 of the 20 core-minutes set aside.
+     - medium
+     - None yet. The budget is recorded, and fewer trials or a coarser time step are the first things to try.
+     - The two-core CI run of each landing that adds a cell.
+     - Open, pending as ``open:characterisation_budget``.

@@ -93,7 +93,8 @@ that group is missing or when 0.01 ns is not a point of its axis.
 Each trial starts from the operating point with CLK low and one legal vector of A, A_N, B and
 B_N applied, and CLK then makes a single high pulse. Both edges are straight ramps of
 0.01 / 0.6 ns, and the width is taken between the input thresholds that the Liberty states
-(50%). X and X_N carry 0.5 fF each. A trial works when the rail that the vector raises reaches
+(50%). X and X_N carry 3.4 fF each, the load at which the characteriser takes its pulse
+widths. A trial works when the rail that the vector raises reaches
 90% of VDD and the other rail stays below 10% of VDD, from the rising edge of CLK until 0.5 ns
 after its falling edge. For each of the four vectors, a loop in the ngspice control language
 tries a 1 ns pulse and the narrowest one (a 1 ps flat top), and then bisects on a log scale
@@ -109,8 +110,9 @@ Liberty figure and requires at least one of them to fail, because a sign-off too
 shorter pulse as a violation. The figure is at most 1.25 times the least pulse, so 0.7 times
 the figure is at most 0.875 times the least pulse of the slowest vector.
 
-These figures come from ``signoff run signoff/ondrip.toml --only spec -v`` on the netlist
-extracted from the layout and on the Liberty files that ``make cells`` writes at f54b9e8.
+These figures come from the bench's own log (command.log) in ``signoff run
+signoff/ondrip.toml -v`` on the netlist extracted from the layout and on the Liberty files that
+``make characterise`` wrote with the pulse load at 3.4 fF.
 
 .. list-table::
    :header-rows: 1
@@ -119,32 +121,31 @@ extracted from the layout and on the Liberty files that ``make cells`` writes at
      - tt
      - ss
    * - least pulse, A and B high (X rises)
-     - 145.0 ps
-     - 264.9 ps
+     - 183.6 ps
+     - 325.2 ps
    * - least pulse, A high and B low
-     - 94.0 ps
-     - 165.7 ps
+     - 121.4 ps
+     - 209.1 ps
    * - least pulse, A low and B high
-     - 120.4 ps
-     - 216.7 ps
+     - 153.2 ps
+     - 267.0 ps
    * - least pulse, A and B low
-     - 92.5 ps
-     - 163.2 ps
+     - 119.5 ps
+     - 204.2 ps
    * - Liberty rise_constraint
-     - 150.9 ps
-     - 278.8 ps
+     - 184.4 ps
+     - 344.3 ps
    * - pulse_high_ratio
-     - 1.041
-     - 1.052
+     - 1.004
+     - 1.059
    * - every vector works at 0.7 times the Liberty figure
      - no
      - no
 
-The Liberty figures sit on the characteriser's trial grid. The next narrower trial, which
-failed, was 124.0 ps at tt and 226.4 ps at ss, and both bisected figures lie between the two.
 The deck runs 52 transients and adds about 3 s to each corner.
 
-These checks of the method were run at tt. The load rows use the bench's ``--pulse-load-pf``
+These checks of the method were run at tt with 0.5 fF on each rail, before the pulse load
+moved to 3.4 fF. The load rows use the bench's ``--pulse-load-pf``
 option, and the row with an earlier evaluation used a separate deck with a PWL clock, stepping
 the width by 1 ps.
 
@@ -167,10 +168,11 @@ the width by 1 ps.
      - 461.8 ps
 
 Starting from the operating point thus reads about 1.5% wider than starting after a real
-evaluation. The load moves the figure far more. The Liberty constraint has no load axis and is
-taken at 0.5 fF, so it holds only for a cell that drives almost nothing.
+evaluation. The load moves the figure far more. The Liberty constraint has no load axis, so it
+is taken at 3.4 fF, about one input pin and a short wire. A cell that drives more needs a
+wider pulse than the Liberty states.
 
-The 90% test does not ask the rail to stay up. At the 145.0 ps pulse, X crosses 50% 37 ps
+The 90% test does not ask the rail to stay up. At the 145.0 ps pulse with 0.5 fF, X crosses 50% 37 ps
 after CLK has fallen through 50%, reaches 90% 105 ps after it, and stays above 90% for 11 ps.
 
 Figures

@@ -197,7 +197,7 @@ library ("ondrip__ss_100C_1v60") {
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.2788106667, 0.8333333333, 2.5000000000");
+                    values ("0.3443466667, 0.8333333333, 2.5000000000");
                 }
                 timing_type : "min_pulse_width";
             }

@@ -197,7 +197,7 @@ library ("ondrip__tt_025C_1v80") {
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.1508843947, 0.8333333333, 2.5000000000");
+                    values ("0.1844388267, 0.8333333333, 2.5000000000");
                 }
                 timing_type : "min_pulse_width";
             }

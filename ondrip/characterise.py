@@ -17,6 +17,9 @@ LOADS = (0.0005, 0.00130547, 0.00340849, 0.00889933, 0.0232356, 0.0606665, 0.158
 PULSE_SLEWS = (0.01, 0.5, 1.5)  # ns, as the kit's constraint_3_0_1
 QUIET_SLEW = SLEWS[0]
 QUIET_LOAD = LOADS[0]
+# A wider pulse is needed as the load grows. The stated load is one input pin and a short
+# wire, so pulse widths are taken at the grid point just above it.
+PULSE_LOAD = LOADS[2]
 
 # WAVEFORMS
 # A straight ramp whose 20-80% time is the slew, as the kit's normalized driver waveform.
@@ -256,7 +259,7 @@ def pulse_widths(slew):
 
 def pulse_run(cell, slew, phase, vector, other=None):
     """Trials of shrinking clock pulses; high pulses evaluate one vector, low pulses alternate two."""
-    run = _run(cell, f"pulse_{phase}", slew, QUIET_LOAD, vector)
+    run = _run(cell, f"pulse_{phase}", slew, PULSE_LOAD, vector)
     ramp = run.ramp
     clock = run.sources[cell.clock]
     quick = SLEWS[0] * RAMP

@@ -602,7 +602,7 @@ def main(argv=None):
     parser.add_argument("--load-pf", type=float, default=0.00340849)
     parser.add_argument("--pulse-deck", type=Path)
     parser.add_argument("--pulse-transition-ns", type=float, default=0.01)
-    parser.add_argument("--pulse-load-pf", type=float, default=0.0005)
+    parser.add_argument("--pulse-load-pf", type=float, default=0.00340849)
     arguments = parser.parse_args(argv)
     template = arguments.deck or Path("benches") / f"second_opinion_{arguments.cell}.sp"
     pulse_template = arguments.pulse_deck or Path("benches") / f"second_opinion_pulse_{arguments.cell}.sp"
