@@ -69,6 +69,13 @@ def read_corners(path):
     return corners
 
 
+def read_corner(path, name):
+    corners = read_corners(path)
+    if name not in corners:
+        raise CharacteriseError(f"no corner {name} in {path}")
+    return corners[name]
+
+
 # LOGIC
 
 def _pairs_to(pairs, bits):
@@ -678,10 +685,7 @@ def main(argv=None):
     root = Path(arguments.root)
     try:
         cell = topology.load(arguments.cell, root)
-        corners = read_corners(root / arguments.limits)
-        if arguments.corner not in corners:
-            raise CharacteriseError(f"no corner {arguments.corner} in {arguments.limits}")
-        corner = corners[arguments.corner]
+        corner = read_corner(root / arguments.limits, arguments.corner)
         netlist = Path(arguments.netlist or root / "build" / "extracted" / f"{cell.name}.spice")
         if not netlist.is_file():
             raise CharacteriseError(f"no extracted netlist {netlist}; run the extraction first")

@@ -299,7 +299,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     root = Path(arguments.root)
     try:
-        corner = characterise.read_corners(root / arguments.limits)[arguments.corner]
+        corner = characterise.read_corner(root / arguments.limits, arguments.corner)
         cells = []
         for name in arguments.cells:
             path = root / arguments.results / corner.name / f"{name}.json"
@@ -309,9 +309,6 @@ def main(argv=None):
                 raise LibertyError(f"cannot read characterisation {path}: {error}") from error
             cells.append((topology.load(name, root), result, lef_area(root / "build" / "lef" / f"{name}.lef")))
         text = library_text(corner, cells)
-    except KeyError:
-        print(f"liberty: no corner {arguments.corner}", file=sys.stderr)
-        return 1
     except (LibertyError, characterise.CharacteriseError, topology.TopologyError, OSError) as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1

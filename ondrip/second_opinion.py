@@ -370,6 +370,10 @@ def write_deck(template_path, deck_path, header, netlist, vdd, slew_ns, load_pf,
         "slew_high": f"{vdd * limits.slew_high / 100:.9g}",
         "end_probe": f"{ARRIVAL + ramp + 3.9:.9g}",
     }
+    return fill_template(template_path, deck_path, values)
+
+
+def fill_template(template_path, deck_path, values):
     try:
         text = Template(Path(template_path).read_text()).substitute(values)
     except (OSError, KeyError, ValueError) as error:
@@ -405,12 +409,7 @@ def write_pulse_deck(template_path, deck_path, header, netlist, vdd, liberty, lo
         "high_level": f"{PULSE_HIGH_LIMIT * vdd:.9g}",
         "low_level": f"{LEVEL_LIMIT * vdd:.9g}",
     }
-    try:
-        text = Template(Path(template_path).read_text()).substitute(values)
-    except (OSError, KeyError, ValueError) as error:
-        raise SecondOpinionError(f"cannot fill deck template {template_path}: {error}") from error
-    Path(deck_path).write_text(text)
-    return values
+    return fill_template(template_path, deck_path, values)
 
 
 def run_ngspice(deck_path, folder):

@@ -108,10 +108,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     root = Path(arguments.root)
     try:
-        corners = characterise.read_corners(root / arguments.limits)
-        if arguments.corner not in corners:
-            raise liberty.LibertyError(f"no corner {arguments.corner} in {arguments.limits}")
-        library = liberty.load(root / arguments.libraries / f"{corners[arguments.corner].library}.lib")
+        corner = characterise.read_corner(root / arguments.limits, arguments.corner)
+        library = liberty.load(root / arguments.libraries / f"{corner.library}.lib")
         for name in arguments.cells:
             cell = topology.load(name, root)
             path = write_functional(cell, root / arguments.out / f"{name}.v", specify_lines(cell, library))
