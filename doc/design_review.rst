@@ -201,9 +201,9 @@ bench. The changes they brought are in the changes to the plan (Liberty of the S
      - The SPICE runner test with a missing vector.
      - Fixed.
    * - 24
-     - An input that rises while CLK is high draws 1.39 to 1.42 fF at tt, because the inner nodes discharge behind it, while the Liberty states 0.91 to 1.06 fF taken with CLK low. In a domino cascade the driving cell's delay is computed with up to 0.4 fF too little load.
-     - medium
-     - None yet. The Liberty keeps the figure with CLK low, as the kit states pin capacitance and as signoff measures it, and the figure with CLK high stays in the characterisation output.
+     - An input that rises while CLK is high draws 1.39 to 1.42 fF at tt, because the inner nodes discharge behind it, while the Liberty states 0.91 to 1.06 fF taken with CLK low. In a domino cascade the driving cell's delay is computed with up to 0.4 fF too little load. In the review's probe at ss (a schematic cell driving three receivers and 2 fF of wire) the delay came out 1.9% and the slew 14% short.
+     - low
+     - The Liberty keeps the figure with CLK low, as the kit states pin capacitance and as signoff measures it, and the figure with CLK high stays in the characterisation output. The block's timing may add a late derate on the SABL cells, sized from a chain compared with ngspice.
      - The capacitance row of the second-opinion bench, which measures with CLK low.
      - Open. To be settled with the block, where routed loads show how much it matters.
    * - 25
@@ -224,3 +224,64 @@ bench. The changes they brought are in the changes to the plan (Liberty of the S
      - None yet. The budget is recorded, and fewer trials or a coarser time step are the first things to try.
      - The two-core CI run of each landing that adds a cell.
      - Open, pending as ``open:characterisation_budget``.
+
+Review of the Liberty change
+----------------------------
+
+The changes to the plan for the Liberty (changes to the plan, Liberty of the SABL cells) were
+given, with the statement of work, the locked limits, the signoff manual and the plan, to a
+reader who had no part in them. The reader ran OpenSTA and OpenROAD probes on a small
+Liberty of its own, ngspice on a schematic SABL AND2 with starting widths, and a one-cell
+signoff project, so its figures give the size of each effect and not the library's own
+values. It found sound: the clock ends at CLK (OpenSTA marks every CLK pin as a register clock
+pin, and clock tree synthesis of a 28-instance block made 4 clock nets, none of them a rail),
+the evaluation wave and the hold check at drp_dff_1 are timed, signoff reads the edge arcs,
+the rise-only input arcs and the network functions with no complaint, and the specify delays
+pass at both corners. Case 7 of that reading is row 24 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 17 15
+
+   * - \#
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 28
+     - Nothing checks that an input has fallen before the receiving cell's next rising CLK edge. At ss a cell whose inputs fall 50 ps after CLK worked with a 470 ps low phase and failed at 450 ps, and in a two-cell chain the second cell put out a stale 1 up to a 530 ps low phase. With a 50 ps low phase OpenSTA found no path to any SABL input.
+     - high
+     - Every dual-rail input gets a ``setup_rising`` check with a ``fall_constraint`` only, found by trials with the input falling one precharge delay after CLK falls. signoff 1.6c accepts such a group and notes it as not simulated, so a second simulation compares it at one point. Until then the block times the precharge wave itself.
+     - A two-cell ngspice chain at ss that works at the stated low phase and fails 30% short of it, and an OpenSTA case with a short low phase that must report the violation.
+     - Open, pending as ``open:input_fall_setup``.
+   * - 29
+     - Leakage read 10 ns after the clock edge need not have settled. In the reviewer's schematic cell (A and B high, CLK high, gmin 1e-15) it read 62 pW at ss and 63 pW at tt at 10 ns, and 23.0 and 11.24 pW after 200 ns, which is what signoff gave.
+     - medium
+     - Leakage is read 200 ns after the edge, and the characterisation fails when that reading and the one at 100 ns differ by more than 5%.
+     - The characteriser test of that limit on both sides, and signoff's leakage items at tt and ss.
+     - Fixed. The drawn sabl_and2_1 had already settled at 10 ns (signoff's figures were met).
+   * - 30
+     - A power tool can miscount the energy. With evaluation energy also on the input groups, OpenSTA read 3.10 to 7.37 uW for one cell that draws 6.25 uW, as input activity and duty changed, and the activity it propagated through the functions gave X and X_N 2.31 transitions a cycle against a true 2.
+     - medium
+     - The Liberty puts output energy in the CLK groups only (as built), and the block's power run gives every rail one transition per cycle and a duty of 0.25. In the probe both together read exactly 6.25 uW.
+     - An OpenSTA power run of one cell at two activity settings against the balance bench's mean energy per cycle times the frequency, within 1%.
+     - Partly fixed. The Liberty side is built. The activity setting comes with the block.
+   * - 31
+     - ``set_disable_timing -from CLK`` on the SABL cells, as the plan had it for combinational arcs, also removes the ``falling_edge`` arcs, so drp_dff_1 loses its hold check. In the probe there was one hold path to D (0.06 ns) before the disable and none after, while ``check_setup -unconstrained_endpoints`` stayed silent.
+     - medium
+     - With edge arcs the block SDC disables no CLK arc of a SABL cell, and the block script fails when any D or D_N of drp_dff_1 has no hold path.
+     - A fault whose patch adds the disable to the block SDC, which the block script must catch.
+     - Open. Comes with the block.
+   * - 32
+     - The flow's sky130hd platform times with the tt Liberty alone, and the input arc of the schematic cell was 154 ps at tt against 189 ps at ss. A chain that fits the high phase at tt with less than about 40% slack is never checked at ss.
+     - medium
+     - The block keeps its own timing run at ss and tt on the routed database with propagated clocks, and fails on negative setup, hold or precharge slack.
+     - The block report of both corners, and a chain that passes at tt and fails at ss, which must fail the block step.
+     - Open. Comes with the block.
+   * - 33
+     - The characterisation line of the budget does not hold, and the stated fallback cannot be used. The reviewer's count for the whole library is about 70 core-minutes for two corners against 20, which brings CI to about 88 minutes on two cores. The mismatch rows (20 samples) are in the locked limits, which the configuration must include and cannot override, so they cannot move to a second configuration.
+     - high
+     - The budget is written as runs times a measured run time, the slowest side state is found at one table point and reused, the pulse trials run at one slew, and fewer grid points are used where signoff's checks between points allow. CI is timed on two cores at every landing that adds a cell.
+     - The two-core CI time of each landing that adds a cell, per step.
+     - Open, pending as ``open:characterisation_budget`` (measured 190 core-seconds for sabl_and2_1).

@@ -75,8 +75,11 @@ plan's Characterisation and Block sections that they name.
   carries the clock. It also times the evaluation wave itself, from CLK rising through X of
   the first cell and the input arcs of the next ones to a capture on the falling edge. In a
   two-cell chain at tt it reported 0.192 ns to X of the first cell and 0.375 ns to X of the
-  second. The block may therefore not need ``set_disable_timing`` on the CLK arcs or its own
-  check of the wave; the block step decides that, and the rail-net check stays.
+  second. The block SDC therefore disables no CLK arc of a SABL cell. A
+  ``set_disable_timing -from CLK`` would also remove the ``falling_edge`` arcs, which are
+  the only source of a falling rail, and with them the hold check at drp_dff_1. The
+  rail-net check stays. The flow's platform times at tt alone, so the block keeps its own
+  timing run at ss and tt with propagated clocks.
 - Each input arc is a combinational, positive-unate arc with rise tables only, because an
   input only rises while CLK is high. An arc exists wherever that rail, arriving last, lets
   the pull-down network reach ground. Every table point takes the slowest side state, for
@@ -92,9 +95,27 @@ plan's Characterisation and Block sections that they name.
 - Leakage is given for every legal vector with CLK low and high. An evaluated sense
   amplifier has two DC solutions, because the always-on nfet gives both sides a path to W,
   and an operating point at ss found the metastable one (11 uW). Each state is therefore
-  reached by a transient and read 10 ns after the edge, at a gmin of 1e-15.
+  reached by a transient at a gmin of 1e-15 and read 200 ns after the edge, and the
+  reading must agree within 5% with the one at 100 ns.
 - The least CLK high and low pulses are found by trials of shrinking widths at three slews
   (the kit's constraint template), and the Liberty gives the narrowest width above which
   every trial worked. signoff does not simulate pulse widths, so the second-opinion bench
   does that at one point.
+- The least pulses are taken at 3.4 fF on each rail, the grid point just above the stated
+  load. A heavier load needs a wider pulse than the Liberty states.
 - The Verilog specify delays are the tt table values at 53 ps slew and 3.4 fF load.
+- Output energy sits in the CLK groups of each rail only, rise power for evaluation and
+  fall power for precharge. In the OpenSTA probe of the review of this change, energy in
+  CLK groups alone and one transition per cycle on every rail gave exactly the energy per
+  cycle times the clock frequency, so the block's power run sets that activity.
+
+Not built yet
+-------------
+
+- An input of a SABL cell must have fallen before the next rising CLK edge, or the cell
+  evaluates the stale rail. The input arcs are rise-only and nothing states that limit, so
+  a timer passes a low phase that a chain of cells fails. Every dual-rail input is to get a
+  ``setup_rising`` check with a ``fall_constraint`` only, found by trials with the input
+  falling one precharge delay after CLK falls, and compared with a second simulation at one
+  point because signoff does not simulate it. Until then the block step times the
+  precharge wave itself.

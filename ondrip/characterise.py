@@ -34,7 +34,8 @@ HALF = 5.0            # least half period, stretched by two ramps of the slew
 SETTLE = 0.5          # after the clock's fall ramp before inputs move
 ARRIVAL = 0.3         # after the clock's rise ramp before a late input rises
 QUIET = 2.0           # each input toggle of the quiet run
-LEAKAGE_TIME = 10.0   # after the clock edge, before the standing current is read
+LEAKAGE_TIME = 200.0  # after the clock edge, before the standing current is read
+LEAKAGE_SETTLED = 0.05  # largest change over the second half of that time
 PULSE_GAP = 2.5       # settling around every pulse width trial
 PULSE_RATIO = 0.8
 PULSE_EXCESS = (1.0, 0.03)  # ns above the clock's ramp, first and last trial
@@ -556,12 +557,23 @@ def keep_slowest(table, point, value):
 
 
 def measure_leakage(cell, waves, run):
-    """Power that every source delivers at the end of the run, in W."""
+    """Power that every source delivers at the end of the run, in W, once it has settled."""
     state = run.measures[0]["state"]
-    total = waves.vdd * waves.delivered("dd")[-1]
+    total = waves.vdd * waves.delivered("dd")
     for port in driven(cell):
-        total += state[port] * waves.vdd * waves.delivered(port)[-1]
-    return float(total)
+        total = total + state[port] * waves.vdd * waves.delivered(port)
+    # Inner nodes settle through subthreshold currents, so the reading at half the run
+    # must agree with the final one.
+    middle = float(np.interp((waves.time[0] + waves.time[-1]) / 2, waves.time, total))
+    final = float(total[-1])
+    if abs(final - middle) > LEAKAGE_SETTLED * abs(final):
+        raise CharacteriseError(f"{cell.name} {waves.where}: leakage of {condition_text(state)} still moves "
+                                f"from {middle * 1e12:.4g} to {final * 1e12:.4g} pW")
+    return final
+
+
+def condition_text(state):
+    return " ".join(f"{name}={level}" for name, level in state.items())
 
 
 # SUMMARY

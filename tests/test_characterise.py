@@ -173,14 +173,27 @@ def test_pulse_high_judgement_at_the_limits(cell):
         assert characterise.pulse_passes(cell, case, measure) is expected
 
 
+def leakage_case(final_supply):
+    currents = {"i(vdd)": [-1e-6, -1e-11, final_supply], "i(va)": [0.0, -2e-12, -2e-12],
+                "i(va_n)": [0.0, -5e-12, -5e-12], "i(vb)": [0.0, 0.0, 0.0],
+                "i(vb_n)": [0.0, -3e-12, -3e-12], "i(vclk)": [0.0, -4e-12, -4e-12]}
+    return waves([0.0, 100.0, 200.0], **currents)
+
+
 def test_leakage_adds_every_source(cell):
-    state = {"A": 1, "A_N": 0, "B": 0, "B_N": 1, "CLK": 1}
-    run = characterise.leakage_run(cell, state)
-    currents = {"i(vdd)": [-1e-6, -1e-11], "i(va)": [0.0, -2e-12], "i(va_n)": [0.0, -5e-12],
-                "i(vb)": [0.0, 0.0], "i(vb_n)": [0.0, -3e-12], "i(vclk)": [0.0, -4e-12]}
-    case = waves([0.0, 10.0], **currents)
+    run = characterise.leakage_run(cell, {"A": 1, "A_N": 0, "B": 0, "B_N": 1, "CLK": 1})
     # A_N sits at 0 V, so its current carries no power
-    assert characterise.measure_leakage(cell, case, run) == pytest.approx(VDD * (1e-11 + 2e-12 + 3e-12 + 4e-12))
+    assert characterise.measure_leakage(cell, leakage_case(-1e-11), run) == pytest.approx(VDD * 1.9e-11)
+
+
+def test_leakage_must_settle(cell):
+    run = characterise.leakage_run(cell, {"A": 1, "A_N": 0, "B": 0, "B_N": 1, "CLK": 1})
+    # 1.9e-11 at half time: 1.8e-11 at the end is 5.6% off, 2.02e-11 is 5.9% off, 1.82e-11 is 4.4% off
+    with pytest.raises(characterise.CharacteriseError, match="still moves"):
+        characterise.measure_leakage(cell, leakage_case(-0.9e-11), run)
+    assert characterise.measure_leakage(cell, leakage_case(-0.92e-11), run) == pytest.approx(VDD * 1.82e-11)
+    with pytest.raises(characterise.CharacteriseError, match="still moves"):
+        characterise.measure_leakage(cell, leakage_case(-1.12e-11), run)
 
 
 # CORNERS
