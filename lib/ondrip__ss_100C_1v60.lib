@@ -73,39 +73,39 @@ library ("ondrip__ss_100C_1v60") {
     }
     cell ("sabl_and2_1") {
         leakage_power () {
-            value : 0.0326233444;
+            value : 0.0326232819;
             when : "A&!A_N&B&!B_N&!CLK";
         }
         leakage_power () {
-            value : 0.0326854367;
+            value : 0.0326850492;
             when : "A&!A_N&!B&B_N&!CLK";
         }
         leakage_power () {
-            value : 0.0326256151;
+            value : 0.0326251029;
             when : "!A&A_N&B&!B_N&!CLK";
         }
         leakage_power () {
-            value : 0.0326569099;
+            value : 0.0326568576;
             when : "!A&A_N&!B&B_N&!CLK";
         }
         leakage_power () {
-            value : 0.0157756797;
+            value : 0.0157761055;
             when : "A&!A_N&B&!B_N&CLK";
         }
         leakage_power () {
-            value : 0.0157756488;
+            value : 0.0157761304;
             when : "A&!A_N&!B&B_N&CLK";
         }
         leakage_power () {
-            value : 0.0157754838;
+            value : 0.0157755381;
             when : "!A&A_N&B&!B_N&CLK";
         }
         leakage_power () {
-            value : 0.0157754261;
+            value : 0.0157755319;
             when : "!A&A_N&!B&B_N&CLK";
         }
         area : 22.5216000000;
-        cell_leakage_power : 0.0242116930;
+        cell_leakage_power : 0.0242116997;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {

@@ -73,39 +73,39 @@ library ("ondrip__tt_025C_1v80") {
     }
     cell ("sabl_and2_1") {
         leakage_power () {
-            value : 0.0057610548;
+            value : 0.0057609149;
             when : "A&!A_N&B&!B_N&!CLK";
         }
         leakage_power () {
-            value : 0.0057641763;
+            value : 0.0057643652;
             when : "A&!A_N&!B&B_N&!CLK";
         }
         leakage_power () {
-            value : 0.0057609075;
+            value : 0.0057606829;
             when : "!A&A_N&B&!B_N&!CLK";
         }
         leakage_power () {
-            value : 0.0057641414;
+            value : 0.0057635093;
             when : "!A&A_N&!B&B_N&!CLK";
         }
         leakage_power () {
-            value : 0.0110877455;
+            value : 0.0110880573;
             when : "A&!A_N&B&!B_N&CLK";
         }
         leakage_power () {
-            value : 0.0110881436;
+            value : 0.0110879175;
             when : "A&!A_N&!B&B_N&CLK";
         }
         leakage_power () {
-            value : 0.0110886239;
+            value : 0.0110874058;
             when : "!A&A_N&B&!B_N&CLK";
         }
         leakage_power () {
-            value : 0.0110888100;
+            value : 0.0110888812;
             when : "!A&A_N&!B&B_N&CLK";
         }
         area : 22.5216000000;
-        cell_leakage_power : 0.0084254504;
+        cell_leakage_power : 0.0084252167;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {
