@@ -17,9 +17,10 @@ LOADS = (0.0005, 0.00130547, 0.00340849, 0.00889933, 0.0232356, 0.0606665, 0.158
 PULSE_SLEWS = (0.01, 0.5, 1.5)  # ns, as the kit's constraint_3_0_1
 QUIET_SLEW = SLEWS[0]
 QUIET_LOAD = LOADS[0]
-# A wider pulse is needed as the load grows. The stated load is one input pin and a short
-# wire, so pulse widths are taken at the grid point just above it.
-PULSE_LOAD = LOADS[2]
+# One input pin and a short wire lie just under this grid point.
+STATED_LOAD = LOADS[2]
+# A wider pulse is needed as the load grows, so pulse widths are taken at the stated load.
+PULSE_LOAD = STATED_LOAD
 
 # WAVEFORMS
 # A straight ramp whose 20-80% time is the slew, as the kit's normalized driver waveform.
@@ -634,11 +635,17 @@ def summarise(cell, corner, runs, waves_of):
     pins = {}
     for pair in cell.inputs:
         for rail in pair:
-            rising = [entry["charge_up" if rail == entry["pair"][0] else "charge_down"][rail] for entry in toggles if rail in entry["pair"]]
-            falling = [-entry["charge_down" if rail == entry["pair"][0] else "charge_up"][rail] for entry in toggles if rail in entry["pair"]]
-            # a pair moves as one, so each rail's rise and fall carry the pair's two toggles
-            up = [entry["energy_up" if rail == entry["pair"][0] else "energy_down"] for entry in toggles if rail in entry["pair"]]
-            down = [entry["energy_down" if rail == entry["pair"][0] else "energy_up"] for entry in toggles if rail in entry["pair"]]
+            rising, falling, up, down = [], [], [], []
+            for entry in toggles:
+                if rail not in entry["pair"]:
+                    continue
+                # the true rail rises on the up toggle, the false rail on the down toggle
+                rise, fall = ("up", "down") if rail == entry["pair"][0] else ("down", "up")
+                rising.append(entry[f"charge_{rise}"][rail])
+                falling.append(-entry[f"charge_{fall}"][rail])
+                # a pair moves as one, so each rail's rise and fall carry the pair's two toggles
+                up.append(entry[f"energy_{rise}"])
+                down.append(entry[f"energy_{fall}"])
             if not rising or not falling:
                 raise CharacteriseError(f"{cell.name} at {corner.name}: pin {rail} was never toggled")
             pins[rail] = {

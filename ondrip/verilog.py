@@ -2,9 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
+from ondrip import characterise, liberty, topology
+
 SUPPLY_NETS = {"power": "supply1", "ground": "supply0", "nwell": "supply1", "pwell": "supply0"}
-SPECIFY_SLEW = 0.0531329  # ns, a grid point of the kit's tables
-SPECIFY_LOAD = 0.00340849  # pF, about one input pin and a short wire
+SPECIFY_SLEW = characterise.SLEWS[2]  # ns
+SPECIFY_LOAD = characterise.STATED_LOAD  # pF
 
 
 def functional_text(cell, specify=()):
@@ -70,8 +72,6 @@ def write_functional(cell, path, specify=()):
 
 def specify_lines(cell, library):
     """Path delays read from the Liberty tables at one grid point (SPECIFY_SLEW, SPECIFY_LOAD)."""
-    from ondrip import liberty
-
     cell_group = liberty.find_cell(library, cell.name)
     lines = [f"// delays in ns from the Liberty tables at slew {SPECIFY_SLEW * 1000:g} ps and load {SPECIFY_LOAD * 1000:g} fF"]
     for rail in [rail for pair in cell.outputs for rail in pair]:
@@ -96,8 +96,6 @@ def specify_lines(cell, library):
 
 
 def main(argv=None):
-    from ondrip import characterise, liberty, topology
-
     parser = argparse.ArgumentParser(prog="python -m ondrip.verilog")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--corner", default="tt", help="corner whose Liberty gives the specify delays")
