@@ -98,8 +98,8 @@ The fixed plan was read again against the statement of work. The three cases bel
      - Input pin charge not counted. The bench drives both input rails from ideal sources and integrates only the VPWR current of the cell itself. A cell whose A pin is 0.3 fF larger than A_N can read near 0% NED while the driving cell draws 0.3 fF x (1.8 V)² = 0.97 fJ more when its X rises, about 3.5% of a 28 fJ cycle.
      - high
      - The bench also computes NED with VDD times the charge that each dual-rail input source delivers on its rising edge added to the cycle energy, and both NED figures are held to 1%. The characterisation reports the pin capacitance of each rail pair.
-     - The balance bench. Until then the bench pin_charge_sabl_and2_1 reports the case on the extracted sabl_and2_1 as the stretch rows sabl_and2_1_pin_charge_a and _b.
-     - Holds for the drawn cell. At tt a driver raising A delivers 0.26 fJ more than one raising A_N (0.081 fF, 0.94% of a 28 fJ cycle, 1.8% for the worst single vector), and B against B_N gives -0.26 fJ. Open, pending as ``open:balance_input_charge``.
+     - The balance bench: ned_pct is the worse of the VPWR figure and the figure over VPWR, CLK and the input rails, and the rows sabl_and2_1_pair_a and _pair_b hold each pair within 0.1 fF at tt and ss.
+     - Fixed. At tt and the stated timing A draws 0.081 fF more than A_N and B 0.006 fF less than B_N, and the all-source NED is 7.07% against 6.97% for VPWR alone (doc/balance.rst). The earlier pin charge bench, whose inputs fell with CLK, read 0.081 and -0.080 fF, and the balance bench with the inputs falling with CLK reads 0.076 and -0.082 fF. That bench is removed.
    * - 12
      - Clock skew can erase the data of drp_dff_1. An upstream X falls one cell delay d after its CLK falls, so a register whose CLK falls s later with s plus its hold time above d sees both rails low and captures nothing. Buffers on dual-rail nets are forbidden, so hold cannot be repaired in the usual way, and no row fails on negative hold slack.
      - high
@@ -110,8 +110,8 @@ The fixed plan was read again against the statement of work. The three cases bel
      - No fixed output load for NED. NED divides by the cycle energy, which includes the load, so 10 fF more on each rail of a cell with a 0.6 fJ difference on 28 fJ turns 2.1% (fail) into 0.6 / 60.4 = 0.99% (pass) with the same leak.
      - high
      - Every balance figure is stated at one sabl_and2_1 input pin plus a short wire on each rail, and the 1% limit applies at that load. Heavier loads are reported separately.
-     - The balance bench at the stated load.
-     - Open, pending as ``open:balance_load``.
+     - The balance bench at the stated load (3.4 fF on each rail), and the stretch row sabl_and2_1_ned_heavy at 23 fF.
+     - Fixed. At tt the cell reads 7.07% at the stated load and 3.90% at 23 fF, with the same leak.
 
 Review of the changes to the plan
 ---------------------------------
@@ -157,13 +157,13 @@ The changes made while sabl_and2_1 was drawn (doc/plan_changes.rst) were given, 
      - medium
      - The charge is integrated from the start of each rise to the start of the next fall, which is what the driving pull-up supplies. The pin charge bench of sabl_and2_1 now uses that window, and on the extracted cell it gave the same figures to four digits as a 1 ns window.
      - A check that drives one vector from a real sabl_and2_1 output stage with its own supply, whose energy must match VDD times the measured charge within 5%.
-     - Fixed in the pin charge bench. The balance bench is open, pending as ``open:balance_input_charge``.
+     - Fixed in the balance bench, which integrates each rising input from the start of its rise to the start of its fall. The check with a real output stage is not built yet, pending as ``open:input_charge_driver``.
    * - 20
      - The balance budget cannot hold. Loading the kit's models alone took 8.0, 8.9 and 13.0 s in three runs, against 8 s for a whole run, and ten benches of 218 cycles in all need about 48 core-minutes, near 110 of the 120 core-minutes.
      - medium
      - Model loading and the transient are budgeted apart, and what is cut past 120 core-minutes is stated before the benches are added.
      - The timing test of the balance bench, split into model load and transient.
-     - Open, pending as ``open:balance_budget``.
+     - Open, pending as ``open:balance_budget``. One balance run of sabl_and2_1 (18 cycles) took 12.6 s on one core at ss, 7.4 s of it to load the models.
 
 Characterisation of sabl_and2_1
 -------------------------------

@@ -28,12 +28,23 @@ Layout of sabl_and2_1
 Balance figures
 ---------------
 
-- The stated load of every balance figure is one sabl_and2_1 input pin plus a short wire on
-  each output rail. The 1% limit applies at that load, and heavier loads are reported
-  separately.
-- The balance bench also computes NED with VDD times the charge delivered by each dual-rail
-  input source added to the cycle energy. The charge is integrated from the start of each
-  rise to the start of the next fall. Both NED figures are held to 1%.
+- The stated load of every balance figure is 3.4 fF on each output rail (the grid point
+  0.00340849 pF of the Liberty tables), which is one sabl_and2_1 input pin of about 1.06 fF
+  plus a short wire. The 1% limit applies at that load, and 23 fF is reported separately.
+- The balance bench also computes NED with VDD times the charge delivered by the CLK source
+  and by each rising input source added to the cycle energy. The charge is integrated from
+  the start of each rise to the start of the next fall. Both NED figures are held to 1%.
+  The plan integrated the CLK source's power over the whole cycle instead, but an ideal
+  source takes back at the falling edge what it stored at the rising one, so that figure is
+  near zero and misses what a clock buffer's supply pays.
+- VPB is fed from the cell's own VPWR source, because the n-well is tied to VPWR in a row and
+  the charge of the drain junctions to the well comes back through it.
+- The inputs of the balance bench take the later of the X and X_N arcs of sabl_and2_1 for
+  both rails of a pair, so that both rails of a pair arrive together and the figure is the
+  cell's own.
+- The residual is read when CLK starts to fall, on the probes NX, NY, N1 and W.
+- One more cycle after the sequence repeats the first measured pair, and the two must agree
+  within 0.05%. This is the noise-floor test of the plan, run by signoff at tt and ss.
 - The stated load of the single-rail Q of drp_dff_1 is one drp_enc_1 D pin plus a stated
   wire length.
 

@@ -3,6 +3,7 @@ import itertools
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -184,24 +185,14 @@ def stimulus(cell, order, edges, fall_scale=1.0):
     return sources, timeline
 
 
-def deck(cell, header, netlist, sources, timeline, vdd):
-    supplies = {net: role for role, net in cell.supplies.items()}
-
-    def node(port):
-        role = supplies.get(port)
-        if role in ("ground", "pwell"):
-            return "0"
-        if role in ("power", "nwell"):
-            return "vpwr"
-        return port.lower()
-
+def deck(cell, header, netlist, sources, timeline, vdd, load=LOAD):
     lines = [f"balance of {cell.name}", f".include {header}", f".include {netlist}", "",
-             "xdut " + " ".join(node(port) for port in cell.ports) + f" {cell.name}",
+             characterise.instance(cell, "xdut", "vpwr"),
              f"vpwr vpwr 0 {vdd:g}"]
     for port, source in sources.items():
         lines.append(f"v{port.lower()} {port.lower()} 0 pwl {' '.join(f'{v:.9g}' for v in source.pwl(vdd))}")
     for rail in characterise.output_rails(cell):
-        lines.append(f"c{rail.lower()} {rail.lower()} 0 {LOAD * 1e-12:.6g}")
+        lines.append(f"c{rail.lower()} {rail.lower()} 0 {load * 1e-12:.6g}")
 
     saved = [f"v({rail.lower()})" for rail in characterise.output_rails(cell)]
     saved += [f"v(xdut.{net.lower()})" for net in cell.probes]
@@ -305,12 +296,12 @@ def rail_difference(cell, netlist):
 
 # RUN
 
-def balance(cell, header, netlist, library_path, vdd, folder, fall_scale=1.0):
+def balance(cell, header, netlist, library_path, vdd, folder, fall_scale=1.0, load=LOAD):
     edges = driver_edges(library_path)
     order = cycles(len(list(characterise.vectors(cell))))
     sources, timeline = stimulus(cell, order, edges, fall_scale)
     folder = Path(folder)
-    spice.run(deck(cell, header, netlist, sources, timeline, vdd), folder, "balance")
+    spice.run(deck(cell, header, netlist, sources, timeline, vdd, load), folder, "balance")
     path = folder / "balance.raw"
     try:
         waves = characterise.Waves(spice.read_raw(path), vdd, path.name)
@@ -338,6 +329,56 @@ def _environment(name):
     return value
 
 
+def corner_library(config, corner_name):
+    libraries = second_opinion.corner_libraries(config, corner_name)
+    library = next((path for path in libraries if DRIVER in path.read_text()), None)
+    if library is None:
+        raise BalanceError(f"no Liberty of corner {corner_name} holds {DRIVER}")
+    return library
+
+
+def run_once(cell, header, netlist, library, vdd, folder, fall_scale, load):
+    """Figures of one run and the lines that describe it."""
+    if not Path(netlist).is_file():
+        raise BalanceError(f"no netlist {netlist}")
+    edges, timeline, measured = balance(cell, Path(header).resolve(), Path(netlist).resolve(), library, vdd,
+                                        folder, fall_scale, load)
+    count = len(list(characterise.vectors(cell)))
+    # A schematic has no wiring, so it has no rail difference to print.
+    schematic = not has_capacitors(netlist)
+    rows = figures(cell, measured, vdd, count, None if schematic else rail_difference(cell, netlist))
+    lines = [f"# {cell.name}, {load * 1e3:g} fF on each rail, CLK slew {CLOCK_SLEW:g} ns, inputs from {library}",
+             f"# inputs rise {edges.rise_delay * 1e3:.1f} ps after CLK with a {edges.rise_ramp * 1e3:.1f} ps ramp, "
+             f"fall {fall_scale:g} x {edges.fall_delay * 1e3:.1f} ps after it with a {edges.fall_ramp * 1e3:.1f} ps ramp"]
+    if schematic:
+        lines.append("# the netlist holds no capacitor, so it is read as a schematic and rail_dc_pct is left out")
+    return rows, lines + report_cycles(cell, measured, timeline)
+
+
+def mismatch_batch(cell, corner, netlist, library, folder, samples, jobs, fall_scale, load):
+    """One run for each seed from 1, each in its own folder; the mean plus three sigma of each figure."""
+    def one(seed):
+        where = Path(folder) / f"sample_{seed}"
+        where.mkdir(parents=True, exist_ok=True)
+        header = where / "header.spice"
+        header.write_text(spice.header(corner, seed=seed))
+        rows, _ = run_once(cell, header, netlist, library, corner.vdd, where, fall_scale, load)
+        return dict(rows)
+
+    if samples < 2:
+        raise BalanceError("a mismatch batch needs at least two samples")
+    with ThreadPoolExecutor(max_workers=jobs) as executor:
+        results = list(executor.map(one, range(1, samples + 1)))
+    lines = [f"# sample {seed}: ned_pct {result['ned_pct']:.4g}, energy_fj {result['energy_fj']:.4g}"
+             for seed, result in enumerate(results, start=1)]
+    rows = []
+    for name in results[0]:
+        values = [result[name] for result in results]
+        mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
+        rows += [(f"{name}_mean", mean), (f"{name}_sigma", sigma), (f"{name}_3sigma", mean + 3 * sigma)]
+    return rows, lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ondrip.balance",
                                      description="Energy per cycle of a cell over every ordered pair of input vectors.")
@@ -345,57 +386,46 @@ def main(argv=None):
     parser.add_argument("--config", type=Path, default=Path("signoff/ondrip.toml"))
     parser.add_argument("--fall-scale", type=float, default=1.0,
                         help="multiplies the upstream precharge delay at which the inputs fall")
-    parser.add_argument("--prefix", default="", help="put before every printed figure name")
+    parser.add_argument("--load-pf", type=float, default=LOAD, help="on each output rail")
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
     parser.add_argument("--netlist", type=Path, help="outside signoff, default build/extracted/CELL.spice")
     parser.add_argument("--folder", type=Path, help="outside signoff, default build/balance/CORNER/CELL")
+    parser.add_argument("--samples", type=int, default=0, help="outside signoff, mismatch runs with seeds 1 to N")
+    parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs of a mismatch batch")
     arguments = parser.parse_args(argv)
 
     try:
         cell = topology.load(arguments.cell)
         if arguments.corner:
             corner = characterise.read_corner(Path("signoff/ondrip.limits.toml"), arguments.corner)
-            vdd = corner.vdd
             folder = arguments.folder or Path("build/balance") / corner.name / cell.name
             folder.mkdir(parents=True, exist_ok=True)
-            header = folder / "header.spice"
-            header.write_text(spice.header(corner))
             netlist = arguments.netlist or Path("build/extracted") / f"{cell.name}.spice"
+            library = corner_library(arguments.config, corner.name)
+            if arguments.samples:
+                rows, lines = mismatch_batch(cell, corner, netlist, library, folder, arguments.samples,
+                                             arguments.jobs, arguments.fall_scale, arguments.load_pf)
+            else:
+                header = folder / "header.spice"
+                header.write_text(spice.header(corner))
+                rows, lines = run_once(cell, header, netlist, library, corner.vdd, folder,
+                                       arguments.fall_scale, arguments.load_pf)
             corner_name = corner.name
         else:
             corner_name = _environment("SIGNOFF_CORNER")
-            vdd = float(_environment("SIGNOFF_VDD"))
-            folder = Path(_environment("SIGNOFF_DIR"))
-            header = Path(_environment("SIGNOFF_HEADER"))
-            netlist = Path(_environment("SIGNOFF_NETLIST"))
-        if not Path(netlist).is_file():
-            raise BalanceError(f"no netlist {netlist}")
-        libraries = second_opinion.corner_libraries(arguments.config, corner_name)
-        library = next((path for path in libraries if DRIVER in path.read_text()), None)
-        if library is None:
-            raise BalanceError(f"no Liberty of corner {corner_name} holds {DRIVER}")
-
-        edges, timeline, measured = balance(cell, header.resolve(), Path(netlist).resolve(), library, vdd,
-                                            folder, arguments.fall_scale)
-        count = len(list(characterise.vectors(cell)))
-        # A schematic has no wiring, so it has no rail difference to print.
-        schematic = not has_capacitors(netlist)
-        rows = figures(cell, measured, vdd, count, None if schematic else rail_difference(cell, netlist))
+            rows, lines = run_once(cell, _environment("SIGNOFF_HEADER"), Path(_environment("SIGNOFF_NETLIST")),
+                                   corner_library(arguments.config, corner_name), float(_environment("SIGNOFF_VDD")),
+                                   Path(_environment("SIGNOFF_DIR")), arguments.fall_scale, arguments.load_pf)
     except (BalanceError, CharacteriseError, second_opinion.SecondOpinionError, spice.SpiceError,
             topology.TopologyError, extract.ExtractError, OSError) as error:
         print(f"balance: FAIL, {error}", file=sys.stderr)
         return 1
 
-    print(f"# {cell.name} at {corner_name}, {LOAD * 1e3:g} fF on each rail, CLK slew {CLOCK_SLEW:g} ns, "
-          f"inputs from {library}")
-    print(f"# inputs rise {edges.rise_delay * 1e3:.1f} ps after CLK with a {edges.rise_ramp * 1e3:.1f} ps ramp, "
-          f"fall {arguments.fall_scale:g} x {edges.fall_delay * 1e3:.1f} ps after it with a {edges.fall_ramp * 1e3:.1f} ps ramp")
-    if schematic:
-        print("# the netlist holds no capacitor, so it is read as a schematic and rail_dc_pct is left out")
-    for line in report_cycles(cell, measured, timeline):
+    print(f"# at {corner_name}")
+    for line in lines:
         print(line)
     for name, value in rows:
-        print(f"{arguments.prefix}{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -338,21 +338,20 @@ def _vector(values):
     return "[ " + " ".join(f"{value:.9g}" for value in values) + " ]"
 
 
+def instance(cell, name, power):
+    """Instance line with the wells on their supplies, ground on node 0 and power on its own node."""
+    roles = {net: role for role, net in cell.supplies.items()}
+    nodes = []
+    for port in cell.ports:
+        role = roles.get(port)
+        nodes.append("0" if role in ("ground", "pwell") else power if role in ("power", "nwell") else port.lower())
+    return f"{name} {' '.join(nodes)} {cell.name}"
+
+
 def deck(cell, corner, netlist, runs):
-    supplies = {net: role for role, net in cell.supplies.items()}
-
-    def node(port):
-        role = supplies.get(port)
-        if role in ("ground", "pwell"):
-            return "0"
-        if role in ("power", "nwell"):
-            return "vdd"
-        return port.lower()
-
     first = runs[0]
     lines = [f"characterisation of {cell.name} at {corner.name}", spice.header(corner).rstrip(),
-             f".include {Path(netlist).resolve()}", "",
-             "x1 " + " ".join(node(port) for port in cell.ports) + f" {cell.name}",
+             f".include {Path(netlist).resolve()}", "", instance(cell, "x1", "vdd"),
              f"vdd vdd 0 {corner.vdd:g}"]
     for port, source in first.sources.items():
         lines.append(f"v{port.lower()} {port.lower()} 0 pwl {' '.join(f'{v:.9g}' for v in source.pwl(corner.vdd))}")

@@ -46,15 +46,16 @@ def pdk_root():
     return Path(root)
 
 
-def header(corner, root=None):
+def header(corner, root=None, seed=None):
+    """Model library of the corner; with a seed, its mismatch section and that seed."""
     models = Path(root or pdk_root()) / MODELS
     if not models.is_file():
         raise SpiceError(f"no model library at {models}")
-    return "\n".join([
-        f".lib {models} {corner.process}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-    ]) + "\n"
+    lines = [f".lib {models} {corner.process}" + ("_mm" if seed is not None else "")]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    return "\n".join(lines) + "\n"
 
 
 def run(deck, folder, name):

@@ -365,7 +365,6 @@ def test_netlist_older_than_the_layout_fails(tmp_path):
 
 # HAND CALCULATION AGAINST MAGIC
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set, so the kit's Magic technology file cannot be read")
 def test_hand_calculation_of_x_agrees_with_magic():
     gds = ROOT / extract.GDS / f"{CELL}.gds"
     netlist = ROOT / extract.NETLISTS / f"{CELL}.spice"

@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -148,7 +147,6 @@ def test_specify_reads_the_grid_point(cell, library):
     assert not any(line.startswith("(A => X_N)") for line in lines)
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA is not installed")
 def test_opensta_reads_it(cell, tmp_path):
     path = tmp_path / "case.lib"
     path.write_text(liberty.library_text(CORNER, [(cell, result_for(cell), 22.5216)]))

@@ -1,4 +1,3 @@
-import shutil
 
 import numpy as np
 import pytest
@@ -67,7 +66,6 @@ def test_header_without_pdk_root(monkeypatch):
         spice.header(spice.Corner("tt", "tt", 1.8, 25))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_run_reports_errors(tmp_path):
     good = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
     assert "v(b) = 5.000000e-01" in spice.run(good, tmp_path / "good", "divider")

@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -53,7 +52,6 @@ def test_output_without_function_refused(cell):
         verilog.functional_text(cell)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 @pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
 def test_compiles(cell, tmp_path, defines):
     model = verilog.write_functional(cell, tmp_path / "sabl_and2_1.v")
@@ -61,7 +59,6 @@ def test_compiles(cell, tmp_path, defines):
     assert result.returncode == 0, result.stderr
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None, reason="iverilog is not installed")
 def test_simulation(cell, tmp_path):
     model = verilog.write_functional(cell, tmp_path / "sabl_and2_1.v")
     bench = tmp_path / "testbench.v"

@@ -1,0 +1,333 @@
+import itertools
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ondrip import balance, characterise, spice, topology
+
+ROOT = Path(__file__).resolve().parents[1]
+TT_LIBRARY = ROOT / "lib" / "ondrip__tt_025C_1v80.lib"
+VDD = 1.8
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return topology.load("sabl_and2_1", ROOT)
+
+
+@pytest.fixture(scope="module")
+def edges():
+    return balance.driver_edges(TT_LIBRARY)
+
+
+# SEQUENCE
+
+@pytest.mark.parametrize("count", [1, 2, 3, 4, 8])
+def test_de_bruijn_holds_every_cyclic_pair_once(count):
+    sequence = balance.de_bruijn(count)
+    assert len(sequence) == count * count
+    pairs = list(zip(sequence, sequence[1:] + sequence[:1]))
+    assert sorted(pairs) == sorted(itertools.product(range(count), repeat=2))
+
+
+def test_start_up_cycle_closes_the_sequence():
+    order = balance.cycles(4)
+    sequence = balance.de_bruijn(4)
+    assert order[0] == sequence[-1] and order[1:17] == sequence
+    assert len(balance.measured_pairs(order, 4)) == 16
+    # the cycle after the sequence repeats the first measured pair
+    assert (order[-2], order[-1]) == (order[0], order[1])
+
+
+def test_sequence_missing_one_ordered_pair_fails():
+    order = balance.cycles(4)
+    broken = order[:5] + [order[4]] + order[6:]
+    with pytest.raises(balance.BalanceError, match="missing"):
+        balance.measured_pairs(broken, 4)
+
+
+def test_sequence_driven_once_is_one_pair_short():
+    with pytest.raises(balance.BalanceError, match="hold 15 pairs"):
+        balance.measured_pairs(balance.de_bruijn(4), 4)
+
+
+# FIGURES
+
+@pytest.mark.parametrize("energies", [[50.0, 45.0, 47.0], [45.0, 47.0, 50.0], [47.0, 50.0, 45.0]])
+def test_ned_takes_max_and_min_in_any_order(energies):
+    assert balance.ned(energies) == pytest.approx(10.0)
+
+
+def test_ned_of_two_unequal_values_both_orders():
+    assert balance.ned([100.0, 80.0]) == pytest.approx(20.0)
+    assert balance.ned([80.0, 100.0]) == pytest.approx(20.0)
+
+
+def test_ned_just_past_the_limit():
+    assert balance.ned([100.0, 99.0]) == pytest.approx(1.0)
+    assert balance.ned([100.0, 98.99]) > 1.0
+    assert balance.ned([98.99, 100.0]) > 1.0
+
+
+def test_nsd_against_hand_figure():
+    # mean 50, population standard deviation 5
+    assert balance.nsd([45.0, 55.0]) == pytest.approx(10.0)
+    assert balance.nsd([55.0, 45.0]) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("energies", [[], [50.0], [50.0, float("nan")], [50.0, -1.0], [50.0, 0.0], [50.0, float("inf")]])
+def test_bad_energy_lists_fail(energies):
+    with pytest.raises(balance.BalanceError):
+        balance.ned(energies)
+    with pytest.raises(balance.BalanceError):
+        balance.nsd(energies)
+
+
+def test_repeat_is_symmetric():
+    assert balance.repeat_pct(100.0, 100.04) == pytest.approx(0.04)
+    assert balance.repeat_pct(100.0, 99.96) == pytest.approx(0.04)
+
+
+# TIMING FROM THE LIBERTY
+
+def test_driver_edges_come_from_the_corner_liberty(edges):
+    # rising_edge CLK to X at 0.0531329 ns and 0.00340849 pF in the committed tt Liberty
+    assert edges.rise_delay == pytest.approx(0.2329, abs=5e-4)
+    assert edges.fall_delay == pytest.approx(0.3532, abs=5e-4)
+    assert edges.rise_ramp == pytest.approx(0.119, abs=1e-3)
+    slow = balance.driver_edges(ROOT / "lib" / "ondrip__ss_100C_1v60.lib")
+    assert slow.rise_delay > edges.rise_delay and slow.fall_delay > edges.fall_delay
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(balance.BalanceError, match="cannot read"):
+        balance.driver_edges(tmp_path / "none.lib")
+
+
+def test_garbled_liberty_fails():
+    with pytest.raises(balance.BalanceError):
+        balance.driver_edges(ROOT / "tests" / "cases" / "second_opinion" / "garbled.lib")
+
+
+def test_liberty_without_the_driver_fails():
+    with pytest.raises(balance.BalanceError, match="no cell"):
+        balance.driver_edges(TT_LIBRARY, cell="sabl_nokit_1")
+
+
+# STIMULUS
+
+def test_inputs_rise_and_fall_one_driver_delay_after_clk(cell, edges):
+    order = balance.cycles(4)
+    sources, timeline = balance.stimulus(cell, order, edges)
+    clock_ramp = balance.CLOCK_SLEW * characterise.RAMP
+    assert len(timeline) == 18
+    for cycle in timeline:
+        vector = list(characterise.vectors(cell))[cycle.vector]
+        assert set(cycle.rails) == {rail for rail, level in vector.items() if level}
+        for up, down in cycle.rails.values():
+            assert up + edges.rise_ramp / 2 == pytest.approx(cycle.start + clock_ramp / 2 + edges.rise_delay)
+            assert down + edges.fall_ramp / 2 == pytest.approx(cycle.fall + clock_ramp / 2 + edges.fall_delay)
+
+
+def test_fall_scale_moves_only_the_fall(cell, edges):
+    order = balance.cycles(4)
+    _, normal = balance.stimulus(cell, order, edges)
+    _, doubled = balance.stimulus(cell, order, edges, fall_scale=2.0)
+    for first, second in zip(normal, doubled):
+        for rail, (up, down) in first.rails.items():
+            assert second.rails[rail][0] == pytest.approx(up)
+            assert second.rails[rail][1] - down == pytest.approx(edges.fall_delay)
+
+
+def test_fall_past_the_cycle_fails(cell, edges):
+    late = balance.Edges(edges.rise_delay, edges.rise_ramp, balance.LOW + 0.1, edges.fall_ramp)
+    with pytest.raises(balance.BalanceError):
+        balance.stimulus(cell, balance.cycles(4), late)
+
+
+# MEASUREMENT
+
+def synthetic_waves(cell, timeline, supply_current, rail_current=0.0, residual=0.0):
+    """Outputs that evaluate as the function says, constant source currents and flat inner nodes."""
+    time = np.arange(0.0, timeline[-1].end + 1.0, 0.001)
+    vectors = list(characterise.vectors(cell))
+    raw = {"time": time * 1e-9, "i(vpwr)": np.full_like(time, -supply_current)}
+    for rail in characterise.output_rails(cell):
+        wave = np.zeros_like(time)
+        for cycle in timeline:
+            if characterise.rises(cell, rail, vectors[cycle.vector]):
+                wave[(time >= cycle.start + 0.5) & (time <= cycle.fall + 0.2)] = VDD
+        raw[f"v({rail.lower()})"] = wave
+    for net in cell.probes:
+        raw[f"v(xdut.{net.lower()})"] = np.full_like(time, residual * VDD)
+    for port in characterise.driven(cell):
+        raw[f"i(v{port.lower()})"] = np.full_like(time, -rail_current)
+    return characterise.Waves(raw, VDD, "case")
+
+
+def test_energy_per_cycle_against_hand_figure(cell, edges):
+    _, timeline = balance.stimulus(cell, balance.cycles(4), edges)
+    # 10 uA for one 4 ns cycle at 1.8 V is 72 fJ
+    measured = balance.measure(cell, synthetic_waves(cell, timeline, 10e-6), timeline)
+    assert measured.supply == pytest.approx([72.0] * 18, rel=1e-6)
+    rows = dict(balance.figures(cell, measured, VDD, 4))
+    assert rows["ned_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert rows["energy_fj"] == pytest.approx(72.0, rel=1e-6)
+
+
+def test_all_source_energy_adds_clock_and_rising_inputs(cell, edges):
+    _, timeline = balance.stimulus(cell, balance.cycles(4), edges)
+    measured = balance.measure(cell, synthetic_waves(cell, timeline, 10e-6, rail_current=1e-6), timeline)
+    cycle = timeline[1]
+    windows = (cycle.fall - cycle.start) + sum(down - up for up, down in cycle.rails.values())
+    # 1 uA from each source over its window, times VDD
+    assert measured.every_source[1] - measured.supply[1] == pytest.approx(1e-6 * windows * 1e-9 * VDD * 1e15, rel=1e-4)
+
+
+def test_residual_and_pair_charge(cell, edges):
+    _, timeline = balance.stimulus(cell, balance.cycles(4), edges)
+    measured = balance.measure(cell, synthetic_waves(cell, timeline, 10e-6, rail_current=1e-6, residual=0.2),
+                               timeline)
+    assert measured.residual == pytest.approx(0.2)
+    rows = dict(balance.figures(cell, measured, VDD, 4, rails_capacitance=0.5))
+    assert rows["residual_pct"] == pytest.approx(20.0)
+    assert rows["rail_dc_pct"] == 0.5
+    # equal currents over equal windows give equal charge
+    assert rows["a_pair_ff"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pair_charge_sign(cell):
+    order = balance.cycles(4)
+    measured = balance.Measured([50.0] * 18, [70.0] * 18, 0.0, {"A": 2.0, "A_N": 1.82, "B": 1.0, "B_N": 1.18}, order)
+    rows = dict(balance.figures(cell, measured, VDD, 4))
+    assert rows["a_pair_ff"] == pytest.approx(0.1)
+    assert rows["b_pair_ff"] == pytest.approx(-0.1)
+
+
+def test_worse_of_supply_and_all_source_ned(cell):
+    order = balance.cycles(4)
+    supply = [50.0] * 18
+    supply[3] = 49.0
+    every = [70.0] * 18
+    measured = balance.Measured(supply, every, 0.0, {"A": 1, "A_N": 1, "B": 1, "B_N": 1}, order)
+    rows = dict(balance.figures(cell, measured, VDD, 4))
+    assert rows["ned_pct"] == pytest.approx(2.0) and rows["ned_all_pct"] == 0.0
+    swapped = balance.Measured(every, supply, 0.0, {"A": 1, "A_N": 1, "B": 1, "B_N": 1}, order)
+    assert dict(balance.figures(cell, swapped, VDD, 4))["ned_pct"] == pytest.approx(2.0)
+
+
+def test_start_up_and_repeat_cycles_stay_out_of_ned(cell):
+    order = balance.cycles(4)
+    supply = [50.0] * 18
+    supply[0] = 60.0
+    supply[-1] = 50.01
+    measured = balance.Measured(supply, supply, 0.0, {"A": 1, "A_N": 1, "B": 1, "B_N": 1}, order)
+    rows = dict(balance.figures(cell, measured, VDD, 4))
+    assert rows["ned_pct"] == 0.0
+    assert rows["repeat_pct"] == pytest.approx(0.02)
+
+
+def test_wrong_output_fails(cell, edges):
+    _, timeline = balance.stimulus(cell, balance.cycles(4), edges)
+    waves = synthetic_waves(cell, timeline, 10e-6)
+    waves.raw["v(x)"] = np.zeros_like(waves.time)
+    with pytest.raises(balance.BalanceError, match="end of evaluation"):
+        balance.measure(cell, waves, timeline)
+
+
+def test_missing_vector_fails(cell, edges):
+    _, timeline = balance.stimulus(cell, balance.cycles(4), edges)
+    waves = synthetic_waves(cell, timeline, 10e-6)
+    del waves.raw["v(xdut.nx)"]
+    with pytest.raises(characterise.CharacteriseError, match="no vector"):
+        balance.measure(cell, waves, timeline)
+
+
+# NGSPICE OUTPUT
+
+def test_missing_raw_file_fails(cell, tmp_path, monkeypatch):
+    monkeypatch.setattr(balance.spice, "run", lambda deck, folder, name: "")
+    with pytest.raises(spice.SpiceError, match="cannot read"):
+        balance.balance(cell, "header.spice", "cell.spice", TT_LIBRARY, VDD, tmp_path)
+
+
+def test_garbled_raw_file_fails(cell, tmp_path, monkeypatch):
+    def garble(deck, folder, name):
+        (Path(folder) / "balance.raw").write_bytes(b"Title: balance\nNo. Variables: 3\nBinary:\n\x00\x01")
+        return ""
+
+    monkeypatch.setattr(balance.spice, "run", garble)
+    with pytest.raises(spice.SpiceError):
+        balance.balance(cell, "header.spice", "cell.spice", TT_LIBRARY, VDD, tmp_path)
+
+
+def test_deck_probes_the_labelled_inner_nets(cell, edges):
+    sources, timeline = balance.stimulus(cell, balance.cycles(4), edges)
+    text = balance.deck(cell, "header.spice", "cell.spice", sources, timeline, VDD)
+    assert "v(xdut.nx) v(xdut.ny) v(xdut.n1) v(xdut.w)" in text
+    assert "reltol=1e-4" in text and "0 0.005n" in text
+    # VPB shares the cell's own VPWR source
+    assert "xdut a a_n b b_n clk x x_n 0 0 vpwr vpwr sabl_and2_1" in text
+
+
+# RAIL DIFFERENCE
+
+def test_rail_difference_of_an_extracted_netlist(cell):
+    assert balance.has_capacitors(ROOT / "tests" / "cases" / "extract" / "x_larger.spice")
+    assert balance.rail_difference(cell, ROOT / "tests" / "cases" / "extract" / "x_larger.spice") > 0
+    assert balance.rail_difference(cell, ROOT / "tests" / "cases" / "extract" / "x_n_larger.spice") < 0
+
+
+def test_schematic_has_no_capacitors(tmp_path):
+    path = tmp_path / "schematic.spice"
+    path.write_text(".subckt sabl_and2_1 A X\nXM1 X A 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
+    assert not balance.has_capacitors(path)
+
+
+# COMMAND LINE
+
+def test_outside_signoff_without_a_corner_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.chdir(ROOT)
+    assert balance.main(["sabl_and2_1"]) == 1
+    assert "SIGNOFF_CORNER is not set" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(ROOT)
+    arguments = ["sabl_and2_1", "--corner", "tt", "--netlist", str(tmp_path / "none.spice"), "--folder", str(tmp_path)]
+    assert balance.main(arguments) == 1
+    assert "no netlist" in capsys.readouterr().err
+
+
+# MISMATCH BATCH
+
+def test_mismatch_batch_seeds_and_statistics(cell, tmp_path, monkeypatch):
+    corner = spice.Corner("tt", "tt", VDD, 25)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    models = tmp_path / spice.MODELS
+    models.parent.mkdir(parents=True)
+    models.write_text("* models\n")
+    seen = {}
+
+    def fake(cell, header, netlist, library, vdd, folder, fall_scale, load):
+        seed = int(Path(folder).name.split("_")[1])
+        seen[seed] = Path(header).read_text()
+        return [("ned_pct", float(6 + seed)), ("energy_fj", 50.0)], []
+
+    monkeypatch.setattr(balance, "run_once", fake)
+    rows, lines = balance.mismatch_batch(cell, corner, "cell.spice", TT_LIBRARY, tmp_path, 3, 2, 1.0, balance.LOAD)
+    assert sorted(seen) == [1, 2, 3]
+    assert " tt_mm\n" in seen[2] and ".option seed=2" in seen[2]
+    # 7, 8 and 9: mean 8, sample sigma 1
+    assert dict(rows) == pytest.approx({"ned_pct_mean": 8.0, "ned_pct_sigma": 1.0, "ned_pct_3sigma": 11.0,
+                                        "energy_fj_mean": 50.0, "energy_fj_sigma": 0.0, "energy_fj_3sigma": 50.0})
+    assert len(lines) == 3
+
+
+def test_mismatch_batch_of_one_fails(cell, tmp_path):
+    with pytest.raises(balance.BalanceError, match="at least two"):
+        balance.mismatch_batch(cell, spice.Corner("tt", "tt", VDD, 25), "cell.spice", TT_LIBRARY, tmp_path, 1, 1,
+                               1.0, balance.LOAD)

@@ -1,0 +1,78 @@
+import pytest
+
+from ondrip import balance_report
+
+TT_LOG = """# sabl_and2_1 at tt
+# cycle  0 A=0 B=0 start-up VPWR   52.999 fJ, every source   75.389 fJ
+# cycle  1 A=1 B=1 measured VPWR   55.922 fJ, every source   80.805 fJ
+# cycle  2 A=1 B=1 repeat   VPWR   55.918 fJ, every source   80.807 fJ
+"""
+
+
+def log_text(ned, **more):
+    figures = {name: 1.0 for name, _, _ in balance_report.FIGURES}
+    figures.update(ned_pct=ned, **more)
+    return TT_LOG + "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
+
+
+def write_run(root, sample_neds=(7.0, 8.0, 9.0)):
+    spec = root / "spec"
+    for bench, where, ned in (("balance_sabl_and2_1", "tt", 7.07), ("balance_sabl_and2_1", "ss", 7.1),
+                              ("balance_fall0_sabl_and2_1", "tt", 7.4), ("balance_fall2_sabl_and2_1", "tt", 7.5),
+                              ("balance_heavy_sabl_and2_1", "tt", 3.9)):
+        folder = spec / bench / where
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(log_text(ned))
+    for index, ned in enumerate(sample_neds, start=1):
+        folder = spec / "balance_sabl_and2_1" / f"tt_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(log_text(ned))
+    (root / "report.json").write_text('{"version": "1.6c"}')
+
+
+def test_read_log(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(log_text(7.07))
+    figures, cycles = balance_report.read_log(path)
+    assert figures["ned_pct"] == 7.07
+    assert [cycle[2] for cycle in cycles] == ["start-up", "measured", "repeat"]
+    assert cycles[1][3] == 55.922 and cycles[1][4] == 80.805
+
+
+@pytest.mark.parametrize("text, words", [
+    ("energy_fj = 53.1\n", "no ned_pct"),
+    ("ned_pct = 7..1\n", "not a number"),
+    ("ned_pct = nan\n", "not finite"),
+    ("ned_pct = 7.1\nned_pct = 7.2\n", "printed twice"),
+])
+def test_garbled_log_fails(tmp_path, text, words):
+    path = tmp_path / "command.log"
+    path.write_text(text)
+    with pytest.raises(balance_report.ReportError, match=words):
+        balance_report.read_log(path)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(balance_report.ReportError, match="cannot read"):
+        balance_report.read_log(tmp_path / "command.log")
+
+
+def test_statistics_against_hand_figures():
+    # mean 8, sample standard deviation 1
+    mean, sigma, three, least, greatest = balance_report.statistics([9.0, 7.0, 8.0])
+    assert (mean, sigma, three, least, greatest) == pytest.approx((8.0, 1.0, 11.0, 7.0, 9.0))
+
+
+def test_report_of_a_run(tmp_path):
+    write_run(tmp_path)
+    text = balance_report.report_text(tmp_path, ["python", "-m", "ondrip.balance_report"], "abc1234")
+    assert "on commit abc1234" in text and "signoff 1.6c" in text
+    assert "3 samples at tt" in text
+    # NED row of the mismatch table: mean 8, sigma 1, mean + 3 sigma 11
+    assert "     - 8.000\n     - 1.000\n     - 11.000\n     - 7.000\n     - 9.000" in text
+
+
+def test_report_without_samples_fails(tmp_path):
+    write_run(tmp_path, sample_neds=())
+    with pytest.raises(balance_report.ReportError, match="no mismatch samples"):
+        balance_report.report_text(tmp_path, ["python"], "abc1234")
