@@ -35,7 +35,7 @@ First review
      - high
      - An unmeasured start-up cycle holds the last vector, and k² measured cycles follow (the plan, section Balance).
      - NED tests that assert exactly k² pairs, and a sequence that lacks one pair, which must fail.
-     - Open. Comes with the balance bench.
+     - Fixed. The balance bench of sabl_and2_1 measures 16 cycles after a start-up cycle, and its tests fail a sequence driven once (15 pairs) and one that lacks a pair.
    * - 4
      - Empty rebuilt check. The build copied its LEF and Liberty over the committed views, so the rebuilt check compared each file with its own copy.
      - high
@@ -47,7 +47,7 @@ First review
      - high
      - The balance bench prints the residual inner-node voltage at the end of evaluation, and a binding row holds it under 10% of VDD. The inner nodes are labelled in the layout, and the logic entry stays as a listed miss (the plan, sections Circuit and Faults).
      - Fault entries on the discharge row, on LVS and on the logic check of sabl_and2_1.
-     - Partly fixed. The probe labels NX, NY, N1 and W are drawn in the layout of sabl_and2_1. The bench and the fault entries are open.
+     - Fixed, and the logic entry is the listed miss it was expected to be. The patch no_always_on deletes the device from the layout only. LVS fails, the residual reads 61.5% of VDD at tt and 58.1% at ss against 0.0005% or less for the clean cell, and NED moves from 7.07% to 8.86% at tt.
    * - 6
      - Narrow nfet. nfet_01v8 has no model under 0.42 um, and Magic extracts a narrower nfet under the standard-cell marker as special_nfet_01v8. A 0.36 um always-on device therefore fails simulation and LVS.
      - high
@@ -65,13 +65,13 @@ First review
      - medium
      - Four to six variables per cell with one trim, a local search or a small population, and a budget of generations x population x measured time. The transient runs with reltol 1e-4 and a 5 ps step (the plan, section Sizing loop).
      - A test that two cycles with the same vector pair agree within 0.05%, and the run record of the Pareto table.
-     - Partly fixed. sabl_and2_1 has six free widths with one trim (w_san_f). The rest comes with the balance bench and the sizing loop.
+     - Partly fixed. sabl_and2_1 has six free widths with one trim (w_san_f). The balance bench repeats its first pair in one more cycle, and the row sabl_and2_1_repeat holds the two to 0.05% (0.008% at tt and 0.015% at ss). The rest comes with the sizing loop.
    * - 9
      - Longer-rail fault too small. 1% is about 85 aF on one rail and the clean imbalance can have either sign, so a 1 um extension can leave NED under the limit.
      - medium
      - The patch adds at least 2% of the cycle energy (about 0.25 fF, or 3 um of li1), and this is checked again after every sizing run (the plan, section Faults).
      - The fault entry on the NED row of sabl_and2_1, run in every CI.
-     - Open. Comes with the balance bench.
+     - Built, and not caught yet. The patch adds a met1 wire of about 2.7 um to X, 0.594 fF, which makes the X cycles draw 2.45 fJ more (4.6% of the cycle) and NED 10.59% at tt. Since the clean cell already misses the row (7.07%), signoff cannot count it as caught, and it is pending as ``ondrip:faults:longer_rail``.
    * - 10
      - Topology reader too strict. Each input rail of the AND2 network drives one gate, and Q and Y have no complement, so the reader refused three central cells.
      - medium

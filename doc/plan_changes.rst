@@ -41,7 +41,8 @@ Balance figures
   the charge of the drain junctions to the well comes back through it.
 - The inputs of the balance bench take the later of the X and X_N arcs of sabl_and2_1 for
   both rails of a pair, so that both rails of a pair arrive together and the figure is the
-  cell's own.
+  cell's own. Their ramps are the transitions of those arcs at the stated load, and CLK
+  rises and falls with the 53 ps slew of the Liberty grid.
 - The residual is read when CLK starts to fall, on the probes NX, NY, N1 and W.
 - One more cycle after the sequence repeats the first measured pair, and the two must agree
   within 0.05%. This is the noise-floor test of the plan, run by signoff at tt and ss.
