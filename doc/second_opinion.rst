@@ -212,3 +212,88 @@ It also prints a_x_delay_lib_ps, a_x_slew_lib_ps, a_cap_lib_ff and pulse_high_li
 from the Liberty, the ratios a_x_delay_ratio, a_x_slew_ratio, a_cap_ratio and pulse_high_ratio
 that the rows bind, and pulse_high_short_works (1 when every vector works at
 pulse_high_short_ps), which a row holds at 0.
+
+Energy balance
+--------------
+
+signoff does not simulate NED either, so the bench ``second_opinion_balance_sabl_and2_1``
+repeats the balance bench at tt in a plain deck (benches/second_opinion_balance_sabl_and2_1.sp).
+It uses the same conditions as ``balance_sabl_and2_1``: 3.40849 fF on X and X_N, a CLK slew
+of 0.0531329 ns, VPWR and VPB on one source, and inputs that rise one CLK to X delay after CLK
+and fall one precharge delay after CLK falls. Every time is typed into the deck from the tt
+Liberty. The four vectors run in the reverse of the balance bench's de Bruijn order, after a
+start-up cycle that holds the last vector, so the 16 measured cycles again hold every ordered
+pair once. Each cycle's energy is a ``.meas`` integral of the VPWR current from one CLK rise to
+the next, and ned_all_pct adds VDD times the charge of CLK and of each rising input, as the
+balance bench does. The deck integrates with the trapezoidal rule, while the balance bench uses
+gear.
+
+Two goals in signoff/ondrip.toml divide the balance bench's figure by the deck's, for
+ned_supply_pct and ned_all_pct, and hold each ratio between 0.95 and 1.05. A goal reads the
+figures of spec rows, so each figure has a stretch row at tt, and the goals only run together
+with the spec group. These figures come from ``signoff run signoff/ondrip.toml --only
+spec,goals`` on the netlist extracted from the layout. The deck took 3.2 s in ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - balance bench
+     - deck
+     - ratio
+   * - ned_supply_pct
+     - 6.970
+     - 6.989
+     - 0.997
+   * - ned_all_pct
+     - 7.071
+     - 7.050
+     - 1.003
+
+Running the deck with gear, a 1 ps step limit, reltol 1e-5 or the balance bench's own options
+gave ratios between 0.994 and 1.011. The extreme cycles differ by about 4 fJ, so the 5% band
+is about 0.2 fJ on one cycle. Mistakes were planted in copies of the deck that signoff wrote,
+which were then run in ngspice at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mistake
+     - ned_supply_pct ratio
+     - ned_all_pct ratio
+   * - NED doubled
+     - 0.499
+     - 0.502
+   * - inputs fall one precharge delay before CLK falls
+     - 0.892
+     - 0.984
+   * - half the load on X and X_N
+     - 0.890
+     - 0.929
+   * - twice the load
+     - 1.209
+     - 1.150
+   * - input charge taken to the end of the fall
+     - 0.997
+     - 0.932
+   * - NED taken over the lowest energy
+     - 0.928
+     - 0.932
+   * - supply current with the wrong sign
+     - -0.928
+     - -0.932
+   * - CLK ramp equal to the 20 to 80% slew
+     - 0.958
+     - 0.978
+   * - windows from one CLK fall to the next
+     - 1.021
+     - 0.993
+   * - windows cut between the CLK fall and the input fall
+     - 1.020
+     - 1.021
+
+Every mistake above the last three leaves the band. A window cut in the wrong place moves
+NED by only 2%. A vector that follows itself (11 after 11, 01 after 01) draws the same energy
+wherever its cycle is cut, and those two cycles lie within 0.1 fJ of the highest and lowest. The
+numerical spread of about 0.04 fJ would be 7% of NED for a cell near the 1% limit, so the band
+must be widened, or the comparison made on the difference, before the cell gets there.
