@@ -205,8 +205,8 @@ The bench prints these figures. A ratio is the Liberty value over the ngspice va
      - 1.0000
    * - pulse_high_ps
      - ps
-     - 145.0
-     - 264.9
+     - 183.6
+     - 325.2
 
 It also prints a_x_delay_lib_ps, a_x_slew_lib_ps, a_cap_lib_ff and pulse_high_lib_ps as read
 from the Liberty, the ratios a_x_delay_ratio, a_x_slew_ratio, a_cap_ratio and pulse_high_ratio
