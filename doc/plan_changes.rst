@@ -35,8 +35,9 @@ Balance figures
   and by each rising input source added to the cycle energy. The charge is integrated from
   the start of each rise to the start of the next fall. Both NED figures are held to 1%.
   The plan integrated the CLK source's power over the whole cycle instead, but an ideal
-  source takes back at the falling edge what it stored at the rising one, so that figure is
-  near zero and misses what a clock buffer's supply pays.
+  source takes back at the falling edge most of what it stored at the rising one, so that
+  figure misses what a clock buffer's supply pays. On the extracted sabl_and2_1 at tt it read
+  1.2 to 2.7 fJ a cycle, against 16.2 to 17.8 fJ for VDD times the charge.
 - VPB is fed from the cell's own VPWR source, because the n-well is tied to VPWR in a row and
   the charge of the drain junctions to the well comes back through it.
 - The inputs of the balance bench take the later of the X and X_N arcs of sabl_and2_1 for
