@@ -6,9 +6,9 @@ Xdut A A_N B B_N CLK X X_N 0 0 VPWR VPWR sabl_and2_1
 Vpwr VPWR 0 {vdd}
 
 * OUTPUT LOADS
-* 3.40849 fF, the stated load (index_2 point 3 of the tt Liberty)
-Cx X 0 3.40849f
-Cxn X_N 0 3.40849f
+* 1.30547 fF, the balance load (index_2 point 2 of the tt Liberty)
+Cx X 0 1.30547f
+Cxn X_N 0 1.30547f
 
 * CLOCK
 * 0.0531329 ns from 20 to 80% (index_1 point 3) is a 88.5548 ps ramp
@@ -16,55 +16,57 @@ Cxn X_N 0 3.40849f
 Vclk CLK 0 PULSE(0 {vdd} 1n 88.5548p 88.5548p 1.9114452n 4n)
 
 * INPUT RAILS
-* A rail that its vector raises rises one CLK to X delay after CLK and falls one precharge
-* delay after CLK falls, as a sabl_and2_1 at this load would drive it. The times come from the
-* CLK to X arcs of the tt Liberty at 0.0531329 ns and 3.40849 fF, X being later than X_N.
-* Delays run between 50% points, and 44.3 ps is half the CLK ramp.
-*   rise starts 217.7 ps after CLK: 44.3 + 232.9466 (cell_rise) - 71.4266 (rise_transition) / 0.6 / 2
-*   rise ramp 119.0 ps: 71.4266 / 0.6
-*   fall starts 2347.1 ps after CLK: 2000 + 44.3 + 353.2416 (cell_fall) - 60.4962 (fall_transition) / 0.6 / 2
-*   fall ramp 100.8 ps: 60.4962 / 0.6
+* A rail that its vector raises rises one CLK to output delay after CLK and falls one precharge
+* delay after CLK falls, as a sabl_and2_1 at this load would drive it, with A and B on its X
+* and A_N and B_N on its X_N. The times come from the CLK arcs of the tt Liberty at
+* 0.0531329 ns and 1.30547 fF. Delays run between 50% points, and 44.3 ps is half the CLK ramp.
+*   A and B rise 212.6 ps after CLK: 44.3 + 209.3319 (cell_rise) - 49.2431 (rise_transition) / 0.6 / 2
+*   their rise ramp is 82.1 ps: 49.2431 / 0.6
+*   they fall 2336.3 ps after CLK: 2000 + 44.3 + 332.7204 (cell_fall) - 48.8372 (fall_transition) / 0.6 / 2
+*   their fall ramp is 81.4 ps: 48.8372 / 0.6
+*   A_N and B_N rise 172.9 ps after CLK: 44.3 + 166.5622 - 45.572 / 0.6 / 2, with a 76.0 ps ramp
+*   they fall 2316.1 ps after CLK: 2000 + 44.3 + 311.2519 - 47.3674 / 0.6 / 2, with a 78.9 ps ramp
 * AB from 1 ns, 4 ns a cycle: 11, then 00 00 01 01 00 10 01 10 10 00 11 01 11 10 11 11
 * The first cycle is not measured. It holds the last vector, so the 16 measured cycles hold
 * every ordered pair of vectors once.
 Va A 0 PWL(0 0
-+ 1.2177n 0 1.3367n {vdd} 3.3471n {vdd} 3.4479n 0
-+ 25.2177n 0 25.3367n {vdd} 27.3471n {vdd} 27.4479n 0
-+ 33.2177n 0 33.3367n {vdd} 35.3471n {vdd} 35.4479n 0
-+ 37.2177n 0 37.3367n {vdd} 39.3471n {vdd} 39.4479n 0
-+ 45.2177n 0 45.3367n {vdd} 47.3471n {vdd} 47.4479n 0
-+ 53.2177n 0 53.3367n {vdd} 55.3471n {vdd} 55.4479n 0
-+ 57.2177n 0 57.3367n {vdd} 59.3471n {vdd} 59.4479n 0
-+ 61.2177n 0 61.3367n {vdd} 63.3471n {vdd} 63.4479n 0
-+ 65.2177n 0 65.3367n {vdd} 67.3471n {vdd} 67.4479n 0)
++ 1.2126n 0 1.2946n {vdd} 3.3363n {vdd} 3.4177n 0
++ 25.2126n 0 25.2946n {vdd} 27.3363n {vdd} 27.4177n 0
++ 33.2126n 0 33.2946n {vdd} 35.3363n {vdd} 35.4177n 0
++ 37.2126n 0 37.2946n {vdd} 39.3363n {vdd} 39.4177n 0
++ 45.2126n 0 45.2946n {vdd} 47.3363n {vdd} 47.4177n 0
++ 53.2126n 0 53.2946n {vdd} 55.3363n {vdd} 55.4177n 0
++ 57.2126n 0 57.2946n {vdd} 59.3363n {vdd} 59.4177n 0
++ 61.2126n 0 61.2946n {vdd} 63.3363n {vdd} 63.4177n 0
++ 65.2126n 0 65.2946n {vdd} 67.3363n {vdd} 67.4177n 0)
 Va_n A_N 0 PWL(0 0
-+ 5.2177n 0 5.3367n {vdd} 7.3471n {vdd} 7.4479n 0
-+ 9.2177n 0 9.3367n {vdd} 11.3471n {vdd} 11.4479n 0
-+ 13.2177n 0 13.3367n {vdd} 15.3471n {vdd} 15.4479n 0
-+ 17.2177n 0 17.3367n {vdd} 19.3471n {vdd} 19.4479n 0
-+ 21.2177n 0 21.3367n {vdd} 23.3471n {vdd} 23.4479n 0
-+ 29.2177n 0 29.3367n {vdd} 31.3471n {vdd} 31.4479n 0
-+ 41.2177n 0 41.3367n {vdd} 43.3471n {vdd} 43.4479n 0
-+ 49.2177n 0 49.3367n {vdd} 51.3471n {vdd} 51.4479n 0)
++ 5.1729n 0 5.2488n {vdd} 7.3161n {vdd} 7.3950n 0
++ 9.1729n 0 9.2488n {vdd} 11.3161n {vdd} 11.3950n 0
++ 13.1729n 0 13.2488n {vdd} 15.3161n {vdd} 15.3950n 0
++ 17.1729n 0 17.2488n {vdd} 19.3161n {vdd} 19.3950n 0
++ 21.1729n 0 21.2488n {vdd} 23.3161n {vdd} 23.3950n 0
++ 29.1729n 0 29.2488n {vdd} 31.3161n {vdd} 31.3950n 0
++ 41.1729n 0 41.2488n {vdd} 43.3161n {vdd} 43.3950n 0
++ 49.1729n 0 49.2488n {vdd} 51.3161n {vdd} 51.3950n 0)
 Vb B 0 PWL(0 0
-+ 1.2177n 0 1.3367n {vdd} 3.3471n {vdd} 3.4479n 0
-+ 13.2177n 0 13.3367n {vdd} 15.3471n {vdd} 15.4479n 0
-+ 17.2177n 0 17.3367n {vdd} 19.3471n {vdd} 19.4479n 0
-+ 29.2177n 0 29.3367n {vdd} 31.3471n {vdd} 31.4479n 0
-+ 45.2177n 0 45.3367n {vdd} 47.3471n {vdd} 47.4479n 0
-+ 49.2177n 0 49.3367n {vdd} 51.3471n {vdd} 51.4479n 0
-+ 53.2177n 0 53.3367n {vdd} 55.3471n {vdd} 55.4479n 0
-+ 61.2177n 0 61.3367n {vdd} 63.3471n {vdd} 63.4479n 0
-+ 65.2177n 0 65.3367n {vdd} 67.3471n {vdd} 67.4479n 0)
++ 1.2126n 0 1.2946n {vdd} 3.3363n {vdd} 3.4177n 0
++ 13.2126n 0 13.2946n {vdd} 15.3363n {vdd} 15.4177n 0
++ 17.2126n 0 17.2946n {vdd} 19.3363n {vdd} 19.4177n 0
++ 29.2126n 0 29.2946n {vdd} 31.3363n {vdd} 31.4177n 0
++ 45.2126n 0 45.2946n {vdd} 47.3363n {vdd} 47.4177n 0
++ 49.2126n 0 49.2946n {vdd} 51.3363n {vdd} 51.4177n 0
++ 53.2126n 0 53.2946n {vdd} 55.3363n {vdd} 55.4177n 0
++ 61.2126n 0 61.2946n {vdd} 63.3363n {vdd} 63.4177n 0
++ 65.2126n 0 65.2946n {vdd} 67.3363n {vdd} 67.4177n 0)
 Vb_n B_N 0 PWL(0 0
-+ 5.2177n 0 5.3367n {vdd} 7.3471n {vdd} 7.4479n 0
-+ 9.2177n 0 9.3367n {vdd} 11.3471n {vdd} 11.4479n 0
-+ 21.2177n 0 21.3367n {vdd} 23.3471n {vdd} 23.4479n 0
-+ 25.2177n 0 25.3367n {vdd} 27.3471n {vdd} 27.4479n 0
-+ 33.2177n 0 33.3367n {vdd} 35.3471n {vdd} 35.4479n 0
-+ 37.2177n 0 37.3367n {vdd} 39.3471n {vdd} 39.4479n 0
-+ 41.2177n 0 41.3367n {vdd} 43.3471n {vdd} 43.4479n 0
-+ 57.2177n 0 57.3367n {vdd} 59.3471n {vdd} 59.4479n 0)
++ 5.1729n 0 5.2488n {vdd} 7.3161n {vdd} 7.3950n 0
++ 9.1729n 0 9.2488n {vdd} 11.3161n {vdd} 11.3950n 0
++ 21.1729n 0 21.2488n {vdd} 23.3161n {vdd} 23.3950n 0
++ 25.1729n 0 25.2488n {vdd} 27.3161n {vdd} 27.3950n 0
++ 33.1729n 0 33.2488n {vdd} 35.3161n {vdd} 35.3950n 0
++ 37.1729n 0 37.2488n {vdd} 39.3161n {vdd} 39.3950n 0
++ 41.1729n 0 41.2488n {vdd} 43.3161n {vdd} 43.3950n 0
++ 57.1729n 0 57.2488n {vdd} 59.3161n {vdd} 59.3950n 0)
 
 * TRANSIENT
 .options reltol=1e-4
@@ -111,38 +113,38 @@ Vb_n B_N 0 PWL(0 0
 
 * INPUT CHARGE PER CYCLE
 * each rail that rises, from the start of its rise to the start of its fall
-.meas tran q_an_01 integ i(va_n) from=5.2177n to=7.3471n
-.meas tran q_bn_01 integ i(vb_n) from=5.2177n to=7.3471n
-.meas tran q_an_02 integ i(va_n) from=9.2177n to=11.3471n
-.meas tran q_bn_02 integ i(vb_n) from=9.2177n to=11.3471n
-.meas tran q_an_03 integ i(va_n) from=13.2177n to=15.3471n
-.meas tran q_b_03 integ i(vb) from=13.2177n to=15.3471n
-.meas tran q_an_04 integ i(va_n) from=17.2177n to=19.3471n
-.meas tran q_b_04 integ i(vb) from=17.2177n to=19.3471n
-.meas tran q_an_05 integ i(va_n) from=21.2177n to=23.3471n
-.meas tran q_bn_05 integ i(vb_n) from=21.2177n to=23.3471n
-.meas tran q_a_06 integ i(va) from=25.2177n to=27.3471n
-.meas tran q_bn_06 integ i(vb_n) from=25.2177n to=27.3471n
-.meas tran q_an_07 integ i(va_n) from=29.2177n to=31.3471n
-.meas tran q_b_07 integ i(vb) from=29.2177n to=31.3471n
-.meas tran q_a_08 integ i(va) from=33.2177n to=35.3471n
-.meas tran q_bn_08 integ i(vb_n) from=33.2177n to=35.3471n
-.meas tran q_a_09 integ i(va) from=37.2177n to=39.3471n
-.meas tran q_bn_09 integ i(vb_n) from=37.2177n to=39.3471n
-.meas tran q_an_10 integ i(va_n) from=41.2177n to=43.3471n
-.meas tran q_bn_10 integ i(vb_n) from=41.2177n to=43.3471n
-.meas tran q_a_11 integ i(va) from=45.2177n to=47.3471n
-.meas tran q_b_11 integ i(vb) from=45.2177n to=47.3471n
-.meas tran q_an_12 integ i(va_n) from=49.2177n to=51.3471n
-.meas tran q_b_12 integ i(vb) from=49.2177n to=51.3471n
-.meas tran q_a_13 integ i(va) from=53.2177n to=55.3471n
-.meas tran q_b_13 integ i(vb) from=53.2177n to=55.3471n
-.meas tran q_a_14 integ i(va) from=57.2177n to=59.3471n
-.meas tran q_bn_14 integ i(vb_n) from=57.2177n to=59.3471n
-.meas tran q_a_15 integ i(va) from=61.2177n to=63.3471n
-.meas tran q_b_15 integ i(vb) from=61.2177n to=63.3471n
-.meas tran q_a_16 integ i(va) from=65.2177n to=67.3471n
-.meas tran q_b_16 integ i(vb) from=65.2177n to=67.3471n
+.meas tran q_an_01 integ i(va_n) from=5.1729n to=7.3161n
+.meas tran q_bn_01 integ i(vb_n) from=5.1729n to=7.3161n
+.meas tran q_an_02 integ i(va_n) from=9.1729n to=11.3161n
+.meas tran q_bn_02 integ i(vb_n) from=9.1729n to=11.3161n
+.meas tran q_an_03 integ i(va_n) from=13.1729n to=15.3161n
+.meas tran q_b_03 integ i(vb) from=13.2126n to=15.3363n
+.meas tran q_an_04 integ i(va_n) from=17.1729n to=19.3161n
+.meas tran q_b_04 integ i(vb) from=17.2126n to=19.3363n
+.meas tran q_an_05 integ i(va_n) from=21.1729n to=23.3161n
+.meas tran q_bn_05 integ i(vb_n) from=21.1729n to=23.3161n
+.meas tran q_a_06 integ i(va) from=25.2126n to=27.3363n
+.meas tran q_bn_06 integ i(vb_n) from=25.1729n to=27.3161n
+.meas tran q_an_07 integ i(va_n) from=29.1729n to=31.3161n
+.meas tran q_b_07 integ i(vb) from=29.2126n to=31.3363n
+.meas tran q_a_08 integ i(va) from=33.2126n to=35.3363n
+.meas tran q_bn_08 integ i(vb_n) from=33.1729n to=35.3161n
+.meas tran q_a_09 integ i(va) from=37.2126n to=39.3363n
+.meas tran q_bn_09 integ i(vb_n) from=37.1729n to=39.3161n
+.meas tran q_an_10 integ i(va_n) from=41.1729n to=43.3161n
+.meas tran q_bn_10 integ i(vb_n) from=41.1729n to=43.3161n
+.meas tran q_a_11 integ i(va) from=45.2126n to=47.3363n
+.meas tran q_b_11 integ i(vb) from=45.2126n to=47.3363n
+.meas tran q_an_12 integ i(va_n) from=49.1729n to=51.3161n
+.meas tran q_b_12 integ i(vb) from=49.2126n to=51.3363n
+.meas tran q_a_13 integ i(va) from=53.2126n to=55.3363n
+.meas tran q_b_13 integ i(vb) from=53.2126n to=55.3363n
+.meas tran q_a_14 integ i(va) from=57.2126n to=59.3363n
+.meas tran q_bn_14 integ i(vb_n) from=57.1729n to=59.3161n
+.meas tran q_a_15 integ i(va) from=61.2126n to=63.3363n
+.meas tran q_b_15 integ i(vb) from=61.2126n to=63.3363n
+.meas tran q_a_16 integ i(va) from=65.2126n to=67.3363n
+.meas tran q_b_16 integ i(vb) from=65.2126n to=67.3363n
 
 * SUPPLY ENERGY
 .meas tran supply_01_fj param='-1e15*vdd*q_vpwr_01'

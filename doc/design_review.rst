@@ -285,3 +285,56 @@ pass at both corners. Case 7 of that reading is row 24 above.
      - The budget is written as runs times a measured run time, the slowest side state is found at one table point and reused, the pulse trials run at one slew, and fewer grid points are used where signoff's checks between points allow. CI is timed on two cores at every landing that adds a cell.
      - The two-core CI time of each landing that adds a cell, per step.
      - Open, pending as ``open:characterisation_budget`` (measured 190 core-seconds for sabl_and2_1).
+
+Review of the balance bench
+---------------------------
+
+The changes to the plan made with the balance bench (doc/plan_changes.rst, section Balance
+figures) were given, with the statement of work, the plan and the locked limits, to a reader
+who had no part in them. The reader ran short ngspice probes of the schematic sabl_and2_1 at tt
+and ss, with drain areas added by hand (about 43 fJ a cycle), and 40 mismatch samples. Feeding
+VPB from VPWR and counting the CLK and input sources as VDD times their charge from the start
+of the rise to the start of the fall were found sound: kit inverters and clock inverters on
+their own supplies, driving the same cell, showed the same data-dependent energy within
+0.003 fJ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 17 15
+
+   * - \#
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 34
+     - Both rails of an input pair arrived at the later of the upstream X and X_N delays, so the bench never saw the upstream's skew. Driven by two sabl_and2_1 buffers, the schematic cell read 2.67% NED at tt against 2.31% on the bench, and the fall delays alone (245 against 254 ps) gave the 0.36 points.
+     - high
+     - Each input rail takes its own arcs: the true rails those of X and the false rails those of X_N in one run, and the other way round in a second run in the same session. Every limited figure is the worse of the two.
+     - The balance bench (ned_supply_direct_pct and ned_supply_swapped_pct), and a second simulation with two extracted sabl_and2_1 as upstream buffers.
+     - Fixed in the bench. On the extracted cell at tt the direct run reads 8.60% and the swapped run 7.16%. The chain simulation is open, pending as ``open:input_charge_driver``.
+   * - 35
+     - A cell late in a legal chain leaks, and the residual row passes it. At ss with the inputs 400 ps before CLK falls, the schematic read 3.43% NED against 2.30% with a 2.9% residual, and 5.29% with 7.5% at 300 ps. The residual reads 0.00% at the stated timing, so the row sees only a missing always-on nfet.
+     - high
+     - The least time from the last input to the falling CLK edge at which the cell still discharges is to be stated as an energy setup time, and the block's wave check is to hold every chain to it.
+     - The stretch rows sabl_and2_1_ned_late and sabl_and2_1_residual_late (every input 0.6 ns before CLK falls, at ss).
+     - Open, pending as ``open:late_arrival``. The extracted cell reads 6.87% NED and a 3.7% residual at 0.6 ns, and 0.5 ns fails to raise X to 90% before the fall.
+   * - 36
+     - The stated 3.4 fF hid part of the leak. The spread of the cycle energies did not move with the load (1.013 fJ at 3.4 fF, 1.002 fJ at 1.4 fF), so the schematic's 2.31% became 2.70% at 1.4 fF, and a cell at 0.80% would read 1.04%. 2.34 fF of wire is about 28 um, which is not a short wire.
+     - medium
+     - Every balance figure is taken with 1.3 fF on each rail (one input pin and about 3 um of wire). Timing figures keep 3.4 fF.
+     - The balance bench at 1.3 fF, and the stretch row at 23 fF.
+     - Fixed. The extracted cell reads 8.60% at 1.3 fF and 3.92% at 23 fF at tt.
+   * - 37
+     - The repeated cycle cannot show an inaccurate transient, because it shares its history and time steps with the pair it repeats. At reltol 1e-2 and a 50 ps step it still read 0.0000%, while cycles were 0.14% off a run at reltol 1e-5 and 1 ps.
+     - medium
+     - A second bench runs the direct stimulus again with a 1 ps step and reltol 1e-5 in the same session, and a row holds every measured cycle to 0.05% of it. With reltol 1e-4 the extracted cell read up to 0.063% off, so the transients now use reltol 3e-5.
+     - The row sabl_and2_1_accuracy at tt and ss, and the fault loose_tolerance (reltol 1e-2 and a 50 ps step), which must fail it.
+     - Fixed. 0.025% at tt and 0.033% at ss.
+   * - 38
+     - Mean plus three sigma of NED over 20 samples reads low and depends on the seeds, because NED is a skewed figure. The schematic gave 3.64% with seeds 1 to 20 and 3.15% with seeds 21 to 40, and in a model fitted to 40 samples the figure fell under the true 99.865% point for 93% of seed sets.
+     - low
+     - None in the row, whose statistic is locked. The balance report also prints the largest |mean| + 3 sigma of the difference between two cycles over the samples, which is close to normal.
+     - doc/balance.rst.
+     - Reported. The locked row stays a stretch row with seeds 1 to 20.

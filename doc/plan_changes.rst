@@ -28,9 +28,12 @@ Layout of sabl_and2_1
 Balance figures
 ---------------
 
-- The stated load of every balance figure is 3.4 fF on each output rail (the grid point
-  0.00340849 pF of the Liberty tables), which is one sabl_and2_1 input pin of about 1.06 fF
-  plus a short wire. The 1% limit applies at that load, and 23 fF is reported separately.
+- Every balance figure is taken with 1.3 fF on each output rail (the grid point 0.00130547 pF
+  of the Liberty tables), which is one sabl_and2_1 input pin of about 1.06 fF plus about
+  3 um of wire. The highest-minus-lowest spread of the cycle energies hardly moves with the
+  load, so NED grows as the load gets lighter, and the light load is the one that binds. The
+  1% limit applies at that load, and 23 fF is reported separately. Timing figures keep
+  3.4 fF, where a heavier load is the harder case.
 - The balance bench also computes NED with VDD times the charge delivered by the CLK source
   and by each rising input source added to the cycle energy. The charge is integrated from
   the start of each rise to the start of the next fall. Both NED figures are held to 1%.
@@ -40,13 +43,21 @@ Balance figures
   1.2 to 2.7 fJ a cycle, against 16.2 to 17.8 fJ for VDD times the charge.
 - VPB is fed from the cell's own VPWR source, because the n-well is tied to VPWR in a row and
   the charge of the drain junctions to the well comes back through it.
-- The inputs of the balance bench take the later of the X and X_N arcs of sabl_and2_1 for
-  both rails of a pair, so that both rails of a pair arrive together and the figure is the
-  cell's own. Their ramps are the transitions of those arcs at the stated load, and CLK
-  rises and falls with the 53 ps slew of the Liberty grid.
+- Each input rail of the balance bench has its own edges, read from the CLK arcs of
+  sabl_and2_1 at the same load: in one run the true rails take the arcs of X and the false
+  rails those of X_N, and in a second run the other way round, since a pair may be wired
+  either way. Every limited figure is the worse of the two runs. With both rails on the later
+  arc, the bench hid the skew of the upstream precharge (245 against 254 ps at tt in a
+  schematic probe), which moved NED by 0.36 points. The input ramps are the transitions of
+  those arcs, and CLK rises and falls with the 53 ps slew of the Liberty grid.
 - The residual is read when CLK starts to fall, on the probes NX, NY, N1 and W.
 - One more cycle after the sequence repeats the first measured pair, and the two must agree
-  within 0.05%. This is the noise-floor test of the plan, run by signoff at tt and ss.
+  within 0.05%. That test shares its history and time steps with the pair it repeats, so it
+  cannot show an inaccurate transient. A second bench therefore runs the direct stimulus again
+  with a 1 ps step and reltol 1e-5 in the same session, and every measured cycle must agree
+  with it within 0.05%. With the plan's reltol 1e-4 the extracted sabl_and2_1 missed that by
+  reading up to 0.063% off at tt, so the transients use reltol 3e-5 and a 5 ps step, which
+  reads 0.025% at tt and 0.033% at ss and costs about 1 s more per transient.
 - The stated load of the single-rail Q of drp_dff_1 is one drp_enc_1 D pin plus a stated
   wire length.
 

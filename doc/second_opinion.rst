@@ -217,11 +217,12 @@ Energy balance
 --------------
 
 signoff does not simulate NED either, so the bench ``second_opinion_balance_sabl_and2_1``
-repeats the balance bench at tt in a plain deck (benches/second_opinion_balance_sabl_and2_1.sp).
-It uses the same conditions as ``balance_sabl_and2_1``: 3.40849 fF on X and X_N, a CLK slew
-of 0.0531329 ns, VPWR and VPB on one source, and inputs that rise one CLK to X delay after CLK
-and fall one precharge delay after CLK falls. Every time is typed into the deck from the tt
-Liberty. The four vectors run in the reverse of the balance bench's de Bruijn order, after a
+repeats the direct run of the balance bench at tt in a plain deck
+(benches/second_opinion_balance_sabl_and2_1.sp). It uses the same conditions as
+``balance_sabl_and2_1``: 1.30547 fF on X and X_N, a CLK slew of 0.0531329 ns, VPWR and VPB on
+one source, and inputs that rise one CLK-to-output delay after CLK and fall one precharge delay
+after CLK falls, with A and B on the arcs of X and A_N and B_N on those of X_N. Every time is
+typed into the deck from the tt Liberty. The four vectors run in the reverse of the balance bench's de Bruijn order, after a
 start-up cycle that holds the last vector, so the 16 measured cycles again hold every ordered
 pair once. Each cycle's energy is a ``.meas`` integral of the VPWR current from one CLK rise to
 the next, and ned_all_pct adds VDD times the charge of CLK and of each rising input, as the
@@ -229,10 +230,12 @@ balance bench does. The deck integrates with the trapezoidal rule, while the bal
 gear.
 
 Two goals in signoff/ondrip.toml divide the balance bench's figure by the deck's, for
-ned_supply_pct and ned_all_pct, and hold each ratio between 0.95 and 1.05. A goal reads the
+ned_supply_direct_pct and ned_all_direct_pct against the deck's ned_supply_pct and
+ned_all_pct, and hold each ratio between 0.95 and 1.05. A goal reads the
 figures of spec rows, so each figure has a stretch row at tt, and the goals only run together
 with the spec group. These figures come from ``signoff run signoff/ondrip.toml --only
-spec,goals`` on the netlist extracted from the layout. The deck took 3.2 s in ngspice.
+spec,goals`` on the netlist extracted from the layout, after the balance load moved to 1.3 fF
+and the bench to reltol 3e-5. The deck took 3.2 s in ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -242,18 +245,20 @@ spec,goals`` on the netlist extracted from the layout. The deck took 3.2 s in ng
      - deck
      - ratio
    * - ned_supply_pct
-     - 6.970
-     - 6.989
-     - 0.997
+     - 8.600
+     - 8.562
+     - 1.004
    * - ned_all_pct
-     - 7.071
-     - 7.050
-     - 1.003
+     - 7.842
+     - 7.814
+     - 1.004
 
-Running the deck with gear, a 1 ps step limit, reltol 1e-5 or the balance bench's own options
-gave ratios between 0.994 and 1.011. The extreme cycles differ by about 4 fJ, so the 5% band
-is about 0.2 fJ on one cycle. Mistakes were planted in copies of the deck that signoff wrote,
-which were then run in ngspice at tt.
+The checks below were run at the earlier conditions, 3.4 fF on each rail and both rails of a
+pair on the later arc, when the two figures read 6.970% and 6.989%. Running the deck with gear,
+a 1 ps step limit, reltol 1e-5 or the balance bench's own options gave ratios between 0.994 and
+1.011. The extreme cycles differ by about 4 fJ, so the 5% band is about 0.2 fJ on one cycle.
+Mistakes were planted in copies of the deck that signoff wrote, which were then run in ngspice
+at tt.
 
 .. list-table::
    :header-rows: 1

@@ -13,23 +13,27 @@ from ondrip import characterise, extract, liberty, second_opinion, spice, topolo
 from ondrip.characterise import CharacteriseError, Source
 
 # DRIVE
-# The inputs come from a sabl_and2_1 at its stated load, so their edges follow its CLK arcs.
+# The inputs come from a sabl_and2_1, so their edges follow its CLK arcs. A dual-rail pair may
+# be wired either way round, so the true rails take the X arcs in one run and the X_N arcs in
+# the other.
 DRIVER = "sabl_and2_1"
+POLARITIES = {"direct": ("X", "X_N"), "swapped": ("X_N", "X")}
 CLOCK_SLEW = characterise.SLEWS[2]  # ns, 20-80%
-LOAD = characterise.STATED_LOAD  # pF on each output rail
+# One input pin of about 1.06 fF and about 3 um of wire. NED grows as the load gets lighter.
+LOAD = characterise.LOADS[1]  # pF on each output rail
 
 # TIMELINE (ns)
 START = 1.0
 HIGH = 2.0
 LOW = 2.0
-FALL_SCALES = (1.0,)  # one upstream precharge delay
 
 # SIMULATION
 STEP_LIMIT = 0.005  # ns
-OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12"
+OPTIONS = "method=gear reltol=3e-5 chgtol=1e-16 abstol=1e-12"
 GMIN = characterise.GMIN
-
-REPEAT_LIMIT = 0.05  # %, where two cycles of the same pair must agree
+# The accuracy check runs the direct polarity again with these.
+REFERENCE_STEP = 0.001  # ns
+REFERENCE_OPTIONS = "method=gear reltol=1e-5 chgtol=1e-16 abstol=1e-12"
 
 
 class BalanceError(RuntimeError):
@@ -119,27 +123,35 @@ class Edges:
 
 
 def driver_edges(library_path, cell=DRIVER, slew=CLOCK_SLEW, load=LOAD):
-    """Evaluation and precharge delays of the driver's later rail, with its transitions as ramps."""
+    """Evaluation and precharge edges of each output rail of the driver, with its transitions as ramps."""
+    edges = {}
     try:
         cell_group = liberty.find_cell(liberty.load(library_path), cell)
-        found = {}
         for rail in ("X", "X_N"):
             pin = liberty.find_pin(cell_group, rail)
-            for edge, timing_type, delay, transition in (
-                    ("rise", "rising_edge", "cell_rise", "rise_transition"),
-                    ("fall", "falling_edge", "cell_fall", "fall_transition")):
+            found = []
+            for timing_type, delay, transition in (("rising_edge", "cell_rise", "rise_transition"),
+                                                   ("falling_edge", "cell_fall", "fall_transition")):
                 groups = liberty.arcs(pin, "CLK", timing_type)
                 if len(groups) != 1:
                     raise BalanceError(f"{library_path}: {cell} has {len(groups)} {timing_type} arcs from CLK to {rail}")
-                found[rail, edge] = (liberty.table_value(groups[0], delay, slew, load),
-                                     liberty.table_value(groups[0], transition, slew, load))
+                found += [liberty.table_value(groups[0], delay, slew, load),
+                          liberty.table_value(groups[0], transition, slew, load) * characterise.RAMP]
+            if not all(value > 0 for value in found):
+                raise BalanceError(f"{library_path}: the CLK arcs of {cell} to {rail} hold a value that is not positive")
+            edges[rail] = Edges(*found)
     except liberty.LibertyError as error:
         raise BalanceError(f"{library_path}: {error}") from error
-    rise = max(found["X", "rise"], found["X_N", "rise"])
-    fall = max(found["X", "fall"], found["X_N", "fall"])
-    if not all(value > 0 for value in rise + fall):
-        raise BalanceError(f"{library_path}: the CLK arcs of {cell} hold a delay or transition that is not positive")
-    return Edges(rise[0], rise[1] * characterise.RAMP, fall[0], fall[1] * characterise.RAMP)
+    return edges
+
+
+def rail_edges(cell, edges, polarity):
+    """Edges of every input rail, the true rails on one driver rail and the false rails on the other."""
+    true_source, false_source = POLARITIES[polarity]
+    found = {}
+    for true_rail, false_rail in cell.inputs:
+        found[true_rail], found[false_rail] = edges[true_source], edges[false_source]
+    return found
 
 
 # STIMULUS
@@ -154,7 +166,12 @@ class Cycle:
     rails: dict  # rail -> (start of its rise, start of its fall), for the rails that rise
 
 
-def stimulus(cell, order, edges, fall_scale=1.0):
+def stimulus(cell, order, edges, fall_scale=1.0, late=None):
+    """Sources and cycles; edges gives each input rail its own driver edges.
+
+    With late (ns), every rail rises that long before CLK falls, measured between 50% points,
+    as the last cell of a long chain sees its inputs.
+    """
     vectors = list(characterise.vectors(cell))
     clock_ramp = CLOCK_SLEW * characterise.RAMP
     period = HIGH + LOW
@@ -169,27 +186,37 @@ def stimulus(cell, order, edges, fall_scale=1.0):
         for rail, level in vectors[vector].items():
             if not level:
                 continue
-            up = start + clock_ramp / 2 + edges.rise_delay - edges.rise_ramp / 2
-            down = fall + clock_ramp / 2 + fall_scale * edges.fall_delay - edges.fall_ramp / 2
-            sources[rail].move(up, 1, edges.rise_ramp)
-            sources[rail].move(down, 0, edges.fall_ramp)
+            edge = edges[rail]
+            if late is None:
+                up = start + clock_ramp / 2 + edge.rise_delay - edge.rise_ramp / 2
+            else:
+                up = fall + clock_ramp / 2 - late - edge.rise_ramp / 2
+            down = fall + clock_ramp / 2 + fall_scale * edge.fall_delay - edge.fall_ramp / 2
+            if not start < up < fall or not down + edge.fall_ramp < start + period:
+                raise BalanceError(f"cycle {index}: {rail} must rise while CLK is high and be low "
+                                   f"before the next cycle (rise {up:.3f} ns, fall {down:.3f} ns)")
+            sources[rail].move(up, 1, edge.rise_ramp)
+            sources[rail].move(down, 0, edge.fall_ramp)
             rails[rail] = (up, down)
         timeline.append(Cycle(index, vector, start, fall, start + period, rails))
-    if timeline[-1].end < max(down + edges.fall_ramp for cycle in timeline for _, down in cycle.rails.values()):
-        raise BalanceError("an input still falls after the last cycle ends")
-    for cycle in timeline:
-        for rail, (up, down) in cycle.rails.items():
-            if not cycle.start < up < cycle.fall or not down + edges.fall_ramp < cycle.end:
-                raise BalanceError(f"cycle {cycle.index}: {rail} must rise while CLK is high and be low "
-                                   f"before the next cycle (rise {up:.3f} ns, fall {down:.3f} ns)")
     return sources, timeline
 
 
-def deck(cell, header, netlist, sources, timeline, vdd, load=LOAD):
+@dataclass
+class Transient:
+    name: str
+    sources: dict
+    timeline: list
+    options: str = OPTIONS
+    step: float = STEP_LIMIT
+
+
+def deck(cell, header, netlist, transients, vdd, load=LOAD):
+    """One session: the models load once, and each transient sets its options and sources again."""
     lines = [f"balance of {cell.name}", f".include {header}", f".include {netlist}", "",
              characterise.instance(cell, "xdut", "vpwr"),
              f"vpwr vpwr 0 {vdd:g}"]
-    for port, source in sources.items():
+    for port, source in transients[0].sources.items():
         lines.append(f"v{port.lower()} {port.lower()} 0 pwl {' '.join(f'{v:.9g}' for v in source.pwl(vdd))}")
     for rail in characterise.output_rails(cell):
         lines.append(f"c{rail.lower()} {rail.lower()} 0 {load * 1e-12:.6g}")
@@ -197,10 +224,14 @@ def deck(cell, header, netlist, sources, timeline, vdd, load=LOAD):
     saved = [f"v({rail.lower()})" for rail in characterise.output_rails(cell)]
     saved += [f"v(xdut.{net.lower()})" for net in cell.probes]
     saved += ["i(vpwr)"] + [f"i(v{port.lower()})" for port in characterise.driven(cell)]
-    stop = timeline[-1].end
-    lines += ["", f".option {OPTIONS} gmin={GMIN:g}", ".control",
-              f"tran {STEP_LIMIT / 5:g}n {stop:.6g}n 0 {STEP_LIMIT:g}n",
-              f"write balance.raw {' '.join(saved)}", ".endc", ".end"]
+    lines += ["", f".option {OPTIONS} gmin={GMIN:g}", ".control"]
+    for index, transient in enumerate(transients):
+        lines.append(f"option {transient.options}")
+        for port, source in transient.sources.items():
+            lines.append(f"alter @v{port.lower()}[pwl] = {characterise.vector_text(source.pwl(vdd))}")
+        lines += [f"tran {transient.step / 5:g}n {transient.timeline[-1].end:.6g}n 0 {transient.step:g}n",
+                  f"write balance{index}.raw {' '.join(saved)}", "destroy all"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -258,29 +289,51 @@ def measure(cell, waves, timeline):
                     [cycle.vector for cycle in timeline])
 
 
-def figures(cell, measured, vdd, count, rails_capacitance=None):
+def polarity_figures(measured, count):
     measured_pairs(measured.order, count)
     inside = slice(1, count * count + 1)
     supply, every = measured.supply[inside], measured.every_source[inside]
-    ned_supply, ned_every = ned(supply), ned(every)
+    return {
+        "ned_supply": ned(supply),
+        "ned_all": ned(every),
+        "nsd": max(nsd(supply), nsd(every)),
+        "repeat": max(repeat_pct(measured.supply[1], measured.supply[-1]),
+                      repeat_pct(measured.every_source[1], measured.every_source[-1])),
+    }
+
+
+def figures(cell, results, vdd, count, rails_capacitance=None):
+    """Each figure over the polarities (name -> Measured), the worse where a limit applies."""
+    each = {name: polarity_figures(measured, count) for name, measured in results.items()}
+    inside = slice(1, count * count + 1)
     rows = [
-        ("ned_pct", max(ned_supply, ned_every)),
-        ("ned_supply_pct", ned_supply),
-        ("ned_all_pct", ned_every),
-        ("nsd_pct", max(nsd(supply), nsd(every))),
-        ("energy_fj", float(np.mean(supply))),
-        ("energy_all_fj", float(np.mean(every))),
-        ("residual_pct", 100 * measured.residual),
-        ("repeat_pct", max(repeat_pct(measured.supply[1], measured.supply[-1]),
-                           repeat_pct(measured.every_source[1], measured.every_source[-1]))),
+        ("ned_pct", max(max(value["ned_supply"], value["ned_all"]) for value in each.values())),
+        ("ned_supply_pct", max(value["ned_supply"] for value in each.values())),
+        ("ned_all_pct", max(value["ned_all"] for value in each.values())),
+        ("nsd_pct", max(value["nsd"] for value in each.values())),
+        ("energy_fj", float(np.mean([m.supply[inside] for m in results.values()]))),
+        ("energy_all_fj", float(np.mean([m.every_source[inside] for m in results.values()]))),
+        ("residual_pct", 100 * max(m.residual for m in results.values())),
+        ("repeat_pct", max(value["repeat"] for value in each.values())),
     ]
+    for name, value in each.items():
+        rows += [(f"ned_supply_{name}_pct", value["ned_supply"]), (f"ned_all_{name}_pct", value["ned_all"])]
     for true_rail, false_rail in cell.inputs:
-        # fC over V gives fF
-        difference = (measured.charges[true_rail] - measured.charges[false_rail]) / vdd
-        rows.append((f"{true_rail.lower()}_pair_ff", difference))
+        # fC over V gives fF, and the row takes the larger difference of the two polarities
+        differences = [(m.charges[true_rail] - m.charges[false_rail]) / vdd for m in results.values()]
+        rows.append((f"{true_rail.lower()}_pair_ff", max(differences, key=abs)))
     if rails_capacitance is not None:
         rows.append(("rail_dc_pct", rails_capacitance))
     return rows
+
+
+def accuracy(measured, reference, count):
+    """Largest difference of a measured cycle from the reference run, in percent, both energy lists."""
+    worst = 0.0
+    for index in range(1, count * count + 1):
+        for ours, theirs in ((measured.supply, reference.supply), (measured.every_source, reference.every_source)):
+            worst = max(worst, repeat_pct(theirs[index], ours[index]))
+    return worst
 
 
 def has_capacitors(netlist):
@@ -296,29 +349,46 @@ def rail_difference(cell, netlist):
 
 # RUN
 
-def balance(cell, header, netlist, library_path, vdd, folder, fall_scale=1.0, load=LOAD):
+def plan(cell, library_path, fall_scale=1.0, reference=False, late=None):
     edges = driver_edges(library_path)
     order = cycles(len(list(characterise.vectors(cell))))
-    sources, timeline = stimulus(cell, order, edges, fall_scale)
+    transients = []
+    for name in POLARITIES:
+        sources, timeline = stimulus(cell, order, rail_edges(cell, edges, name), fall_scale, late)
+        transients.append(Transient(name, sources, timeline))
+        if reference:
+            transients.append(Transient("reference", sources, timeline, REFERENCE_OPTIONS, REFERENCE_STEP))
+            break
+    return edges, transients
+
+
+def balance(cell, header, netlist, library_path, vdd, folder, fall_scale=1.0, load=LOAD, reference=False,
+            late=None):
+    """Measured cycles of each transient, by name."""
+    edges, transients = plan(cell, library_path, fall_scale, reference, late)
     folder = Path(folder)
-    spice.run(deck(cell, header, netlist, sources, timeline, vdd, load), folder, "balance")
-    path = folder / "balance.raw"
-    try:
-        waves = characterise.Waves(spice.read_raw(path), vdd, path.name)
-        return edges, timeline, measure(cell, waves, timeline)
-    except CharacteriseError as error:
-        raise BalanceError(str(error)) from error
+    spice.run(deck(cell, header, netlist, transients, vdd, load), folder, "balance")
+    results = {}
+    for index, transient in enumerate(transients):
+        path = folder / f"balance{index}.raw"
+        try:
+            waves = characterise.Waves(spice.read_raw(path), vdd, f"{path.name} ({transient.name})")
+            results[transient.name] = measure(cell, waves, transient.timeline)
+        except CharacteriseError as error:
+            raise BalanceError(str(error)) from error
+    return edges, transients, results
 
 
-def report_cycles(cell, measured, timeline):
+def report_cycles(cell, name, measured, timeline):
     vectors = list(characterise.vectors(cell))
     names = [rail for rail, _ in cell.inputs]
     lines = []
     for cycle, supply, every in zip(timeline, measured.supply, measured.every_source):
         vector = vectors[cycle.vector]
-        label = " ".join(f"{name}={vector[name]}" for name in names)
+        label = " ".join(f"{rail}={vector[rail]}" for rail in names)
         role = "start-up" if cycle.index == 0 else "repeat" if cycle.index == len(timeline) - 1 else "measured"
-        lines.append(f"# cycle {cycle.index:2d} {label} {role:8s} VPWR {supply:8.3f} fJ, every source {every:8.3f} fJ")
+        lines.append(f"# {name} cycle {cycle.index:2d} {label} {role:8s} "
+                     f"VPWR {supply:8.3f} fJ, every source {every:8.3f} fJ")
     return lines
 
 
@@ -337,22 +407,36 @@ def corner_library(config, corner_name):
     return library
 
 
-def run_once(cell, header, netlist, library, vdd, folder, fall_scale, load):
+def run_once(cell, header, netlist, library, vdd, folder, fall_scale, load, reference=False, late=None):
     """Figures of one run and the lines that describe it."""
     if not Path(netlist).is_file():
         raise BalanceError(f"no netlist {netlist}")
-    edges, timeline, measured = balance(cell, Path(header).resolve(), Path(netlist).resolve(), library, vdd,
-                                        folder, fall_scale, load)
+    edges, transients, results = balance(cell, Path(header).resolve(), Path(netlist).resolve(), library, vdd,
+                                         folder, fall_scale, load, reference, late)
     count = len(list(characterise.vectors(cell)))
+    lines = [f"# {cell.name}, {load * 1e3:g} fF on each rail, CLK slew {CLOCK_SLEW:g} ns, inputs from {library}"]
+    for rail, edge in edges.items():
+        lines.append(f"# {DRIVER} {rail}: rises {edge.rise_delay * 1e3:.1f} ps after CLK with a "
+                     f"{edge.rise_ramp * 1e3:.1f} ps ramp, falls {fall_scale:g} x {edge.fall_delay * 1e3:.1f} ps "
+                     f"after it with a {edge.fall_ramp * 1e3:.1f} ps ramp")
+    if late is not None:
+        lines.append(f"# every input rises {late * 1e3:.1f} ps before CLK falls instead")
+    for transient in transients:
+        lines += report_cycles(cell, transient.name, results[transient.name], transient.timeline)
+
+    if reference:
+        direct = results["direct"]
+        rows = [("accuracy_pct", accuracy(direct, results["reference"], count)),
+                ("ned_direct_pct", polarity_figures(direct, count)["ned_supply"]),
+                ("ned_reference_pct", polarity_figures(results["reference"], count)["ned_supply"])]
+        return rows, lines
+
     # A schematic has no wiring, so it has no rail difference to print.
     schematic = not has_capacitors(netlist)
-    rows = figures(cell, measured, vdd, count, None if schematic else rail_difference(cell, netlist))
-    lines = [f"# {cell.name}, {load * 1e3:g} fF on each rail, CLK slew {CLOCK_SLEW:g} ns, inputs from {library}",
-             f"# inputs rise {edges.rise_delay * 1e3:.1f} ps after CLK with a {edges.rise_ramp * 1e3:.1f} ps ramp, "
-             f"fall {fall_scale:g} x {edges.fall_delay * 1e3:.1f} ps after it with a {edges.fall_ramp * 1e3:.1f} ps ramp"]
     if schematic:
         lines.append("# the netlist holds no capacitor, so it is read as a schematic and rail_dc_pct is left out")
-    return rows, lines + report_cycles(cell, measured, timeline)
+    rows = figures(cell, results, vdd, count, None if schematic else rail_difference(cell, netlist))
+    return rows, lines
 
 
 def mismatch_batch(cell, corner, netlist, library, folder, samples, jobs, fall_scale, load):
@@ -390,6 +474,9 @@ def main(argv=None):
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
     parser.add_argument("--netlist", type=Path, help="outside signoff, default build/extracted/CELL.spice")
     parser.add_argument("--folder", type=Path, help="outside signoff, default build/balance/CORNER/CELL")
+    parser.add_argument("--late-ns", type=float, help="inputs rise this long before CLK falls")
+    parser.add_argument("--reference", action="store_true",
+                        help="run the direct polarity again with a 1 ps step and reltol 1e-5, and print accuracy_pct")
     parser.add_argument("--samples", type=int, default=0, help="outside signoff, mismatch runs with seeds 1 to N")
     parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs of a mismatch batch")
     arguments = parser.parse_args(argv)
@@ -409,13 +496,15 @@ def main(argv=None):
                 header = folder / "header.spice"
                 header.write_text(spice.header(corner))
                 rows, lines = run_once(cell, header, netlist, library, corner.vdd, folder,
-                                       arguments.fall_scale, arguments.load_pf)
+                                       arguments.fall_scale, arguments.load_pf, arguments.reference,
+                                       arguments.late_ns)
             corner_name = corner.name
         else:
             corner_name = _environment("SIGNOFF_CORNER")
             rows, lines = run_once(cell, _environment("SIGNOFF_HEADER"), Path(_environment("SIGNOFF_NETLIST")),
                                    corner_library(arguments.config, corner_name), float(_environment("SIGNOFF_VDD")),
-                                   Path(_environment("SIGNOFF_DIR")), arguments.fall_scale, arguments.load_pf)
+                                   Path(_environment("SIGNOFF_DIR")), arguments.fall_scale, arguments.load_pf,
+                                   arguments.reference, arguments.late_ns)
     except (BalanceError, CharacteriseError, second_opinion.SecondOpinionError, spice.SpiceError,
             topology.TopologyError, extract.ExtractError, OSError) as error:
         print(f"balance: FAIL, {error}", file=sys.stderr)

@@ -12,13 +12,17 @@ from ondrip.extract import _list_table, _paragraph
 
 RUN = Path("build/signoff/ondrip")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
-CYCLE = re.compile(r"^# cycle +(\d+) (.*?) (start-up|measured|repeat) +VPWR +(\S+) fJ, every source +(\S+) fJ$")
+CYCLE = re.compile(r"^# (direct|swapped|reference) cycle +(\d+) (.*?) (start-up|measured|repeat) +"
+                   r"VPWR +(\S+) fJ, every source +(\S+) fJ$")
+POLARITIES = ("direct", "swapped")
 
 # Figures of the bench in the order of the tables, with their units
 FIGURES = (
     ("ned_pct", "NED, the worse of the two below", "%"),
     ("ned_supply_pct", "NED of VPWR", "%"),
     ("ned_all_pct", "NED of VPWR, CLK and the input rails", "%"),
+    ("ned_supply_direct_pct", "NED of VPWR, true inputs on the driver's X", "%"),
+    ("ned_supply_swapped_pct", "NED of VPWR, true inputs on the driver's X_N", "%"),
     ("nsd_pct", "NSD, the worse of the two", "%"),
     ("energy_fj", "mean energy per cycle from VPWR", "fJ"),
     ("energy_all_fj", "mean energy per cycle from every source", "fJ"),
@@ -44,7 +48,7 @@ class ReportError(RuntimeError):
 
 # READING
 
-def read_log(path):
+def read_log(path, wanted="ned_pct"):
     """Figures and cycle lines that one run of the balance command printed."""
     try:
         text = Path(path).read_text()
@@ -64,10 +68,10 @@ def read_log(path):
             continue
         found = CYCLE.match(line.strip())
         if found:
-            cycles.append((int(found.group(1)), found.group(2), found.group(3),
-                           float(found.group(4)), float(found.group(5))))
-    if "ned_pct" not in figures:
-        raise ReportError(f"{path} holds no ned_pct")
+            cycles.append((found.group(1), int(found.group(2)), found.group(3), found.group(4),
+                           float(found.group(5)), float(found.group(6))))
+    if wanted not in figures:
+        raise ReportError(f"{path} holds no {wanted}")
     return figures, cycles
 
 
@@ -80,7 +84,21 @@ def samples(run, bench="balance_sabl_and2_1", corner="tt"):
                      key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
     if not folders:
         raise ReportError(f"no mismatch samples of {bench} under {run}")
-    return [read_log(folder / "command.log")[0] for folder in folders]
+    return [read_log(folder / "command.log") for folder in folders]
+
+
+def cycle_spread(sample_cycles, sigmas=3.0):
+    """Largest |mean| + k sigma over samples of the difference between two measured cycles, of the mean energy."""
+    worst = 0.0
+    for polarity in POLARITIES:
+        table = np.array([[supply for name, _, _, role, supply, _ in cycles if name == polarity and role == "measured"]
+                          for cycles in sample_cycles])
+        if table.ndim != 2 or table.shape[1] < 2 or len(table) < 2:
+            raise ReportError(f"the {polarity} cycles of the mismatch samples do not form a table")
+        differences = table[:, :, None] - table[:, None, :]
+        mean, sigma = differences.mean(axis=0), differences.std(axis=0, ddof=1)
+        worst = max(worst, float(np.max(np.abs(mean) + sigmas * sigma)) / float(table.mean()))
+    return 100 * worst
 
 
 def statistics(values):
@@ -97,7 +115,10 @@ def number(value, unit):
 def report_text(run, command, commit):
     tt, cycles = read_log(run_folder(run, "balance_sabl_and2_1", "tt") / "command.log")
     ss, _ = read_log(run_folder(run, "balance_sabl_and2_1", "ss") / "command.log")
-    mismatch = samples(run)
+    mismatch_logs = samples(run)
+    mismatch = [figures for figures, _ in mismatch_logs]
+    accuracy = {corner: read_log(run_folder(run, "balance_accuracy_sabl_and2_1", corner) / "command.log",
+                                 "accuracy_pct")[0]["accuracy_pct"] for corner in ("tt", "ss")}
     try:
         version = json.loads((Path(run) / "report.json").read_text())["version"]
     except (OSError, ValueError, KeyError) as error:
@@ -112,15 +133,19 @@ def report_text(run, command, commit):
         "sabl_and2_1 is driven by a de Bruijn sequence of its four legal vectors after a start-up cycle that "
         "holds the last vector, so the 16 measured cycles hold every ordered pair of vectors once. One more "
         "cycle repeats the first pair. The energy of a cycle is the VPWR (and VPB) supply current integrated "
-        "from one rising CLK edge to the next, with 3.4 fF on each output rail. The all-source figure adds VDD "
+        "from one rising CLK edge to the next, with 1.3 fF on each output rail. The all-source figure adds VDD "
         "times the charge that the CLK source and each rising input source deliver from the start of their "
-        "rise to the start of their fall. The inputs rise and fall one CLK-to-X delay of an upstream "
-        "sabl_and2_1 after the CLK edges, read from the Liberty of the corner.")
+        "rise to the start of their fall. The inputs rise and fall one CLK-to-output delay of an "
+        "upstream sabl_and2_1 after the CLK edges, read from the Liberty of the corner at the same load. "
+        "Each figure limited by a row is the worse of two runs, with the true inputs on the driver's X and "
+        "on its X_N.")
 
     lines += ["Figures", "-------", ""]
     rows = []
     for name, about, unit in FIGURES:
         rows.append([about, unit, number(tt[name], unit), number(ss[name], unit), LIMITS.get(name, "reported")])
+    rows.append(["largest difference of a cycle from a run at a 1 ps step and reltol 1e-5", "%",
+                 number(accuracy["tt"], "%"), number(accuracy["ss"], "%"), "at most 0.05"])
     lines += _list_table(["figure", "unit", "tt", "ss", "limit"], rows)
 
     lines += ["Mismatch", "--------", ""]
@@ -134,14 +159,27 @@ def report_text(run, command, commit):
         mean, sigma, three, least, greatest = statistics([sample[name] for sample in mismatch])
         rows.append([about, unit] + [number(value, unit) for value in (mean, sigma, three, least, greatest)])
     lines += _list_table(["figure", "unit", "mean", "sigma", "mean + 3 sigma", "least", "greatest"], rows)
+    lines += _paragraph(
+        "NED is the spread of the cycle energies over their largest, so it is skewed, and its mean plus three "
+        "sigma over 20 samples depends on the seeds. The difference between two cycles is closer to normal. "
+        "Taken over every pair of measured cycles of one polarity, the largest |mean| + 3 sigma of that "
+        f"difference is {cycle_spread([cycles for _, cycles in mismatch_logs]):.3f}% of the mean VPWR energy.")
 
     lines += ["Energy per cycle at tt", "----------------------", ""]
+    lines += _paragraph("In the direct run the true inputs are driven with the timing of the driver's X and the "
+                        "false inputs with that of its X_N, and in the swapped run the other way round.")
+    by_polarity = {polarity: [cycle for cycle in cycles if cycle[0] == polarity] for polarity in POLARITIES}
+    if len(by_polarity["direct"]) != len(by_polarity["swapped"]) or not by_polarity["direct"]:
+        raise ReportError("the tt log does not hold the same cycles for both polarities")
     rows = []
     previous = None
-    for index, vector, role, supply, every in cycles:
-        rows.append([str(index), previous or "", vector, role, f"{supply:.3f}", f"{every:.3f}"])
+    for direct, swapped in zip(by_polarity["direct"], by_polarity["swapped"]):
+        _, index, vector, role, supply, every = direct
+        rows.append([str(index), previous or "", vector, role, f"{supply:.3f}", f"{every:.3f}",
+                     f"{swapped[4]:.3f}", f"{swapped[5]:.3f}"])
         previous = vector
-    lines += _list_table(["cycle", "previous vector", "vector", "cycle kind", "VPWR (fJ)", "every source (fJ)"], rows)
+    lines += _list_table(["cycle", "previous vector", "vector", "cycle kind", "direct VPWR (fJ)",
+                          "direct, every source (fJ)", "swapped VPWR (fJ)", "swapped, every source (fJ)"], rows)
 
     lines += ["Input timing and load at tt", "---------------------------", ""]
     rows = []
@@ -152,6 +190,14 @@ def report_text(run, command, commit):
                      number(figures["b_pair_ff"], "fF")])
     lines += _list_table(["case", "NED of VPWR (%)", "NED of every source (%)", "VPWR energy (fJ)",
                           "A less A_N (fF)", "B less B_N (fF)"], rows)
+
+    late, _ = read_log(run_folder(run, "balance_late_sabl_and2_1", "ss") / "command.log")
+    lines += ["Late inputs at ss", "-----------------", ""]
+    lines += _paragraph(
+        "The last cell of a long chain sees its inputs late in the evaluation. With every input rising 0.6 ns "
+        f"before CLK falls at ss, NED reads {late['ned_pct']:.3f}% and the highest inner node "
+        f"{late['residual_pct']:.3f}% of VDD when CLK falls, against {ss['ned_pct']:.3f}% and "
+        f"{number(ss['residual_pct'], '%')}% at the stated timing.")
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -334,7 +334,7 @@ def plan(cell):
 
 # DECK
 
-def _vector(values):
+def vector_text(values):
     return "[ " + " ".join(f"{value:.9g}" for value in values) + " ]"
 
 
@@ -370,7 +370,7 @@ def deck(cell, corner, netlist, runs):
             lines.append(f"option gmin={wanted:g}")
             gmin = wanted
         for port, source in run.sources.items():
-            lines.append(f"alter @v{port.lower()}[pwl] = {_vector(source.pwl(corner.vdd))}")
+            lines.append(f"alter @v{port.lower()}[pwl] = {vector_text(source.pwl(corner.vdd))}")
         for rail in output_rails(cell):
             lines.append(f"alter c{rail.lower()} = {run.load * 1e-12:.6g}")
         lines += [f"tran {MAX_STEP / 10:g}n {run.end:.6g}n 0 {MAX_STEP:g}n",

@@ -17,8 +17,13 @@ def cell():
 
 
 @pytest.fixture(scope="module")
-def edges():
+def driver():
     return balance.driver_edges(TT_LIBRARY)
+
+
+@pytest.fixture(scope="module")
+def edges(cell, driver):
+    return balance.rail_edges(cell, driver, "direct")
 
 
 # SEQUENCE
@@ -91,13 +96,24 @@ def test_repeat_is_symmetric():
 
 # TIMING FROM THE LIBERTY
 
-def test_driver_edges_come_from_the_corner_liberty(edges):
-    # rising_edge CLK to X at 0.0531329 ns and 0.00340849 pF in the committed tt Liberty
-    assert edges.rise_delay == pytest.approx(0.2329, abs=5e-4)
-    assert edges.fall_delay == pytest.approx(0.3532, abs=5e-4)
-    assert edges.rise_ramp == pytest.approx(0.119, abs=1e-3)
+def test_driver_edges_come_from_the_corner_liberty(driver):
+    # CLK arcs at 0.0531329 ns and 0.00130547 pF in the committed tt Liberty
+    assert driver["X"].rise_delay == pytest.approx(0.2093319)
+    assert driver["X"].rise_ramp == pytest.approx(0.0492431 / 0.6)
+    assert driver["X"].fall_delay == pytest.approx(0.3327204)
+    assert driver["X_N"].rise_delay == pytest.approx(0.1665622)
+    assert driver["X_N"].fall_delay == pytest.approx(0.3112519)
+    assert driver["X_N"].fall_ramp == pytest.approx(0.0473674 / 0.6)
     slow = balance.driver_edges(ROOT / "lib" / "ondrip__ss_100C_1v60.lib")
-    assert slow.rise_delay > edges.rise_delay and slow.fall_delay > edges.fall_delay
+    for rail in ("X", "X_N"):
+        assert slow[rail].rise_delay > driver[rail].rise_delay and slow[rail].fall_delay > driver[rail].fall_delay
+
+
+def test_polarities_swap_the_driver_rails(cell, driver):
+    direct = balance.rail_edges(cell, driver, "direct")
+    swapped = balance.rail_edges(cell, driver, "swapped")
+    assert direct["A"] == driver["X"] and direct["B_N"] == driver["X_N"]
+    assert swapped["A"] == driver["X_N"] and swapped["B_N"] == driver["X"]
 
 
 def test_missing_liberty_fails(tmp_path):
@@ -125,9 +141,10 @@ def test_inputs_rise_and_fall_one_driver_delay_after_clk(cell, edges):
     for cycle in timeline:
         vector = list(characterise.vectors(cell))[cycle.vector]
         assert set(cycle.rails) == {rail for rail, level in vector.items() if level}
-        for up, down in cycle.rails.values():
-            assert up + edges.rise_ramp / 2 == pytest.approx(cycle.start + clock_ramp / 2 + edges.rise_delay)
-            assert down + edges.fall_ramp / 2 == pytest.approx(cycle.fall + clock_ramp / 2 + edges.fall_delay)
+        for rail, (up, down) in cycle.rails.items():
+            edge = edges[rail]
+            assert up + edge.rise_ramp / 2 == pytest.approx(cycle.start + clock_ramp / 2 + edge.rise_delay)
+            assert down + edge.fall_ramp / 2 == pytest.approx(cycle.fall + clock_ramp / 2 + edge.fall_delay)
 
 
 def test_fall_scale_moves_only_the_fall(cell, edges):
@@ -137,12 +154,22 @@ def test_fall_scale_moves_only_the_fall(cell, edges):
     for first, second in zip(normal, doubled):
         for rail, (up, down) in first.rails.items():
             assert second.rails[rail][0] == pytest.approx(up)
-            assert second.rails[rail][1] - down == pytest.approx(edges.fall_delay)
+            assert second.rails[rail][1] - down == pytest.approx(edges[rail].fall_delay)
 
 
 def test_fall_past_the_cycle_fails(cell, edges):
-    late = balance.Edges(edges.rise_delay, edges.rise_ramp, balance.LOW + 0.1, edges.fall_ramp)
-    with pytest.raises(balance.BalanceError):
+    late = dict(edges)
+    edge = edges["B_N"]
+    late["B_N"] = balance.Edges(edge.rise_delay, edge.rise_ramp, balance.LOW + 0.1, edge.fall_ramp)
+    with pytest.raises(balance.BalanceError, match="B_N must rise while CLK is high and be low"):
+        balance.stimulus(cell, balance.cycles(4), late)
+
+
+def test_rise_after_clk_falls_fails(cell, edges):
+    late = dict(edges)
+    edge = edges["A"]
+    late["A"] = balance.Edges(balance.HIGH + 0.1, edge.rise_ramp, edge.fall_delay, edge.fall_ramp)
+    with pytest.raises(balance.BalanceError, match="A must rise while CLK is high"):
         balance.stimulus(cell, balance.cycles(4), late)
 
 
@@ -171,7 +198,7 @@ def test_energy_per_cycle_against_hand_figure(cell, edges):
     # 10 uA for one 4 ns cycle at 1.8 V is 72 fJ
     measured = balance.measure(cell, synthetic_waves(cell, timeline, 10e-6), timeline)
     assert measured.supply == pytest.approx([72.0] * 18, rel=1e-6)
-    rows = dict(balance.figures(cell, measured, VDD, 4))
+    rows = dict(balance.figures(cell, {"direct": measured}, VDD, 4))
     assert rows["ned_pct"] == pytest.approx(0.0, abs=1e-9)
     assert rows["energy_fj"] == pytest.approx(72.0, rel=1e-6)
 
@@ -190,17 +217,20 @@ def test_residual_and_pair_charge(cell, edges):
     measured = balance.measure(cell, synthetic_waves(cell, timeline, 10e-6, rail_current=1e-6, residual=0.2),
                                timeline)
     assert measured.residual == pytest.approx(0.2)
-    rows = dict(balance.figures(cell, measured, VDD, 4, rails_capacitance=0.5))
+    rows = dict(balance.figures(cell, {"direct": measured}, VDD, 4, rails_capacitance=0.5))
     assert rows["residual_pct"] == pytest.approx(20.0)
     assert rows["rail_dc_pct"] == 0.5
-    # equal currents over equal windows give equal charge
-    assert rows["a_pair_ff"] == pytest.approx(0.0, abs=1e-9)
+    # 1 uA over each rail's own window, the true rail on the driver's X and the false one on X_N
+    def window(rail):
+        return np.mean([down - up for cycle in timeline[1:-1] for name, (up, down) in cycle.rails.items() if name == rail])
+
+    assert rows["a_pair_ff"] == pytest.approx(1e-6 * (window("A") - window("A_N")) * 1e-9 * 1e15 / VDD)
 
 
 def test_pair_charge_sign(cell):
     order = balance.cycles(4)
     measured = balance.Measured([50.0] * 18, [70.0] * 18, 0.0, {"A": 2.0, "A_N": 1.82, "B": 1.0, "B_N": 1.18}, order)
-    rows = dict(balance.figures(cell, measured, VDD, 4))
+    rows = dict(balance.figures(cell, {"direct": measured}, VDD, 4))
     assert rows["a_pair_ff"] == pytest.approx(0.1)
     assert rows["b_pair_ff"] == pytest.approx(-0.1)
 
@@ -211,10 +241,10 @@ def test_worse_of_supply_and_all_source_ned(cell):
     supply[3] = 49.0
     every = [70.0] * 18
     measured = balance.Measured(supply, every, 0.0, {"A": 1, "A_N": 1, "B": 1, "B_N": 1}, order)
-    rows = dict(balance.figures(cell, measured, VDD, 4))
+    rows = dict(balance.figures(cell, {"direct": measured}, VDD, 4))
     assert rows["ned_pct"] == pytest.approx(2.0) and rows["ned_all_pct"] == 0.0
     swapped = balance.Measured(every, supply, 0.0, {"A": 1, "A_N": 1, "B": 1, "B_N": 1}, order)
-    assert dict(balance.figures(cell, swapped, VDD, 4))["ned_pct"] == pytest.approx(2.0)
+    assert dict(balance.figures(cell, {"direct": swapped}, VDD, 4))["ned_pct"] == pytest.approx(2.0)
 
 
 def test_start_up_and_repeat_cycles_stay_out_of_ned(cell):
@@ -223,7 +253,7 @@ def test_start_up_and_repeat_cycles_stay_out_of_ned(cell):
     supply[0] = 60.0
     supply[-1] = 50.01
     measured = balance.Measured(supply, supply, 0.0, {"A": 1, "A_N": 1, "B": 1, "B_N": 1}, order)
-    rows = dict(balance.figures(cell, measured, VDD, 4))
+    rows = dict(balance.figures(cell, {"direct": measured}, VDD, 4))
     assert rows["ned_pct"] == 0.0
     assert rows["repeat_pct"] == pytest.approx(0.02)
 
@@ -262,13 +292,22 @@ def test_garbled_raw_file_fails(cell, tmp_path, monkeypatch):
         balance.balance(cell, "header.spice", "cell.spice", TT_LIBRARY, VDD, tmp_path)
 
 
-def test_deck_probes_the_labelled_inner_nets(cell, edges):
-    sources, timeline = balance.stimulus(cell, balance.cycles(4), edges)
-    text = balance.deck(cell, "header.spice", "cell.spice", sources, timeline, VDD)
+def test_deck_probes_the_labelled_inner_nets(cell, driver):
+    _, transients = balance.plan(cell, TT_LIBRARY)
+    text = balance.deck(cell, "header.spice", "cell.spice", transients, VDD)
     assert "v(xdut.nx) v(xdut.ny) v(xdut.n1) v(xdut.w)" in text
-    assert "reltol=1e-4" in text and "0 0.005n" in text
+    assert text.count("\noption method=gear reltol=3e-5") == 2 and text.count(" 0 0.005n") == 2
+    assert "write balance0.raw" in text and "write balance1.raw" in text
     # VPB shares the cell's own VPWR source
     assert "xdut a a_n b b_n clk x x_n 0 0 vpwr vpwr sabl_and2_1" in text
+
+
+def test_reference_run_repeats_the_direct_stimulus(cell):
+    _, transients = balance.plan(cell, TT_LIBRARY, reference=True)
+    assert [transient.name for transient in transients] == ["direct", "reference"]
+    assert transients[1].sources is transients[0].sources
+    text = balance.deck(cell, "header.spice", "cell.spice", transients, VDD)
+    assert "option method=gear reltol=1e-5" in text and " 0 0.001n" in text
 
 
 # RAIL DIFFERENCE
@@ -331,3 +370,58 @@ def test_mismatch_batch_of_one_fails(cell, tmp_path):
     with pytest.raises(balance.BalanceError, match="at least two"):
         balance.mismatch_batch(cell, spice.Corner("tt", "tt", VDD, 25), "cell.spice", TT_LIBRARY, tmp_path, 1, 1,
                                1.0, balance.LOAD)
+
+
+# POLARITIES AND ACCURACY
+
+def measured_with(supply, charges=None):
+    order = balance.cycles(4)
+    charges = charges or {"A": 1.0, "A_N": 1.0, "B": 1.0, "B_N": 1.0}
+    return balance.Measured(list(supply), list(supply), 0.0, charges, order)
+
+
+@pytest.mark.parametrize("worse", ["direct", "swapped"])
+def test_worst_polarity_sets_ned_in_either_order(cell, worse):
+    flat = [50.0] * 18
+    skewed = [50.0] * 18
+    skewed[5] = 48.0
+    results = {"direct": measured_with(skewed if worse == "direct" else flat),
+               "swapped": measured_with(skewed if worse == "swapped" else flat)}
+    rows = dict(balance.figures(cell, results, VDD, 4))
+    assert rows["ned_pct"] == pytest.approx(4.0)
+    assert rows[f"ned_supply_{worse}_pct"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.18, -0.36), (-0.36, 0.18)])
+def test_pair_keeps_the_larger_difference_with_its_sign(cell, first, second):
+    results = {"direct": measured_with([50.0] * 18, {"A": 1.0 + first, "A_N": 1.0, "B": 1.0, "B_N": 1.0}),
+               "swapped": measured_with([50.0] * 18, {"A": 1.0 + second, "A_N": 1.0, "B": 1.0, "B_N": 1.0})}
+    assert dict(balance.figures(cell, results, VDD, 4))["a_pair_ff"] == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("offset", [+0.051, -0.051])
+def test_accuracy_just_past_the_limit_in_both_senses(offset):
+    reference = measured_with([50.0] * 18)
+    shifted = [50.0] * 18
+    shifted[7] = 50.0 * (1 + offset / 100)
+    assert balance.accuracy(measured_with(shifted), reference, 4) == pytest.approx(0.051)
+
+
+def test_accuracy_leaves_out_the_start_up_and_repeat_cycles():
+    reference = measured_with([50.0] * 18)
+    shifted = [50.0] * 18
+    shifted[0] = shifted[17] = 60.0
+    assert balance.accuracy(measured_with(shifted), reference, 4) == 0.0
+
+
+def test_late_inputs_rise_before_clk_falls(cell, edges):
+    _, timeline = balance.stimulus(cell, balance.cycles(4), edges, late=0.6)
+    clock_ramp = balance.CLOCK_SLEW * characterise.RAMP
+    for cycle in timeline:
+        for rail, (up, down) in cycle.rails.items():
+            assert up + edges[rail].rise_ramp / 2 == pytest.approx(cycle.fall + clock_ramp / 2 - 0.6)
+
+
+def test_inputs_later_than_clk_fall_fail(cell, edges):
+    with pytest.raises(balance.BalanceError, match="must rise while CLK is high"):
+        balance.stimulus(cell, balance.cycles(4), edges, late=-0.2)

@@ -2,31 +2,42 @@ import pytest
 
 from ondrip import balance_report
 
-TT_LOG = """# sabl_and2_1 at tt
-# cycle  0 A=0 B=0 start-up VPWR   52.999 fJ, every source   75.389 fJ
-# cycle  1 A=1 B=1 measured VPWR   55.922 fJ, every source   80.805 fJ
-# cycle  2 A=1 B=1 repeat   VPWR   55.918 fJ, every source   80.807 fJ
-"""
+def cycle_lines(shift=0.0):
+    lines = ["# sabl_and2_1 at tt"]
+    for polarity in ("direct", "swapped"):
+        lines.append(f"# {polarity} cycle  0 A=0 B=0 start-up VPWR   52.999 fJ, every source   75.389 fJ")
+        for index in range(1, 5):
+            supply = 50.0 + index + shift
+            lines.append(f"# {polarity} cycle {index:2d} A=1 B=1 measured VPWR {supply:8.3f} fJ, every source   80.805 fJ")
+        lines.append(f"# {polarity} cycle  5 A=1 B=1 repeat   VPWR   55.918 fJ, every source   80.807 fJ")
+    return "\n".join(lines) + "\n"
 
 
-def log_text(ned, **more):
+TT_LOG = cycle_lines()
+
+
+def log_text(ned, cycles=TT_LOG, **more):
     figures = {name: 1.0 for name, _, _ in balance_report.FIGURES}
     figures.update(ned_pct=ned, **more)
-    return TT_LOG + "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
+    return cycles + "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
 
 
 def write_run(root, sample_neds=(7.0, 8.0, 9.0)):
     spec = root / "spec"
     for bench, where, ned in (("balance_sabl_and2_1", "tt", 7.07), ("balance_sabl_and2_1", "ss", 7.1),
                               ("balance_fall0_sabl_and2_1", "tt", 7.4), ("balance_fall2_sabl_and2_1", "tt", 7.5),
-                              ("balance_heavy_sabl_and2_1", "tt", 3.9)):
+                              ("balance_heavy_sabl_and2_1", "tt", 3.9), ("balance_late_sabl_and2_1", "ss", 6.9)):
         folder = spec / bench / where
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(log_text(ned))
+    for corner in ("tt", "ss"):
+        folder = spec / "balance_accuracy_sabl_and2_1" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("accuracy_pct = 0.0246\nned_direct_pct = 8.6\n")
     for index, ned in enumerate(sample_neds, start=1):
         folder = spec / "balance_sabl_and2_1" / f"tt_sample_{index}"
         folder.mkdir(parents=True)
-        (folder / "command.log").write_text(log_text(ned))
+        (folder / "command.log").write_text(log_text(ned, cycle_lines(shift=index)))
     (root / "report.json").write_text('{"version": "1.6c"}')
 
 
@@ -35,8 +46,9 @@ def test_read_log(tmp_path):
     path.write_text(log_text(7.07))
     figures, cycles = balance_report.read_log(path)
     assert figures["ned_pct"] == 7.07
-    assert [cycle[2] for cycle in cycles] == ["start-up", "measured", "repeat"]
-    assert cycles[1][3] == 55.922 and cycles[1][4] == 80.805
+    assert [cycle[3] for cycle in cycles[:6]] == ["start-up"] + ["measured"] * 4 + ["repeat"]
+    assert cycles[1] == ("direct", 1, "A=1 B=1", "measured", 51.0, 80.805)
+    assert cycles[6][0] == "swapped"
 
 
 @pytest.mark.parametrize("text, words", [
@@ -68,6 +80,7 @@ def test_report_of_a_run(tmp_path):
     text = balance_report.report_text(tmp_path, ["python", "-m", "ondrip.balance_report"], "abc1234")
     assert "on commit abc1234" in text and "signoff 1.6c" in text
     assert "3 samples at tt" in text
+    assert "0.6 ns before CLK falls at ss, NED reads 6.900%" in text
     # NED row of the mismatch table: mean 8, sigma 1, mean + 3 sigma 11
     assert "     - 8.000\n     - 1.000\n     - 11.000\n     - 7.000\n     - 9.000" in text
 
@@ -76,3 +89,19 @@ def test_report_without_samples_fails(tmp_path):
     write_run(tmp_path, sample_neds=())
     with pytest.raises(balance_report.ReportError, match="no mismatch samples"):
         balance_report.report_text(tmp_path, ["python"], "abc1234")
+
+
+def test_cycle_spread_against_hand_figure():
+    # two samples whose cycles differ by 1 and 3 fJ: mean 2, sample sigma 1.414, over a mean of 51
+    first = [("direct", 1, "", "measured", 50.0, 0.0), ("direct", 2, "", "measured", 51.0, 0.0),
+             ("swapped", 1, "", "measured", 50.0, 0.0), ("swapped", 2, "", "measured", 50.0, 0.0)]
+    second = [("direct", 1, "", "measured", 50.0, 0.0), ("direct", 2, "", "measured", 53.0, 0.0),
+              ("swapped", 1, "", "measured", 50.0, 0.0), ("swapped", 2, "", "measured", 50.0, 0.0)]
+    expected = 100 * (2 + 3 * 2 ** 0.5) / 51.0
+    assert balance_report.cycle_spread([first, second]) == pytest.approx(expected)
+    assert balance_report.cycle_spread([second, first]) == pytest.approx(expected)
+
+
+def test_cycle_spread_of_one_sample_fails():
+    with pytest.raises(balance_report.ReportError, match="do not form a table"):
+        balance_report.cycle_spread([[("direct", 1, "", "measured", 50.0, 0.0)]])

@@ -99,23 +99,24 @@ that the clock driver adds 5.36 fF x (1.8 V)^2 = 17.4 fJ per cycle to the SABL f
 The balance bench (`python -m ondrip.balance CELL`) drives a cell with a de Bruijn sequence of
 its legal input vectors after a start-up cycle, so the measured cycles hold every ordered pair
 of vectors once, and integrates the supply current of each cycle from one rising CLK edge to
-the next. The inputs rise and fall one upstream CLK-to-X delay after the CLK edges, read from
-the Liberty of the corner, and each output rail carries 3.4 fF. signoff runs it as the command
+the next. Each input rail rises and falls one upstream CLK-to-output delay after the CLK edges,
+read from the Liberty of the corner, with the true rails on the upstream X in one run and on
+its X_N in a second run, and each output rail carries 1.3 fF. signoff runs it as the command
 bench balance_sabl_and2_1 at tt, ss and 20 mismatch samples, on the netlist that
 `signoff extract` writes.
 
 | figure | tt | ss | limit |
 |---|---|---|---|
-| NED, the worse of VPWR alone and every source | 7.07% | 7.10% | 1% at tt |
-| NED under mismatch, mean plus three sigma of 20 samples | 10.5% | | reported |
-| NSD | 2.87% | 2.89% | reported |
-| energy per cycle from VPWR | 53.4 fJ | 42.3 fJ | |
+| NED, the worst of VPWR alone and every source, both runs | 8.60% | 8.56% | 1% at tt |
+| NED under mismatch, mean plus three sigma of 20 samples | 12.9% | | reported |
+| NSD | 3.44% | 3.43% | reported |
+| energy per cycle from VPWR | 46.1 fJ | 36.6 fJ | |
 | highest inner node at the end of evaluation, of VDD | under 0.001% | under 0.001% | 10% |
 
-These figures are from `signoff run signoff/ondrip.toml` on the commit that added the bench,
-and doc/balance.rst holds the whole table with the energy of every cycle. sabl_and2_1 misses
+These figures are from `signoff run signoff/ondrip.toml` on the commit named in
+doc/balance.rst, which holds the whole table with the energy of every cycle. sabl_and2_1 misses
 the NED limit as drawn. The cycles that raise X draw about 3.5 fJ more than those that raise
-X_N, because CLK couples more to OUT_T than to OUT_F, and the schematic reads 2.49%. After
+X_N, because CLK couples more to OUT_T than to OUT_F, and the schematic reads 3.13%. After
 `make test`, `python -m ondrip.balance_report` writes doc/balance.rst from the run's logs.
 
 ## Use
