@@ -292,7 +292,7 @@ Review of the balance bench
 The changes to the plan made with the balance bench (doc/plan_changes.rst, section Balance
 figures) were given, with the statement of work, the plan and the locked limits, to a reader
 who had no part in them. The reader ran short ngspice probes of the schematic sabl_and2_1 at tt
-and ss, with drain areas added by hand (about 43 fJ a cycle), and 40 mismatch samples. Feeding
+and ss, with drain and source areas of w x 0.29 um written into its deck (about 43 fJ a cycle), and 40 mismatch samples. Feeding
 VPB from VPWR and counting the CLK and input sources as VDD times their charge from the start
 of the rise to the start of the fall were found sound: kit inverters and clock inverters on
 their own supplies, driving the same cell, showed the same data-dependent energy within
