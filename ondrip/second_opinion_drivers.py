@@ -157,7 +157,8 @@ def saved_vectors(cell):
     names = ["v(x_c)", "v(x_n_c)", "v(x_d)", "v(x_n_d)", "v(clk_d)"]
     names += [f"v({rail}_{suffix})" for rail in rails for suffix in ("c", "d")]
     names += ["i(vpwr_c)", "i(vpwr_d)", "i(vpin_clk)", "i(vdrv_clk_d)", "i(vdrv_clk_e)"]
-    names += [f"i(v{kind}_{rail}{end})" for rail in rails for kind, end in (("pin", ""), ("drv", "_d"), ("drv", "_e"))]
+    names += [f"i(vpin_{rail})" for rail in rails]
+    names += [f"i(vdrv_{rail}_{suffix})" for rail in rails for suffix in ("d", "e")]
     return names
 
 
@@ -220,8 +221,8 @@ def rail_edges(waves, net, windows, rising, vdd):
                                        rising, start, stop)
         if moment is None:
             sense = "rise" if rising else "fall"
-            raise DriversError(f"{waves.where}: {net} does not {sense} through 50% between {start:.3f} and {stop:.3f} ns "
-                               f"(cycle {index})")
+            raise DriversError(f"{waves.where}: {net} does not {sense} through 50% between {start:.3f} "
+                               f"and {stop:.3f} ns (cycle {index})")
         found.append((index, moment))
     return found
 
@@ -336,8 +337,8 @@ def slews(waves, net, wanted, vdd):
     for rising, edge in ((True, "rise"), (False, "fall")):
         values = []
         for _, start, stop in edge_windows(wanted[edge]):
-            low = characterise.crossing(waves.time, waves.voltage(net), characterise.SLEW_LOW * vdd, rising, start, stop)
-            high = characterise.crossing(waves.time, waves.voltage(net), characterise.SLEW_HIGH * vdd, rising, start, stop)
+            low, high = (characterise.crossing(waves.time, waves.voltage(net), level * vdd, rising, start, stop)
+                         for level in (characterise.SLEW_LOW, characterise.SLEW_HIGH))
             if low is None or high is None:
                 raise DriversError(f"{waves.where}: {net} has no full {edge} between {start:.3f} and {stop:.3f} ns")
             values.append(abs(high - low))
@@ -383,7 +384,7 @@ def measured_only(late, count):
 
 
 def chain_timing(cell, result, edges, count):
-    """Skew of each upstream pair (true rail less false rail, 50% times in ns) and the spread of each rail's edges."""
+    """Worst skew of an upstream pair (true rail less false rail, in ns) and worst spread of one rail's edges."""
     rows = {"rise_skew": [], "fall_skew": [], "rise_spread": [], "fall_spread": []}
     for true_rail, false_rail in cell.inputs:
         for edge in ("rise", "fall"):
@@ -429,10 +430,11 @@ def figures(cell, result, timeline, edges, vdd, count):
             true_energies = [per_driver[true_rail][index] for index in rises_of(cell, timeline, true_rail, inside)]
             false_energies = [per_driver[false_rail][index] for index in rises_of(cell, timeline, false_rail, inside)]
             rows.append((f"{true_rail.lower()}_pair_{label}_ff", pair_difference(true_energies, false_energies, vdd)))
-    rows.append(("drivers_timing_ps", 1e3 * worst([value for late in result.driver_timing.values() for _, value in late])))
+    misses = [value for late in result.driver_timing.values() for _, value in late]
+    rows.append(("drivers_timing_ps", 1e3 * worst(misses)))
+    repeats = [balance.repeat_pct(values[1], values[-1]) for values in (result.chain, every)]
     notes = [f"# largest spread of one rail's fall over the cycles: {timing['fall_spread'] * 1e3:.2f} ps",
-             f"# the repeated first pair against the first: chain {balance.repeat_pct(result.chain[1], result.chain[-1]):.4f}%, "
-             f"drivers {balance.repeat_pct(every[1], every[-1]):.4f}%"]
+             f"# the repeated first pair against the first: chain {repeats[0]:.4f}%, drivers {repeats[1]:.4f}%"]
     return rows, notes
 
 
@@ -456,7 +458,8 @@ def report_cycles(cell, result, timeline):
             rising = rises_of(cell, timeline, rail, inside)
             lines.append(f"#   {rail:4s} " + " ".join(f"{np.mean([values[rail][index] for index in rising]):7.3f}"
                                                    for values in (result.drivers, result.counted, result.capacitors)))
-    clock = [float(np.mean(values[cell.clock][inside])) for values in (result.drivers, result.counted, result.capacitors)]
+    clock = [float(np.mean(values[cell.clock][inside]))
+             for values in (result.drivers, result.counted, result.capacitors)]
     lines.append("# CLK driver, fJ per cycle: " + " ".join(f"{value:7.3f}" for value in clock))
     lines.append("# chain input edges against the bench (ps late), by cycle")
     for (rail, edge), late in sorted(result.chain_timing.items()):
@@ -469,9 +472,9 @@ def report_cycles(cell, result, timeline):
 
 # RUN
 
-def simulate(template, cell, header, netlist, kit, vdd, plan_, pins, folder, stop, name):
+def simulate(template, cell, header, netlist, kit, vdd, stimulus, pins, folder, stop, name):
     raw = Path(folder) / f"{name}.raw"
-    text = deck(template, cell, Path(header).resolve(), Path(netlist).resolve(), kit, vdd, plan_.sources, pins,
+    text = deck(template, cell, Path(header).resolve(), Path(netlist).resolve(), kit, vdd, stimulus.sources, pins,
                 stop, raw.name)
     raw.unlink(missing_ok=True)
     spice.run(text, folder, name)
@@ -486,7 +489,8 @@ def run(cell, template, header, netlist, library, vdd, folder, kit_root=None):
     if not netlist.is_file():
         raise DriversError(f"no netlist {netlist}")
     if defined := netlist_defines(netlist):
-        raise DriversError(f"{netlist} defines {', '.join(defined)}, which ngspice would simulate in place of the kit's")
+        raise DriversError(f"{netlist} defines {', '.join(defined)}, which ngspice would simulate "
+                           "in place of the kit's")
     kit = kit_cells(kit_root)
     pins = pin_capacitances(library, cell)
     edges = balance.rail_edges(cell, balance.driver_edges(library), "direct")
@@ -500,7 +504,8 @@ def run(cell, template, header, netlist, library, vdd, folder, kit_root=None):
                      first.timeline[CALIBRATION_CYCLES].start - WINDOW_LEAD, "calibration")
     delays = measured_delays(first, waves, cell, vdd, delays)
     whole = plan(cell, order, edges, delays)
-    waves = simulate(template, cell, header, netlist, kit, vdd, whole, pins, folder, whole.timeline[-1].end, "drivers")
+    waves = simulate(template, cell, header, netlist, kit, vdd, whole, pins, folder, whole.timeline[-1].end,
+                     "drivers")
     try:
         result = measure(cell, waves, whole, vdd)
     except CharacteriseError as error:
@@ -510,16 +515,17 @@ def run(cell, template, header, netlist, library, vdd, folder, kit_root=None):
         raise DriversError(f"a driven edge is {miss * 1e3:+.2f} ps off the bench's time, more than "
                            f"{TIMING_LIMIT * 1e3:g} ps")
     rows, notes = figures(cell, result, whole.timeline, edges, vdd, len(list(characterise.vectors(cell))))
+    true_rail, false_rail = cell.inputs[0]
     lines = [f"# {cell.name}, {LOAD * 1e3:g} fF on each output, inputs timed from {library}",
              f"# kit cells from {kit}",
              "# driver delays (ps, rise / fall): " + ", ".join(
                  f"{rail} {value['rise'] * 1e3:.1f} / {value['fall'] * 1e3:.1f}" for rail, value in delays.items()),
              "# bench skews, true rail less false rail (ps): rise "
-             f"{(edges['A'].rise_delay - edges['A_N'].rise_delay) * 1e3:.1f}, "
-             f"fall {(edges['A'].fall_delay - edges['A_N'].fall_delay) * 1e3:.1f}",
+             f"{(edges[true_rail].rise_delay - edges[false_rail].rise_delay) * 1e3:.1f}, "
+             f"fall {(edges[true_rail].fall_delay - edges[false_rail].fall_delay) * 1e3:.1f}",
              "# bench rails (ps, 20-80% rise / fall): " + ", ".join(
-                 f"{rail} {edge.rise_ramp / characterise.RAMP * 1e3:.1f} / {edge.fall_ramp / characterise.RAMP * 1e3:.1f}"
-                 for rail, edge in edges.items())]
+                 f"{rail} {edge.rise_ramp / characterise.RAMP * 1e3:.1f} / "
+                 f"{edge.fall_ramp / characterise.RAMP * 1e3:.1f}" for rail, edge in edges.items())]
     return rows, lines + report_cycles(cell, result, whole.timeline) + notes
 
 
