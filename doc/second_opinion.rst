@@ -302,3 +302,199 @@ NED by only 2%. A vector that follows itself (11 after 11, 01 after 01) draws th
 wherever its cycle is cut, and those two cycles lie within 0.1 fJ of the highest and lowest. The
 numerical spread of about 0.04 fJ would be 7% of NED for a cell near the 1% limit, so the band
 must be widened, or the comparison made on the difference, before the cell gets there.
+
+Real drivers
+------------
+
+The balance bench feeds the cell from ideal sources, takes every input edge from the Liberty's
+slowest vector, and charges each driver VDD times the charge that its source delivers. The
+bench ``second_opinion_drivers_sabl_and2_1`` (ondrip/second_opinion_drivers.py and the deck
+template benches/second_opinion_drivers_sabl_and2_1.sp) checks these choices with real drivers
+at tt. One ngspice session holds three circuits that share the ideal sources and nothing else.
+Every cell and driver has a supply source of its own, with its VPB on it.
+
+- Chain. Two extracted sabl_and2_1 act as buffers. Each holds its A pair true (A at VDD, A_N
+  at 0 V), takes the data on its B pair, and drives one input pair of the cell under test with
+  X on the true rail and X_N on the false one, which is the direct run of the balance bench.
+  The upstream B rails are ideal ramps with the CLK slew that rise 0.5 ns before CLK rises and
+  fall 0.5 ns after it falls, so the upstream outputs follow their CLK arcs. Each input net
+  carries the pin and a capacitor of 1.30547 fF less the pin's Liberty capacitance (0.25 to
+  0.39 fF). CLK is one ideal ramp for all three cells.
+- Kit drivers. Each input rail is driven by a sky130_fd_sc_hd__inv_1, and CLK by a clkinv_1
+  followed by a clkinvlp_2. The inverter inputs are ideal ramps of 320 ps for a rising rail,
+  650 ps for a falling rail and 88.6 ps for CLK, which give rail edges of 45 to 50 ps and CLK
+  edges of 50 to 52 ps from 20 to 80%, against the bench's 46 to 49 ps and 53 ps. Each ramp
+  starts early by its driver's delay, so that every rail and CLK crosses 50% at the balance
+  bench's time. A first session over four cycles measures these delays, and the bench fails
+  when an edge of the whole run misses its time by more than 3 ps (2.3 ps in this run). A 0 V
+  source between each driver and its pin reads the charge that the balance bench would count,
+  in the bench's own windows.
+- Capacitors. The same drivers, fed by the same ramps, drive 5.37 fF on CLK (the Liberty's CLK
+  pin) and 0.988 fF on each rail (the mean of the four input pins).
+
+Both cells under test carry 1.30547 fF on X and X_N and see the balance bench's order of
+vectors, with its start-up cycle and its repeat. Each cycle is integrated from 1 ns before CLK
+rises to 1 ns before the next rise, where every circuit is at rest. The kit's cells come from
+$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice through an include in
+the written deck. signoff hands a command bench only the netlist of sabl_and2_1 and does not
+read the decks that it writes, so the include stands. The deck in the run folder holds it, and
+the drivers drew their energy from the kit's cells. The bench fails when signoff's netlist
+defines one of the three kit cells itself, or when a rail of either cell under test misses its
+vector. A plain deck bench is treated differently: in a probe deck with one inv_1, signoff
+dropped the same include and simulated its own Magic extraction of the kit's inv_1 layout in
+its place.
+
+These figures come from ``signoff run signoff/ondrip.toml --only spec,goals -v`` on commit
+c582098, on the netlist extracted from the layout, next to the balance bench's direct run in
+the same run. signoff ran the bench at tt only. Alone under ``signoff sim`` it took 44 s on one
+core: 4 s to read the Liberty and write the first deck, 9 s for the calibration session and
+31 s for the main session.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - balance bench, direct run
+     - this bench
+     - ratio
+   * - NED of VPWR, upstream sabl_and2_1 (ned_supply_chain_pct)
+     - 8.600%
+     - 8.678%
+     - 1.009
+   * - NED of VPWR, kit drivers (ned_supply_drivers_pct)
+     - 8.600%
+     - 8.698%
+     - 1.011
+   * - NED of VPWR and VDD times the pin charges in the bench's windows, kit drivers (ned_all_counted_pct)
+     - 7.842%
+     - 8.034%
+     - 1.025
+   * - NED of VPWR and every driver supply (ned_all_drivers_pct)
+     - 7.842%
+     - 5.753%
+     - 0.734
+   * - mean VPWR energy per cycle, chain
+     - 46.09 fJ
+     - 46.00 fJ
+     -
+   * - A pair, charge per rise over VDD, true less false
+     - 0.066 fF
+     - 0.062 fF (driver supplies), 0.067 fF (pins)
+     -
+   * - B pair, the same
+     - -0.009 fF
+     - -0.034 fF (driver supplies), 0.003 fF (pins)
+     -
+
+The balance bench prints a_pair_ff and b_pair_ff as the larger in magnitude of its two runs.
+Its A pair figure of 0.096 fF is that of the swapped run. The direct run reads 0.066 fF, which
+we read by calling the bench's own functions on the same netlist.
+
+Chain
+~~~~~
+
+The upstream edges differ from the bench's in two ways. An upstream with A held true
+discharges X_N through the B_N nfet alone, so X_N rises 27 to 32 ps before the slowest-vector
+arc that the bench uses, while X rises up to 5 ps after its arc. The rise skew from X_N to X at
+the pins is therefore 75.6 ps against the bench's 42.8 ps. On the precharge X falls 2.3 to
+3.2 ps later and X_N up to 2.6 ps earlier than their arcs, a fall skew of up to 25.8 ps against
+21.5 ps. The upstream's timing also follows the cell's data. The A rail rises about 4 ps later
+in the cycles with B low than in those with B high (chain_rise_spread_ps, 5.0 ps), because the
+pin of the cell under test loads the upstream differently in the two states.
+
+The cell hardly notices. Every measured cycle of the chain lies 0.04 to 0.14 fJ below the
+bench's cycle of the same pair, and the lowest shifts most: the cycles with A low and B high,
+where the early A_N and B meet, drop by 0.10 to 0.14 fJ. The highest less lowest cycle grows
+from 4.20 to 4.23 fJ, so NED reads 0.9% above the bench. The kit drivers below keep the
+bench's times and read 1.1% above it, so the early X_N is not what lifts the figure. Wired the
+other way round (X_N on the true rails, the swapped run), the chain read 7.008% against the
+bench's 7.214%, or 3% below.
+
+Kit drivers
+~~~~~~~~~~~
+
+With the kit inverters the VPWR energy of each cycle stays within 0.06 fJ of the bench's, and
+NED reads 1.1% above it. Counted as the bench counts, at the pins and in its windows, the real
+edges draw 0.57 to 0.72 fJ a cycle more than the ideal ramps, most in the cycles that raise X,
+and that NED reads 2.5% above the bench's.
+
+The driver supplies pay the counted charge and a part of their own, which is 29.7 fJ a cycle
+on average: 22.5 fJ of it in the CLK pair (41.0 fJ against 18.5 fJ counted) and 3.5 to
+3.6 fJ for each rising rail (6.4 to 6.6 fJ against 2.8 to 3.0 fJ counted). It pays for the
+driver's own output node, for the current through both of its devices while the slow input
+passes, and for pin charge outside the bench's windows. On the capacitors every rail driver
+drew 5.902 to 5.904 fJ per rise and the highest less lowest cycle was 0.018 fJ (NED 0.034%),
+so the drivers themselves are balanced and their own part is the same in every cycle. Driving the cell, that part moved by 0.12 fJ from cycle to cycle
+(drivers_fixed_spread_fj), against 2.17 fJ for the counted charge, so the data-dependent part
+of the driver energy matches VDD times the counted charge within about 5%. Most of the 0.12 fJ
+is in the B_N driver, which pays 0.12 fJ more per rise beyond its counted charge than the B
+driver. The driver supplies therefore see the B pair 0.034 fF apart where the pins, in the
+bench's windows, show 0.003 fF. The A pair reads 0.062 fF at the supplies and 0.067 fF at the
+pins. We did not separate these parts.
+
+With the drivers' own part included, NED of every supply reads 5.75%, 0.73 times the bench's
+all-source figure. The highest less lowest cycle is 5.99 fJ against the bench's 5.78 fJ, but
+the drivers add 29.7 fJ to every cycle, which the bench's denominator lacks. This ratio has no
+goal, since it measures the drivers chosen, not the cell.
+
+Goals and bands
+~~~~~~~~~~~~~~~
+
+These runs changed one setting of the module at a time, at tt on the same netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - chain
+     - kit drivers, VPWR
+     - kit drivers, counted
+   * - none
+     - 8.678%
+     - 8.698%
+     - 8.034%
+   * - 1 ps step, reltol 1e-5
+     - 8.670%
+     - 8.696%
+     - 8.040%
+   * - upstream data 0.25 ns before and after the CLK edges
+     - 8.696%
+     - 8.708%
+     - 8.042%
+   * - upstream data 0.8 ns before and after the CLK edges
+     - 8.678%
+     - 8.701%
+     - 8.033%
+   * - one wire capacitance for every input net
+     - 8.678%
+     - 8.699%
+     - 8.036%
+   * - no wire capacitance
+     - 8.679%
+     - 8.702%
+     - 8.039%
+   * - driver input ramps 30% faster
+     - 8.666%
+     - 8.718%
+     - 7.963%
+   * - driver input ramps 30% slower
+     - 8.672%
+     - 8.682%
+     - 8.086%
+   * - chain wired in the swapped polarity
+     - 7.008%
+     -
+     -
+   * - half the load on X and X_N
+     - 9.116%
+     - 9.140%
+     - 8.300%
+
+Over the changes the two VPWR ratios stayed between 1.008 and 1.014, so the goals
+sabl_and2_1_ned_supply_chain_ratio and sabl_and2_1_ned_supply_drivers_ratio hold them between
+0.99 and 1.035, about 2% on either side. The band catches the swapped wiring (0.815), half the
+load (1.06) and a factor of 2. The counted ratio read 1.024 to 1.026 with the drivers as set and
+1.015 to 1.031 with their ramps changed, so sabl_and2_1_ned_all_counted_ratio holds it between
+0.995 and 1.05. That band catches half the load (1.058) and a factor of 2, and the bench's
+swapped figure in place of the direct one would read 1.09. Every figure of the bench has a
+stretch row at tt.
