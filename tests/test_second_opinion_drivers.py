@@ -67,6 +67,7 @@ def test_chain_timing_takes_the_worst_pair_in_either_order(cell, edges, order):
             ("B", "rise"): [(1, 0.0), (2, 0.0)], ("B_N", "rise"): [(3, 0.0), (4, 0.001)]}
     for rail in ("A", "A_N", "B", "B_N"):
         late[rail, "fall"] = [(1, 0.0), (2, 0.0)]
+
     class Pairs:
         inputs = [cell.inputs[index] for index in order]
 
