@@ -157,7 +157,7 @@ The changes made while sabl_and2_1 was drawn (doc/plan_changes.rst) were given, 
      - medium
      - The charge is integrated from the start of each rise to the start of the next fall, which is what the driving pull-up supplies. The pin charge bench of sabl_and2_1 now uses that window, and on the extracted cell it gave the same figures to four digits as a 1 ns window.
      - A check that drives one vector from a real sabl_and2_1 output stage with its own supply, whose energy must match VDD times the measured charge within 5%.
-     - Fixed in the balance bench, which integrates each rising input from the start of its rise to the start of its fall. The check with a real output stage is not built yet, pending as ``open:input_charge_driver``.
+     - Fixed in the balance bench, which integrates each rising input from the start of its rise to the start of its fall. The drivers bench feeds the pins from kit inverters on their own supplies, and the part of their energy that changes with the data matched VDD times the counted charge within about 5% (a 2.17 fJ spread counted, 0.12 fJ missed, mostly in the B_N driver).
    * - 20
      - The balance budget cannot hold. Loading the kit's models alone took 8.0, 8.9 and 13.0 s in three runs, against 8 s for a whole run, and ten benches of 218 cycles in all need about 48 core-minutes, near 110 of the 120 core-minutes.
      - medium
@@ -296,7 +296,8 @@ and ss, with drain and source areas of w x 0.29 um written into its deck (about 
 VPB from VPWR and counting the CLK and input sources as VDD times their charge from the start
 of the rise to the start of the fall were found sound: kit inverters and clock inverters on
 their own supplies, driving the same cell, showed the same data-dependent energy within
-0.003 fJ.
+0.003 fJ. On the extracted cell the drivers bench later found 0.12 fJ a cycle that the count
+misses, almost all in the B_N driver (doc/second_opinion.rst).
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +314,7 @@ their own supplies, driving the same cell, showed the same data-dependent energy
      - high
      - Each input rail takes its own arcs: the true rails those of X and the false rails those of X_N in one run, and the other way round in a second run in the same session. Every limited figure is the worse of the two.
      - The balance bench (ned_supply_direct_pct and ned_supply_swapped_pct), and a second simulation with two extracted sabl_and2_1 as upstream buffers.
-     - Fixed in the bench. On the extracted cell at tt the direct run reads 8.60% and the swapped run 7.16%. The chain simulation is open, pending as ``open:input_charge_driver``.
+     - Fixed in the bench. On the extracted cell at tt the direct run reads 8.60% and the swapped run 7.21%. Fed by two extracted sabl_and2_1 buffers, the cell reads 8.68%, and a goal holds that ratio (doc/second_opinion.rst). The upstream's fall skew over every vector has no row yet, pending as ``open:upstream_skew``.
    * - 35
      - A cell late in a legal chain leaks, and the residual row passes it. At ss with the inputs 400 ps before CLK falls, the schematic read 3.43% NED against 2.30% with a 2.9% residual, and 5.29% with 7.5% at 300 ps. The residual reads 0.00% at the stated timing, so the row sees only a missing always-on nfet.
      - high

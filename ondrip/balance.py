@@ -320,8 +320,9 @@ def figures(cell, results, vdd, count, rails_capacitance=None):
         rows += [(f"ned_supply_{name}_pct", value["ned_supply"]), (f"ned_all_{name}_pct", value["ned_all"])]
     for true_rail, false_rail in cell.inputs:
         # fC over V gives fF, and the row takes the larger difference of the two polarities
-        differences = [(m.charges[true_rail] - m.charges[false_rail]) / vdd for m in results.values()]
-        rows.append((f"{true_rail.lower()}_pair_ff", max(differences, key=abs)))
+        differences = {name: (m.charges[true_rail] - m.charges[false_rail]) / vdd for name, m in results.items()}
+        rows.append((f"{true_rail.lower()}_pair_ff", max(differences.values(), key=abs)))
+        rows += [(f"{true_rail.lower()}_pair_{name}_ff", value) for name, value in differences.items()]
     if rails_capacitance is not None:
         rows.append(("rail_dc_pct", rails_capacitance))
     return rows
@@ -463,6 +464,15 @@ def mismatch_batch(cell, corner, netlist, library, folder, samples, jobs, fall_s
     return rows, lines
 
 
+def print_run(corner_name, lines, rows):
+    """The lines for the log, then each figure as signoff reads it."""
+    print(f"# at {corner_name}")
+    for line in lines:
+        print(line)
+    for name, value in rows:
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ondrip.balance",
                                      description="Energy per cycle of a cell over every ordered pair of input vectors.")
@@ -510,11 +520,7 @@ def main(argv=None):
         print(f"balance: FAIL, {error}", file=sys.stderr)
         return 1
 
-    print(f"# at {corner_name}")
-    for line in lines:
-        print(line)
-    for name, value in rows:
-        print(f"{name} = {value:.6g}")
+    print_run(corner_name, lines, rows)
     return 0
 
 

@@ -567,11 +567,7 @@ def main(argv=None):
         print(f"second opinion with drivers: FAIL, {error}", file=sys.stderr)
         return 1
 
-    print(f"# at {corner_name}")
-    for line in lines:
-        print(line)
-    for name, value in rows:
-        print(f"{name} = {value:.6g}")
+    balance.print_run(corner_name, lines, rows)
     return 0
 
 

@@ -396,7 +396,10 @@ def test_worst_polarity_sets_ned_in_either_order(cell, worse):
 def test_pair_keeps_the_larger_difference_with_its_sign(cell, first, second):
     results = {"direct": measured_with([50.0] * 18, {"A": 1.0 + first, "A_N": 1.0, "B": 1.0, "B_N": 1.0}),
                "swapped": measured_with([50.0] * 18, {"A": 1.0 + second, "A_N": 1.0, "B": 1.0, "B_N": 1.0})}
-    assert dict(balance.figures(cell, results, VDD, 4))["a_pair_ff"] == pytest.approx(-0.2)
+    rows = dict(balance.figures(cell, results, VDD, 4))
+    assert rows["a_pair_ff"] == pytest.approx(-0.2)
+    assert rows["a_pair_direct_ff"] == pytest.approx(first / VDD)
+    assert rows["a_pair_swapped_ff"] == pytest.approx(second / VDD)
 
 
 @pytest.mark.parametrize("offset", [+0.051, -0.051])
