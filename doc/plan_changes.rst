@@ -39,8 +39,9 @@ Balance figures
   the start of each rise to the start of the next fall. Both NED figures are held to 1%.
   The plan integrated the CLK source's power over the whole cycle instead, but an ideal
   source takes back at the falling edge most of what it stored at the rising one, so that
-  figure misses what a clock buffer's supply pays. On the extracted sabl_and2_1 at tt it read
-  1.2 to 2.7 fJ a cycle, against 16.2 to 17.8 fJ for VDD times the charge.
+  figure misses what a clock buffer's supply pays. On the extracted sabl_and2_1 at tt, with
+  3.4 fF on each rail and the first stimulus of the bench, it read 1.2 to 2.7 fJ a cycle,
+  against 16.2 to 17.8 fJ for VDD times the charge.
 - VPB is fed from the cell's own VPWR source, because the n-well is tied to VPWR in a row and
   the charge of the drain junctions to the well comes back through it.
 - Each input rail of the balance bench has its own edges, read from the CLK arcs of
