@@ -47,7 +47,7 @@ First review
      - high
      - The balance bench prints the residual inner-node voltage at the end of evaluation, and a binding row holds it under 10% of VDD. The inner nodes are labelled in the layout, and the logic entry stays as a listed miss (the plan, sections Circuit and Faults).
      - Fault entries on the discharge row, on LVS and on the logic check of sabl_and2_1.
-     - Fixed, and the logic entry is the listed miss it was expected to be. The patch no_always_on deletes the device from the layout only. LVS fails, the residual reads 61.5% of VDD at tt and 58.1% at ss against 0.0005% or less for the clean cell, and NED moves from 7.07% to 8.86% at tt.
+     - Fixed, and the logic entry is the listed miss it was expected to be. The patch no_always_on deletes the device from the layout only. LVS fails, the residual reads 61.5% of VDD at tt and 58.1% at ss against 0.0005% or less for the clean cell. With 3.4 fF on each rail and the first stimulus of the bench, NED moved from 7.07% to 8.86% at tt.
    * - 6
      - Narrow nfet. nfet_01v8 has no model under 0.42 um, and Magic extracts a narrower nfet under the standard-cell marker as special_nfet_01v8. A 0.36 um always-on device therefore fails simulation and LVS.
      - high
@@ -71,7 +71,7 @@ First review
      - medium
      - The patch adds at least 2% of the cycle energy (about 0.25 fF, or 3 um of li1), and this is checked again after every sizing run (the plan, section Faults).
      - The fault entry on the NED row of sabl_and2_1, run in every CI.
-     - Built, and not caught yet. The patch adds a met1 wire of about 2.7 um to X, 0.594 fF, which makes the X cycles draw 2.45 fJ more (4.6% of the cycle) and NED 10.59% at tt. Since the clean cell already misses the row (7.07%), signoff cannot count it as caught, and it is pending as ``ondrip:faults:longer_rail``.
+     - Built, and not caught yet. The patch adds a met1 wire of about 2.7 um to X, 0.594 fF, which made the X cycles draw 2.45 fJ more (4.6% of the cycle) and NED 10.59% at tt with 3.4 fF on each rail and the first stimulus of the bench. Since the clean cell already misses the row (8.60%), signoff cannot count it as caught, and it is pending as ``ondrip:faults:longer_rail``.
    * - 10
      - Topology reader too strict. Each input rail of the AND2 network drives one gate, and Q and Y have no complement, so the reader refused three central cells.
      - medium
@@ -99,7 +99,7 @@ The fixed plan was read again against the statement of work. The three cases bel
      - high
      - The bench also computes NED with VDD times the charge that each dual-rail input source delivers on its rising edge added to the cycle energy, and both NED figures are held to 1%. The characterisation reports the pin capacitance of each rail pair.
      - The balance bench: ned_pct is the worse of the VPWR figure and the figure over VPWR, CLK and the input rails, and the rows sabl_and2_1_pair_a and _pair_b hold each pair within 0.1 fF at tt and ss.
-     - Fixed. At tt and the stated timing A draws 0.081 fF more than A_N and B 0.006 fF less than B_N, and the all-source NED is 7.07% against 6.97% for VPWR alone (doc/balance.rst). The earlier pin charge bench, whose inputs fell with CLK, read 0.081 and -0.080 fF, and the balance bench with the inputs falling with CLK reads 0.076 and -0.082 fF. That bench is removed.
+     - Fixed. At tt, 1.3 fF and the stated timing, A draws up to 0.096 fF more than A_N and B 0.009 fF less than B_N, and the all-source NED is 7.84% against 8.60% for VPWR alone (doc/balance.rst). With 3.4 fF and the first stimulus of the bench, the earlier pin charge bench, whose inputs fell with CLK, read 0.081 and -0.080 fF, and the balance bench with the inputs falling with CLK read 0.076 and -0.082 fF. That bench is removed.
    * - 12
      - Clock skew can erase the data of drp_dff_1. An upstream X falls one cell delay d after its CLK falls, so a register whose CLK falls s later with s plus its hold time above d sees both rails low and captures nothing. Buffers on dual-rail nets are forbidden, so hold cannot be repaired in the usual way, and no row fails on negative hold slack.
      - high
@@ -110,8 +110,8 @@ The fixed plan was read again against the statement of work. The three cases bel
      - No fixed output load for NED. NED divides by the cycle energy, which includes the load, so 10 fF more on each rail of a cell with a 0.6 fJ difference on 28 fJ turns 2.1% (fail) into 0.6 / 60.4 = 0.99% (pass) with the same leak.
      - high
      - Every balance figure is stated at one sabl_and2_1 input pin plus a short wire on each rail, and the 1% limit applies at that load. Heavier loads are reported separately.
-     - The balance bench at the stated load (3.4 fF on each rail), and the stretch row sabl_and2_1_ned_heavy at 23 fF.
-     - Fixed. At tt the cell reads 7.07% at the stated load and 3.90% at 23 fF, with the same leak.
+     - The balance bench at the stated load (1.3 fF on each rail since row 36), and the stretch row sabl_and2_1_ned_heavy at 23 fF.
+     - Fixed. At tt the cell reads 8.60% at the stated 1.3 fF and 3.92% at 23 fF, with the same leak.
 
 Review of the changes to the plan
 ---------------------------------
