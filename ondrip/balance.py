@@ -246,6 +246,19 @@ class Measured:
     order: list
 
 
+def output_problem(cell, rail, vector, time, wave, cycle, vdd):
+    """What is wrong with one output rail in one cycle, or None when it evaluates and precharges."""
+    evaluated = float(np.interp(cycle.fall, time, wave))
+    if characterise.rises(cell, rail, vector):
+        if evaluated < characterise.LOGIC_HIGH * vdd:
+            return f"reads {evaluated:.3f} V at the end of evaluation"
+    elif characterise.peak(time, wave, cycle.start, cycle.end) > characterise.LOGIC_LOW * vdd:
+        return "rises but should stay low"
+    if float(np.interp(cycle.end, time, wave)) > characterise.LOGIC_LOW * vdd:
+        return "is not precharged low when the cycle ends"
+    return None
+
+
 def measure(cell, waves, timeline):
     vdd, time = waves.vdd, waves.time
     vectors = list(characterise.vectors(cell))
@@ -258,15 +271,9 @@ def measure(cell, waves, timeline):
         vector = vectors[cycle.vector]
         where = f"{cell.name} {waves.where}, cycle {cycle.index} at {cycle.start:.2f} ns"
         for rail in characterise.output_rails(cell):
-            wave = waves.voltage(rail)
-            evaluated = float(np.interp(cycle.fall, time, wave))
-            if characterise.rises(cell, rail, vector):
-                if evaluated < characterise.LOGIC_HIGH * vdd:
-                    raise BalanceError(f"{where}: {rail} reads {evaluated:.3f} V at the end of evaluation")
-            elif characterise.peak(time, wave, cycle.start, cycle.end) > characterise.LOGIC_LOW * vdd:
-                raise BalanceError(f"{where}: {rail} rises but should stay low")
-            if float(np.interp(cycle.end, time, wave)) > characterise.LOGIC_LOW * vdd:
-                raise BalanceError(f"{where}: {rail} is not precharged low when the cycle ends")
+            problem = output_problem(cell, rail, vector, time, waves.voltage(rail), cycle, vdd)
+            if problem:
+                raise BalanceError(f"{where}: {rail} {problem}")
 
         energy = characterise.integral(time, supply, cycle.start, cycle.end)
         drawn = vdd * characterise.integral(time, clock, cycle.start, cycle.fall)

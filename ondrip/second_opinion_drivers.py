@@ -268,15 +268,9 @@ def check_outputs(cell, waves, timeline, suffix, vdd):
         vector = vectors[cycle.vector]
         for rail in characterise.output_rails(cell):
             net = f"{rail.lower()}_{suffix}"
-            wave = waves.voltage(net)
-            where = f"{waves.where}, cycle {cycle.index} at {cycle.start:.2f} ns, {net}"
-            if characterise.rises(cell, rail, vector):
-                if float(np.interp(cycle.fall, waves.time, wave)) < characterise.LOGIC_HIGH * vdd:
-                    raise DriversError(f"{where} has not risen by the end of evaluation")
-            elif characterise.peak(waves.time, wave, cycle.start, cycle.end) > characterise.LOGIC_LOW * vdd:
-                raise DriversError(f"{where} rises but should stay low")
-            if float(np.interp(cycle.end, waves.time, wave)) > characterise.LOGIC_LOW * vdd:
-                raise DriversError(f"{where} is not low when the cycle ends")
+            problem = balance.output_problem(cell, rail, vector, waves.time, waves.voltage(net), cycle, vdd)
+            if problem:
+                raise DriversError(f"{waves.where}, cycle {cycle.index} at {cycle.start:.2f} ns, {net} {problem}")
 
 
 def check_inputs(cell, waves, timeline, suffix, vdd):
