@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -124,7 +125,7 @@ class Generator:
 
     def join_npc(self):
         """Bridges npc openings narrower than the npc spacing rule, which would be flagged."""
-        space = 270
+        space = RULES["npc_space"]
         boxes = sorted((p["npc"] for p in self.pads.values()), key=lambda b: b[0][0])
         for k, first in enumerate(boxes):
             for second in boxes[k + 1:]:
@@ -133,6 +134,16 @@ class Generator:
                 gap = second[0][0] - first[1][0]
                 if y1 - y0 >= space and 0 < gap < space:
                     self.add(rect(first[1][0], y0, second[0][0], y1, "npc"))
+                    continue
+
+                # Corner to corner, a notch narrower than the spacing rule stays unless both
+                # openings are joined by a block that overlaps each by the npc width.
+                below, above = sorted((first, second), key=lambda b: b[0][1])
+                rise = above[0][1] - below[1][1]
+                if 0 < gap < space and 0 < rise < space and math.hypot(gap, rise) < space:
+                    x0, x1 = first[1][0] - space, second[0][0] + space
+                    self.add(rect(max(x0, first[0][0]), below[1][1] - space,
+                                  min(x1, second[1][0]), above[0][1] + space, "npc"))
 
     def draw_columns(self):
         for name, column in self.columns.items():

@@ -51,7 +51,8 @@ RULES = {
     "licon_poly_diff": 190,      # poly licon to diffusion
     "poly_pad_long": 80,         # poly past a poly licon, long sides
     "poly_pad_short": 50,
-    "npc_enclosure": 50,
+    "npc_enclosure": 100,        # licon.15 of the periphery rules
+    "npc_space": 270,
     "li_enclosure": 80,
     "li_space": 170,
     "mcon": 170,
