@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/characterise/$(corner)/$(cell).json))
 
-.PHONY: all cells characterise views test unit signoff clean
+.PHONY: all cells characterise views test licon15 unit signoff clean
 
 all: cells
 
@@ -46,6 +46,10 @@ views: cells
 	cp build/lib/*.lib lib/
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
 	$(PY) -m ondrip.extract $(CELLS) --report doc/rail_capacitance.rst
+
+# The kit's deck in this PDK checks npc over poly licons only inside areaid.core, so licon.15 is ours.
+licon15: $(VENV)/installed
+	$(PY) -m ondrip.licon15 $(CELLS:%=build/gds/%.gds)
 
 unit: $(VENV)/installed
 	$(PY) -m pytest -q

@@ -138,6 +138,11 @@ committed views equal to the rebuilt ones.
 build/extracted/CELL.spice, and writes the capacitance of each output rail to
 build/extract/CELL.csv. The rails of a pair must differ by less than 0.1 fF.
 
+`make licon15` runs `python -m ondrip.licon15` on every cell GDS. It checks that npc
+encloses every poly licon by 0.10 um (licon.15), which the kit's KLayout deck in this PDK
+checks only inside areaid.core. A GDS that cannot be read, or that holds no poly licon, fails.
+`--cell NAME` checks a named cell of a library GDS in place of the top cell.
+
 The project needs the `signoff` command, which is installed on the machine, together with
 Magic, Netgen, KLayout, ngspice, Yosys, Icarus Verilog, OpenROAD and the sky130A kit under
 $PDK_ROOT. The Liberty files are read back with the PyPI package liberty-parser.
