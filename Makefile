@@ -57,7 +57,7 @@ unit: $(VENV)/installed
 signoff:
 	signoff run signoff/ondrip.toml
 
-test: cells unit signoff
+test: cells licon15 unit signoff
 
 clean:
 	rm -rf build
