@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/characterise/$(corner)/$(cell).json))
 
-.PHONY: all cells characterise views test unit signoff clean
+.PHONY: all cells characterise views test licon15 unit signoff clean
 
 all: cells
 
@@ -47,13 +47,17 @@ views: cells
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
 	$(PY) -m ondrip.extract $(CELLS) --report doc/rail_capacitance.rst
 
+# The kit's deck in this PDK checks npc over poly licons only inside areaid.core, so licon.15 is ours.
+licon15: $(VENV)/installed
+	$(PY) -m ondrip.licon15 $(CELLS:%=build/gds/%.gds)
+
 unit: $(VENV)/installed
 	$(PY) -m pytest -q
 
 signoff:
 	signoff run signoff/ondrip.toml
 
-test: cells unit signoff
+test: cells licon15 unit signoff
 
 clean:
 	rm -rf build
