@@ -12,6 +12,7 @@ MACRO sabl_and2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.097500 ;
     PORT
       LAYER li1 ;
         RECT 2.360 2.095 2.530 2.425 ;
@@ -20,6 +21,7 @@ MACRO sabl_and2_1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.097500 ;
     PORT
       LAYER li1 ;
         RECT 2.840 2.095 3.010 2.425 ;
@@ -28,6 +30,7 @@ MACRO sabl_and2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.097500 ;
     PORT
       LAYER li1 ;
         RECT 4.760 2.095 4.930 2.425 ;
@@ -36,6 +39,7 @@ MACRO sabl_and2_1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.097500 ;
     PORT
       LAYER li1 ;
         RECT 3.320 2.095 3.490 2.425 ;
@@ -44,6 +48,7 @@ MACRO sabl_and2_1
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
+    ANTENNAGATEAREA 0.321000 ;
     PORT
       LAYER li1 ;
         RECT 3.800 2.095 4.450 2.425 ;
@@ -62,6 +67,7 @@ MACRO sabl_and2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.470250 ;
     PORT
       LAYER li1 ;
         RECT 0.205 0.415 0.375 2.300 ;
@@ -70,6 +76,7 @@ MACRO sabl_and2_1
   PIN X_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.470250 ;
     PORT
       LAYER li1 ;
         RECT 7.905 0.415 8.075 2.300 ;

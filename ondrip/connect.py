@@ -38,6 +38,13 @@ class Layout:
 
 
 @dataclass
+class Devices:
+    poly: list  # merged poly, one polygon for each piece
+    gates: list  # poly over diffusion
+    regions: list  # diffusion outside poly, one polygon for each source or drain region
+
+
+@dataclass
 class Nets:
     layout: Layout
     named: dict  # net -> {layer: [polygons]}
@@ -209,3 +216,27 @@ def under(nets, net):
     licon = [cut for cut in nets.layout.shapes["licon"] if any(overlap(cut, shape) for shape in li1)]
     diff = [region for region in nets.layout.shapes["diff"] if any(overlap(region, cut) for cut in licon)]
     return {"licon": licon, "diff": diff}
+
+
+# DEVICE AREAS
+
+def devices(layout):
+    # Merged, since a gate and its contact pad may be drawn as separate polygons.
+    poly = gdstk.boolean(layout.shapes["poly"], [], "or", precision=PRECISION)
+    diff = layout.shapes["diff"]
+    return Devices(
+        poly=poly,
+        gates=gdstk.boolean(diff, poly, "and", precision=PRECISION),
+        regions=gdstk.boolean(diff, poly, "not", precision=PRECISION),
+    )
+
+
+def device_areas(nets, net, drawn=None):
+    """Return the gate area and the diffusion area in um2 that the net reaches through licon."""
+    drawn = drawn or devices(nets.layout)
+    li1 = nets.shapes(net, "li1")
+    cuts = [cut for cut in nets.layout.shapes["licon"] if any(overlap(cut, shape) for shape in li1)]
+    poly = [piece for piece in drawn.poly if any(overlap(piece, cut) for cut in cuts)]
+    gates = [gate for gate in drawn.gates if any(overlap(gate, piece) for piece in poly)]
+    regions = [region for region in drawn.regions if any(overlap(region, cut) for cut in cuts)]
+    return sum(gate.area() for gate in gates), sum(region.area() for region in regions)

@@ -8,6 +8,7 @@ from ondrip.connect import ConnectError
 ROUTING = ("li1", "met1")
 USE = {"power": "POWER", "ground": "GROUND", "nwell": "POWER", "pwell": "GROUND"}
 ABUTMENT = ("power", "ground")
+AREA_DIGITS = 6  # um2, as the kit's hd LEF writes antenna areas
 
 
 class LefError(Exception):
@@ -77,6 +78,7 @@ def lef_text(cell, gds_path):
         raise LefError(f"{cell.name}: {gds_path} holds cell {layout.name}")
     kit = kitedges.load()
     box = _check_box(cell, layout, kit)
+    drawn = connect.devices(layout)
     width, height = box[2] - box[0], box[3] - box[1]
 
     roles = {net: role for role, net in cell.supplies.items()}
@@ -131,6 +133,8 @@ def lef_text(cell, gds_path):
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if role in ABUTMENT:
             lines.append("    SHAPE ABUTMENT ;")
+        if not role:
+            lines += _antenna(cell, port, direction, nets, drawn)
         lines.append("    PORT")
         lines += _layers(shapes, "      ")
         lines += ["    END", f"  END {port}"]
@@ -181,6 +185,22 @@ def _pwell(cell, port, nets, width):
         if 0 <= x <= width and 0 <= y <= top:
             return (0, 0, width, top)
     raise LefError(f"{cell.name}: port {port} has no pwell label (64/59) below the nwell")
+
+
+def _antenna(cell, port, direction, nets, drawn):
+    gate, diffusion = (round(area, AREA_DIGITS) for area in connect.device_areas(nets, port, drawn))
+    if direction == "INPUT" and not gate:
+        raise LefError(f"{cell.name}: input {port} reaches no transistor gate through licon")
+    if direction == "OUTPUT" and not diffusion:
+        raise LefError(f"{cell.name}: output {port} reaches no diffusion through licon")
+
+    # Like the kit, an output that also drives a gate carries both figures, gate area first.
+    lines = []
+    if gate:
+        lines.append(f"    ANTENNAGATEAREA {gate:.{AREA_DIGITS}f} ;")
+    if diffusion:
+        lines.append(f"    ANTENNADIFFAREA {diffusion:.{AREA_DIGITS}f} ;")
+    return lines
 
 
 def _layers(shapes, indent):

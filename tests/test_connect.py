@@ -1,11 +1,15 @@
+from pathlib import Path
+
 import gdstk
 import pytest
 
 from ondrip import connect, kitedges
 from ondrip.connect import ConnectError
-from tests.cases.layouts import Drawing
+from tests.cases.layouts import Drawing, nand
 
 GRID = 0.005
+CASES = Path(__file__).parent / "cases" / "antenna"
+NAND_WIDTH = 1.8  # reflection line of the flipped nand at half this
 
 
 def extract(tmp_path, drawing):
@@ -111,6 +115,89 @@ def test_garbled_and_missing_files_fail(tmp_path):
         connect.extract(garbled)
     with pytest.raises(ConnectError, match="cannot read GDS"):
         connect.extract(tmp_path / "absent.gds")
+
+
+# DEVICE AREAS
+
+def flipped(drawing):
+    """Reflect the drawing left to right, so every strip's regions come in the other order."""
+    drawing.shapes = {key: (layer, [(round(NAND_WIDTH - x, 3), y) for x, y in points])
+                      for key, (layer, points) in drawing.shapes.items()}
+    drawing.labels = {key: (layer, text, (round(NAND_WIDTH - x, 3), y))
+                      for key, (layer, text, (x, y)) in drawing.labels.items()}
+    return drawing
+
+
+def device_areas(tmp_path, drawing, net, flip=False):
+    nets = connect.extract((flipped(drawing) if flip else drawing).write(tmp_path / "cell.gds"))
+    return connect.device_areas(nets, net)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_pin_on_two_gates_sums_both(tmp_path, flip):
+    assert device_areas(tmp_path, nand(), "A", flip) == pytest.approx((0.15 * 0.65 + 0.15 * 1.0, 0))
+    assert device_areas(tmp_path, nand(), "B", flip) == pytest.approx((0.2 * 0.65 + 0.2 * 1.0, 0))
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_output_diffusion_sums_its_regions(tmp_path, flip):
+    assert device_areas(tmp_path, nand(), "Y", flip) == pytest.approx((0, 0.3 * 0.65 + 0.35 * 1.0))
+
+
+@pytest.mark.parametrize("flip", [False, True])
+@pytest.mark.parametrize("corner, area", [
+    ((0.74, 0.54), 0.35 * 0.65),  # middle nfet region
+    ((1.315, 0.54), 0.4 * 0.65),  # right nfet region
+    ((0.215, 1.915), 0.4 * 1.0),  # left pfet region
+    ((1.24, 1.915), 0.25 * 1.0),  # right pfet region
+])
+def test_contact_takes_only_its_own_region(tmp_path, flip, corner, area):
+    x, y = corner
+    drawing = nand().add("P.licon", "licon", (x, y), (x + 0.17, y + 0.17))
+    drawing.add("P.li1", "li1", (x - 0.04, y - 0.04), (x + 0.21, y + 0.21))
+    drawing.label("P", "li1.label", "P", (x + 0.085, y + 0.085))
+    assert device_areas(tmp_path, drawing, "P", flip) == pytest.approx((0, area))
+
+
+def test_gate_pad_drawn_apart_from_the_gate(tmp_path):
+    drawing = nand()
+    layer, points = drawing.shapes["A.gate"]
+    drawing.shapes["A.gate"] = (layer, [(x, max(y, 0.0)) for x, y in points])  # now only abuts its pad
+    assert device_areas(tmp_path, drawing, "A") == pytest.approx((0.15 * 0.65 + 0.15 * 1.0, 0))
+    drawing.move("A.gate", dy=GRID)
+    assert device_areas(tmp_path, drawing, "A") == (0, 0)
+
+
+def test_li1_without_licon_reaches_nothing(tmp_path):
+    drawing = nand()
+    del drawing.shapes["Y.n.licon"], drawing.shapes["Y.p.licon"]
+    assert device_areas(tmp_path, drawing, "Y") == (0, 0)
+
+
+def magic_areas(path):
+    """Sum W L over the gates and AD or AS over the terminals of each net in a Magic netlist."""
+    gates, regions = {}, {}
+    for line in path.read_text().splitlines():
+        if not line.startswith("X"):
+            continue
+        fields = line.split()
+        drain, gate, source = fields[1:4]
+        values = {key: float(value) for key, value in (field.split("=") for field in fields[6:])}
+        gates[gate] = gates.get(gate, 0.0) + values["w"] * values["l"]
+        regions[drain] = regions.get(drain, 0.0) + values["ad"]
+        regions[source] = regions.get(source, 0.0) + values["as"]
+    return gates, regions
+
+
+def test_areas_agree_with_magic(tmp_path):
+    gates, regions = magic_areas(CASES / "nand_case.spice")
+    assert set(gates) == {"A", "B"}
+    nets = connect.extract(nand().write(tmp_path / "nand_case.gds"))
+    for net in ("A", "B", "Y"):
+        gate, diffusion = connect.device_areas(nets, net)
+        assert gate == pytest.approx(gates.get(net, 0.0), rel=0.01, abs=1e-6)
+        assert diffusion == pytest.approx(regions.get(net, 0.0), rel=0.01, abs=1e-6)
+    assert regions["Y"] == pytest.approx(0.545)
 
 
 # KIT ON THIS MACHINE

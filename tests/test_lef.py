@@ -4,13 +4,15 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from ondrip import connect, kitedges, lef
+from ondrip import connect, gdsout, kitedges, layout, lef, topology
 from ondrip.lef import LefError
 from ondrip.topology import Cell
 from tests.cases.layouts import NAME, Drawing
 
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = ["A", "A_N", "CLK", "X", "X_N", "VGND", "VNB", "VPB", "VPWR"]
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+ANTENNA = ("ANTENNAGATEAREA", "ANTENNADIFFAREA")
 
 
 def make_cell(ports=PORTS, name=NAME):
@@ -58,6 +60,15 @@ def obstruction_rects(text):
 
 def pin_statements(text, pin, name=NAME):
     return list(kitedges.statements(kitedges.blocks(macro_of(text, name), "PIN")[pin]))
+
+
+def antenna_figures(text, pin, name=NAME):
+    figures = {}
+    for line in pin_statements(text, pin, name):
+        keyword, *values = line.rstrip(" ;").split()
+        if keyword in ANTENNA:
+            figures[keyword] = float(values[0])
+    return figures
 
 
 def polygons(rects):
@@ -161,8 +172,11 @@ def test_pins_and_obstructions_cover_all_routing(tmp_path):
 
 def test_write_lef_and_command_line(tmp_path, capsys):
     drawing = Drawing(name="sabl_and2_1")
-    drawing.add("B.li1", "li1", (0.55, 1.45), (0.75, 1.55)).label("B", "li1.label", "B", (0.65, 1.5))
-    drawing.add("B_N.li1", "li1", (1.09, 1.45), (1.29, 1.55)).label("B_N", "li1.label", "B_N", (1.19, 1.5))
+    for pin, left in (("B", 0.55), ("B_N", 1.09)):
+        drawing.add(f"{pin}.li1", "li1", (left, 1.45), (left + 0.2, 1.55)).label(pin, "li1.label", pin, (left + 0.1, 1.5))
+        drawing.add(f"{pin}.licon", "licon", (left + 0.015, 1.415), (left + 0.185, 1.585))
+        drawing.add(f"{pin}.gate", "poly", (left + 0.025, 1.4), (left + 0.175, 1.95))
+        drawing.add(f"{pin}.diff", "diff", (left - 0.1, 1.75), (left + 0.3, 1.9))
     gds = drawing.write(tmp_path / "sabl_and2_1.gds")
     out = tmp_path / "sabl_and2_1.lef"
     assert lef.main(["sabl_and2_1", str(gds), str(out), "--root", str(ROOT)]) == 0
@@ -173,6 +187,65 @@ def test_write_lef_and_command_line(tmp_path, capsys):
 
     copy = tmp_path / "copy.lef"
     assert lef.write_lef(make_cell(), Drawing().write(tmp_path / "other.gds"), copy) == copy.read_text()
+
+
+# ANTENNA AREAS
+
+def test_antenna_statements_follow_the_kit(tmp_path):
+    _, text = write(tmp_path, Drawing())
+    assert pin_statements(text, "A")[:4] == ["DIRECTION INPUT ;", "USE SIGNAL ;", "ANTENNAGATEAREA 0.030000 ;", "PORT"]
+    assert pin_statements(text, "A_N")[:4] == ["DIRECTION INPUT ;", "USE SIGNAL ;", "ANTENNAGATEAREA 0.030000 ;", "PORT"]
+    assert pin_statements(text, "CLK")[:4] == ["DIRECTION INPUT ;", "USE CLOCK ;", "ANTENNAGATEAREA 0.050000 ;", "PORT"]
+    assert pin_statements(text, "X")[:4] == ["DIRECTION OUTPUT ;", "USE SIGNAL ;", "ANTENNADIFFAREA 0.105000 ;", "PORT"]
+    assert antenna_figures(text, "X_N") == {"ANTENNADIFFAREA": 0.105}
+    for pin in SUPPLIES:
+        assert antenna_figures(text, pin) == {}
+
+
+def test_output_that_drives_a_gate_carries_both_figures(tmp_path):
+    drawing = Drawing().add("X.gate.licon", "licon", (0.185, 1.0), (0.355, 1.17))
+    drawing.add("X.gate", "poly", (0.2, 0.95), (0.35, 1.45))
+    drawing.add("X.gate.diff", "diff", (0.1, 1.3), (0.45, 1.4))
+    _, text = write(tmp_path, drawing)
+    assert pin_statements(text, "X")[:5] == [
+        "DIRECTION OUTPUT ;", "USE SIGNAL ;", "ANTENNAGATEAREA 0.015000 ;", "ANTENNADIFFAREA 0.105000 ;", "PORT",
+    ]
+    assert antenna_figures(text, "X_N") == {"ANTENNADIFFAREA": 0.105}
+
+
+@pytest.mark.parametrize("removed, message", [
+    ("A.licon", "input A reaches no transistor gate"),
+    ("CLK.licon", "input CLK reaches no transistor gate"),
+    ("X_N.licon", "output X_N reaches no diffusion"),
+])
+def test_pin_that_reaches_no_device_fails(tmp_path, removed, message):
+    drawing = Drawing()
+    del drawing.shapes[removed]
+    with pytest.raises(LefError, match=message):
+        write(tmp_path, drawing)
+
+
+def test_input_on_diffusion_alone_fails(tmp_path):
+    drawing = Drawing()
+    del drawing.shapes["A.licon"]
+    drawing.add("A.reach", "li1", (0.76, 0.78), (0.84, 1.05))
+    drawing.add("A.diff.licon", "licon", (0.77, 0.8), (0.83, 0.9))  # right of the gate
+    with pytest.raises(LefError, match="input A reaches no transistor gate"):
+        write(tmp_path, drawing)
+
+
+def test_built_cell_gate_areas_follow_the_topology(tmp_path):
+    cell = topology.load("sabl_and2_1", ROOT)
+    design = layout.generate(cell, layout.load_plan("sabl_and2_1", ROOT))
+    text = lef.lef_text(cell, gdsout.write(design, tmp_path / "sabl_and2_1.gds", cell.name))
+    outputs = {rail for pair in cell.outputs for rail in pair}
+    signals = [port for port in cell.ports if port not in cell.supplies.values()]
+    assert signals == ["A", "A_N", "B", "B_N", "CLK", "X", "X_N"]
+    for port in signals:
+        figures = antenna_figures(text, port, cell.name)
+        gate = sum(device.width * device.length for device in cell.devices if device.gate == port)
+        assert figures.get("ANTENNAGATEAREA", 0.0) == pytest.approx(gate, abs=1e-6)
+        assert ("ANTENNADIFFAREA" in figures) == (port in outputs)
 
 
 # RECTANGLES
@@ -251,7 +324,36 @@ def test_kit_cell_matches_kit_macro(tmp_path):
         assert set(our_rects) == set(kit_rects)
         for layer in kit_rects:
             assert xor_area(polygons(our_rects[layer]), polygons(kit_rects[layer])) == pytest.approx(0, abs=1e-9)
-        kit_statements = [line for line in kitedges.statements(kit_pins[pin]) if line.split()[0] in ("DIRECTION", "USE")]
-        assert pin_statements(text, pin, name)[:2] == kit_statements
+        kit_statements = [line for line in kitedges.statements(kit_pins[pin])
+                          if line.split()[0] in ("DIRECTION", "USE", *ANTENNA)]
+        assert pin_statements(text, pin, name)[:len(kit_statements)] == kit_statements
     kit_obstructions = kitedges.read_pin_rects(re.search(r"^  OBS$(.*?)^  END$", kit, re.M | re.S).group(1), "OBS")
     assert xor_area(polygons(obstruction_rects(text)["li1"]), polygons(kit_obstructions["li1"])) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("short", ["dfxtp_1", "dlymetal6s2s_1", "mux2_1"])
+def test_kit_antenna_figures(tmp_path, short):
+    # dfxtp_1 has a CLOCK pin, and the X of dlymetal6s2s_1 also drives a gate inside the cell
+    name = f"sky130_fd_sc_hd__{short}"
+    paths = kitedges.kit_paths()
+    library = gdstk.Library()
+    library.add(kitedges.read_library(paths["gds"])[name].copy(name))
+    library.write_gds(str(tmp_path / "kit.gds"))
+    kit_pins = kitedges.blocks(macro_of(paths["lef"].read_text(), name), "PIN")
+    kit_statements = {pin: list(kitedges.statements(body)) for pin, body in kit_pins.items()}
+
+    cell = make_cell(list(kit_pins), name=name)
+    cell.inputs, cell.outputs = [], []
+    cell.clock = next((pin for pin, lines in kit_statements.items() if "USE CLOCK ;" in lines), None)
+    cell.single_rail = [
+        {"name": pin, "direction": "input" if "DIRECTION INPUT ;" in lines else "output"}
+        for pin, lines in kit_statements.items() if pin not in SUPPLIES and pin != cell.clock
+    ]
+    text = lef.lef_text(cell, tmp_path / "kit.gds")
+
+    compared = 0
+    for pin, lines in kit_statements.items():
+        wanted = [line for line in lines if line.split()[0] in ("DIRECTION", "USE", *ANTENNA)]
+        assert pin_statements(text, pin, name)[:len(wanted)] == wanted
+        compared += sum(line.split()[0] in ANTENNA for line in wanted)
+    assert compared >= 3

@@ -19,7 +19,10 @@ and false rails, single-rail ports, the precharge clock and the named width vari
 chosen widths are in sizing/CELL.yaml and the search bounds in sizing/bounds.csv. From these
 the build writes the CDL schematic, and a layout generator draws the cell from its own
 laygo2 primitives on the template grid, with the placement and wire heights of each cell in
-layout/CELL.yaml. The LEF abstract is read back from the drawn GDS. `signoff extract` then
+layout/CELL.yaml. The LEF abstract is read back from the drawn GDS, and its signal pins carry
+the areas that a router's antenna check reads, in um2 as in the kit's hd LEF. An input gets
+ANTENNAGATEAREA, the gates whose poly its li1 contacts, and an output gets ANTENNADIFFAREA, the
+source and drain regions that its li1 contacts through licon. `signoff extract` then
 writes the netlist with parasitics, which every simulation of the project uses, and our own
 ngspice runs on it give the Liberty of each corner. The Verilog model is written from the
 topology with its specify delays read from the tt Liberty.
