@@ -339,3 +339,82 @@ misses, almost all in the B_N driver (doc/second_opinion.rst).
      - None in the row, whose statistic is locked. The balance report also prints the largest |mean| + 3 sigma of the difference between two cycles over the samples, which is close to normal.
      - doc/balance.rst.
      - Reported. The locked row stays a stretch row with seeds 1 to 20.
+
+Third round of the plan review
+------------------------------
+
+The plan's third round (rows 11 to 19 of the plan's own review) came from measuring the first
+drawn cell. The rows below carry them with the test or run of this library that covers each.
+The pair figures come from the pair table of the extraction driver and the NED figures from the
+balance bench in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 17 15
+
+   * - \#
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 39
+     - Layout imbalance (plan row 11). CLK couples 0.60 fF to OUT_T and 0.14 fF to OUT_F, and the extracted cell reads 8.60% NED at tt against 3.13% for its schematic at the same widths.
+     - high
+     - CLK on both outer met1 tracks, mirrored sense-node neighbours, a pair table with the sense-node and output-rail pairs under 0.1 fF, and at most 0.3 points of NED added by the layout.
+     - The pair rows sabl_and2_1_sense_pair and sabl_and2_1_rail_pair (bench pairs_sabl_and2_1), and the balance bench on the extracted netlist and on the schematic (``signoff sim --schematic``) at tt and ss.
+     - Open, pending as ``open:sense_node_symmetry`` and ``open:layout_ned``. The floor plan under these rules does not close in one row (row 48).
+   * - 40
+     - Input timing unstated (plan row 12).
+     - high
+     - The inputs rise and fall one upstream delay after the CLK edges, read from the Liberty at the stated load, with stretch rows at zero and doubled fall delay.
+     - Bench tests that the delays come from the Liberty of the corner, and the rows sabl_and2_1_ned_fall0 and sabl_and2_1_ned_fall2.
+     - Fixed with the balance bench.
+   * - 41
+     - licon.15 not checked (plan row 13). The cell had 42 short sides on 13 poly licons, which the kit's KLayout deck here and Magic pass.
+     - high
+     - npc encloses every poly licon by 0.1 um, and an own check of that rule runs on every cell.
+     - ``make licon15`` (python -m ondrip.licon15) in ``make test``, with tests at 0.09 um (fails), 0.10 um (passes) and a missing GDS (fails).
+     - Fixed for the cells, 0 of 13 poly licons short. The block's GDS comes with the routed block. The row ``open:licon15`` says what signoff's drc does not see.
+   * - 42
+     - Block flow (plan row 14). Off-grid pins with one met1 row of access, rail nets traced as clocks, buffers on rails.
+     - high
+     - Pins on the grid with two rows of access, dont_use and dont_touch, the clock stopped at CLK.
+     - The routed block with its rail-net check.
+     - Open. The pin count below (row 43) is built; the block is not.
+   * - 43
+     - Pin rule impossible (plan row 15). With every pair at the centre at one separation, four input pairs need eight met1 rows.
+     - high
+     - One separation with the true pin on the left, each input pair in its own columns, shell met1 out of pin columns, width parity.
+     - python -m ondrip.pins counts the free met1 rows of every pin of a drawn GDS, with tests for one and two free rows, met1 at and inside the spacing, an off-grid pin, and a missing or garbled GDS.
+     - Open, pending as ``open:pin_access``. Every pin of the drawn cell is off the grid or has no free row, and that test stays in as an expected failure.
+   * - 44
+     - Trim moves the leak to the driver (plan row 16).
+     - high
+     - ned_pct is the worse of the VPWR and the all-source NED, and the input pairs are held within 0.1 fF.
+     - The rows sabl_and2_1_pair_a and sabl_and2_1_pair_b, and the input pairs of the pair table beside their charge in doc/balance.rst. The case at 0.36 um comes with the sizing loop.
+     - Partly open, with the sizing loop (``open:sizing_loop``).
+   * - 45
+     - drp_enc_1 input charge (plan row 17).
+     - high
+     - A single-rail pin's charge is counted at the driver only, and the dummy of Q is matched to the D charge of drp_enc_1.
+     - A drp_enc_1 bench printing D charge per cycle.
+     - Open, with drp_enc_1 (``open:drp_enc_1``).
+   * - 46
+     - CI budget on two cores (plan row 18).
+     - medium
+     - Model loading on its own budget line and CI timed on two cores at every landing that adds a cell or a balance row.
+     - The two-core CI time in the closing note of each such landing.
+     - Measured at this landing (closing note). ``open:balance_budget`` and ``open:characterisation_budget`` hold the misses.
+   * - 47
+     - DPDN variants without layout (plan row 19).
+     - medium
+     - Variants named in the topology file, each with its own pull-down section.
+     - Every variant drawn and matched at the lowest and highest widths of its bounds.
+     - Open, with the sizing loop.
+   * - 48
+     - The layout balance rules do not fit one row. With 0.42 um sense nfets the lowest sense track a gate contact reaches is at 0.85 um, the four shell tracks at the least met1 pitch then block the router rows from 0.51 to 1.53 um, and the pull-down network of sabl_and2_1 needs one net in met1 for which no track is left. No order of its seven devices in one row lets its li1 arcs nest.
+     - high
+     - None drawn yet. Changes to the plan (Layout rules against the row height) give three ways out, which wait for a decision and a review.
+     - The pin count (row 43), the pair rows (row 39) and the NED of the extracted cell against its schematic.
+     - Open, pending as ``open:generator_rebuild``.

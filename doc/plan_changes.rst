@@ -84,6 +84,42 @@ change of sabl_and2_1 and to every later cell.
 - The pins of every rail pair sit symmetric about the centre line, at one separation shared
   by all cells.
 
+Layout rules against the row height
+-----------------------------------
+
+A floor plan of sabl_and2_1 under the layout balance budget of the plan was worked out
+before the generator rebuild, and it does not close. The numbers below come from the kit's
+rules in the template's rule table and were not drawn or extracted.
+
+- The sense nfets are 0.42 um wide, so a poly contact on a sense gate sits at least 0.19 um
+  above their diffusion, at y = 0.845 um, and the lowest sense-node track that its li1 can
+  reach is at y = 0.85 um.
+- At the least met1 pitch of 0.28 um the shell's four tracks then sit at 0.57 (CLK), 0.85
+  (OUT_T), 1.13 (OUT_F) and 1.41 um (CLK). They block the router rows at 0.51, 0.85, 1.19 and
+  1.53 um and leave 1.87 and 2.21 um to the pins.
+- The pull-down network of sabl_and2_1 needs at least one net in met1. NX meets the true
+  sense nfet at the left, NY the false one at the right, and MAON joins the two, so the li1
+  arcs of NX, NY and N1 always cross. A search over every order of the seven pull-down
+  devices in one row (2520 orders, 128 orientations each, run outside the repository) found
+  none whose li1 arcs nest.
+- A fifth cell track has no room. Below the lower CLK track it would overlap the VGND rail,
+  and above the upper one it would lie 0.04 um from a router wire at 1.87 um.
+- The output rails start at the inverters at the cell ends. Centring X and X_N needs one more
+  horizontal path per rail across the pull-down network, which competes with the same rows.
+
+The next redraw therefore needs one of these changes to the plan:
+
+- Over the pull-down network, the outer tracks carry NY and NX, which both swing fully in
+  every cycle, and CLK takes them only over the two shell halves. The crossing net of the
+  pull-down network is then NX or NY itself.
+- One short met2 segment inside a cell carries the crossing net, declared as an obstruction
+  in the LEF.
+- The SABL stages become double-height cells (5.44 um).
+
+Until then the output pins stay at the cell ends, symmetric about the centre line but at a
+separation that differs from cell to cell, and the sense-node pair keeps its single CLK
+track (open:sense_node_symmetry, open:output_pin_spacing).
+
 Liberty of the SABL cells
 -------------------------
 
