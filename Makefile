@@ -19,13 +19,14 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # Layout, abstract, extraction, then the Liberty and Verilog views of every corner.
+# A pair past its capacitance limit does not stop the build, since signoff's pair rows judge it.
 cells: $(VENV)/installed
 	$(PY) -m ondrip.kitedges --check
 	$(PY) -m ondrip.build $(CELLS)
 	for cell in $(CELLS); do \
 		$(PY) -m ondrip.mirror build/gds/$$cell.gds --pair X X_N --report build/mirror/$$cell.txt || exit 1; \
 	done
-	$(PY) -m ondrip.extract $(CELLS)
+	$(PY) -m ondrip.extract $(CELLS) --keep-going
 	$(MAKE) --no-print-directory -j$(JOBS) characterise
 
 # One ngspice session for each cell and corner, each in its own run folder.
@@ -45,7 +46,7 @@ views: cells
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
 	cp build/lib/*.lib lib/
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
-	$(PY) -m ondrip.extract $(CELLS) --report doc/rail_capacitance.rst
+	$(PY) -m ondrip.extract $(CELLS) --report doc/pair_capacitance.rst
 
 unit: $(VENV)/installed
 	$(PY) -m pytest -q

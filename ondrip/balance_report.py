@@ -8,9 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
+from ondrip import pairs, topology
 from ondrip.extract import _list_table, _paragraph
 
 RUN = Path("build/signoff/ondrip")
+CELL = "sabl_and2_1"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 CYCLE = re.compile(r"^# (direct|swapped|reference) cycle +(\d+) (.*?) (start-up|measured|repeat) +"
                    r"VPWR +(\S+) fJ, every source +(\S+) fJ$")
@@ -112,6 +114,24 @@ def number(value, unit):
     return f"{value:.3f}" if unit != "%" or abs(value) >= 0.001 else f"{value:.1e}"
 
 
+def input_pair_rows(run, cell, tt, ss):
+    """Extracted wiring of each input pair beside the charge difference of the balance bench."""
+    wiring, _ = read_log(run_folder(run, f"pairs_{cell.name}", "tt") / "command.log",
+                         pairs.names(*cell.inputs[0], cell.clock)["difference_ff"])
+    rows = []
+    for true_rail, false_rail in cell.inputs:
+        named = pairs.names(true_rail, false_rail, cell.clock)
+        charge = f"{true_rail.lower()}_pair_ff"
+        missing = [name for name in named.values() if name not in wiring]
+        missing += [f"{charge} at {corner}" for corner, figures in (("tt", tt), ("ss", ss)) if charge not in figures]
+        if missing:
+            raise ReportError(f"the logs of {run} hold no {', '.join(missing)}")
+        rows.append([f"{true_rail}/{false_rail}"]
+                    + [number(wiring[named[field]], "fF") for field in ("true_ff", "false_ff", "between_ff", "difference_ff")]
+                    + [number(tt[charge], "fF"), number(ss[charge], "fF")])
+    return rows
+
+
 def report_text(run, command, commit):
     tt, cycles = read_log(run_folder(run, "balance_sabl_and2_1", "tt") / "command.log")
     ss, _ = read_log(run_folder(run, "balance_sabl_and2_1", "ss") / "command.log")
@@ -147,6 +167,19 @@ def report_text(run, command, commit):
     rows.append(["largest difference of a cycle from a run at a 1 ps step and reltol 1e-5", "%",
                  number(accuracy["tt"], "%"), number(accuracy["ss"], "%"), "at most 0.05"])
     lines += _list_table(["figure", "unit", "tt", "ss", "limit"], rows)
+
+    cell = topology.load(CELL)
+    lines += ["Input pairs", "-----------", ""]
+    lines += _paragraph(
+        "A driver pays VDD times the charge that its rail draws, so the charge difference of each input pair "
+        "(true rail less false rail per rise, over VDD) is set beside the extracted wiring of the same pair, "
+        "which the pairs bench (``python -m ondrip.pairs``) reads from the netlist of the same run at tt. "
+        "The charge also holds the gates of the pull-down network, whose share moves with the nodes behind "
+        "them in each cycle, so the two differences need not agree. The wiring difference is the part that the "
+        "layout alone sets.")
+    lines += _list_table(["pair", "C true (fF)", "C false (fF)", "between (fF)", "wiring difference (fF)",
+                          "charge difference at tt (fF)", "charge difference at ss (fF)"],
+                         input_pair_rows(run, cell, tt, ss))
 
     lines += ["Mismatch", "--------", ""]
     lines += _paragraph(
@@ -215,7 +248,7 @@ def main(argv=None):
     command = ["python", "-m", "ondrip.balance_report"] + (argv if argv is not None else sys.argv[1:])
     try:
         text = report_text(arguments.run, command, commit)
-    except ReportError as error:
+    except (ReportError, topology.TopologyError) as error:
         print(f"balance report: {error}", file=sys.stderr)
         return 1
     arguments.out.write_text(text)

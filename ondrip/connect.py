@@ -209,3 +209,55 @@ def under(nets, net):
     licon = [cut for cut in nets.layout.shapes["licon"] if any(overlap(cut, shape) for shape in li1)]
     diff = [region for region in nets.layout.shapes["diff"] if any(overlap(region, cut) for cut in licon)]
     return {"licon": licon, "diff": diff}
+
+
+# GATE NETS
+
+def name_gates(nets, devices):
+    """Name the unlabelled nodes that reach gates beside a labelled net's diffusion.
+
+    A node is named only when every device on that labelled net has the same gate net, as
+    the output inverters have the sense node on their gates and X on their drains.
+    """
+    layout = nets.layout
+    poly = gdstk.boolean(layout.shapes["poly"], [], "or", precision=PRECISION)
+    diff = gdstk.boolean(layout.shapes["diff"], [], "or", precision=PRECISION)
+    channels = gdstk.boolean(poly, diff, "and", precision=PRECISION)
+    regions = gdstk.boolean(diff, poly, "not", precision=PRECISION)
+    licon = layout.shapes["licon"]
+    contacts = [cut for cut in licon if not any(overlap(cut, region) for region in diff)]
+
+    found = {}  # unlabelled node index -> gate net
+    for net in nets.named:
+        gate_nets = {device.gate for device in devices if net in (device.drain, device.source)}
+        if len(gate_nets) != 1 or next(iter(gate_nets)) in nets.named:
+            continue
+        gate_net = gate_nets.pop()
+
+        cuts = [cut for cut in licon if any(overlap(cut, shape) for shape in nets.shapes(net, "li1"))]
+        own = [region for region in regions if any(overlap(region, cut) for cut in cuts)]
+        gates = [channel for channel in channels if any(touch(channel, region) for region in own)]
+        if not gates:
+            continue
+        pieces = [piece for piece in poly if any(overlap(piece, channel) for channel in gates)]
+        reached = [cut for cut in contacts if any(overlap(cut, piece) for piece in pieces)]
+        nodes = {index for index, node in enumerate(nets.unnamed)
+                 if any(overlap(cut, shape) for cut in reached for shape in node.get("li1", []))}
+        if len(nodes) != 1:
+            raise ConnectError(f"{layout.name}: the gates beside {net} reach {len(nodes)} unlabelled nodes, "
+                               f"so {gate_net} cannot be named")
+        node = nodes.pop()
+        if found.setdefault(node, gate_net) != gate_net:
+            raise ConnectError(f"{layout.name}: one unlabelled node is the gate net {found[node]} and {gate_net}")
+
+    named = {net: {layer: list(polygons) for layer, polygons in shapes.items()} for net, shapes in nets.named.items()}
+    islands = dict(nets.islands)
+    unnamed = []
+    for index, node in enumerate(nets.unnamed):
+        if index not in found:
+            unnamed.append(node)
+            continue
+        for layer, polygons in node.items():
+            named.setdefault(found[index], {}).setdefault(layer, []).extend(polygons)
+        islands[found[index]] = islands.get(found[index], 0) + 1
+    return Nets(layout=layout, named=named, unnamed=unnamed, islands=islands)

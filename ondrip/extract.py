@@ -15,14 +15,16 @@ CONFIG = Path("signoff") / "ondrip.toml"
 NETLISTS = Path("build") / "extracted"
 TABLES = Path("build") / "extract"
 GDS = Path("build") / "gds"
-LIMIT = 0.1  # fF, largest difference allowed between the rails of an output pair
+LIMIT = 0.1  # fF, largest difference allowed between the nets of a mirror pair
 FEMTO = 1e15
 HAND_CELL, HAND_NET = "sabl_and2_1", "X"
+HAND_COUPLING = ("OUT_T", "CLK")  # the entry of the pair table checked by hand, net and neighbour
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
 WIDTH = 96  # report line length
-CSV_FIELDS = ("cell", "true_rail", "false_rail", "true_ff", "false_ff", "difference_ff", "difference_pct", "limit_ff", "result")
+CSV_FIELDS = ("cell", "true_net", "false_net", "true_ff", "false_ff", "true_clock_ff", "false_clock_ff", "between_ff",
+              "difference_ff", "difference_pct", "limit_ff", "result")
 
 
 class ExtractError(Exception):
@@ -49,12 +51,16 @@ class Capacitance:
 
 
 @dataclass
-class RailRow:
+class PairRow:
     cell: str
-    true_rail: str
-    false_rail: str
-    true_ff: float
+    true_net: str
+    false_net: str
+    true_ff: float  # every capacitor on the net
     false_ff: float
+    true_clock_ff: float  # to the clock
+    false_clock_ff: float
+    between_ff: float  # from one net of the pair to the other
+    limit_ff: float = None  # None for a pair that is only reported
 
     @property
     def difference_ff(self):
@@ -66,7 +72,13 @@ class RailRow:
 
     @property
     def passed(self):
-        return abs(self.difference_ff) < LIMIT
+        return self.limit_ff is None or abs(self.difference_ff) < self.limit_ff
+
+    @property
+    def result(self):
+        if self.limit_ff is None:
+            return "reported"
+        return "pass" if self.passed else "fail"
 
 
 # NETLIST READER
@@ -137,7 +149,7 @@ def read_netlist(path, cell):
         found = ", ".join(subcircuits) or "none"
         raise ExtractError(f"{cell}: {path} must hold exactly the subcircuit {cell}, found {found}")
     if not couplings:
-        raise ExtractError(f"{cell}: {path} holds no capacitor")
+        raise ExtractError(f"{cell}: {path} holds no capacitor, as a schematic would")
     by_case = {}
     for net in couplings:
         if net.lower() in by_case:
@@ -146,31 +158,57 @@ def read_netlist(path, cell):
     return Capacitance(cell=cell, path=path, couplings=couplings)
 
 
-# RAIL TABLE
+# PAIR TABLE
 
-def rail_table(capacitance, pairs):
+def mirror_pairs(description):
+    """Each pair of the cell with its limit, or None where the pair is only reported.
+
+    The mirror pairs and the output rails are held, then the sources of the sense amplifier
+    and the input rails follow without a limit.
+    """
+    held = [list(pair) for pair in description.mirror]
+    held += [list(pair) for pair in description.outputs if list(pair) not in held]
+    pairs = [(pair, LIMIT) for pair in held]
+    if description.sense_sources:
+        pairs.append((list(description.sense_sources), None))
+    pairs += [(list(pair), None) for pair in description.inputs if list(pair) not in held]
+    return pairs
+
+
+def pair_rows(capacitance, clock, pairs):
     rows = []
-    for true_rail, false_rail in pairs:
-        row = RailRow(
+    for (true_net, false_net), limit in pairs:
+        row = PairRow(
             cell=capacitance.cell,
-            true_rail=true_rail,
-            false_rail=false_rail,
-            true_ff=capacitance.total(true_rail),
-            false_ff=capacitance.total(false_rail),
+            true_net=true_net,
+            false_net=false_net,
+            true_ff=capacitance.total(true_net),
+            false_ff=capacitance.total(false_net),
+            true_clock_ff=capacitance.coupling(true_net, clock),
+            false_clock_ff=capacitance.coupling(false_net, clock),
+            between_ff=capacitance.coupling(true_net, false_net),
+            limit_ff=limit,
         )
         if row.true_ff <= 0 or row.false_ff <= 0:
-            raise ExtractError(f"{capacitance.cell}: rails {true_rail} and {false_rail} need a positive total, "
+            raise ExtractError(f"{capacitance.cell}: nets {true_net} and {false_net} need a positive total, "
                                f"got {row.true_ff:.6f} and {row.false_ff:.6f} fF in {capacitance.path}")
         rows.append(row)
     return rows
 
 
+def pair_table(capacitance, description):
+    return pair_rows(capacitance, description.clock, mirror_pairs(description))
+
+
 def format_table(rows):
-    lines = [f"{'cell':<14} {'pair':<10} {'C true fF':>10} {'C false fF':>11} {'diff fF':>9} {'diff %':>7}  result"]
+    lines = [f"{'cell':<14} {'pair':<12} {'C true':>8} {'C false':>8} {'true-CLK':>9} {'false-CLK':>10} "
+             f"{'between':>8} {'diff':>8} {'diff %':>7} {'limit':>6}  result  (fF)"]
     for row in rows:
+        limit = "" if row.limit_ff is None else f"{row.limit_ff:g}"
         lines.append(
-            f"{row.cell:<14} {row.true_rail + '/' + row.false_rail:<10} {row.true_ff:>10.4f} {row.false_ff:>11.4f} "
-            f"{row.difference_ff:>+9.4f} {row.difference_pct:>+7.2f}  {'pass' if row.passed else 'FAIL'}"
+            f"{row.cell:<14} {row.true_net + '/' + row.false_net:<12} {row.true_ff:>8.4f} {row.false_ff:>8.4f} "
+            f"{row.true_clock_ff:>9.4f} {row.false_clock_ff:>10.4f} {row.between_ff:>8.4f} {row.difference_ff:>+8.4f} "
+            f"{row.difference_pct:>+7.2f} {limit:>6}  {row.result if row.passed else 'FAIL'}"
         )
     return "\n".join(lines) + "\n"
 
@@ -182,9 +220,10 @@ def write_csv(rows, path):
         writer.writerow(CSV_FIELDS)
         for row in rows:
             writer.writerow([
-                row.cell, row.true_rail, row.false_rail,
-                f"{row.true_ff:.6f}", f"{row.false_ff:.6f}", f"{row.difference_ff:.6f}",
-                f"{row.difference_pct:.4f}", f"{LIMIT:g}", "pass" if row.passed else "fail",
+                row.cell, row.true_net, row.false_net,
+                *(f"{value:.6f}" for value in (row.true_ff, row.false_ff, row.true_clock_ff, row.false_clock_ff,
+                                               row.between_ff, row.difference_ff)),
+                f"{row.difference_pct:.4f}", "" if row.limit_ff is None else f"{row.limit_ff:g}", row.result,
             ])
 
 
@@ -216,7 +255,7 @@ def extract_cell(cell, root):
     if not description.outputs:
         raise ExtractError(f"{cell}: the topology file lists no dual-rail output")
     capacitance = read_netlist(signoff_extract(cell, root), cell)
-    rows = rail_table(capacitance, description.outputs)
+    rows = pair_table(capacitance, description)
     write_csv(rows, root / TABLES / f"{cell}.csv")
     return description, capacitance, rows
 
@@ -227,7 +266,13 @@ def hand_check(root, description, capacitance):
     kit = wirecap.read_tech(wirecap.tech_path())
     gds = root / GDS / f"{HAND_CELL}.gds"
     substrates = (description.supplies["pwell"], description.supplies["nwell"])
-    return wirecap.compare(gds, capacitance, HAND_NET, substrates, kit)
+    return wirecap.compare(gds, capacitance, HAND_NET, substrates, kit, description.devices)
+
+
+def hand_coupling_check(root, description, capacitance):
+    kit = wirecap.read_tech(wirecap.tech_path())
+    gds = root / GDS / f"{HAND_CELL}.gds"
+    return wirecap.compare_coupling(gds, capacitance, *HAND_COUPLING, kit, description.devices)
 
 
 def format_check(check):
@@ -237,6 +282,14 @@ def format_check(check):
         f"({100 * check.substrate_error:+.1f}%), "
         f"total {check.hand.total_af:.1f} aF against Magic {check.magic_total_af:.1f} aF "
         f"({100 * check.total_error:+.1f}%), "
+        f"limit {100 * wirecap.TOLERANCE:.0f}%: {'pass' if check.passed else 'FAIL'}\n"
+    )
+
+
+def format_coupling(check):
+    return (
+        f"hand check {check.hand.cell} {check.hand.net} to {check.other}: "
+        f"sidewall {check.hand_af:.1f} aF against Magic {check.magic_af:.1f} aF ({100 * check.error:+.1f}%), "
         f"limit {100 * wirecap.TOLERANCE:.0f}%: {'pass' if check.passed else 'FAIL'}\n"
     )
 
@@ -288,34 +341,63 @@ def _paragraph(text, bullet=False):
     return wrapped.replace("\0", " ").split("\n")
 
 
-def report_text(rows, check, capacitance, command):
+def _coupling_rows(check):
+    rows = []
+    for wiring in check.hand.wiring:
+        figures = check.hand.kit.layers[wiring.layer]
+        faced = [side for side in wiring.sides if side.neighbour.lower() == check.other.lower()]
+        if not faced:
+            continue
+        sidewall = sum(figures.sidewall * side.length / (side.distance + figures.offset) for side in faced)
+        rows.append([wiring.layer, f"{sum(side.length for side in faced):.3f}",
+                     f"{min(side.distance for side in faced):.3f}", f"{sidewall:.1f}"])
+    return rows
+
+
+def report_text(rows, check, coupling, capacitance, command, commit):
     hand = check.hand
     cells = list(dict.fromkeys(row.cell for row in rows))
     substrates = " and ".join(check.substrates)
     tolerance = f"{100 * wirecap.TOLERANCE:.0f}%"
 
-    lines = ["Rail capacitance", "================", ""]
-    lines += _paragraph(f"This file is generated by ``{' '.join(command)}`` from the built layout, so changes go into the generator.")
+    lines = ["Pair capacitance", "================", ""]
+    lines += _paragraph(f"This file is generated by ``{' '.join(command)}`` on commit {commit} from the built layout, "
+                        "so changes go into the generator.")
     lines += _paragraph(
-        "Each cell is extracted with ``signoff extract signoff/ondrip.toml CELL``, which runs Magic on the drawn "
-        "layout with the kit's nominal wire capacitance and writes a flat netlist of capacitors between pairs of "
-        "nets. The capacitance of a rail is the sum of every capacitor on it, to the substrate, the wells, the "
-        "supplies and the other signals. The difference is the true rail less the false rail, and its percentage "
-        f"is taken of the larger rail. The rails of an output pair must differ by less than {LIMIT:g} fF."
+        "Exactly one net of each mirror pair of a SABL cell switches in every cycle, so the two nets must carry "
+        "the same capacitance. Each cell is extracted with ``signoff extract signoff/ondrip.toml CELL``, which "
+        "runs Magic on the drawn layout with the kit's nominal wire capacitance and writes a flat netlist of "
+        "capacitors between pairs of nets. The capacitance of a net is the sum of every capacitor on it, to the "
+        "substrate, the wells, the supplies and the other signals. The coupling to CLK is also given on its own, "
+        "because CLK swings against the net and that coupling counts about twice in the energy. The difference "
+        "is the true net less the false net, and its percentage is taken of the larger net."
     )
-    lines += ["Output rails", "------------", ""]
+    lines += _paragraph(
+        "The pairs come from the topology file. The mirror pairs (the sense nodes and the output rails) and "
+        f"every output pair must differ by less than {LIMIT:g} fF. The sources of the sense amplifier and the "
+        "input rails are reported without a limit."
+    )
+    lines += ["Pairs", "-----", ""]
     lines += _list_table(
-        ["cell", "true rail", "C true (fF)", "false rail", "C false (fF)", "difference (fF)", "difference (%)", "result"],
-        [[row.cell, row.true_rail, f"{row.true_ff:.4f}", row.false_rail, f"{row.false_ff:.4f}",
-          f"{row.difference_ff:+.4f}", f"{row.difference_pct:+.2f}", "pass" if row.passed else "fail"] for row in rows],
+        ["cell", "pair", "C true (fF)", "C false (fF)", "true to CLK (fF)", "false to CLK (fF)", "between (fF)",
+         "difference (fF)", "difference (%)", "limit (fF)", "result"],
+        [[row.cell, f"{row.true_net}/{row.false_net}", f"{row.true_ff:.4f}", f"{row.false_ff:.4f}",
+          f"{row.true_clock_ff:.4f}", f"{row.false_clock_ff:.4f}", f"{row.between_ff:.4f}", f"{row.difference_ff:+.4f}",
+          f"{row.difference_pct:+.2f}", "" if row.limit_ff is None else f"{row.limit_ff:g}", row.result]
+         for row in rows],
     )
 
     # HAND CALCULATION
     lines += ["Hand calculation", "----------------", ""]
     lines += _paragraph(
-        f"C of {hand.net} in {hand.cell} is checked against a hand calculation from the wire capacitance figures "
-        f"of the kit's Magic technology file (extract section, style {wirecap.STYLE}, nominal variant)."
+        f"Two entries of the table for {hand.cell} are checked against a hand calculation from the wire "
+        "capacitance figures of the kit's Magic technology file (extract section, style "
+        f"{wirecap.STYLE}, nominal variant): C of {hand.net}, and the coupling of {coupling.hand.net} to "
+        f"{coupling.other}. A net without a label in the layout is named here by the lower left corner of its "
+        "shapes, except for a gate net that the topology places alone on the devices of a labelled net (the "
+        "sense nodes are the gates of the output inverters). Magic's netlist names every net after the schematic."
     )
+    lines += [f"C of {hand.net}", "~" * len(f"C of {hand.net}"), ""]
     used = [wiring.layer for wiring in hand.wiring]
     lines += _paragraph(f"{hand.net} is drawn on {' and '.join(used)} alone, with these figures:")
     lines += _list_table(
@@ -343,8 +425,6 @@ def report_text(rows, check, capacitance, command):
         ["net", "faced length (um)", "nearest gap (um)", "hand sidewall (aF)", "Magic (aF)"],
         _neighbour_rows(check, capacitance),
     )
-    lines += _paragraph("A net without a label in the layout is named here by the lower left corner of its shapes. "
-                        "Magic's netlist names it after the schematic.")
     lines += _list_table(
         ["part", "hand (aF)", "Magic (aF)", "hand against Magic"],
         [
@@ -373,20 +453,43 @@ def report_text(rows, check, capacitance, command):
         "poly instead. Both pull the hand substrate figure above Magic's."
     )
 
+    title = f"Coupling of {coupling.hand.net} to {coupling.other}"
+    lines += [title, "~" * len(title), ""]
+    lines += _paragraph(
+        f"The hand figure is the sidewall figure times L / (d + offset), summed over every edge of "
+        f"{coupling.hand.net} that faces {coupling.other} across a gap d on the same layer, within the side halo."
+    )
+    lines += _list_table(["layer", "faced length (um)", "nearest gap (um)", "hand sidewall (aF)"],
+                         _coupling_rows(coupling))
+    net, other = coupling.hand.net, coupling.other
+    entries = [[f"{net} to {other}", f"{coupling.hand_af:.1f}", f"{coupling.magic_af:.1f}", f"{100 * coupling.error:+.1f}%"]]
+    twin = next((row.false_net if row.true_net == net else row.true_net for row in rows
+                 if row.cell == capacitance.cell and net in (row.true_net, row.false_net)), None)
+    if twin:
+        swapped = 1000 * capacitance.coupling(twin, other)
+        entries.append([f"{twin} to {other}, as a swapped pair would print it", "", f"{swapped:.1f}",
+                        f"{100 * (coupling.hand_af / swapped - 1):+.1f}%" if swapped > 0 else ""])
+    lines += _list_table(["entry", "hand (aF)", "Magic (aF)", "hand against Magic"], entries)
+    lines += _paragraph(
+        f"The hand figure must agree with Magic within {tolerance}, which a factor of 2 cannot, and "
+        f"{'it does' if coupling.passed else 'it does not'}. It leaves out the fringe from the edges of one layer "
+        "onto the other and any coupling through poly, which pull it below Magic's."
+    )
+
     # RUN
     lines += ["Run", "---", ""]
     for cell in cells:
         lines += _paragraph(f"``signoff extract signoff/ondrip.toml {cell}``, read from "
                             f"``{NETLISTS.as_posix()}/{cell}.spice``.", bullet=True)
-    lines += _paragraph(f"The shapes of {hand.net} from ``{GDS.as_posix()}/{hand.cell}.gds``, traced by "
-                        "``ondrip.connect``.", bullet=True)
+    lines += _paragraph(f"The shapes of {hand.net} and {coupling.hand.net} from ``{GDS.as_posix()}/{hand.cell}.gds``, "
+                        "traced by ``ondrip.connect``.", bullet=True)
     lines += _paragraph(f"The kit figures from ``$PDK_ROOT/{wirecap.TECH.as_posix()}``.", bullet=True)
     return "\n".join(lines) + "\n"
 
 
-def write_report(path, rows, check, capacitance, command):
+def write_report(path, rows, check, coupling, capacitance, command, commit):
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report_text(rows, check, capacitance, command))
+    path.write_text(report_text(rows, check, coupling, capacitance, command, commit))
 
 
 # COMMAND LINE
@@ -394,11 +497,14 @@ def write_report(path, rows, check, capacitance, command):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m ondrip.extract",
-        description="Extract cells with signoff and write their rail capacitance tables.",
+        description="Extract cells with signoff and write the capacitance tables of their mirror pairs.",
     )
     parser.add_argument("cells", nargs="+", metavar="CELL")
-    parser.add_argument("--report", type=Path, help="write the rail capacitance report (reStructuredText)")
+    parser.add_argument("--report", type=Path, help="write the pair capacitance report (reStructuredText)")
     parser.add_argument("--root", type=Path, default=Path("."), help="project root")
+    parser.add_argument("--keep-going", action="store_true",
+                        help="exit 0 when a pair misses its limit, since signoff's pair rows judge it; "
+                             "a netlist that cannot be read still fails")
     arguments = parser.parse_args(argv)
 
     status = 0
@@ -414,7 +520,7 @@ def main(argv=None):
             continue
         sys.stdout.write(format_table(rows))
         tables.extend(rows)
-        if not all(row.passed for row in rows):
+        if not all(row.passed for row in rows) and not arguments.keep_going:
             status = 1
         if cell == HAND_CELL:
             reference = (description, capacitance)
@@ -424,19 +530,27 @@ def main(argv=None):
     if arguments.report is None:
         return status
     if reference is None:
-        sys.stderr.write(f"extract: FAIL, the report needs {HAND_CELL}, whose {HAND_NET} carries the hand calculation\n")
+        sys.stderr.write(f"extract: FAIL, the report needs {HAND_CELL}, which carries the hand calculation\n")
         return 1
     try:
         check = hand_check(arguments.root, *reference)
+        coupling = hand_coupling_check(arguments.root, *reference)
     except (wirecap.WireCapError, ExtractError) as error:
-        sys.stderr.write(f"extract: FAIL, hand check of {HAND_CELL} {HAND_NET}: {error}\n")
+        sys.stderr.write(f"extract: FAIL, hand check of {HAND_CELL}: {error}\n")
         return 1
     sys.stdout.write(format_check(check))
-    if not check.passed:
+    sys.stdout.write(format_coupling(coupling))
+    if not check.passed or not coupling.passed:
         status = 1
 
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=arguments.root, capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        sys.stderr.write(f"extract: FAIL, cannot name the commit of the report: {error}\n")
+        return 1
     command = ["python", "-m", "ondrip.extract", *arguments.cells, "--report", arguments.report.as_posix()]
-    write_report(arguments.report, tables, check, reference[1], command)
+    write_report(arguments.report, tables, check, coupling, reference[1], command, commit)
     return status
 
 

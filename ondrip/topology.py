@@ -56,6 +56,7 @@ class Cell:
     widths: dict
     variables: dict
     devices: list = field(default_factory=list)
+    sense_sources: list = field(default_factory=list)  # [true side, false side], or empty
 
     def device(self, name):
         for device in self.devices:
@@ -143,15 +144,14 @@ def parse(topology, sizing, bounds_rows):
     for probe in probes:
         if probe not in known:
             check.fail(f"probe {probe} is not a net of the cell")
-    mirror = []
-    for entry in _list(check, topology.get("mirror", []), "mirror"):
-        pair = check.names(entry, "mirror entry")
-        if len(pair) != 2:
-            check.fail(f"mirror entry {entry} is not a pair")
-        for net in pair:
-            if net not in known:
-                check.fail(f"mirror entry {pair} names unknown net {net}")
-        mirror.append(pair)
+    mirror = [_known_pair(check, entry, known, "mirror entry")
+              for entry in _list(check, topology.get("mirror", []), "mirror")]
+    sense_sources = []
+    pairs = mirror + inputs + outputs
+    if "sense_sources" in topology:
+        sense_sources = _known_pair(check, topology["sense_sources"], known, "sense_sources")
+        pairs.append(sense_sources)
+    _check_pairs(check, pairs)
 
     return Cell(
         name=name,
@@ -169,7 +169,27 @@ def parse(topology, sizing, bounds_rows):
         widths=widths,
         variables=variables,
         devices=devices,
+        sense_sources=sense_sources,
     )
+
+
+def _known_pair(check, entry, known, what):
+    pair = check.names(entry, what)
+    if len(pair) != 2 or pair[0] == pair[1]:
+        check.fail(f"{what} {entry} is not a pair of two nets")
+    for net in pair:
+        if net not in known:
+            check.fail(f"{what} {pair} names unknown net {net}")
+    return pair
+
+
+def _check_pairs(check, pairs):
+    # A pair may be listed twice in the same order (an output rail pair is also a mirror pair).
+    owner = {}
+    for pair in pairs:
+        for net in pair:
+            if owner.setdefault(net, pair) != pair:
+                check.fail(f"net {net} is in two pairs, {owner[net]} and {pair}")
 
 
 class _Checker:

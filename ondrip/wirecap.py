@@ -74,6 +74,25 @@ class Hand:
 
 
 @dataclass
+class CouplingCheck:
+    hand: Hand
+    other: str
+    magic_af: float
+
+    @property
+    def hand_af(self):
+        return sum(value for net, value in self.hand.sidewall_af.items() if net.lower() == self.other.lower())
+
+    @property
+    def error(self):
+        return self.hand_af / self.magic_af - 1
+
+    @property
+    def passed(self):
+        return abs(self.error) < TOLERANCE
+
+
+@dataclass
 class Check:
     hand: Hand
     substrates: tuple
@@ -254,9 +273,10 @@ def _node_name(shapes, layer):
 
 # HAND CALCULATION
 
-def hand_capacitance(gds, net, kit):
+def hand_capacitance(gds, net, kit, devices=()):
+    """Hand figure of a net; with the cell's devices, unlabelled gate nodes are named too."""
     try:
-        nets = connect.extract(gds)
+        nets = connect.name_gates(connect.extract(gds), devices)
     except connect.ConnectError as error:
         raise WireCapError(str(error)) from error
     layout = nets.layout
@@ -312,16 +332,31 @@ def hand_capacitance(gds, net, kit):
     return hand
 
 
-def compare(gds, capacitance, net, substrates, kit):
-    """Compare the hand figure of a net with Magic's, in aF."""
+def _check_age(gds, capacitance):
     gds = Path(gds)
     if not gds.exists():
         raise WireCapError(f"{capacitance.cell}: no layout {gds}")
     if gds.stat().st_mtime > capacitance.path.stat().st_mtime:
         raise WireCapError(f"{capacitance.cell}: {capacitance.path} is older than {gds}, so it was not extracted from it")
-    hand = hand_capacitance(gds, net, kit)
+    return gds
+
+
+def compare(gds, capacitance, net, substrates, kit, devices=()):
+    """Compare the hand figure of a net with Magic's, in aF."""
+    gds = _check_age(gds, capacitance)
+    hand = hand_capacitance(gds, net, kit, devices)
     magic_substrate = sum(capacitance.coupling(net, substrate) for substrate in substrates) * 1000
     magic_total = capacitance.total(net) * 1000
     if magic_substrate <= 0 or magic_total <= 0:
         raise WireCapError(f"{capacitance.cell}: Magic gives {net} no capacitance to {' or '.join(substrates)}")
     return Check(hand=hand, substrates=tuple(substrates), magic_substrate_af=magic_substrate, magic_total_af=magic_total)
+
+
+def compare_coupling(gds, capacitance, net, other, kit, devices=()):
+    """Compare the hand sidewall between two nets with Magic's coupling capacitance, in aF."""
+    gds = _check_age(gds, capacitance)
+    hand = hand_capacitance(gds, net, kit, devices)
+    magic = capacitance.coupling(net, other) * 1000
+    if magic <= 0:
+        raise WireCapError(f"{capacitance.cell}: Magic gives {net} no capacitance to {other}")
+    return CouplingCheck(hand=hand, other=other, magic_af=magic)

@@ -14,6 +14,20 @@ def cycle_lines(shift=0.0):
 
 
 TT_LOG = cycle_lines()
+PAIRS_LOG = """# at tt
+a_ff = 0.43586
+a_n_ff = 0.45277
+a_clk_ff = 0.00723
+a_n_clk_ff = 0.00734
+a_a_n_ff = 0.1104
+a_a_n_diff_ff = -0.01691
+b_ff = 0.42385
+b_n_ff = 0.45253
+b_clk_ff = 0.119
+b_n_clk_ff = 0.11878
+b_b_n_ff = 0
+b_b_n_diff_ff = -0.02868
+"""
 
 
 def log_text(ned, cycles=TT_LOG, **more):
@@ -22,14 +36,21 @@ def log_text(ned, cycles=TT_LOG, **more):
     return cycles + "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
 
 
-def write_run(root, sample_neds=(7.0, 8.0, 9.0)):
+def write_run(root, sample_neds=(7.0, 8.0, 9.0), pairs_log=PAIRS_LOG):
     spec = root / "spec"
-    for bench, where, ned in (("balance_sabl_and2_1", "tt", 7.07), ("balance_sabl_and2_1", "ss", 7.1),
-                              ("balance_fall0_sabl_and2_1", "tt", 7.4), ("balance_fall2_sabl_and2_1", "tt", 7.5),
+    for bench, where, ned in (("balance_fall0_sabl_and2_1", "tt", 7.4), ("balance_fall2_sabl_and2_1", "tt", 7.5),
                               ("balance_heavy_sabl_and2_1", "tt", 3.9), ("balance_late_sabl_and2_1", "ss", 6.9)):
         folder = spec / bench / where
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(log_text(ned))
+    for where, ned, a_pair, b_pair in (("tt", 7.07, 0.096, -0.009), ("ss", 7.1, 0.088, 0.006)):
+        folder = spec / "balance_sabl_and2_1" / where
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(log_text(ned, a_pair_ff=a_pair, b_pair_ff=b_pair))
+    if pairs_log is not None:
+        folder = spec / "pairs_sabl_and2_1" / "tt"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(pairs_log)
     for corner in ("tt", "ss"):
         folder = spec / "balance_accuracy_sabl_and2_1" / corner
         folder.mkdir(parents=True)
@@ -83,6 +104,25 @@ def test_report_of_a_run(tmp_path):
     assert "0.6 ns before CLK falls at ss, NED reads 6.900%" in text
     # NED row of the mismatch table: mean 8, sigma 1, mean + 3 sigma 11
     assert "     - 8.000\n     - 1.000\n     - 11.000\n     - 7.000\n     - 9.000" in text
+
+
+def test_input_pairs_beside_their_charge(tmp_path):
+    write_run(tmp_path)
+    text = balance_report.report_text(tmp_path, ["python", "-m", "ondrip.balance_report"], "abc1234")
+    rows = text.split("Input pairs\n-----------\n", 1)[1]
+    assert "   * - A/A_N\n     - 0.436\n     - 0.453\n     - 0.110\n     - -0.017\n     - 0.096\n     - 0.088\n" in rows
+    assert "   * - B/B_N\n     - 0.424\n     - 0.453\n     - 0.000\n     - -0.029\n     - -0.009\n     - 0.006\n" in rows
+
+
+@pytest.mark.parametrize("log, words", [
+    (None, "cannot read .*pairs_sabl_and2_1/tt/command.log"),
+    (PAIRS_LOG.replace("b_n_ff = 0.45253\n", ""), "hold no b_n_ff"),
+    (PAIRS_LOG.replace("a_a_n_diff_ff = -0.01691\n", ""), "holds no a_a_n_diff_ff"),
+])
+def test_report_without_the_pair_figures_fails(tmp_path, log, words):
+    write_run(tmp_path, pairs_log=log)
+    with pytest.raises(balance_report.ReportError, match=words):
+        balance_report.report_text(tmp_path, ["python"], "abc1234")
 
 
 def test_report_without_samples_fails(tmp_path):

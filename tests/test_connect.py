@@ -3,6 +3,7 @@ import pytest
 
 from ondrip import connect, kitedges
 from ondrip.connect import ConnectError
+from ondrip.topology import Device
 from tests.cases.layouts import Drawing
 
 GRID = 0.005
@@ -131,3 +132,62 @@ def test_kit_cell_nets_match_kit_pins(tmp_path):
         assert connect.area(nets.shapes(pin, "li1")) == pytest.approx(connect.area(boxes), abs=1e-6)
     for rail in ("VGND", "VPWR"):
         assert connect.area(nets.shapes(rail, "met1")) == pytest.approx(2.3 * 0.48, abs=1e-6)
+
+
+# GATE NETS
+
+def gate_layout(tmp_path, second_gate=False):
+    """An inverter-like strip: X's contact between one or two gates whose poly reaches li1 above."""
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    top = library.new_cell("gates")
+
+    def box(layer, x0, y0, x1, y1):
+        top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    diff, poly, licon, li1 = (65, 20), (66, 20), (66, 44), (67, 20)
+    box(diff, -0.8, 0.0, 0.8, 0.4)
+    box(licon, 0.0, 0.1, 0.17, 0.27)
+    box(li1, 0.0, 0.0, 0.17, 0.6)
+    top.add(gdstk.Label("X", (0.08, 0.5), layer=67, texttype=5))
+    box(licon, 0.55, 0.1, 0.72, 0.27)
+    box(li1, 0.55, -0.2, 0.72, 0.6)
+    top.add(gdstk.Label("VGND", (0.6, 0.5), layer=67, texttype=5))
+    gates = [(0.3, 0.45, 0.25, 0.6)] + ([(-0.45, -0.3, -0.6, -0.25)] if second_gate else [])
+    for x0, x1, pad0, pad1 in gates:
+        box(poly, x0, -0.2, x1, 1.2)
+        box(poly, min(x0, pad0), 0.9, max(x1, pad1), 1.2)
+        box(licon, min(x0, pad0) + 0.03, 0.97, min(x0, pad0) + 0.2, 1.14)
+        box(li1, min(x0, pad0), 0.9, max(x1, pad1), 1.2)
+    path = tmp_path / "gates.gds"
+    library.write_gds(path)
+    return path
+
+
+def inverter(gate="OUT_T", second=None):
+    devices = [Device("MN", "nfet_01v8", "sky130_fd_pr__nfet_01v8", "X", gate, "VGND", "VNB", 0.42, 0.15)]
+    if second:
+        devices.append(Device("MP", "nfet_01v8", "sky130_fd_pr__nfet_01v8", "X", second, "VGND", "VNB", 0.42, 0.15))
+    return devices
+
+
+def test_gate_beside_a_labelled_drain_is_named(tmp_path):
+    nets = connect.extract(gate_layout(tmp_path))
+    assert len(nets.unnamed) == 1
+    named = connect.name_gates(nets, inverter())
+    assert named.unnamed == []
+    assert counts(named.named["OUT_T"]) == {"li1": 1}
+    assert named.islands["OUT_T"] == 1
+    assert "OUT_T" not in nets.named
+
+
+def test_gate_is_not_named_when_the_devices_disagree(tmp_path):
+    nets = connect.extract(gate_layout(tmp_path))
+    named = connect.name_gates(nets, inverter(second="CLK"))
+    assert "OUT_T" not in named.named and "CLK" not in named.named
+    assert len(named.unnamed) == 1
+
+
+def test_gates_reaching_two_nodes_fail(tmp_path):
+    nets = connect.extract(gate_layout(tmp_path, second_gate=True))
+    with pytest.raises(ConnectError, match="the gates beside X reach 2 unlabelled nodes, so OUT_T cannot be named"):
+        connect.name_gates(nets, inverter())

@@ -14,7 +14,7 @@ from ondrip.wirecap import WireCapError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "extract"
 CELL = "sabl_and2_1"
-PAIRS = [["X", "X_N"]]
+PAIRS = [(["X", "X_N"], extract.LIMIT)]
 
 
 def read(case):
@@ -22,7 +22,12 @@ def read(case):
 
 
 def table(case):
-    return extract.rail_table(read(case), PAIRS)[0]
+    return extract.pair_rows(read(case), "CLK", PAIRS)[0]
+
+
+def by_pair(case):
+    rows = extract.pair_table(read(case), topology.load(CELL, ROOT))
+    return {f"{row.true_net}/{row.false_net}": row for row in rows}
 
 
 def project(tmp_path):
@@ -74,13 +79,55 @@ def test_garbled_values_are_refused(text):
     assert extract.parse_value(text) is None
 
 
-# RAIL TABLE
+# PAIR TABLE
 
 def test_clean_pair_passes():
     row = table("clean")
-    assert (row.true_rail, row.false_rail) == ("X", "X_N")
+    assert (row.true_net, row.false_net) == ("X", "X_N")
     assert row.difference_ff == pytest.approx(0.0)
+    assert (row.true_clock_ff, row.false_clock_ff, row.between_ff) == (pytest.approx(0.014), pytest.approx(0.014), 0.0)
     assert row.passed
+
+
+def test_pairs_come_from_the_topology():
+    pairs = extract.mirror_pairs(topology.load(CELL, ROOT))
+    assert pairs == [(["OUT_T", "OUT_F"], 0.1), (["X", "X_N"], 0.1), (["NX", "NY"], None),
+                     (["A", "A_N"], None), (["B", "B_N"], None)]
+
+
+def test_output_pair_outside_the_mirror_list_is_held():
+    description = topology.load(CELL, ROOT)
+    description.mirror = [["OUT_T", "OUT_F"]]
+    assert extract.mirror_pairs(description)[:2] == [(["OUT_T", "OUT_F"], 0.1), (["X", "X_N"], 0.1)]
+
+
+@pytest.mark.parametrize("case, out_f, difference", [("pairs_true_larger", 1.40, 0.05), ("pairs_false_larger", 1.50, -0.05)])
+def test_every_pair_in_both_orders(case, out_f, difference):
+    rows = by_pair(case)
+    assert list(rows) == ["OUT_T/OUT_F", "X/X_N", "NX/NY", "A/A_N", "B/B_N"]
+    sense = rows["OUT_T/OUT_F"]
+    assert (sense.true_ff, sense.false_ff) == (pytest.approx(1.45), pytest.approx(out_f))
+    assert (sense.true_clock_ff, sense.false_clock_ff, sense.between_ff) == pytest.approx((0.6, 0.14, 0.6))
+    assert sense.difference_ff == pytest.approx(difference)
+    assert sense.result == "pass"
+    inputs = rows["A/A_N"]
+    assert (inputs.true_ff, inputs.false_ff, inputs.between_ff) == pytest.approx((0.417, 0.437, 0.11))
+    assert inputs.difference_ff == pytest.approx(-0.02)
+    assert [rows[pair].result for pair in ("NX/NY", "A/A_N", "B/B_N")] == ["reported"] * 3
+    assert all(row.passed for row in rows.values())
+
+
+@pytest.mark.parametrize("case, difference, result", [("sense_under_limit", 0.099, "pass"), ("sense_past_limit", 0.101, "fail")])
+def test_sense_nodes_held_to_a_tenth_of_a_femtofarad(case, difference, result):
+    sense = by_pair(case)["OUT_T/OUT_F"]
+    assert sense.difference_ff == pytest.approx(difference)
+    assert sense.result == result
+
+
+def test_unlimited_pair_is_never_failed():
+    row = extract.pair_rows(read("pairs_false_larger"), "CLK", [(["NX", "NY"], None)])[0]
+    assert row.difference_ff == pytest.approx(-0.166)
+    assert row.passed and row.result == "reported"
 
 
 @pytest.mark.parametrize("case, difference", [("x_larger", 0.05), ("x_n_larger", -0.05)])
@@ -103,13 +150,17 @@ def test_limit_of_a_tenth_of_a_femtofarad(case, difference, passed):
 
 
 def test_table_and_csv(tmp_path):
-    rows = extract.rail_table(read("x_n_larger"), PAIRS)
-    printed = extract.format_table(rows)
-    assert "sabl_and2_1    X/X_N          0.1980      0.2480   -0.0500  -20.16  pass" in printed
+    rows = extract.pair_rows(read("x_n_larger"), "CLK", PAIRS)
+    rows += extract.pair_rows(read("x_n_larger"), "CLK", [(["out_t", "out_f"], None)])
+    printed = extract.format_table(rows).splitlines()
+    assert printed[1] == ("sabl_and2_1    X/X_N          0.1980   0.2480    0.0140     0.0140   0.0000  -0.0500"
+                          "  -20.16    0.1  pass")
+    assert printed[2].endswith("  reported")
     extract.write_csv(rows, tmp_path / "table.csv")
     assert (tmp_path / "table.csv").read_text().splitlines() == [
         ",".join(extract.CSV_FIELDS),
-        "sabl_and2_1,X,X_N,0.198000,0.248000,-0.050000,-20.1613,0.1,pass",
+        "sabl_and2_1,X,X_N,0.198000,0.248000,0.014000,0.014000,0.000000,-0.050000,-20.1613,0.1,pass",
+        "sabl_and2_1,out_t,out_f,0.065000,0.065000,0.000000,0.000000,0.000000,0.000000,0.0000,,reported",
     ]
 
 
@@ -121,6 +172,7 @@ def test_table_and_csv(tmp_path):
     ("other_cell", r"must hold exactly the subcircuit sabl_and2_1, found sabl_or2_1"),
     ("resistor", r"resistor.spice:3: resistor R0 in a netlist that must hold capacitors only"),
     ("short_line", r"short_line.spice:4: capacitor line needs a name, two nets and a value"),
+    ("pairs_garbled_line", r"pairs_garbled_line.spice:15: capacitor line needs a name, two nets and a value: Cn1"),
     ("case_clash", r"has nets X and x, which differ only in case"),
 ])
 def test_unreadable_netlists_fail(case, message):
@@ -136,38 +188,58 @@ def test_missing_netlist_fails():
 
 def test_missing_rail_fails():
     with pytest.raises(ExtractError, match=r"sabl_and2_1: net X_N has no capacitor in .*missing_rail.spice"):
-        extract.rail_table(read("missing_rail"), PAIRS)
+        extract.pair_rows(read("missing_rail"), "CLK", PAIRS)
+
+
+def test_missing_net_of_an_unlimited_pair_fails():
+    with pytest.raises(ExtractError, match=r"sabl_and2_1: net NY has no capacitor in .*missing_ny.spice"):
+        extract.pair_table(read("missing_ny"), topology.load(CELL, ROOT))
 
 
 # COMMAND LINE
 
 def test_command_prints_and_writes_the_table(tmp_path, monkeypatch, capsys):
     root = project(tmp_path)
-    fake_extraction(monkeypatch, "x_larger")
+    fake_extraction(monkeypatch, "pairs_true_larger")
     assert extract.main([CELL, "--root", str(root)]) == 0
-    assert "X/X_N          0.2480      0.1980   +0.0500  +20.16  pass" in capsys.readouterr().out
+    printed = capsys.readouterr().out.splitlines()
+    assert [line.split()[1] for line in printed[1:]] == ["OUT_T/OUT_F", "X/X_N", "NX/NY", "A/A_N", "B/B_N"]
+    assert printed[1].endswith("1.4500   1.4000    0.6000     0.1400   0.6000  +0.0500   +3.45    0.1  pass")
     rows = (root / "build" / "extract" / f"{CELL}.csv").read_text().splitlines()
-    assert rows[1] == "sabl_and2_1,X,X_N,0.248000,0.198000,0.050000,20.1613,0.1,pass"
+    assert rows[1] == "sabl_and2_1,OUT_T,OUT_F,1.450000,1.400000,0.600000,0.140000,0.600000,0.050000,3.4483,0.1,pass"
+    assert rows[3].endswith(",-0.066000,-12.0000,,reported")
 
 
-def test_command_fails_past_the_limit(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("case", ["past_limit_x_n", "sense_past_limit"])
+def test_command_fails_past_the_limit(tmp_path, monkeypatch, capsys, case):
     root = project(tmp_path)
-    fake_extraction(monkeypatch, "past_limit_x_n")
+    if case == "past_limit_x_n":
+        monkeypatch.setattr(extract, "mirror_pairs", lambda description: PAIRS)
+    fake_extraction(monkeypatch, case)
     assert extract.main([CELL, "--root", str(root)]) == 1
-    assert capsys.readouterr().out.rstrip().endswith("FAIL")
+    assert "  FAIL" in capsys.readouterr().out
+    assert ",fail" in (root / "build" / "extract" / f"{CELL}.csv").read_text()
+
+
+def test_command_keeps_going_past_the_limit(tmp_path, monkeypatch, capsys):
+    root = project(tmp_path)
+    fake_extraction(monkeypatch, "sense_past_limit")
+    assert extract.main([CELL, "--root", str(root), "--keep-going"]) == 0
+    assert capsys.readouterr().out.splitlines()[1].endswith("+0.1010   +6.97    0.1  FAIL")
     assert (root / "build" / "extract" / f"{CELL}.csv").read_text().splitlines()[1].endswith(",fail")
 
 
 @pytest.mark.parametrize("case, message", [
     (None, "no extracted netlist"),
     ("garbled_value", "Cw5 has a value that is not a number"),
-    ("missing_rail", "net X_N has no capacitor"),
+    ("pairs_garbled_line", "capacitor line needs a name, two nets and a value"),
+    ("missing_ny", "net NY has no capacitor"),
     ("empty", "holds no capacitor"),
 ])
 def test_command_fails_on_unreadable_netlists(tmp_path, monkeypatch, capsys, case, message):
     root = project(tmp_path)
     fake_extraction(monkeypatch, case)
-    assert extract.main([CELL, "--root", str(root)]) == 1
+    assert extract.main([CELL, "--root", str(root), "--keep-going"]) == 1
     error = capsys.readouterr().err
     assert error.startswith(f"extract {CELL}: FAIL, {CELL}: ")
     assert message in error
@@ -341,16 +413,21 @@ def test_unlabelled_net_fails(tmp_path):
 
 
 def test_report_names_its_command(tmp_path):
-    path = layout(tmp_path, [("X", "li1", box(0, 0, 0.17, 2.0)), ("X_N", "li1", box(0.34, 0, 0.51, 2.0))])
+    path = layout(tmp_path, [("X", "li1", box(0, 0, 0.17, 2.0)), ("CLK", "li1", box(0.34, 0, 0.51, 2.0))])
     netlist = tmp_path / "netlist.spice"
     shutil.copy(CASES / "clean.spice", netlist)
     capacitance = extract.read_netlist(netlist, CELL)
-    check = wirecap.compare(path, capacitance, "X", ("VNB", "VPB"), wirecap.read_tech(CASES / "nominal.tech"))
-    rows = extract.rail_table(capacitance, PAIRS)
-    text = extract.report_text(rows, check, capacitance, ["python", "-m", "ondrip.extract", CELL, "--report", "r.rst"])
-    assert "generated by ``python -m ondrip.extract sabl_and2_1 --report r.rst``" in text
-    assert "   * - sabl_and2_1\n     - X\n     - 0.1980\n     - X_N\n     - 0.1980\n     - +0.0000" in text
+    kit = wirecap.read_tech(CASES / "nominal.tech")
+    check = wirecap.compare(path, capacitance, "X", ("VNB", "VPB"), kit)
+    coupling = wirecap.compare_coupling(path, capacitance, "X", "CLK", kit)
+    rows = extract.pair_rows(capacitance, "CLK", PAIRS)
+    command = ["python", "-m", "ondrip.extract", CELL, "--report", "r.rst"]
+    text = extract.report_text(rows, check, coupling, capacitance, command, "abc1234")
+    assert "generated by ``python -m ondrip.extract sabl_and2_1 --report r.rst`` on commit abc1234" in " ".join(text.split())
+    assert "   * - sabl_and2_1\n     - X/X_N\n     - 0.1980\n     - 0.1980\n     - 0.0140\n     - 0.0140\n" in text
     assert f"substrate and wells (VNB and VPB)\n     - {check.hand.substrate_af:.1f}\n     - 75.0" in text
+    assert f"   * - X to CLK\n     - {coupling.hand_af:.1f}\n     - 14.0\n" in text
+    assert "   * - X_N to CLK, as a swapped pair would print it\n     -\n     - 14.0\n" in text
 
 
 def test_netlist_older_than_the_layout_fails(tmp_path):
@@ -361,6 +438,34 @@ def test_netlist_older_than_the_layout_fails(tmp_path):
     capacitance = extract.read_netlist(netlist, CELL)
     with pytest.raises(WireCapError, match="is older than"):
         wirecap.compare(path, capacitance, "X", ("VNB", "VPB"), wirecap.read_tech(CASES / "nominal.tech"))
+
+
+def test_coupling_of_two_parallel_wires(tmp_path):
+    path = layout(tmp_path, [("X", "li1", box(0, 0, 0.17, 2.0)), ("CLK", "li1", box(0.34, 0.5, 0.51, 2.0))])
+    netlist = tmp_path / "netlist.spice"
+    shutil.copy(CASES / "clean.spice", netlist)
+    kit = wirecap.read_tech(CASES / "nominal.tech")
+    check = wirecap.compare_coupling(path, extract.read_netlist(netlist, CELL), "X", "CLK", kit)
+    li1 = kit.layers["li1"]
+    assert check.hand_af == pytest.approx(li1.sidewall * 1.5 / (0.17 + li1.offset))
+    assert check.magic_af == pytest.approx(14.0)
+    assert check.error == pytest.approx(check.hand_af / 14.0 - 1)
+    assert not check.passed
+
+
+@pytest.mark.parametrize("magic, passed", [(100.0, True), (77.0, True), (76.0, False), (142.0, True), (143.0, False), (50.0, False), (200.0, False)])
+def test_coupling_band_catches_a_factor_of_two(magic, passed):
+    hand = wirecap.Hand(cell=CELL, net="OUT_T", kit=None, wiring=[], sidewall_af={"CLK": 100.0})
+    assert wirecap.CouplingCheck(hand=hand, other="clk", magic_af=magic).passed is passed
+
+
+def test_coupling_to_a_net_without_capacitor_fails(tmp_path):
+    path = layout(tmp_path, [("X", "li1", box(0, 0, 0.17, 2.0)), ("X_N", "li1", box(0.34, 0, 0.51, 2.0))])
+    netlist = tmp_path / "netlist.spice"
+    shutil.copy(CASES / "clean.spice", netlist)
+    with pytest.raises(WireCapError, match="Magic gives X no capacitance to X_N"):
+        wirecap.compare_coupling(path, extract.read_netlist(netlist, CELL), "X", "X_N",
+                                 wirecap.read_tech(CASES / "nominal.tech"))
 
 
 # HAND CALCULATION AGAINST MAGIC
@@ -377,3 +482,17 @@ def test_hand_calculation_of_x_agrees_with_magic():
     print(extract.format_check(check))
     assert abs(check.substrate_error) < 0.30
     assert abs(check.total_error) < 0.30
+
+
+def test_hand_coupling_of_the_sense_node_agrees_with_magic():
+    gds = ROOT / extract.GDS / f"{CELL}.gds"
+    netlist = ROOT / extract.NETLISTS / f"{CELL}.spice"
+    for path in (gds, netlist):
+        if not path.exists():
+            pytest.fail(f"{path} is missing, so run `make cells` and `python -m ondrip.extract {CELL}` first")
+
+    capacitance = extract.read_netlist(netlist, CELL)
+    check = extract.hand_coupling_check(ROOT, topology.load(CELL, ROOT), capacitance)
+    print(extract.format_coupling(check))
+    assert check.hand.net == extract.HAND_COUPLING[0]
+    assert check.passed

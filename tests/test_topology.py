@@ -249,6 +249,41 @@ def test_unknown_mirror_net_refused():
     refused(source, sizing, bounds, "mirror entry .* names unknown net NZ")
 
 
+def test_sense_sources_are_read():
+    cell = topology.load(CELL, ROOT)
+    assert cell.sense_sources == ["NX", "NY"]
+    assert cell.mirror == [["OUT_T", "OUT_F"], ["X", "X_N"]]
+
+
+def test_sense_sources_may_be_left_out():
+    source, sizing, bounds = shipped()
+    del source["sense_sources"]
+    assert topology.parse(source, sizing, bounds).sense_sources == []
+
+
+@pytest.mark.parametrize("value, match", [
+    (["NX"], r"sense_sources \['NX'\] is not a pair of two nets"),
+    (["NX", "NX"], "is not a pair of two nets"),
+    (["NX", "NZ"], "sense_sources .* names unknown net NZ"),
+    ("NX NY", "sense_sources must be a list of names"),
+])
+def test_broken_sense_sources_refused(value, match):
+    source, sizing, bounds = shipped()
+    source["sense_sources"] = value
+    refused(source, sizing, bounds, match)
+
+
+@pytest.mark.parametrize("key, value, match", [
+    ("sense_sources", ["NX", "OUT_F"], r"net OUT_F is in two pairs, \['OUT_T', 'OUT_F'\] and \['NX', 'OUT_F'\]"),
+    ("mirror", [["OUT_T", "OUT_F"], ["X_N", "X"]], r"net X is in two pairs, \[.X_N., .X.\] and \[.X., .X_N.\]"),
+    ("mirror", [["OUT_T", "OUT_F"], ["A", "NY"]], r"net A is in two pairs"),
+])
+def test_net_in_two_pairs_refused(key, value, match):
+    source, sizing, bounds = shipped()
+    source[key] = value
+    refused(source, sizing, bounds, match)
+
+
 # FILES
 
 def test_missing_topology_refused(tmp_path):

@@ -1,0 +1,102 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from ondrip import extract, pairs, topology
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "extract"
+CELL = "sabl_and2_1"
+BENCH = f"pairs_{CELL}"
+
+
+def under_signoff(monkeypatch, netlist):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+
+def printed(capsys):
+    output = capsys.readouterr()
+    figures = {}
+    for line in output.out.splitlines():
+        if " = " in line and not line.startswith("#"):
+            name, value = line.split(" = ")
+            assert name not in figures
+            figures[name] = float(value)
+    return figures, output
+
+
+# BENCH UNDER SIGNOFF
+
+@pytest.mark.parametrize("case, out_f, difference", [("pairs_true_larger", 1.40, 0.05), ("pairs_false_larger", 1.50, -0.05)])
+def test_bench_prints_every_pair(monkeypatch, capsys, case, out_f, difference):
+    under_signoff(monkeypatch, CASES / f"{case}.spice")
+    assert pairs.main([CELL]) == 0
+    figures, output = printed(capsys)
+    assert output.out.startswith("# at tt\n")
+    assert len(figures) == 5 * 6
+    assert figures["out_t_ff"] == pytest.approx(1.45)
+    assert figures["out_f_ff"] == pytest.approx(out_f)
+    assert (figures["out_t_clk_ff"], figures["out_f_clk_ff"], figures["out_t_out_f_ff"]) == pytest.approx((0.6, 0.14, 0.6))
+    assert figures["out_t_out_f_diff_ff"] == pytest.approx(difference)
+    assert figures["a_a_n_diff_ff"] == pytest.approx(-0.02)
+    assert figures["nx_ny_ff"] == pytest.approx(0.04)
+
+
+@pytest.mark.parametrize("case, difference", [("sense_under_limit", 0.099), ("sense_past_limit", 0.101)])
+def test_bench_prints_the_difference_near_the_limit(monkeypatch, capsys, case, difference):
+    under_signoff(monkeypatch, CASES / f"{case}.spice")
+    assert pairs.main([CELL]) == 0
+    assert printed(capsys)[0]["out_t_out_f_diff_ff"] == pytest.approx(difference)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("empty", "holds no capacitor, as a schematic would"),
+    ("pairs_garbled_line", "pairs_garbled_line.spice:15: capacitor line needs a name, two nets and a value"),
+    ("missing_ny", "net NY has no capacitor"),
+    ("absent", "no extracted netlist"),
+])
+def test_bench_fails_without_figures(monkeypatch, capsys, case, message):
+    under_signoff(monkeypatch, CASES / f"{case}.spice")
+    assert pairs.main([CELL]) == 1
+    figures, output = printed(capsys)
+    assert figures == {}
+    assert output.err.startswith("pairs: FAIL, ")
+    assert message in output.err
+
+
+def test_bench_outside_signoff_needs_a_netlist(monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert pairs.main([CELL]) == 1
+    assert "SIGNOFF_CORNER is not set" in capsys.readouterr().err
+    assert pairs.main([CELL, "--netlist", str(CASES / "pairs_true_larger.spice")]) == 0
+    assert printed(capsys)[0]["x_x_n_diff_ff"] == pytest.approx(0.0)
+
+
+def test_figure_names_that_collide_fail():
+    rows = [extract.PairRow(CELL, "X", "X_N", 1.0, 1.0, 0.1, 0.1, 0.0),
+            extract.PairRow(CELL, "X_X", "N", 1.0, 1.0, 0.1, 0.1, 0.0)]
+    with pytest.raises(pairs.PairsError, match="x_x_n_ff"):
+        pairs.figures(rows, "CLK")
+
+
+# SIGNOFF CONFIGURATION
+
+def test_every_held_pair_has_its_row():
+    config = tomllib.loads((ROOT / "signoff" / "ondrip.toml").read_text())
+    bench = next(bench for bench in config["bench"] if bench["name"] == BENCH)
+    assert bench["cell"] == CELL and bench["command"].endswith(f"-m ondrip.pairs {CELL}")
+    rows = {row["figure"]: row for row in config["spec"] if row["figure"].startswith(f"{BENCH}.")}
+
+    cell = topology.load(CELL, ROOT)
+    held = [pair for pair, limit in extract.mirror_pairs(cell) if limit is not None]
+    assert held == [["OUT_T", "OUT_F"], ["X", "X_N"]]
+    for true_net, false_net in held:
+        row = rows.pop(f"{BENCH}.{pairs.names(true_net, false_net, cell.clock)['difference_ff']}")
+        assert (row["min"], row["max"], row["unit"]) == (-extract.LIMIT, extract.LIMIT, "fF")
+        assert not row.get("stretch", False)
+    assert rows == {}

@@ -130,13 +130,18 @@ make test     # unit tests, rebuild every cell, then signoff run signoff/ondrip.
 
 `make` draws, extracts and characterises every cell. The characterisation takes about 1.5
 minutes per corner on one core, and the corners run in parallel. `make views` copies the
-built LEF, Liberty and Verilog into lef/, lib/ and verilog/ and writes the rail capacitance
-report doc/rail_capacitance.rst. CI never runs it, and the sign-off configuration holds the
+built LEF, Liberty and Verilog into lef/, lib/ and verilog/ and writes the pair capacitance
+report doc/pair_capacitance.rst. CI never runs it, and the sign-off configuration holds the
 committed views equal to the rebuilt ones.
 
 `python -m ondrip.extract CELL` runs `signoff extract`, which writes
-build/extracted/CELL.spice, and writes the capacitance of each output rail to
-build/extract/CELL.csv. The rails of a pair must differ by less than 0.1 fF.
+build/extracted/CELL.spice, and writes the pair table to build/extract/CELL.csv. Each mirror
+pair of the topology file (the sense nodes and the output rails, and the sources of the sense
+amplifier and the input rails without a limit) gets its total capacitance, its coupling to CLK,
+the coupling between its two nets and the difference of the totals. The nets of the sense
+nodes and of the output rails must differ by less than 0.1 fF. `make` passes `--keep-going`,
+so a missed limit is left to the pair rows of the sign-off, which the bench
+`python -m ondrip.pairs CELL` feeds from the netlist that signoff simulates.
 
 The project needs the `signoff` command, which is installed on the machine, together with
 Magic, Netgen, KLayout, ngspice, Yosys, Icarus Verilog, OpenROAD and the sky130A kit under
@@ -159,7 +164,7 @@ built yet, each with its reason.
 | benches/ | SPICE testbenches that signoff runs |
 | lef/ lib/ verilog/ | committed views, equal to the rebuilt ones |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
-| doc/ | design review table, changes to the plan, rail capacitance report, second opinion on the Liberty, balance report |
+| doc/ | design review table, changes to the plan, pair capacitance report, second opinion on the Liberty, balance report |
 | tests/ | unit tests, tests/cases/ (own inputs), tests/faults/ (planted bugs) |
 
 GDS, extraction output, waveforms and logs stay in build/ and are never committed.
