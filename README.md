@@ -15,7 +15,8 @@ pull-down network is discharged in every evaluation. Inputs are the rails of ear
 so they are low during precharge and rise at most once during evaluation.
 
 A cell is described once, in a topology file (topology/CELL.yaml): devices, nets, the true
-and false rails, single-rail ports, the precharge clock and the named width variables. The
+and false rails, single-rail ports, the precharge clock, the named width variables and the
+pairs whose capacitance must match (mirror, and sense_sources for NX and NY). The
 chosen widths are in sizing/CELL.yaml and the search bounds in sizing/bounds.csv. From these
 the build writes the CDL schematic, and a layout generator draws the cell from its own
 laygo2 primitives on the template grid, with the placement and wire heights of each cell in
