@@ -15,7 +15,8 @@ pull-down network is discharged in every evaluation. Inputs are the rails of ear
 so they are low during precharge and rise at most once during evaluation.
 
 A cell is described once, in a topology file (topology/CELL.yaml): devices, nets, the true
-and false rails, single-rail ports, the precharge clock and the named width variables. The
+and false rails, single-rail ports, the precharge clock, the named width variables and the
+pairs whose capacitance must match (mirror, and sense_sources for NX and NY). The
 chosen widths are in sizing/CELL.yaml and the search bounds in sizing/bounds.csv. From these
 the build writes the CDL schematic, and a layout generator draws the cell from its own
 laygo2 primitives on the template grid, with the placement and wire heights of each cell in
@@ -133,13 +134,18 @@ make test     # unit tests, rebuild every cell, then signoff run signoff/ondrip.
 
 `make` draws, extracts and characterises every cell. The characterisation takes about 1.5
 minutes per corner on one core, and the corners run in parallel. `make views` copies the
-built LEF, Liberty and Verilog into lef/, lib/ and verilog/ and writes the rail capacitance
-report doc/rail_capacitance.rst. CI never runs it, and the sign-off configuration holds the
+built LEF, Liberty and Verilog into lef/, lib/ and verilog/ and writes the pair capacitance
+report doc/pair_capacitance.rst. CI never runs it, and the sign-off configuration holds the
 committed views equal to the rebuilt ones.
 
 `python -m ondrip.extract CELL` runs `signoff extract`, which writes
-build/extracted/CELL.spice, and writes the capacitance of each output rail to
-build/extract/CELL.csv. The rails of a pair must differ by less than 0.1 fF.
+build/extracted/CELL.spice, and writes the pair table to build/extract/CELL.csv. Each mirror
+pair of the topology file (the sense nodes and the output rails, and the sources of the sense
+amplifier and the input rails without a limit) gets its total capacitance, its coupling to CLK,
+the coupling between its two nets and the difference of the totals. The nets of the sense
+nodes and of the output rails must differ by less than 0.1 fF. `make` passes `--keep-going`,
+so a missed limit is left to the pair rows of the sign-off, which the bench
+`python -m ondrip.pairs CELL` feeds from the netlist that signoff simulates.
 
 `make licon15` runs `python -m ondrip.licon15` on every cell GDS. It checks that npc
 encloses every poly licon by 0.10 um (licon.15), which the kit's KLayout deck in this PDK
@@ -167,7 +173,7 @@ built yet, each with its reason.
 | benches/ | SPICE testbenches that signoff runs |
 | lef/ lib/ verilog/ | committed views, equal to the rebuilt ones |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
-| doc/ | design review table, changes to the plan, rail capacitance report, second opinion on the Liberty, balance report |
+| doc/ | design review table, changes to the plan, pair capacitance report, second opinion on the Liberty, balance report |
 | tests/ | unit tests, tests/cases/ (own inputs), tests/faults/ (planted bugs) |
 
 GDS, extraction output, waveforms and logs stay in build/ and are never committed.
