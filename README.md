@@ -152,6 +152,13 @@ encloses every poly licon by 0.10 um (licon.15), which the kit's KLayout deck in
 checks only inside areaid.core. A GDS that cannot be read, or that holds no poly licon, fails.
 `--cell NAME` checks a named cell of a library GDS in place of the top cell.
 
+`python -m ondrip.pins GDS` counts, for every labelled li1 pin, the free met1 rows of the
+router (y = 0.51 to 2.21 um at a 0.34 um pitch) at the routing-grid column (x = 0.23 + 0.46k
+um) that the pin covers. A row is free where an mcon fits inside the pin and the router's met1
+around it keeps 0.14 um from every met1 shape of the cell, the pin's own net included. A pin
+needs two free rows. The drawn sabl_and2_1 does not meet this yet (signoff/pending), so the
+count is not part of `make test`.
+
 The project needs the `signoff` command, which is installed on the machine, together with
 Magic, Netgen, KLayout, ngspice, Yosys, Icarus Verilog, OpenROAD and the sky130A kit under
 $PDK_ROOT. The Liberty files are read back with the PyPI package liberty-parser.
