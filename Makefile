@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/characterise/$(corner)/$(cell).json))
 
-.PHONY: all cells characterise views test licon15 unit signoff clean
+.PHONY: all cells characterise views test polylicon unit signoff clean
 
 all: cells
 
@@ -49,8 +49,8 @@ views: cells
 	$(PY) -m ondrip.extract $(CELLS) --report doc/pair_capacitance.rst
 
 # The kit's deck in this PDK checks npc over poly licons only inside areaid.core, so licon.15 is ours.
-licon15: $(VENV)/installed
-	$(PY) -m ondrip.licon15 $(CELLS:%=build/gds/%.gds)
+polylicon: $(VENV)/installed
+	$(PY) -m ondrip.polylicon $(CELLS:%=build/gds/%.gds)
 
 unit: $(VENV)/installed
 	$(PY) -m pytest -q
@@ -58,7 +58,7 @@ unit: $(VENV)/installed
 signoff:
 	signoff run signoff/ondrip.toml
 
-test: cells licon15 unit signoff
+test: cells polylicon unit signoff
 
 clean:
 	rm -rf build

@@ -374,8 +374,8 @@ balance bench in CI.
      - licon.15 not checked (plan row 13). The cell had 42 short sides on 13 poly licons, which the kit's KLayout deck here and Magic pass.
      - high
      - npc encloses every poly licon by 0.1 um, and an own check of that rule runs on every cell.
-     - ``make licon15`` (python -m ondrip.licon15) in ``make test``, with tests at 0.09 um (fails), 0.10 um (passes) and a missing GDS (fails).
-     - Fixed for the cells, 0 of 13 poly licons short. The block's GDS comes with the routed block. The row ``open:licon15`` says what signoff's drc does not see.
+     - ``make polylicon`` (python -m ondrip.polylicon) in ``make test``, with tests at 0.09 um (fails), 0.10 um (passes) and a missing GDS (fails).
+     - Fixed for the cells, 0 of 13 poly licons short. The block's GDS comes with the routed block. The row ``open:poly_licon_rules`` says what signoff's drc does not see.
    * - 42
      - Block flow (plan row 14). Off-grid pins with one met1 row of access, rail nets traced as clocks, buffers on rails.
      - high
@@ -418,3 +418,60 @@ balance bench in CI.
      - None drawn yet. Changes to the plan (Layout rules against the row height) give three ways out, which wait for a decision and a review.
      - The pin count (row 43), the pair rows (row 39) and the NED of the extracted cell against its schematic.
      - Open, pending as ``open:generator_rebuild``.
+
+Review of the row budget
+------------------------
+
+The floor-plan study (changes to the plan, Layout rules against the row height) was given,
+with the statement of work, the plan, the earlier review and the locked limits, to a reader
+who had no part in it. The reader searched device orders, read coordinates from the kit's
+cells, ran both kit decks on a drawn probe and ran a schematic ngspice probe of a SABL AND2 at
+tt with 1 fF loads and 17 cycles (26.75 fJ mean, no diffusion areas). The router-row count,
+the judgement of the ways out and the route-length figures were reasoned, not drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 17 15
+
+   * - \#
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 49
+     - The study placed the shell tracks at 0.28 um pitch, but met1 around an mcon landing is 0.23 um tall, so a landing on OUT_T at 0.85 um sat 0.095 um from CLK at 0.57 um. Both kit decks flag m1.2 there and pass it at 0.34 um. The kit's deck here also has no licon.14 (poly licon 0.19 um from diffusion): a probe at 0.095 um passed it.
+     - medium
+     - The tracks sit on the router rows at 0.34 um. licon.14 joins licon.15 in the project's own check of poly licons.
+     - ``make polylicon`` with tests at 0.19 um (passes), 0.18 um (fails) and across a corner (0.183 um).
+     - Fixed in the study. The drawn cell passes both rules (13 poly licons).
+   * - 50
+     - The claim that the pull-down network needs a net in met1 holds only for li1 on one side. With one net in li1 under the diffusion, 512 orders wire, and one such jumper was drawn clean in both decks.
+     - high
+     - The study now states the jumper, and what stops it: the foot's gate contact must reach the upper CLK track, and with that no order remains.
+     - The order searches named in the study.
+     - Open, pending as ``open:generator_rebuild``.
+   * - 51
+     - NX and NY on the outer tracks over the network leave CLK no path across it, and NX and NY do not swing fully (1.08 V at the end of precharge in the probe).
+     - high
+     - Dropped.
+     - LVS of the cell, where a missing CLK join fails.
+     - Dropped.
+   * - 52
+     - Double-height cells break the template of the statement of work (2.72 um height).
+     - high
+     - Dropped, or raised with the client as a change to the requirements.
+     - None.
+     - Dropped.
+   * - 53
+     - A met2 segment inside the cell breaks no requirement, but its landings need met1 in columns without a pin, it blocks vertical met2 tracks, and the router may run met2 and met3 over an inner node that the cell's extraction does not see (reasoned).
+     - medium
+     - Kept as the remaining way out, with landings in columns that hold no pin.
+     - The routed block's pin access, and the block parasitics of the crossing net against the cell's extraction.
+     - Open, waiting for a decision (``open:generator_rebuild``).
+   * - 54
+     - The interim layout misses the binding NED row twice: its single CLK track read 8.60% at tt, and output pins at the cell ends sit about 4 um apart, so the routes of X and X_N to an input pair differ by about 3 um. In the probe 0.25 fF on X_N moved NED from 3.23% to 6.18%.
+     - high
+     - The miss stands in signoff/pending with its figure, and the first routed block waits for the redraw.
+     - The block's routed rail-pair capacitance against 0.1 fF.
+     - Open (``ondrip:spec:sabl_and2_1_ned``, ``open:output_pin_spacing``).

@@ -88,37 +88,40 @@ Layout rules against the row height
 -----------------------------------
 
 A floor plan of sabl_and2_1 under the layout balance budget of the plan was worked out
-before the generator rebuild, and it does not close. The numbers below come from the kit's
-rules in the template's rule table and were not drawn or extracted.
+before the generator rebuild, and it does not close. The figures come from the kit's rules
+and from searches over the orders of the pull-down devices, run outside the repository.
+Nothing below was drawn or extracted, apart from the reviewer's probe of a jumper.
 
-- The sense nfets are 0.42 um wide, so a poly contact on a sense gate sits at least 0.19 um
-  above their diffusion, at y = 0.845 um, and the lowest sense-node track that its li1 can
-  reach is at y = 0.85 um.
-- At the least met1 pitch of 0.28 um the shell's four tracks then sit at 0.57 (CLK), 0.85
-  (OUT_T), 1.13 (OUT_F) and 1.41 um (CLK). They block the router rows at 0.51, 0.85, 1.19 and
-  1.53 um and leave 1.87 and 2.21 um to the pins.
-- The pull-down network of sabl_and2_1 needs at least one net in met1. NX meets the true
-  sense nfet at the left, NY the false one at the right, and MAON joins the two, so the li1
-  arcs of NX, NY and N1 always cross. A search over every order of the seven pull-down
-  devices in one row (2520 orders, 128 orientations each, run outside the repository) found
-  none whose li1 arcs nest.
-- A fifth cell track has no room. Below the lower CLK track it would overlap the VGND rail,
-  and above the upper one it would lie 0.04 um from a router wire at 1.87 um.
+- A sense-node track needs an mcon landing, and met1 around an mcon is 0.23 um tall, so the
+  shell's four tracks sit on the router rows at 0.34 um pitch: CLK at 0.51, OUT_T at 0.85,
+  OUT_F at 1.19 and CLK at 1.53 um. They block the rows from 0.51 to 1.53 um and leave 1.87
+  and 2.21 um to the pins. No fifth track fits between the VGND rail and the pin rows.
+- With li1 on one side of the diffusion only, the pull-down network of sabl_and2_1 cannot be
+  wired. NX meets the true sense nfet at the left, NY the false one at the right, and MAON joins
+  the two, so the arcs of NX, NY and N1 always cross. None of the 2520 orders of the seven
+  devices (128 orientations each) lets the li1 arcs nest.
+- A second li1 level under the diffusion removes that crossing. The reviewer found 512 orders
+  that wire this way and drew one jumper clean in both kit decks. The diffusion of the devices
+  over the jumper then ends 0.885 um up, with its licons above the jumper.
+- The foot still needs CLK. Its gate contact sits above the diffusion and must reach the upper
+  CLK track, so no li1 arc above the diffusion may pass over a foot finger, and the jumper may
+  not pass over the VGND contact between the fingers. With that added, no order of the seven
+  devices remains, whether the fingers sit together or apart. With the feet under the
+  precharge pfets, W must run from one half to the other and no order remains either.
 - The output rails start at the inverters at the cell ends. Centring X and X_N needs one more
-  horizontal path per rail across the pull-down network, which competes with the same rows.
+  horizontal path per rail across the pull-down network.
 
-The next redraw therefore needs one of these changes to the plan:
+Three ways out were proposed and given to a reviewer with the statement of work and the plan
+(design review, rows 49 to 54). NX and NY on the outer tracks over the pull-down network
+leaves CLK without a path across it. Double-height cells break the template of the
+statement of work. One met2 segment inside the cell for the crossing net breaks no
+requirement but changes the plan's template (met2 left to the router), needs met1 landings in
+columns without a pin, and puts an inner node under the router's met2. The generator rebuild
+waits for that decision.
 
-- Over the pull-down network, the outer tracks carry NY and NX, which both swing fully in
-  every cycle, and CLK takes them only over the two shell halves. The crossing net of the
-  pull-down network is then NX or NY itself.
-- One short met2 segment inside a cell carries the crossing net, declared as an obstruction
-  in the LEF.
-- The SABL stages become double-height cells (5.44 um).
-
-Until then the output pins stay at the cell ends, symmetric about the centre line but at a
-separation that differs from cell to cell, and the sense-node pair keeps its single CLK
-track (open:sense_node_symmetry, open:output_pin_spacing).
+Until then sabl_and2_1 keeps the first generator's layout, which misses the sense-node pair
+row and the binding NED row, and its output pins stay at the cell ends (open:generator_rebuild,
+open:sense_node_symmetry, open:output_pin_spacing).
 
 Liberty of the SABL cells
 -------------------------

@@ -15,12 +15,13 @@ TAP = (65, 44)
 NPC = (95, 20)
 
 ENCLOSURE = 100  # nm, licon.15
+SPACING = 190  # nm, licon.14
 UNIT = 1e-9  # m per user unit, so that coordinates read in nm
 PRECISION = 0.1  # nm, boolean operations
 BIN = 2000  # nm, side of a square of the shape index
 
 
-class Licon15Error(Exception):
+class PolyLiconError(Exception):
     pass
 
 
@@ -38,10 +39,22 @@ class Violation:
 
 
 @dataclass
+class Crowded:
+    cell: str
+    corner: tuple  # nm, lower left of the licon's bounding box
+    spacing: int  # nm, distance to the nearest diffusion or tap
+
+    def line(self):
+        x, y = (value / 1000 for value in self.corner)
+        return f"licon.14 {self.cell}: poly licon at ({x:.3f}, {y:.3f}) um lies {self.spacing / 1000:.3f} um from diffusion"
+
+
+@dataclass
 class Result:
     cell: str
     checked: int
     violations: list
+    crowded: list
 
 
 # SHAPE INDEX
@@ -113,6 +126,25 @@ def _short_sides(licon, npc):
     return sum(not _covered(gdstk.rectangle(*strip), 0, npc) for strip in strips)
 
 
+def _spacing(licon, diffusion):
+    """Distance in nm from a licon to the nearest diffusion or tap, or None when SPACING or more."""
+    def reaches(distance):
+        grown = gdstk.offset(licon, distance, join="round", tolerance=PRECISION, precision=PRECISION)
+        nearby = [polygon for box in (shape.bounding_box() for shape in grown) for polygon in diffusion.near(box)]
+        return bool(nearby) and _area(gdstk.boolean(grown, nearby, "and", precision=PRECISION)) > PRECISION ** 2 / 2
+
+    if not reaches(SPACING - 1):
+        return None
+    low, high = 0, SPACING - 1  # clear at low, reached at high
+    while high - low > 1:
+        middle = (low + high) // 2
+        if reaches(middle):
+            high = middle
+        else:
+            low = middle
+    return low
+
+
 # CHECK
 
 def check_cell(cell):
@@ -123,37 +155,41 @@ def check_cell(cell):
     diffusion = Index(layer(DIFF) + layer(TAP))
     npc = Index(layer(NPC))
     checked = 0
-    violations = []
+    violations, crowded = [], []
     for licon in layer(LICON):
         if not _overlaps(licon, poly) or _overlaps(licon, diffusion):
             continue
         checked += 1
+        corner = tuple(round(value) for value in licon.bounding_box()[0])
         if not _covered(licon, ENCLOSURE, npc):
-            corner = tuple(round(value) for value in licon.bounding_box()[0])
             violations.append(Violation(cell.name, corner, _enclosure(licon, npc), _short_sides(licon, npc)))
+        spacing = _spacing(licon, diffusion)
+        if spacing is not None:
+            crowded.append(Crowded(cell.name, corner, spacing))
     violations.sort(key=lambda violation: violation.corner)
-    return Result(cell.name, checked, violations)
+    crowded.sort(key=lambda item: item.corner)
+    return Result(cell.name, checked, violations, crowded)
 
 
 def read_cells(path, names=()):
     path = Path(path)
     if not path.is_file():
-        raise Licon15Error("no such GDS")
+        raise PolyLiconError("no such GDS")
     try:
         library = gdstk.read_gds(str(path), unit=UNIT)
     except OSError as error:
-        raise Licon15Error(f"cannot read GDS ({error})") from error
+        raise PolyLiconError(f"cannot read GDS ({error})") from error
     if names:
         cells = {cell.name: cell for cell in library.cells}
         missing = [name for name in names if name not in cells]
         if missing:
-            raise Licon15Error(f"no cell {', '.join(missing)}")
+            raise PolyLiconError(f"no cell {', '.join(missing)}")
         return [cells[name] for name in names]
     tops = library.top_level()
     if len(tops) != 1:
         names = sorted(cell.name for cell in tops)
         found = ", ".join(names[:4]) + (f" and {len(names) - 4} more" if len(names) > 4 else "") or "none"
-        raise Licon15Error(f"expected one top cell, found {found}; name the cell with --cell")
+        raise PolyLiconError(f"expected one top cell, found {found}; name the cell with --cell")
     return tops
 
 
@@ -161,15 +197,16 @@ def check_file(path, names=()):
     results = [check_cell(cell) for cell in read_cells(path, names)]
     empty = [result.cell for result in results if not result.checked]
     if empty:
-        raise Licon15Error(f"no poly licon in {', '.join(empty)}, so nothing was checked")
+        raise PolyLiconError(f"no poly licon in {', '.join(empty)}, so nothing was checked")
     return results
 
 
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ondrip.licon15",
-                                     description="Check that npc encloses every poly licon by 0.10 um (licon.15).")
+    parser = argparse.ArgumentParser(prog="python -m ondrip.polylicon",
+                                     description="Check every poly licon for licon.15 (npc around it by 0.10 um) "
+                                                 "and licon.14 (0.19 um from diffusion and tap).")
     parser.add_argument("gds", type=Path, nargs="+")
     parser.add_argument("--cell", action="append", default=[], metavar="NAME",
                         help="cell to check in place of the top cell, repeatable")
@@ -179,8 +216,8 @@ def main(argv=None):
     for path in arguments.gds:
         try:
             results = check_file(path, arguments.cell)
-        except Licon15Error as error:
-            print(f"licon.15 {path}: FAIL, {error}")
+        except PolyLiconError as error:
+            print(f"polylicon {path}: FAIL, {error}")
             status = 1
             continue
         for result in results:
@@ -190,7 +227,12 @@ def main(argv=None):
             verdict = "FAIL" if result.violations else "pass"
             print(f"licon.15 {path} {result.cell}: {len(result.violations)} of {result.checked} poly licons "
                   f"({sides} sides) enclosed by less than {ENCLOSURE / 1000:.2f} um of npc, {verdict}")
-            if result.violations:
+            for item in result.crowded:
+                print(item.line())
+            verdict = "FAIL" if result.crowded else "pass"
+            print(f"licon.14 {path} {result.cell}: {len(result.crowded)} of {result.checked} poly licons "
+                  f"closer than {SPACING / 1000:.2f} um to diffusion or tap, {verdict}")
+            if result.violations or result.crowded:
                 status = 1
     return status
 

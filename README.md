@@ -147,10 +147,11 @@ nodes and of the output rails must differ by less than 0.1 fF. `make` passes `--
 so a missed limit is left to the pair rows of the sign-off, which the bench
 `python -m ondrip.pairs CELL` feeds from the netlist that signoff simulates.
 
-`make licon15` runs `python -m ondrip.licon15` on every cell GDS. It checks that npc
-encloses every poly licon by 0.10 um (licon.15), which the kit's KLayout deck in this PDK
-checks only inside areaid.core. A GDS that cannot be read, or that holds no poly licon, fails.
-`--cell NAME` checks a named cell of a library GDS in place of the top cell.
+`make polylicon` runs `python -m ondrip.polylicon` on every cell GDS. It checks that npc
+encloses every poly licon by 0.10 um (licon.15) and that every poly licon keeps 0.19 um from
+diffusion and tap (licon.14). The kit's KLayout deck in this PDK checks the first only inside
+areaid.core and the second not at all. A GDS that cannot be read, or that holds no poly licon,
+fails. `--cell NAME` checks a named cell of a library GDS in place of the top cell.
 
 `python -m ondrip.pins GDS` counts, for every labelled li1 pin, the free met1 rows of the
 router (y = 0.51 to 2.21 um at a 0.34 um pitch) at the routing-grid column (x = 0.23 + 0.46k
