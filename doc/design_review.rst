@@ -415,7 +415,7 @@ balance bench in CI.
    * - 48
      - The layout balance rules do not fit one row. With 0.42 um sense nfets the lowest sense track a gate contact reaches is at 0.85 um, the four shell tracks at the least met1 pitch then block the router rows from 0.51 to 1.53 um, and the pull-down network of sabl_and2_1 needs one net in met1 for which no track is left. No order of its seven devices in one row lets its li1 arcs nest.
      - high
-     - None drawn yet. Changes to the plan (Layout rules against the row height) give three ways out, which wait for a decision and a review.
+     - None drawn yet. Changes to the plan (Layout rules against the row height) give three ways out, and the review (rows 49 to 54) leaves only the met2 segment, which waits for a decision.
      - The pin count (row 43), the pair rows (row 39) and the NED of the extracted cell against its schematic.
      - Open, pending as ``open:generator_rebuild``.
 
