@@ -115,9 +115,14 @@ Three ways out were proposed and given to a reviewer with the statement of work 
 (design review, rows 49 to 54). NX and NY on the outer tracks over the pull-down network
 leaves CLK without a path across it. Double-height cells break the template of the
 statement of work. One met2 segment inside the cell for the crossing net breaks no
-requirement but changes the plan's template (met2 left to the router), needs met1 landings in
-columns without a pin, and puts an inner node under the router's met2. The generator rebuild
-waits for that decision.
+requirement but changes the plan's template (met2 left to the router), and puts an inner node
+under the router's met2. Its landings are the hard part. A landing on the pin rows needs an
+li1 stub from the diffusion up through every li1 arc above it, and with that no order of the
+seven devices remains, with or without the foot rule. A landing near the diffusion works
+(480 orders with the crossing net on met1 at 0.525 um), but it sits on the row of the lower
+CLK track, which then needs gaps, an equal length of gaps in the upper CLK track, and its
+pieces joined again. The generator rebuild waits for a decision between that and a change to
+the balance rules.
 
 Until then sabl_and2_1 keeps the first generator's layout, which misses the sense-node pair
 row and the binding NED row, and its output pins stay at the cell ends (open:generator_rebuild,
