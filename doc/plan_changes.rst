@@ -119,7 +119,8 @@ requirement but changes the plan's template (met2 left to the router), and puts 
 under the router's met2. Its landings are the hard part. A landing on the pin rows needs an
 li1 stub from the diffusion up through every li1 arc above it, and with that no order of the
 seven devices remains, with or without the foot rule. A landing near the diffusion works
-(480 orders with the crossing net on met1 at 0.525 um), but it sits on the row of the lower
+(96 orders and orientations keep the foot rule, with the crossing net on met1 at 0.525 um),
+but it sits on the row of the lower
 CLK track, which then needs gaps, an equal length of gaps in the upper CLK track, and its
 pieces joined again. The generator rebuild waits for a decision between that and a change to
 the balance rules.
