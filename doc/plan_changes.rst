@@ -120,9 +120,10 @@ under the router's met2. Its landings are the hard part. A landing on the pin ro
 li1 stub from the diffusion up through every li1 arc above it, and with that no order of the
 seven devices remains, with or without the foot rule. A landing near the diffusion works
 (96 orders and orientations keep the foot rule, with the crossing net on met1 at 0.525 um),
-but it sits on the row of the lower CLK track, which then needs gaps, an equal length of gaps
-in the upper CLK track, and its pieces joined again. The generator rebuild waits for a decision between that and a change to
-the balance rules.
+but it sits on the row of the lower CLK track. In every one of the 96 the crossing net is NY
+and runs across the whole pull-down network, so over the network OUT_T would lie beside NY
+instead of CLK, while OUT_F keeps CLK. The generator rebuild waits for a decision on which
+balance rule gives way, and it is not drawn in this step.
 
 Until then sabl_and2_1 keeps the first generator's layout, which misses the sense-node pair
 row and the binding NED row, and its output pins stay at the cell ends (open:generator_rebuild,
