@@ -466,7 +466,7 @@ the judgement of the ways out and the route-length figures were reasoned, not dr
    * - 53
      - A met2 segment inside the cell breaks no requirement, but its landings need met1 in columns without a pin, it blocks vertical met2 tracks, and the router may run met2 and met3 over an inner node that the cell's extraction does not see (reasoned).
      - medium
-     - Kept as the remaining way out. Landings on the pin rows leave no device order, so the landings sit near the diffusion, on the row of the lower CLK track, which then needs matched gaps (changes to the plan).
+     - Kept as the remaining way out, but landings on the pin rows leave no device order, and landings near the diffusion put the crossing net (NY in all 96 orders found) beside OUT_T in place of CLK over the whole network (changes to the plan).
      - The routed block's pin access, and the block parasitics of the crossing net against the cell's extraction.
      - Open, waiting for a decision (``open:generator_rebuild``).
    * - 54
