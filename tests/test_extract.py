@@ -470,14 +470,17 @@ def test_coupling_to_a_net_without_capacitor_fails(tmp_path):
 
 # HAND CALCULATION AGAINST MAGIC
 
-def test_hand_calculation_of_x_agrees_with_magic():
+def built_capacitance():
     gds = ROOT / extract.GDS / f"{CELL}.gds"
     netlist = ROOT / extract.NETLISTS / f"{CELL}.spice"
     for path in (gds, netlist):
         if not path.exists():
             pytest.fail(f"{path} is missing, so run `make cells` and `python -m ondrip.extract {CELL}` first")
+    return extract.read_netlist(netlist, CELL)
 
-    capacitance = extract.read_netlist(netlist, CELL)
+
+def test_hand_calculation_of_x_agrees_with_magic():
+    capacitance = built_capacitance()
     check = extract.hand_check(ROOT, topology.load(CELL, ROOT), capacitance)
     print(extract.format_check(check))
     assert abs(check.substrate_error) < 0.30
@@ -485,13 +488,7 @@ def test_hand_calculation_of_x_agrees_with_magic():
 
 
 def test_hand_coupling_of_the_sense_node_agrees_with_magic():
-    gds = ROOT / extract.GDS / f"{CELL}.gds"
-    netlist = ROOT / extract.NETLISTS / f"{CELL}.spice"
-    for path in (gds, netlist):
-        if not path.exists():
-            pytest.fail(f"{path} is missing, so run `make cells` and `python -m ondrip.extract {CELL}` first")
-
-    capacitance = extract.read_netlist(netlist, CELL)
+    capacitance = built_capacitance()
     check = extract.hand_coupling_check(ROOT, topology.load(CELL, ROOT), capacitance)
     print(extract.format_coupling(check))
     assert check.hand.net == extract.HAND_COUPLING[0]
