@@ -129,6 +129,32 @@ Until then sabl_and2_1 keeps the first generator's layout, which misses the sens
 row and the binding NED row, and its output pins stay at the cell ends (open:generator_rebuild,
 open:sense_node_symmetry, open:output_pin_spacing).
 
+Proposed floor plan with a twisted sense pair
+--------------------------------------------
+
+This floor plan keeps every rule of the statement of work and changes one rule of the plan's
+layout balance budget. It is worked out on paper and by the order searches above, and it is
+not drawn.
+
+- The router rows from 0.51 to 1.53 um carry, from the bottom, a lower track, the two sense
+  rows and CLK. The pins keep the rows at 1.87 and 2.21 um.
+- The sense nodes swap rows at the centre line. OUT_T runs on the row at 0.85 um over the
+  true half and on the row at 1.19 um over the false half, and OUT_F the other way round. OUT_T
+  steps up in met1 and OUT_F passes under it in li1. The two shell halves are then exact
+  mirror images, mcons included.
+- Over the shell halves the lower track is CLK. Over the pull-down network it is NY, which has
+  to cross there and can land on its diffusion from that row. The NY piece is extended with
+  met1 of its own so that it is symmetric about the centre line. Each sense node then lies
+  beside CLK and beside NY for equal lengths, whatever the network.
+- The upper track is CLK over the whole cell and joins the lower CLK pieces beyond the output
+  inverters, so CLK needs no mcon on the lower row.
+- The pull-down arcs of NX, N1 and W run in li1 midway between the two sense rows, so they
+  couple to both alike, and none may pass the centre line, where OUT_F passes under OUT_T.
+  For sabl_and2_1 the order NY MAON NX MA N1 MAN NY, then N1 MB W MF1 VGND MF2 W MBN NY keeps
+  the three arcs apart, with the step at MB. It needs about 23 sites against 18 today.
+- The rule that changes: CLK is the neighbour of each sense node over only part of its length,
+  and NY over the rest, equal on both sides.
+
 Liberty of the SABL cells
 -------------------------
 
