@@ -475,3 +475,61 @@ the judgement of the ways out and the route-length figures were reasoned, not dr
      - The miss stands in signoff/pending with its figure, and the first routed block waits for the redraw.
      - The block's routed rail-pair capacitance against 0.1 fF.
      - Open (``ondrip:spec:sabl_and2_1_ned``, ``open:output_pin_spacing``).
+
+Review of the twisted sense pair
+--------------------------------
+
+The proposed floor plan with a twisted sense pair (changes to the plan) was given, with the
+statement of work, the plan, the earlier review and the study, to a second reader who had no
+part in it. The reader ran a schematic ngspice bench of sabl_and2_1 at tt (1 fF loads, inputs
+100 ps after each CLK edge, 16 measured cycles, 33.1 fJ and 2.82% NED as drawn) with
+capacitors added for each case, extracted probe slices of the step with Magic and ran the kit's
+deck on a probe. The riser counts, the contacted pitch at the step, the pin separation and the
+area were reasoned, not drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 17 15
+
+   * - \#
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 55
+     - The step at the centre is not a mirror image. In an extracted 4 um slice OUT_F took about 0.11 fF more to ground and the li1 under-pass, and OUT_T 0.029 fF more to CLK and 0.025 fF more to NY. The totals differ by 0.06 fF and pass the pair rows, yet in the bench the step added 0.73% of spread, and 1.06% with B's gate under it.
+     - high
+     - OUT_T gets an li1 detour of the same shape beside the step, the line ends are trimmed to equal CLK and NY lengths, and no input poly runs under the step. The pair table gets a limit per kind of coupling (about 3.2 fJ per fF to ground, 5.5 to CLK and 2 to NY in that bench) in place of one limit on the totals.
+     - Extraction of the drawn step alone and in the cell, with per-kind pair rows, and the extracted against schematic NED.
+     - Open, with the generator rebuild (``open:generator_rebuild``).
+   * - 56
+     - Equal capacitance is not equal energy. 0.1 fF from OUT_T to NY added 0.20 fJ to X_N cycles and 0.1 fF from OUT_F to NY 0.17 fJ to X cycles, so an even split still left 0.10% of spread, 0.34% at the drawn lengths (about 0.2 fF each), and 0.5 fF of CLK on each side 0.59%. NY itself swings alike in every cycle (1.16 V to 0 V within 1 mV).
+     - medium
+     - The NY and CLK lengths of each side are set from the extracted balance bench, not from equal capacitance.
+     - The extracted balance bench at tt and ss with the stretch timings, and a case with the NY piece moved 0.3 um to one side, which must move NED.
+     - Open, with the generator rebuild.
+   * - 57
+     - Risers and foot contacts are not balanced. An li1 riser to the midway arcs couples 0.016 fF to the lower sense row and 0.004 fF to the upper one, and the proposed order puts three risers under OUT_T and two under OUT_F. Each foot contact lies beside the upper row (0.0126 against 0.0037 fF). In the bench the foot contacts added 0.34% and the risers 0.18%.
+     - medium
+     - One foot finger on each side of the centre line, risers counted by row in the order search, and mirrored dummies where the counts differ.
+     - A per-net pair table after extraction.
+     - Open, with the generator rebuild.
+   * - 58
+     - The proposed order does not wire. The under-pass keeps li1 out to 0.695 um from the centre (clean at 0.695 um, li.3 at 0.690 um), while MB's contacts sit about 0.215 um from it. Landings on adjacent rows at the same x fail m1.2 and ct.2 unless staggered by 0.38 um, and NY's landing next to the VGND rail is clean only with the long enclosure along x.
+     - medium
+     - The network is centred on a contact whose li1 stays low (NY or VGND), risers keep 0.7 um from the centre, and the step and the stagger join the order search before the width is counted again.
+     - The generator drawing the step at the lowest and highest widths through the kit's deck.
+     - Open, with the generator rebuild.
+   * - 59
+     - The output pins stay at the cell ends, further apart than today, so rail routes cannot be mirror images and the single-separation pin rule is not met (row 54).
+     - high
+     - Show X and X_N at the library separation before the floor plan is taken, for example with the output inverters beside the centre line, or state that the pin rule is not met.
+     - A template test of pin separation, and the routed block's rail pairs under 0.1 fF.
+     - Open (``open:output_pin_spacing``).
+   * - 60
+     - Width. 23 sites is 28.8 um2, 4.6 times the kit's and2_1 and 28% above today, before the keep-out of row 58.
+     - low
+     - State the final width after rows 58 and 59.
+     - The area comparison with sky130_fd_sc_hd.
+     - Open (``open:area_comparison``).

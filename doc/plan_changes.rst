@@ -155,6 +155,12 @@ not drawn.
 - The rule that changes: CLK is the neighbour of each sense node over only part of its length,
   and NY over the rest, equal on both sides.
 
+A second review (design review, rows 55 to 60) found that the twist balances CLK and NY in
+capacitance but not yet in energy, that the step itself adds about 0.7 points of NED, that the
+order above does not wire around the step, and that the output pins still sit at the cell
+ends. The floor plan is therefore not taken as it stands, and the fixes of those rows go into
+the next attempt.
+
 Liberty of the SABL cells
 -------------------------
 
