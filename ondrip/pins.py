@@ -5,21 +5,23 @@ from pathlib import Path
 
 import gdstk
 
+from ondrip.template import RULES, SITE
+
 # GDS LAYERS
 LI1_PIN = (67, 16)
 LI1_LABEL = (67, 5)
 MET1 = (68, 20)
 
 # ROUTER GRID (nm)
-COLUMN_START, COLUMN_PITCH = 230, 460
+COLUMN_START, COLUMN_PITCH = SITE // 2, SITE
 ROWS = [510 + 340 * k for k in range(6)]  # met1 rows between the rails
 SUPPLIES = ("VGND", "VPWR", "VNB", "VPB")
 LEAST_ROWS = 2
 
 # An mcon dropped on the pin at a row, with the router's met1 around it.
-HALF_CUT = 85
-PAD_X, PAD_Y = HALF_CUT + 60, HALF_CUT + 30
-MET1_SPACE = 140
+HALF_CUT = RULES["mcon"] // 2
+PAD_X, PAD_Y = HALF_CUT + RULES["met1_enclosure_long"], HALF_CUT + RULES["met1_enclosure_short"]
+MET1_SPACE = RULES["met1_space"]
 
 
 class PinError(Exception):

@@ -105,17 +105,21 @@ def _covered(licon, margin, npc):
     return _area(gdstk.boolean(grown, nearby, "not", precision=PRECISION)) <= PRECISION ** 2 / 2
 
 
-def _enclosure(licon, npc):
-    if not _covered(licon, 0, npc):
-        return None
-    low, high = 0, ENCLOSURE  # covered at low, not at high
+def _largest(holds, low, high):
+    """Largest nm in low..high at which holds is true, given that it holds at low and not at high."""
     while high - low > 1:
         middle = (low + high) // 2
-        if _covered(licon, middle, npc):
+        if holds(middle):
             low = middle
         else:
             high = middle
     return low
+
+
+def _enclosure(licon, npc):
+    if not _covered(licon, 0, npc):
+        return None
+    return _largest(lambda margin: _covered(licon, margin, npc), 0, ENCLOSURE)
 
 
 # The kit's deck marks each short edge, so the sides are counted too.
@@ -135,14 +139,7 @@ def _spacing(licon, diffusion):
 
     if not reaches(SPACING - 1):
         return None
-    low, high = 0, SPACING - 1  # clear at low, reached at high
-    while high - low > 1:
-        middle = (low + high) // 2
-        if reaches(middle):
-            high = middle
-        else:
-            low = middle
-    return low
+    return _largest(lambda distance: not reaches(distance), 0, SPACING - 1)
 
 
 # CHECK

@@ -59,6 +59,7 @@ RULES = {
     "met1_enclosure_long": 60,
     "met1_enclosure_short": 30,
     "met1_width": 140,
+    "met1_space": 140,
     "diff_bottom": 235,          # nfet diffusion starts here
     "diff_top": 2485,            # pfet diffusion ends here
 }
