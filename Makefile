@@ -21,10 +21,10 @@ $(VENV)/installed: pyproject.toml
 # Layout, abstract, extraction, then the Liberty and Verilog views of every corner.
 # A pair past its capacitance limit does not stop the build, since signoff's pair rows judge it.
 cells: $(VENV)/installed
-	$(PY) -m ondrip.kitedges --check
+	$(PY) -m ondrip.layout.kitedges --check
 	$(PY) -m ondrip.build $(CELLS)
 	for cell in $(CELLS); do \
-		$(PY) -m ondrip.mirror build/gds/$$cell.gds --pair X X_N --report build/mirror/$$cell.txt || exit 1; \
+		$(PY) -m ondrip.layout.mirror build/gds/$$cell.gds --pair X X_N --report build/mirror/$$cell.txt || exit 1; \
 	done
 	$(PY) -m ondrip.extract $(CELLS) --keep-going
 	$(MAKE) --no-print-directory -j$(JOBS) characterise
@@ -50,7 +50,7 @@ views: cells
 
 # The kit's deck in this PDK checks npc over poly licons only inside areaid.core, so licon.15 is ours.
 polylicon: $(VENV)/installed
-	$(PY) -m ondrip.polylicon $(CELLS:%=build/gds/%.gds)
+	$(PY) -m ondrip.layout.polylicon $(CELLS:%=build/gds/%.gds)
 
 unit: $(VENV)/installed
 	$(PY) -m pytest -q

@@ -2,7 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from ondrip import gdsout, layout, lef, netlist
+from ondrip import netlist
+from ondrip.layout import gds as gdsout, draw as layout, lef
 from ondrip.topology import TopologyError, load
 
 

@@ -482,7 +482,7 @@ def report_text(rows, check, coupling, capacitance, command, commit):
         lines += _paragraph(f"``signoff extract signoff/ondrip.toml {cell}``, read from "
                             f"``{NETLISTS.as_posix()}/{cell}.spice``.", bullet=True)
     lines += _paragraph(f"The shapes of {hand.net} and {coupling.hand.net} from ``{GDS.as_posix()}/{hand.cell}.gds``, "
-                        "traced by ``ondrip.connect``.", bullet=True)
+                        "traced by ``ondrip.layout.connect``.", bullet=True)
     lines += _paragraph(f"The kit figures from ``$PDK_ROOT/{wirecap.TECH.as_posix()}``.", bullet=True)
     return "\n".join(lines) + "\n"
 

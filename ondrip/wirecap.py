@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from ondrip import connect
+from ondrip.layout import connect
 
 TECH = Path("sky130A") / "libs.tech" / "magic" / "sky130A.tech"
 STYLE = "ngspice"

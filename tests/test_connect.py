@@ -3,8 +3,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from ondrip import connect, kitedges
-from ondrip.connect import ConnectError
+from ondrip.layout import connect, kitedges
+from ondrip.layout.connect import ConnectError
 from ondrip.topology import Device
 from tests.cases.layouts import Drawing, nand
 

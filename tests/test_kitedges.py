@@ -3,8 +3,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from ondrip import kitedges
-from ondrip.kitedges import KitError
+from ondrip.layout import kitedges
+from ondrip.layout.kitedges import KitError
 
 CASES = Path(__file__).parent / "cases" / "kitedges"
 INV, AND2, NAND2 = kitedges.LOGIC_CELLS

@@ -3,9 +3,9 @@ import copy
 import gdstk
 import pytest
 
-from ondrip import gdsout, layout, mirror
-from ondrip.primitives import licon_rows
-from ondrip.template import RULES, SITE
+from ondrip.layout import gds as gdsout, draw as layout, mirror
+from ondrip.layout.primitives import licon_rows
+from ondrip.layout.template import RULES, SITE
 from ondrip.topology import load
 
 

@@ -4,8 +4,9 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from ondrip import connect, gdsout, kitedges, layout, lef, topology
-from ondrip.lef import LefError
+from ondrip import topology
+from ondrip.layout import connect, gds as gdsout, kitedges, draw as layout, lef
+from ondrip.layout.lef import LefError
 from ondrip.topology import Cell
 from tests.cases.layouts import NAME, Drawing
 
@@ -83,7 +84,7 @@ def xor_area(first, second):
 
 def test_header_and_size(tmp_path):
     _, text = write(tmp_path, Drawing())
-    assert text.startswith(f"# Written by python -m ondrip.lef from the drawn GDS of {NAME}.\nVERSION 5.8 ;\n")
+    assert text.startswith(f"# Written by python -m ondrip.layout.lef from the drawn GDS of {NAME}.\nVERSION 5.8 ;\n")
     assert text.endswith("END LIBRARY\n")
     body = macro_of(text)
     assert kitedges.read_size(body, NAME) == (1840, 2720)

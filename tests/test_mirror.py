@@ -1,7 +1,7 @@
 import pytest
 
-from ondrip import mirror
-from ondrip.mirror import LayerResult, MirrorError
+from ondrip.layout import mirror
+from ondrip.layout.mirror import LayerResult, MirrorError
 from tests.cases.layouts import Drawing
 
 GRID = 0.005

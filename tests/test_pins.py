@@ -1,7 +1,8 @@
 import gdstk
 import pytest
 
-from ondrip import build, pins
+from ondrip import build
+from ondrip.layout import pins
 
 
 def cell_gds(path, pin_boxes, met1_boxes=()):

@@ -1,7 +1,7 @@
 import gdstk
 import pytest
 
-from ondrip import polylicon
+from ondrip.layout import polylicon
 
 LICON = (0.265, 0.805, 0.435, 0.975)  # um, off the round figures on purpose
 POLY = (0.185, 0.725, 0.515, 1.055)

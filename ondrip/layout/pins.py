@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from ondrip.template import RULES, SITE
+from ondrip.layout.template import RULES, SITE
 
 # GDS LAYERS
 LI1_PIN = (67, 16)
@@ -114,7 +114,7 @@ def _zone(x, row):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ondrip.pins")
+    parser = argparse.ArgumentParser(prog="python -m ondrip.layout.pins")
     parser.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)
     failed = False

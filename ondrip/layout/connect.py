@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from ondrip.template import LABEL_LAYERS, LAYERS
+from ondrip.layout.template import LABEL_LAYERS, LAYERS
 
 # GDS LAYERS
 DRAWING = {name: LAYERS[name] for name in

@@ -1,7 +1,7 @@
 import gdstk
 from laygo2.object.physical import Pin, Rect, Text, VirtualInstance
 
-from ondrip.template import LABEL_LAYERS, LAYERS, PIN_LAYERS, um
+from ondrip.layout.template import LABEL_LAYERS, LAYERS, PIN_LAYERS, um
 
 
 def _layer(layer):

@@ -1,7 +1,7 @@
 import numpy as np
 from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
 
-from ondrip import kitedges
+from ondrip.layout import kitedges
 
 # Coordinates are integers in nm, the unit of the laygo2 database.
 NM = 1000

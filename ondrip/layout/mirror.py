@@ -6,8 +6,8 @@ from pathlib import Path
 
 import gdstk
 
-from ondrip import connect
-from ondrip.connect import ConnectError
+from ondrip.layout import connect
+from ondrip.layout.connect import ConnectError
 
 LAYERS = ("li1", "mcon", "met1", "licon", "diff")
 TOLERANCE = 1e-6  # um2
@@ -121,7 +121,7 @@ def _distance(point, segment):
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ondrip.mirror", description="Compare a net with its mirror partner.")
+    parser = argparse.ArgumentParser(prog="python -m ondrip.layout.mirror", description="Compare a net with its mirror partner.")
     parser.add_argument("gds", type=Path)
     parser.add_argument("--pair", nargs=2, default=("X", "X_N"), metavar=("NET", "MIRROR"))
     parser.add_argument("--report", type=Path)

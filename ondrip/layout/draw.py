@@ -6,9 +6,9 @@ import yaml
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Text
 
-from ondrip import template
-from ondrip.primitives import MCON, MOS_STRIP, POLY_CONTACT, rect
-from ondrip.template import HEIGHT, RULES, SITE, nm
+from ondrip.layout import template
+from ondrip.layout.primitives import MCON, MOS_STRIP, POLY_CONTACT, rect
+from ondrip.layout.template import HEIGHT, RULES, SITE, nm
 
 LICON = RULES["licon"]
 LI = RULES["li_enclosure"]

@@ -2,8 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from ondrip import connect, kitedges, topology
-from ondrip.connect import ConnectError
+from ondrip import topology
+from ondrip.layout import connect, kitedges
+from ondrip.layout.connect import ConnectError
 
 ROUTING = ("li1", "met1")
 USE = {"power": "POWER", "ground": "GROUND", "nwell": "POWER", "pwell": "GROUND"}
@@ -88,7 +89,7 @@ def lef_text(cell, gds_path):
         (inputs if entry["direction"] == "input" else outputs).add(entry["name"])
 
     lines = [
-        f"# Written by python -m ondrip.lef from the drawn GDS of {cell.name}.",
+        f"# Written by python -m ondrip.layout.lef from the drawn GDS of {cell.name}.",
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
@@ -222,7 +223,7 @@ def write_lef(cell, gds_path, path):
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ondrip.lef", description="Write the LEF macro of a cell from its GDS.")
+    parser = argparse.ArgumentParser(prog="python -m ondrip.layout.lef", description="Write the LEF macro of a cell from its GDS.")
     parser.add_argument("cell")
     parser.add_argument("gds", type=Path)
     parser.add_argument("out", type=Path)

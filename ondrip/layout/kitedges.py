@@ -21,7 +21,7 @@ RAILS = ("VGND", "VPWR")
 GRID = 5  # nm
 
 EDGES_FILE = Path(__file__).with_name("kit_edges.yaml")
-HEADER = "# Written by `python -m ondrip.kitedges` from the kit's LEF and GDS.\n"
+HEADER = "# Written by `python -m ondrip.layout.kitedges` from the kit's LEF and GDS.\n"
 
 # LAYER TABLE
 # shape is how the edges are read: "block" is one rectangle in the GDS, "rail"
@@ -328,7 +328,7 @@ def load(path=EDGES_FILE):
 # COMMAND LINE
 
 def main(argv=None, edges_file=EDGES_FILE):
-    parser = argparse.ArgumentParser(prog="python -m ondrip.kitedges")
+    parser = argparse.ArgumentParser(prog="python -m ondrip.layout.kitedges")
     parser.add_argument("--check", action="store_true", help="fail if the committed file differs from the kit")
     args = parser.parse_args(argv)
 
@@ -353,7 +353,7 @@ def main(argv=None, edges_file=EDGES_FILE):
             f"{edges_file.name} (from kit)",
         )
         sys.stderr.writelines(diff)
-        print(f"kitedges: {edges_file.name} differs from the kit, run python -m ondrip.kitedges", file=sys.stderr)
+        print(f"kitedges: {edges_file.name} differs from the kit, run python -m ondrip.layout.kitedges", file=sys.stderr)
         return 1
     print(f"kitedges: {edges_file.name} matches the kit")
     return 0

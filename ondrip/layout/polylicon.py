@@ -201,7 +201,7 @@ def check_file(path, names=()):
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ondrip.polylicon",
+    parser = argparse.ArgumentParser(prog="python -m ondrip.layout.polylicon",
                                      description="Check every poly licon for licon.15 (npc around it by 0.10 um) "
                                                  "and licon.14 (0.19 um from diffusion and tap).")
     parser.add_argument("gds", type=Path, nargs="+")

@@ -2,7 +2,7 @@ import numpy as np
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
-from ondrip.template import RULES, nm
+from ondrip.layout.template import RULES, nm
 
 LIBRARY = "ondrip_primitives"
 

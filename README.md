@@ -37,12 +37,12 @@ topology with its specify delays read from the tt Liberty.
 | routing inside a cell | li1 and met1 |
 | devices | sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, L = 0.15 um |
 | narrow nfets | 0.36 and 0.39 um, written as sky130_fd_pr__special_nfet_01v8 |
-| wells, implants, marker | edges read from the kit's LEF and GDS by `python -m ondrip.kitedges` |
+| wells, implants, marker | edges read from the kit's LEF and GDS by `python -m ondrip.layout.kitedges` |
 | taps | none inside a cell; the kit's tapvpwrvgnd_1 goes between cells |
 
 The true and false halves of a cell (output inverters, precharge pfets and sense amplifier)
 and the output rails X and X_N are drawn as mirror images about the vertical centre line.
-`python -m ondrip.mirror` compares the X and X_N shapes after reflection and reports the
+`python -m ondrip.layout.mirror` compares the X and X_N shapes after reflection and reports the
 difference, layer by layer. The pull-down network between the two halves is not symmetric.
 
 laygo2 0.6.9 holds the grids, the primitive templates and the placed objects. Its own GDS
@@ -147,13 +147,13 @@ nodes and of the output rails must differ by less than 0.1 fF. `make` passes `--
 so a missed limit is left to the pair rows of the sign-off, which the bench
 `python -m ondrip.pairs CELL` feeds from the netlist that signoff simulates.
 
-`make polylicon` runs `python -m ondrip.polylicon` on every cell GDS. It checks that npc
+`make polylicon` runs `python -m ondrip.layout.polylicon` on every cell GDS. It checks that npc
 encloses every poly licon by 0.10 um (licon.15) and that every poly licon keeps 0.19 um from
 diffusion and tap (licon.14). The kit's KLayout deck in this PDK checks the first only inside
 areaid.core and the second not at all. A GDS that cannot be read, or that holds no poly licon,
 fails. `--cell NAME` checks a named cell of a library GDS in place of the top cell.
 
-`python -m ondrip.pins GDS` counts, for every labelled li1 pin, the free met1 rows of the
+`python -m ondrip.layout.pins GDS` counts, for every labelled li1 pin, the free met1 rows of the
 router (y = 0.51 to 2.21 um at a 0.34 um pitch) at the routing-grid column (x = 0.23 + 0.46k
 um) that the pin covers. A row is free where an mcon fits inside the pin and the router's met1
 around it keeps 0.14 um from every met1 shape of the cell, the pin's own net included. A pin
