@@ -161,6 +161,74 @@ order above does not wire around the step, and that the output pins still sit at
 ends. The floor plan is therefore not taken as it stands, and the fixes of those rows go into
 the next attempt.
 
+Floor plan of the redraw
+------------------------
+
+The redraw of sabl_and2_1 keeps the twisted sense pair of the plan (Layout balance) and the
+fixes of the design review rows 55 to 58, with the pins of every input pair as mirror images
+about the centre line. The device order comes from ``python -m ondrip.layout.order``, which
+tries every mirror-symmetric order of the pull-down network: each input pair and the two foot
+fingers at mirror positions, the sense nfets outermost, a device without a partner (MAON) facing
+a shorted dummy, every orientation, and a shared, wide or broken region between neighbours.
+
+- Without met2 no order wires (20520 orders tried). A mirror-symmetric network of a fully
+  connected AND needs three nets across the centre line: W, because the feet straddle it, N1,
+  because MA and MAN sit on opposite sides, and NY or NX for MAON. The lower track takes NY.
+  The middle of the row holds the under-pass of the step, the contacts of the foot gates hold the
+  level under the upper CLK track, and li1 can carry only one more net across, as a bar over the
+  diffusion above a ground contact.
+- With the one met2 segment of the plan's fallback, 32 orders wire. The best one, and the
+  narrowest, is drawn. It puts N1 on met2.
+
+The order, left to right, in three strips:
+
+``OUT_T MSNT NX MAON NY`` / ``NX MA N1 MB W MF1 VGND MF2 W MBN NY MAN N1`` / ``NY DUMMY NY MSNF OUT_F``
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wire
+   * - VGND
+     - contact at the centre line, li1 down to the rail only
+   * - W
+     - li1 bar over the diffusion (0.615 to 0.785 um), joining the contacts at 0.46 um either side
+       of the centre line above the short ground contact, with no riser
+   * - NY
+     - mcon on the lower met1 track at every NY contact, the track symmetric about the centre
+   * - NX
+     - li1 arc from the contact beside MSNT to the one beside MA, directly under the lower sense
+       row, with a mirrored NY arc on the right
+   * - N1
+     - li1 risers beside MB and beyond MAN, li1 under the upper CLK track to the grid columns
+       0.69 um either side of the centre, and a met2 segment between landings on the upper pin
+       row
+
+The step sits at the centre line. OUT_T climbs from the lower sense row to the upper one in
+met1. OUT_F leaves the upper row 0.40 um left of the centre and runs in li1 above the W bar to
+the free half of the wide W region 0.92 um right of the centre, where it drops to the lower row.
+The W region on each side is two pitches wide for that reason, so no input gate lies under the
+step, and the nearest li1 riser (N1 beside MB) is 1.38 um from the centre line.
+
+Every gate of the network sits on the routing grid at 0.46 um pitch, so each input pin stands over
+its own gate: B and B_N at 1.15 um and A and A_N at 1.61 um either side of the centre. Poly contacts
+of neighbouring gates are staggered in height to keep poly spacing at that pitch. The foot gates are
+joined by one poly bar under the upper CLK track, which carries the mcon, and CLK has its pin over
+the left foot. The cell is 22 sites wide (10.12 um by 2.72 um, 27.53 um2), against 18 sites before.
+
+These rules of the plan's Layout balance section are changed:
+
+- One met2 segment is used, for N1 and not for the crossing net of the lower track, because the
+  mirrored input pins make N1 cross the centre.
+- W crosses the centre in li1 over the diffusion, not midway between the sense rows, since the
+  under-pass takes that level there.
+- The NX arc runs under the lower sense row, not midway, because its riser beside MSNT would
+  meet the gate contact of the sense pair on the upper sense row. The twist puts OUT_T over it on
+  the left and OUT_F over the mirrored NY arc on the right.
+- MAON faces a shorted dummy nfet on NY, gate on VPWR, so the diffusion and the poly of the two
+  halves are mirror images.
+- Risers are counted by row, and mirrored NY stubs even the counts under the lower sense row.
+
 Liberty of the SABL cells
 -------------------------
 

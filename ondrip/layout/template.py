@@ -30,13 +30,15 @@ LAYERS = {
     "li1": (67, 20),
     "mcon": (67, 44),
     "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
     "npc": (95, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "hvtp": (78, 44),
     "areaid.standardc": (81, 4),
 }
-PIN_LAYERS = {"li1": (67, 16), "met1": (68, 16), "nwell": (64, 16), "pwell": (122, 16)}
+PIN_LAYERS = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "nwell": (64, 16), "pwell": (122, 16)}
 LABEL_LAYERS = {"li1": (67, 5), "met1": (68, 5), "nwell": (64, 5), "pwell": (64, 59)}
 
 # DESIGN RULES (nm)
@@ -60,6 +62,13 @@ RULES = {
     "met1_enclosure_short": 30,
     "met1_width": 140,
     "met1_space": 140,
+    "via": 150,
+    "via_enclosure": 55,         # met1 and met2 around a via, every side
+    "via_enclosure_long": 85,    # on one of two adjacent sides
+    "met2_width": 140,
+    "met2_space": 140,
+    "poly_space": 210,
+    "licon_diff_least": 40,      # diffusion around a licon, with 0.06 um on an adjacent side
     "diff_bottom": 235,          # nfet diffusion starts here
     "diff_top": 2485,            # pfet diffusion ends here
 }
@@ -114,3 +123,31 @@ def tracks_x(width):
 
 def tracks_y():
     return [170 + 340 * k for k in range(HEIGHT // 340 + 1)]
+RULES["diff_space"] = 270
+
+# FLOOR PLAN (nm)
+# Router rows of met1 between the rails: the lower track, the two sense rows, the upper CLK
+# track, then two rows kept free for pin access.
+ROWS = [510 + 340 * k for k in range(6)]
+LOWER_ROW, LOW_SENSE_ROW, HIGH_SENSE_ROW, CLOCK_ROW, PIN_ROW, TOP_PIN_ROW = ROWS
+
+# li1 levels over the pull-down network, as (bottom, top). The bar runs over the diffusion above
+# short ground contacts, the arc under the lower sense row, the under-pass between the rows and
+# the top level under the upper CLK track.
+LEVELS = {
+    "bar": (615, 785),
+    "arc": (765, 935),
+    "under": (955, 1125),
+    "top": (1445, 1615),
+}
+PIN_BAND = (1785, 2375)
+PAD_LICON = {"low": 1785, "high": 2205, "top": 1445}
+
+# The network's gates keep the routing grid, so each input pin stands over its own gate.
+FLOOR = {
+    "gate_pitch": 460,
+    "sense_pitch": 660,          # MSNT to its neighbour, room for the cross-coupled gate contact
+    "riser_keep_out": 700,       # no li1 riser this close to the centre line
+    "under_pass_left": 400,      # the under-pass leaves the upper sense row here, left of the centre
+    "leg_least": 355,            # its leg keeps met1 spacing from the jog of the other sense node
+}
