@@ -351,7 +351,8 @@ def has_capacitors(netlist):
 def rail_difference(cell, netlist):
     """Capacitance of the true output rail less the false one, in percent of the larger."""
     capacitance = extract.read_netlist(netlist, cell.name)
-    rows = extract.pair_rows(capacitance, cell.clock, [(pair, extract.LIMIT) for pair in cell.outputs])
+    rows = extract.pair_rows(capacitance, cell.clock, [(pair, extract.LIMIT) for pair in cell.outputs],
+                             cell.sense_sources, list(cell.supplies.values()))
     return max((row.difference_pct for row in rows), key=abs)
 
 

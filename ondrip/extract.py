@@ -23,8 +23,19 @@ HAND_COUPLING = ("OUT_T", "CLK")  # the pair-table entry compared with the hand 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
 WIDTH = 96  # report line length
+
+# PARTS OF A TOTAL
+# Every capacitor on a net falls into exactly one part, by the net at its other end.
+PARTS = ("clock", "sources", "between", "ground", "rest")
+HEADINGS = {"clock": "CLK", "sources": "sources", "between": "other", "ground": "ground", "rest": "rest"}
+ROLES = {"clock": "the clock", "sources": "a sense source", "between": "a net of the pair", "ground": "a supply"}
+# Magic names a substrate without a label VSUBS (the kit's magicrc sets SUB), and 0 is SPICE ground.
+SUBSTRATES = ("VSUBS", "0")
+
 CSV_FIELDS = ("cell", "true_net", "false_net", "true_ff", "false_ff", "true_clock_ff", "false_clock_ff", "between_ff",
-              "difference_ff", "difference_pct", "limit_ff", "result")
+              "difference_ff", "difference_pct", "limit_ff", "result", "true_sources_ff", "false_sources_ff",
+              "true_ground_ff", "false_ground_ff", "true_rest_ff", "false_rest_ff", "clock_difference_ff",
+              "sources_difference_ff", "ground_difference_ff", "rest_difference_ff")
 
 
 class ExtractError(Exception):
@@ -60,11 +71,43 @@ class PairRow:
     true_clock_ff: float  # to the clock
     false_clock_ff: float
     between_ff: float  # from one net of the pair to the other
+    true_sources_ff: float  # to the sense sources that are not in the pair
+    false_sources_ff: float
+    true_ground_ff: float  # to the supplies and the substrate
+    false_ground_ff: float
+    true_rest_ff: float  # to every other net
+    false_rest_ff: float
     limit_ff: float = None  # None for a pair that is only reported
+
+    def parts(self, side):
+        """Parts of the total of the true or the false net."""
+        return {"clock": getattr(self, f"{side}_clock_ff"), "sources": getattr(self, f"{side}_sources_ff"),
+                "between": self.between_ff, "ground": getattr(self, f"{side}_ground_ff"),
+                "rest": getattr(self, f"{side}_rest_ff")}
+
+    def part_differences(self):
+        true_parts, false_parts = self.parts("true"), self.parts("false")
+        return {part: true_parts[part] - false_parts[part] for part in PARTS}
 
     @property
     def difference_ff(self):
         return self.true_ff - self.false_ff
+
+    @property
+    def clock_difference_ff(self):
+        return self.true_clock_ff - self.false_clock_ff
+
+    @property
+    def sources_difference_ff(self):
+        return self.true_sources_ff - self.false_sources_ff
+
+    @property
+    def ground_difference_ff(self):
+        return self.true_ground_ff - self.false_ground_ff
+
+    @property
+    def rest_difference_ff(self):
+        return self.true_rest_ff - self.false_rest_ff
 
     @property
     def difference_pct(self):
@@ -175,18 +218,53 @@ def mirror_pairs(description):
     return pairs
 
 
-def pair_rows(capacitance, clock, pairs):
+def part_of_neighbour(capacitance, pair, clock, sources, supplies):
+    """The part that each named neighbour of the pair falls into, by its name in lower case."""
+    pair = [capacitance.net(net) for net in pair]
+    named = [(net, "between") for net in pair] + [(clock, "clock")]
+    named += [(net, "sources") for net in sources if capacitance.net(net) not in pair]
+    named += [(net, "ground") for net in supplies]
+    named += [(net, "ground") for net in SUBSTRATES
+              if any(name.lower() == net.lower() for name in capacitance.couplings)]
+
+    # A net named twice would be counted in two parts, so the sum would no longer be the total.
+    kinds = {}
+    for net, kind in named:
+        key = capacitance.net(net).lower()
+        if kinds.setdefault(key, kind) != kind:
+            raise ExtractError(f"{capacitance.cell}: net {net} is both {ROLES[kinds[key]]} and {ROLES[kind]} "
+                               f"for the pair {'/'.join(pair)}")
+    return kinds
+
+
+def split(capacitance, net, kinds):
+    parts = dict.fromkeys(PARTS, 0.0)
+    for other, value in capacitance.couplings[capacitance.net(net)].items():
+        parts[kinds.get(other.lower(), "rest")] += value
+    return parts
+
+
+def pair_rows(capacitance, clock, pairs, sources, supplies):
     rows = []
     for (true_net, false_net), limit in pairs:
+        kinds = part_of_neighbour(capacitance, (true_net, false_net), clock, sources, supplies)
+        true_parts = split(capacitance, true_net, kinds)
+        false_parts = split(capacitance, false_net, kinds)
         row = PairRow(
             cell=capacitance.cell,
             true_net=true_net,
             false_net=false_net,
             true_ff=capacitance.total(true_net),
             false_ff=capacitance.total(false_net),
-            true_clock_ff=capacitance.coupling(true_net, clock),
-            false_clock_ff=capacitance.coupling(false_net, clock),
-            between_ff=capacitance.coupling(true_net, false_net),
+            true_clock_ff=true_parts["clock"],
+            false_clock_ff=false_parts["clock"],
+            between_ff=true_parts["between"],
+            true_sources_ff=true_parts["sources"],
+            false_sources_ff=false_parts["sources"],
+            true_ground_ff=true_parts["ground"],
+            false_ground_ff=false_parts["ground"],
+            true_rest_ff=true_parts["rest"],
+            false_rest_ff=false_parts["rest"],
             limit_ff=limit,
         )
         if row.true_ff <= 0 or row.false_ff <= 0:
@@ -197,18 +275,23 @@ def pair_rows(capacitance, clock, pairs):
 
 
 def pair_table(capacitance, description):
-    return pair_rows(capacitance, description.clock, mirror_pairs(description))
+    return pair_rows(capacitance, description.clock, mirror_pairs(description), description.sense_sources,
+                     list(description.supplies.values()))
 
 
 def format_table(rows):
-    lines = [f"{'cell':<14} {'pair':<12} {'C true':>8} {'C false':>8} {'true-CLK':>9} {'false-CLK':>10} "
-             f"{'between':>8} {'diff':>8} {'diff %':>7} {'limit':>6}  result  (fF)"]
+    lines = [f"{'cell':<14} {'pair':<12} {'net':<10} {'total':>8} "
+             + " ".join(f"{HEADINGS[part]:>8}" for part in PARTS) + f" {'diff %':>7} {'limit':>6}  result  (fF)"]
     for row in rows:
+        start = f"{row.cell:<14} {row.true_net + '/' + row.false_net:<12}"
+        for net, side, total in ((row.true_net, "true", row.true_ff), (row.false_net, "false", row.false_ff)):
+            lines.append(f"{start} {net:<10} {total:>8.4f} "
+                         + " ".join(f"{value:>8.4f}" for value in row.parts(side).values()))
         limit = "" if row.limit_ff is None else f"{row.limit_ff:g}"
         lines.append(
-            f"{row.cell:<14} {row.true_net + '/' + row.false_net:<12} {row.true_ff:>8.4f} {row.false_ff:>8.4f} "
-            f"{row.true_clock_ff:>9.4f} {row.false_clock_ff:>10.4f} {row.between_ff:>8.4f} {row.difference_ff:>+8.4f} "
-            f"{row.difference_pct:>+7.2f} {limit:>6}  {row.result if row.passed else 'FAIL'}"
+            f"{start} {'difference':<10} {row.difference_ff:>+8.4f} "
+            + " ".join(f"{difference:>+8.4f}" for difference in row.part_differences().values())
+            + f" {row.difference_pct:>+7.2f} {limit:>6}  {row.result if row.passed else 'FAIL'}"
         )
     return "\n".join(lines) + "\n"
 
@@ -224,6 +307,7 @@ def write_csv(rows, path):
                 *(f"{value:.6f}" for value in (row.true_ff, row.false_ff, row.true_clock_ff, row.false_clock_ff,
                                                row.between_ff, row.difference_ff)),
                 f"{row.difference_pct:.4f}", "" if row.limit_ff is None else f"{row.limit_ff:g}", row.result,
+                *(f"{getattr(row, field):.6f}" for field in CSV_FIELDS[12:]),
             ])
 
 
@@ -354,7 +438,7 @@ def _coupling_rows(check):
     return rows
 
 
-def report_text(rows, check, coupling, capacitance, command, commit):
+def report_text(rows, description, check, coupling, capacitance, command, commit):
     hand = check.hand
     cells = list(dict.fromkeys(row.cell for row in rows))
     substrates = " and ".join(check.substrates)
@@ -367,24 +451,55 @@ def report_text(rows, check, coupling, capacitance, command, commit):
         "Exactly one net of each mirror pair of a SABL cell switches in every cycle, so the two nets must carry "
         "the same capacitance. Each cell is extracted with ``signoff extract signoff/ondrip.toml CELL``, which "
         "runs Magic on the drawn layout with the kit's nominal wire capacitance and writes a flat netlist of "
-        "capacitors between pairs of nets. The capacitance of a net is the sum of every capacitor on it, to the "
-        "substrate, the wells, the supplies and the other signals. The coupling to CLK is also given on its own, "
-        "because CLK swings against the net and that coupling counts about twice in the energy. The difference "
-        "is the true net less the false net, and its percentage is taken of the larger net."
+        "capacitors between pairs of nets. The capacitance of a net is the sum of every capacitor on it. The "
+        "difference is the true net less the false net, and its percentage is taken of the larger net."
     )
     lines += _paragraph(
         "The pairs come from the topology file. The mirror pairs (the sense nodes and the output rails) and "
         f"every output pair must differ by less than {LIMIT:g} fF. The sources of the sense amplifier and the "
-        "input rails are reported without a limit."
+        "input rails are reported without a limit. The limit applies to the total. The CLK part counts about "
+        "twice in the energy, because CLK swings against the net, so the parts show where a pair within the "
+        "limit can still differ in energy."
+    )
+    sources = " and ".join(description.sense_sources)
+    supplies = ", ".join(description.supplies.values())
+    lines += ["Parts of a total", "----------------", ""]
+    lines += _paragraph(
+        "The total of each net is split by the net at the other end of each capacitor, so the parts add up to "
+        "the total and the difference of the parts adds up to the difference of the totals.")
+    lines += _list_table(
+        ["part", "capacitors to"],
+        [
+            ["CLK", f"the clock net ({description.clock})"],
+            ["sources", f"the sources of the sense amplifier ({sources}), except a net of the pair itself"],
+            ["other", "the other net of the pair, one capacitor counted on both nets, so its difference is "
+                      "always zero"],
+            ["ground", f"the supplies ({supplies}) and the substrate"],
+            ["rest", "every other net (the rails of the other pairs and the inner nets of the pull-down network)"],
+        ],
+    )
+    lines += _paragraph(
+        f"For the pair {sources} the sources part holds nothing, and their coupling to each other is in the "
+        "other part. Magic names the substrate node after the label on the p-well, which is "
+        f"{description.supplies['pwell']}. A substrate without a label would come out as {SUBSTRATES[0]} "
+        f"(the kit's magicrc sets this name), so a net named {SUBSTRATES[0]} or {SUBSTRATES[1]} is counted as "
+        "ground too. A supply, the clock or a sense source that has no capacitor in the netlist fails the "
+        "extraction, as does a net that would fall into two parts."
     )
     lines += ["Pairs", "-----", ""]
+    table = []
+    for row in rows:
+        pair = f"{row.true_net}/{row.false_net}"
+        for net, side, total in ((row.true_net, "true", row.true_ff), (row.false_net, "false", row.false_ff)):
+            table.append([row.cell, pair, net, f"{total:.4f}", *(f"{value:.4f}" for value in row.parts(side).values()),
+                          "", "", ""])
+        table.append([row.cell, pair, "difference", f"{row.difference_ff:+.4f}",
+                      *(f"{difference:+.4f}" for difference in row.part_differences().values()),
+                      f"{row.difference_pct:+.2f}", "" if row.limit_ff is None else f"{row.limit_ff:g}", row.result])
     lines += _list_table(
-        ["cell", "pair", "C true (fF)", "C false (fF)", "true to CLK (fF)", "false to CLK (fF)", "between (fF)",
-         "difference (fF)", "difference (%)", "limit (fF)", "result"],
-        [[row.cell, f"{row.true_net}/{row.false_net}", f"{row.true_ff:.4f}", f"{row.false_ff:.4f}",
-          f"{row.true_clock_ff:.4f}", f"{row.false_clock_ff:.4f}", f"{row.between_ff:.4f}", f"{row.difference_ff:+.4f}",
-          f"{row.difference_pct:+.2f}", "" if row.limit_ff is None else f"{row.limit_ff:g}", row.result]
-         for row in rows],
+        ["cell", "pair", "net", "total (fF)", *(f"{HEADINGS[part]} (fF)" for part in PARTS), "difference (%)",
+         "limit (fF)", "result"],
+        table,
     )
 
     # HAND CALCULATION
@@ -487,9 +602,9 @@ def report_text(rows, check, coupling, capacitance, command, commit):
     return "\n".join(lines) + "\n"
 
 
-def write_report(path, rows, check, coupling, capacitance, command, commit):
+def write_report(path, rows, description, check, coupling, capacitance, command, commit):
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report_text(rows, check, coupling, capacitance, command, commit))
+    path.write_text(report_text(rows, description, check, coupling, capacitance, command, commit))
 
 
 # COMMAND LINE
@@ -550,7 +665,7 @@ def main(argv=None):
         sys.stderr.write(f"extract: FAIL, cannot name the commit of the report: {error}\n")
         return 1
     command = ["python", "-m", "ondrip.extract", *arguments.cells, "--report", arguments.report.as_posix()]
-    write_report(arguments.report, tables, check, coupling, reference[1], command, commit)
+    write_report(arguments.report, tables, reference[0], check, coupling, reference[1], command, commit)
     return status
 
 

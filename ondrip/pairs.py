@@ -20,6 +20,16 @@ def names(true_net, false_net, clock):
         "false_clock_ff": f"{false_net}_{clock}_ff",
         "between_ff": f"{true_net}_{false_net}_ff",
         "difference_ff": f"{true_net}_{false_net}_diff_ff",
+        "true_sources_ff": f"{true_net}_sources_ff",
+        "false_sources_ff": f"{false_net}_sources_ff",
+        "true_ground_ff": f"{true_net}_ground_ff",
+        "false_ground_ff": f"{false_net}_ground_ff",
+        "true_rest_ff": f"{true_net}_rest_ff",
+        "false_rest_ff": f"{false_net}_rest_ff",
+        "clock_difference_ff": f"{true_net}_{false_net}_{clock}_diff_ff",
+        "sources_difference_ff": f"{true_net}_{false_net}_sources_diff_ff",
+        "ground_difference_ff": f"{true_net}_{false_net}_ground_diff_ff",
+        "rest_difference_ff": f"{true_net}_{false_net}_rest_diff_ff",
     }
 
 

@@ -21,12 +21,32 @@ a_clk_ff = 0.00723
 a_n_clk_ff = 0.00734
 a_a_n_ff = 0.1104
 a_a_n_diff_ff = -0.01691
+a_sources_ff = 0.04208
+a_n_sources_ff = 0.02696
+a_ground_ff = 0.20796
+a_n_ground_ff = 0.16588
+a_rest_ff = 0.06819
+a_n_rest_ff = 0.14219
+a_a_n_clk_diff_ff = -0.00011
+a_a_n_sources_diff_ff = 0.01512
+a_a_n_ground_diff_ff = 0.04208
+a_a_n_rest_diff_ff = -0.074
 b_ff = 0.42385
 b_n_ff = 0.45253
 b_clk_ff = 0.119
 b_n_clk_ff = 0.11878
 b_b_n_ff = 0
 b_b_n_diff_ff = -0.02868
+b_sources_ff = 0.02943
+b_n_sources_ff = 0.0293
+b_ground_ff = 0.23824
+b_n_ground_ff = 0.16493
+b_rest_ff = 0.03718
+b_n_rest_ff = 0.13952
+b_b_n_clk_diff_ff = 0.00022
+b_b_n_sources_diff_ff = 0.00013
+b_b_n_ground_diff_ff = 0.07331
+b_b_n_rest_diff_ff = -0.10234
 """
 
 

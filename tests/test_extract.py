@@ -15,14 +15,20 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "extract"
 CELL = "sabl_and2_1"
 PAIRS = [(["X", "X_N"], extract.LIMIT)]
+SOURCES = ["NX", "NY"]
+SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
 
 
 def read(case):
     return extract.read_netlist(CASES / f"{case}.spice", CELL)
 
 
+def rows_of(case, pairs=PAIRS):
+    return extract.pair_rows(read(case), "CLK", pairs, SOURCES, SUPPLIES)
+
+
 def table(case):
-    return extract.pair_rows(read(case), "CLK", PAIRS)[0]
+    return rows_of(case)[0]
 
 
 def by_pair(case):
@@ -125,7 +131,7 @@ def test_sense_nodes_held_to_a_tenth_of_a_femtofarad(case, difference, result):
 
 
 def test_unlimited_pair_is_never_failed():
-    row = extract.pair_rows(read("pairs_false_larger"), "CLK", [(["NX", "NY"], None)])[0]
+    row = rows_of("pairs_false_larger", [(["NX", "NY"], None)])[0]
     assert row.difference_ff == pytest.approx(-0.166)
     assert row.passed and row.result == "reported"
 
@@ -150,18 +156,94 @@ def test_limit_of_a_tenth_of_a_femtofarad(case, difference, passed):
 
 
 def test_table_and_csv(tmp_path):
-    rows = extract.pair_rows(read("x_n_larger"), "CLK", PAIRS)
-    rows += extract.pair_rows(read("x_n_larger"), "CLK", [(["out_t", "out_f"], None)])
+    rows = rows_of("x_n_larger") + rows_of("x_n_larger", [(["out_t", "out_f"], None)])
     printed = extract.format_table(rows).splitlines()
-    assert printed[1] == ("sabl_and2_1    X/X_N          0.1980   0.2480    0.0140     0.0140   0.0000  -0.0500"
-                          "  -20.16    0.1  pass")
-    assert printed[2].endswith("  reported")
+    assert printed[0].split() == ["cell", "pair", "net", "total", "CLK", "sources", "other", "ground", "rest",
+                                  "diff", "%", "limit", "result", "(fF)"]
+    assert printed[1:4] == [
+        "sabl_and2_1    X/X_N        X            0.1980   0.0140   0.0000   0.0000   0.1190   0.0650",
+        "sabl_and2_1    X/X_N        X_N          0.2480   0.0140   0.0000   0.0000   0.1690   0.0650",
+        "sabl_and2_1    X/X_N        difference  -0.0500  +0.0000  +0.0000  +0.0000  -0.0500  +0.0000  -20.16    0.1  pass",
+    ]
+    assert printed[6].endswith("  reported")
     extract.write_csv(rows, tmp_path / "table.csv")
     assert (tmp_path / "table.csv").read_text().splitlines() == [
         ",".join(extract.CSV_FIELDS),
-        "sabl_and2_1,X,X_N,0.198000,0.248000,0.014000,0.014000,0.000000,-0.050000,-20.1613,0.1,pass",
-        "sabl_and2_1,out_t,out_f,0.065000,0.065000,0.000000,0.000000,0.000000,0.000000,0.0000,,reported",
+        "sabl_and2_1,X,X_N,0.198000,0.248000,0.014000,0.014000,0.000000,-0.050000,-20.1613,0.1,pass,"
+        "0.000000,0.000000,0.119000,0.169000,0.065000,0.065000,0.000000,0.000000,-0.050000,0.000000",
+        "sabl_and2_1,out_t,out_f,0.065000,0.065000,0.000000,0.000000,0.000000,0.000000,0.0000,,reported,"
+        "0.000000,0.000000,0.000000,0.000000,0.065000,0.065000,0.000000,0.000000,0.000000,0.000000",
     ]
+
+
+# PARTS OF A TOTAL
+
+@pytest.mark.parametrize("case", ["parts_true_larger", "parts_false_larger", "parts_past_limit", "parts_under_limit",
+                                  "pairs_true_larger", "sense_past_limit"])
+def test_parts_add_up_to_the_total(case):
+    for row in by_pair(case).values():
+        for side, total in (("true", row.true_ff), ("false", row.false_ff)):
+            assert list(row.parts(side)) == list(extract.PARTS)
+            assert math.fsum(row.parts(side).values()) == pytest.approx(total, rel=1e-12)
+        differences = [row.clock_difference_ff, row.sources_difference_ff, row.ground_difference_ff,
+                       row.rest_difference_ff]
+        assert math.fsum(differences) == pytest.approx(row.difference_ff, abs=1e-12)
+
+
+@pytest.mark.parametrize("case, sign", [("parts_true_larger", 1), ("parts_false_larger", -1)])
+def test_every_part_differs_in_both_orders(case, sign):
+    row = by_pair(case)["OUT_T/OUT_F"]
+    larger, smaller = ("true", "false") if sign > 0 else ("false", "true")
+    assert row.parts(larger) == pytest.approx({"clock": 0.6, "sources": 0.13, "between": 0.61, "ground": 0.76, "rest": 0.13})
+    assert row.parts(smaller) == pytest.approx({"clock": 0.14, "sources": 0.09, "between": 0.61, "ground": 0.655,
+                                                "rest": 0.12})
+    assert row.clock_difference_ff == pytest.approx(sign * 0.46)
+    assert row.sources_difference_ff == pytest.approx(sign * 0.04)
+    assert row.ground_difference_ff == pytest.approx(sign * 0.105)
+    assert row.rest_difference_ff == pytest.approx(sign * 0.01)
+    assert row.difference_ff == pytest.approx(sign * 0.615)
+    assert row.result == "fail"
+
+
+def test_sense_sources_leave_out_their_own_pair():
+    rows = by_pair("parts_true_larger")
+    sources = rows["NX/NY"]
+    assert (sources.true_sources_ff, sources.false_sources_ff) == (0.0, 0.0)
+    assert sources.between_ff == pytest.approx(0.04)
+    assert sources.true_rest_ff == pytest.approx(0.12 + 0.06 + 0.33 + 0.042 + 0.023 + 0.026 + 0.023)
+    inputs = rows["A/A_N"]
+    assert (inputs.true_sources_ff, inputs.false_sources_ff) == pytest.approx((0.042, 0.023))
+
+
+def test_unlabelled_substrate_is_ground():
+    kinds = extract.part_of_neighbour(read("parts_true_larger"), ["OUT_T", "OUT_F"], "CLK", SOURCES, SUPPLIES)
+    assert kinds == {"out_t": "between", "out_f": "between", "clk": "clock", "nx": "sources", "ny": "sources",
+                     "vpwr": "ground", "vgnd": "ground", "vpb": "ground", "vnb": "ground", "vsubs": "ground"}
+
+
+@pytest.mark.parametrize("case, difference, rest, result", [
+    ("parts_under_limit", 0.099, -0.506, "pass"),
+    ("parts_past_limit", 0.101, -0.504, "fail"),
+])
+def test_limit_holds_the_total_not_the_parts(case, difference, rest, result):
+    sense = by_pair(case)["OUT_T/OUT_F"]
+    assert sense.difference_ff == pytest.approx(difference)
+    assert (sense.clock_difference_ff, sense.rest_difference_ff) == pytest.approx((0.46, rest))
+    assert sense.result == result
+
+
+@pytest.mark.parametrize("supplies, sources, message", [
+    (SUPPLIES + ["CLK"], SOURCES, "net CLK is both the clock and a supply for the pair X/X_N"),
+    (SUPPLIES, ["NX", "VGND"], "net VGND is both a sense source and a supply for the pair X/X_N"),
+])
+def test_net_in_two_parts_fails(supplies, sources, message):
+    with pytest.raises(ExtractError, match=message):
+        extract.pair_rows(read("parts_true_larger"), "CLK", PAIRS, sources, supplies)
+
+
+def test_missing_supply_fails():
+    with pytest.raises(ExtractError, match=r"sabl_and2_1: net VPB has no capacitor in .*parts_missing_vpb.spice"):
+        by_pair("parts_missing_vpb")
 
 
 # REFUSED INPUT
@@ -188,7 +270,7 @@ def test_missing_netlist_fails():
 
 def test_missing_rail_fails():
     with pytest.raises(ExtractError, match=r"sabl_and2_1: net X_N has no capacitor in .*missing_rail.spice"):
-        extract.pair_rows(read("missing_rail"), "CLK", PAIRS)
+        rows_of("missing_rail")
 
 
 def test_missing_net_of_an_unlimited_pair_fails():
@@ -203,11 +285,14 @@ def test_command_prints_and_writes_the_table(tmp_path, monkeypatch, capsys):
     fake_extraction(monkeypatch, "pairs_true_larger")
     assert extract.main([CELL, "--root", str(root)]) == 0
     printed = capsys.readouterr().out.splitlines()
-    assert [line.split()[1] for line in printed[1:]] == ["OUT_T/OUT_F", "X/X_N", "NX/NY", "A/A_N", "B/B_N"]
-    assert printed[1].endswith("1.4500   1.4000    0.6000     0.1400   0.6000  +0.0500   +3.45    0.1  pass")
+    assert [line.split()[1] for line in printed[1::3]] == ["OUT_T/OUT_F", "X/X_N", "NX/NY", "A/A_N", "B/B_N"]
+    assert [line.split()[2] for line in printed[1:4]] == ["OUT_T", "OUT_F", "difference"]
+    assert printed[1].endswith("1.4500   0.6000   0.0000   0.6000   0.2500   0.0000")
+    assert printed[3].endswith("+0.0500  +0.4600  -0.4100  +0.0000  +0.0000  +0.0000   +3.45    0.1  pass")
     rows = (root / "build" / "extract" / f"{CELL}.csv").read_text().splitlines()
-    assert rows[1] == "sabl_and2_1,OUT_T,OUT_F,1.450000,1.400000,0.600000,0.140000,0.600000,0.050000,3.4483,0.1,pass"
-    assert rows[3].endswith(",-0.066000,-12.0000,,reported")
+    assert rows[1].startswith("sabl_and2_1,OUT_T,OUT_F,1.450000,1.400000,0.600000,0.140000,0.600000,0.050000,3.4483,"
+                              "0.1,pass,0.000000,0.410000,")
+    assert ",-0.066000,-12.0000,,reported," in rows[3]
 
 
 @pytest.mark.parametrize("case", ["past_limit_x_n", "sense_past_limit"])
@@ -225,8 +310,9 @@ def test_command_keeps_going_past_the_limit(tmp_path, monkeypatch, capsys):
     root = project(tmp_path)
     fake_extraction(monkeypatch, "sense_past_limit")
     assert extract.main([CELL, "--root", str(root), "--keep-going"]) == 0
-    assert capsys.readouterr().out.splitlines()[1].endswith("+0.1010   +6.97    0.1  FAIL")
-    assert (root / "build" / "extract" / f"{CELL}.csv").read_text().splitlines()[1].endswith(",fail")
+    difference = capsys.readouterr().out.splitlines()[3].split()
+    assert difference[2:4] + difference[-3:] == ["difference", "+0.1010", "+6.97", "0.1", "FAIL"]
+    assert ",0.1,fail," in (root / "build" / "extract" / f"{CELL}.csv").read_text().splitlines()[1]
 
 
 @pytest.mark.parametrize("case, message", [
@@ -234,6 +320,7 @@ def test_command_keeps_going_past_the_limit(tmp_path, monkeypatch, capsys):
     ("garbled_value", "Cw5 has a value that is not a number"),
     ("pairs_garbled_line", "capacitor line needs a name, two nets and a value"),
     ("missing_ny", "net NY has no capacitor"),
+    ("parts_missing_vpb", "net VPB has no capacitor"),
     ("empty", "holds no capacitor"),
 ])
 def test_command_fails_on_unreadable_netlists(tmp_path, monkeypatch, capsys, case, message):
@@ -420,11 +507,15 @@ def test_report_names_its_command(tmp_path):
     kit = wirecap.read_tech(CASES / "nominal.tech")
     check = wirecap.compare(path, capacitance, "X", ("VNB", "VPB"), kit)
     coupling = wirecap.compare_coupling(path, capacitance, "X", "CLK", kit)
-    rows = extract.pair_rows(capacitance, "CLK", PAIRS)
+    rows = extract.pair_rows(capacitance, "CLK", PAIRS, SOURCES, SUPPLIES)
     command = ["python", "-m", "ondrip.extract", CELL, "--report", "r.rst"]
-    text = extract.report_text(rows, check, coupling, capacitance, command, "abc1234")
+    text = extract.report_text(rows, topology.load(CELL, ROOT), check, coupling, capacitance, command, "abc1234")
     assert "generated by ``python -m ondrip.extract sabl_and2_1 --report r.rst`` on commit abc1234" in " ".join(text.split())
-    assert "   * - sabl_and2_1\n     - X/X_N\n     - 0.1980\n     - 0.1980\n     - 0.0140\n     - 0.0140\n" in text
+    assert ("   * - sabl_and2_1\n     - X/X_N\n     - X\n     - 0.1980\n     - 0.0140\n     - 0.0000\n     - 0.0000\n"
+            "     - 0.1190\n     - 0.0650\n     -\n     -\n     -\n") in text
+    assert "     - difference\n     - +0.0000\n     - +0.0000\n" in text
+    assert "     - +0.00\n     - 0.1\n     - pass\n" in text
+    assert "   * - ground\n     - the supplies (VPWR, VGND, VPB, VNB) and the substrate\n" in text
     assert f"substrate and wells (VNB and VPB)\n     - {check.hand.substrate_af:.1f}\n     - 75.0" in text
     assert f"   * - X to CLK\n     - {coupling.hand_af:.1f}\n     - 14.0\n" in text
     assert "   * - X_N to CLK, as a swapped pair would print it\n     -\n     - 14.0\n" in text
@@ -477,6 +568,14 @@ def built_capacitance():
         if not path.exists():
             pytest.fail(f"{path} is missing, so run `make cells` and `python -m ondrip.extract {CELL}` first")
     return extract.read_netlist(netlist, CELL)
+
+
+def test_parts_of_the_built_cell_add_up():
+    rows = extract.pair_table(built_capacitance(), topology.load(CELL, ROOT))
+    for row in rows:
+        for side, total in (("true", row.true_ff), ("false", row.false_ff)):
+            assert math.fsum(row.parts(side).values()) == pytest.approx(total, rel=1e-12)
+    assert rows[0].true_ground_ff > 0 and rows[0].true_clock_ff > 0
 
 
 def test_hand_calculation_of_x_agrees_with_magic():

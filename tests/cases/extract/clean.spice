@@ -14,4 +14,6 @@ Cw7 CLK X_N 1.4e-17
 Cw8 CLK out_t 5.97e-16
 Cw9 CLK out_f 1.4e-16
 Cw10 VPB VPWR 4e-16
+Cn0 nx VNB 3e-17
+Cn1 ny VGND 3.3e-16
 .ends sabl_and2_1

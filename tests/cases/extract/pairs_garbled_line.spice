@@ -24,4 +24,7 @@ Ci5 B VNB 3e-16
 Ci6 CLK B 1.2e-16
 Ci7 B_N VNB 3.3e-16
 Ci8 CLK B_N 1.2e-16
+Cp0 VGND VNB 9.5e-16
+Cp1 VNB VPB 1.67e-15
+Cp2 VPB VPWR 4e-16
 .ends sabl_and2_1

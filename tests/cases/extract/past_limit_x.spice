@@ -8,4 +8,8 @@ Cw4 X_N VNB 7.5e-17
 Cw5 X_N VGND 4.4e-17
 Cw6 out_f X_N 6.5e-17
 Cw7 CLK X_N 1.4e-17
+Cn0 nx VNB 3e-17
+Cn1 ny VGND 3.3e-16
+Cp0 VGND VNB 9.5e-16
+Cp1 VPB VPWR 4e-16
 .ends sabl_and2_1

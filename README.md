@@ -141,11 +141,13 @@ committed views equal to the rebuilt ones.
 `python -m ondrip.extract CELL` runs `signoff extract`, which writes
 build/extracted/CELL.spice, and writes the pair table to build/extract/CELL.csv. Each mirror
 pair of the topology file (the sense nodes and the output rails, and the sources of the sense
-amplifier and the input rails without a limit) gets its total capacitance, its coupling to CLK,
-the coupling between its two nets and the difference of the totals. The nets of the sense
-nodes and of the output rails must differ by less than 0.1 fF. `make` passes `--keep-going`,
-so a missed limit is left to the pair rows of the sign-off, which the bench
-`python -m ondrip.pairs CELL` feeds from the netlist that signoff simulates.
+amplifier and the input rails without a limit) gets the total capacitance of each net and its
+parts, with the difference of the true net less the false net for the total and for each part.
+The parts are the capacitors to CLK, to the sense sources NX and NY, to the other net of the
+pair, to the supplies and the substrate, and to every other net, so they add up to the total.
+The totals of the sense nodes and of the output rails must differ by less than 0.1 fF. `make`
+passes `--keep-going`, so a missed limit is left to the pair rows of the sign-off, which the
+bench `python -m ondrip.pairs CELL` feeds from the netlist that signoff simulates.
 
 `make polylicon` runs `python -m ondrip.layout.polylicon` on every cell GDS. It checks that npc
 encloses every poly licon by 0.10 um (licon.15) and that every poly licon keeps 0.19 um from
