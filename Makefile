@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/characterise/$(corner)/$(cell).json))
 
-.PHONY: all cells characterise views test polylicon unit signoff clean
+.PHONY: all cells characterise views test polylicon pins unit signoff clean
 
 all: cells
 
@@ -52,13 +52,17 @@ views: cells
 polylicon: $(VENV)/installed
 	$(PY) -m ondrip.layout.polylicon $(CELLS:%=build/gds/%.gds)
 
+# Every pin needs two free met1 rows on the routing grid, with room for a via to met2.
+pins: $(VENV)/installed
+	$(PY) -m ondrip.layout.pins $(CELLS:%=build/gds/%.gds)
+
 unit: $(VENV)/installed
 	$(PY) -m pytest -q
 
 signoff:
 	signoff run signoff/ondrip.toml
 
-test: cells polylicon unit signoff
+test: cells polylicon pins unit signoff
 
 clean:
 	rm -rf build

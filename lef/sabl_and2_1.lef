@@ -1,4 +1,4 @@
-# Written by python -m ondrip.lef from the drawn GDS of sabl_and2_1.
+# Written by python -m ondrip.layout.lef from the drawn GDS of sabl_and2_1.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -6,7 +6,7 @@ MACRO sabl_and2_1
   CLASS CORE ;
   FOREIGN sabl_and2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 8.280 BY 2.720 ;
+  SIZE 10.120 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -15,7 +15,8 @@ MACRO sabl_and2_1
     ANTENNAGATEAREA 0.097500 ;
     PORT
       LAYER li1 ;
-        RECT 2.360 2.095 2.530 2.425 ;
+        RECT 3.285 2.205 3.615 2.375 ;
+        RECT 3.365 1.785 3.535 2.205 ;
     END
   END A
   PIN A_N
@@ -24,7 +25,8 @@ MACRO sabl_and2_1
     ANTENNAGATEAREA 0.097500 ;
     PORT
       LAYER li1 ;
-        RECT 2.840 2.095 3.010 2.425 ;
+        RECT 6.505 2.205 6.835 2.375 ;
+        RECT 6.585 1.785 6.755 2.205 ;
     END
   END A_N
   PIN B
@@ -33,7 +35,8 @@ MACRO sabl_and2_1
     ANTENNAGATEAREA 0.097500 ;
     PORT
       LAYER li1 ;
-        RECT 4.760 2.095 4.930 2.425 ;
+        RECT 3.825 1.955 3.995 2.375 ;
+        RECT 3.745 1.785 4.075 1.955 ;
     END
   END B
   PIN B_N
@@ -42,7 +45,8 @@ MACRO sabl_and2_1
     ANTENNAGATEAREA 0.097500 ;
     PORT
       LAYER li1 ;
-        RECT 3.320 2.095 3.490 2.425 ;
+        RECT 6.125 1.955 6.295 2.375 ;
+        RECT 6.045 1.785 6.375 1.955 ;
     END
   END B_N
   PIN CLK
@@ -51,17 +55,22 @@ MACRO sabl_and2_1
     ANTENNAGATEAREA 0.321000 ;
     PORT
       LAYER li1 ;
-        RECT 3.800 2.095 4.450 2.425 ;
-        RECT 1.065 1.580 1.235 1.910 ;
-        RECT 7.045 1.580 7.215 1.910 ;
+        RECT 4.745 1.615 4.915 2.375 ;
+        RECT 1.000 1.445 1.330 1.615 ;
+        RECT 4.665 1.445 5.455 1.615 ;
+        RECT 8.790 1.445 9.120 1.615 ;
       LAYER met1 ;
-        RECT 3.980 2.080 4.270 2.310 ;
-        RECT 4.055 1.895 4.195 2.080 ;
-        RECT 1.005 1.895 1.295 1.940 ;
-        RECT 6.985 1.895 7.275 1.940 ;
-        RECT 1.005 1.755 7.275 1.895 ;
-        RECT 1.005 1.710 1.295 1.755 ;
-        RECT 6.985 1.710 7.275 1.755 ;
+        RECT 1.020 1.600 1.310 1.645 ;
+        RECT 5.145 1.600 5.435 1.645 ;
+        RECT 8.810 1.600 9.100 1.645 ;
+        RECT 0.160 1.460 9.960 1.600 ;
+        RECT 0.160 0.580 0.300 1.460 ;
+        RECT 1.020 1.415 1.310 1.460 ;
+        RECT 5.145 1.415 5.435 1.460 ;
+        RECT 8.810 1.415 9.100 1.460 ;
+        RECT 9.820 0.580 9.960 1.460 ;
+        RECT 0.160 0.440 1.945 0.580 ;
+        RECT 8.175 0.440 9.960 0.580 ;
     END
   END CLK
   PIN X
@@ -70,7 +79,9 @@ MACRO sabl_and2_1
     ANTENNADIFFAREA 0.470250 ;
     PORT
       LAYER li1 ;
-        RECT 0.205 0.415 0.375 2.300 ;
+        RECT 0.220 2.375 0.390 2.465 ;
+        RECT 0.145 1.785 0.390 2.375 ;
+        RECT 0.220 0.255 0.390 1.785 ;
     END
   END X
   PIN X_N
@@ -79,7 +90,9 @@ MACRO sabl_and2_1
     ANTENNADIFFAREA 0.470250 ;
     PORT
       LAYER li1 ;
-        RECT 7.905 0.415 8.075 2.300 ;
+        RECT 9.730 2.375 9.900 2.465 ;
+        RECT 9.730 1.785 9.975 2.375 ;
+        RECT 9.730 0.255 9.900 1.785 ;
     END
   END X_N
   PIN VGND
@@ -88,7 +101,7 @@ MACRO sabl_and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 8.280 0.240 ;
+        RECT 0.000 -0.240 10.120 0.240 ;
     END
   END VGND
   PIN VNB
@@ -96,7 +109,7 @@ MACRO sabl_and2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 8.280 1.305 ;
+        RECT 0.000 0.000 10.120 1.305 ;
     END
   END VNB
   PIN VPB
@@ -104,7 +117,7 @@ MACRO sabl_and2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 8.470 2.910 ;
+        RECT -0.190 1.305 10.310 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -113,60 +126,93 @@ MACRO sabl_and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 8.280 2.960 ;
+        RECT 0.000 2.480 10.120 2.960 ;
     END
   END VPWR
   OBS
       LAYER li1 ;
-        RECT 0.000 2.635 8.280 2.805 ;
-        RECT 0.780 2.150 0.950 2.635 ;
-        RECT 1.880 2.150 2.050 2.635 ;
-        RECT 5.750 2.095 5.920 2.635 ;
-        RECT 6.230 2.150 6.400 2.635 ;
-        RECT 7.325 2.150 7.495 2.635 ;
-        RECT 1.405 1.245 1.620 2.420 ;
-        RECT 6.660 1.245 6.875 2.420 ;
-        RECT 2.145 1.675 5.705 1.845 ;
-        RECT 2.145 0.300 2.315 1.675 ;
-        RECT 5.535 0.300 5.705 1.675 ;
-        RECT 6.320 1.290 6.490 1.620 ;
-        RECT 2.600 1.335 5.145 1.505 ;
-        RECT 2.600 0.415 2.770 1.335 ;
-        RECT 4.975 0.415 5.145 1.335 ;
-        RECT 0.545 1.245 0.715 1.325 ;
-        RECT 7.565 1.245 7.735 1.325 ;
-        RECT 1.790 0.925 1.960 1.255 ;
-        RECT 0.545 1.075 1.620 1.245 ;
-        RECT 6.660 1.075 7.735 1.245 ;
-        RECT 3.560 0.995 4.690 1.165 ;
-        RECT 0.545 0.995 0.715 1.075 ;
-        RECT 1.405 0.300 1.620 1.075 ;
-        RECT 6.660 0.300 6.875 1.075 ;
-        RECT 7.565 0.995 7.735 1.075 ;
-        RECT 3.560 0.415 3.730 0.995 ;
-        RECT 4.520 0.415 4.690 0.995 ;
-        RECT 3.080 0.415 3.250 0.745 ;
-        RECT 0.635 0.085 0.805 0.685 ;
-        RECT 4.040 0.085 4.210 0.685 ;
-        RECT 6.095 0.300 6.265 0.685 ;
-        RECT 7.475 0.085 7.645 0.685 ;
-        RECT 0.000 -0.085 8.280 0.085 ;
+        RECT 0.000 2.635 10.120 2.805 ;
+        RECT 0.980 2.080 1.150 2.635 ;
+        RECT 1.930 2.080 2.100 2.635 ;
+        RECT 2.375 1.705 2.545 2.635 ;
+        RECT 8.020 2.080 8.190 2.635 ;
+        RECT 8.970 2.080 9.140 2.635 ;
+        RECT 1.500 1.245 1.670 2.465 ;
+        RECT 8.450 1.245 8.620 2.465 ;
+        RECT 7.575 0.935 7.745 2.035 ;
+        RECT 4.285 1.615 4.455 1.955 ;
+        RECT 5.665 1.615 5.835 1.955 ;
+        RECT 3.595 1.445 4.455 1.615 ;
+        RECT 5.665 1.445 6.970 1.615 ;
+        RECT 3.595 0.255 3.765 1.445 ;
+        RECT 6.800 0.255 6.970 1.445 ;
+        RECT 0.560 1.245 0.730 1.325 ;
+        RECT 9.390 1.245 9.560 1.325 ;
+        RECT 1.840 1.105 2.170 1.275 ;
+        RECT 4.575 1.125 4.745 1.275 ;
+        RECT 7.950 1.105 8.280 1.275 ;
+        RECT 0.560 1.075 1.670 1.245 ;
+        RECT 8.450 1.075 9.560 1.245 ;
+        RECT 4.055 0.955 4.405 1.125 ;
+        RECT 4.575 0.955 6.065 1.125 ;
+        RECT 0.560 0.995 0.730 1.075 ;
+        RECT 1.500 0.255 1.670 1.075 ;
+        RECT 8.450 0.255 8.620 1.075 ;
+        RECT 9.390 0.995 9.560 1.075 ;
+        RECT 4.055 0.765 4.225 0.955 ;
+        RECT 5.895 0.765 6.065 0.955 ;
+        RECT 2.145 0.765 3.320 0.935 ;
+        RECT 6.355 0.255 6.525 0.935 ;
+        RECT 7.140 0.765 7.975 0.935 ;
+        RECT 4.515 0.615 5.605 0.785 ;
+        RECT 2.145 0.255 2.315 0.765 ;
+        RECT 3.150 0.255 3.320 0.765 ;
+        RECT 7.805 0.255 7.975 0.765 ;
+        RECT 4.515 0.455 4.685 0.615 ;
+        RECT 5.435 0.455 5.605 0.615 ;
+        RECT 2.590 0.255 2.760 0.595 ;
+        RECT 7.360 0.255 7.530 0.595 ;
+        RECT 0.650 0.085 0.820 0.525 ;
+        RECT 9.300 0.085 9.470 0.525 ;
+        RECT 4.895 0.085 5.225 0.445 ;
+        RECT 0.000 -0.085 10.120 0.085 ;
       LAYER met1 ;
-        RECT 1.365 1.525 1.655 1.570 ;
-        RECT 6.260 1.525 6.550 1.570 ;
-        RECT 1.365 1.385 6.550 1.525 ;
-        RECT 1.365 1.340 1.655 1.385 ;
-        RECT 6.260 1.340 6.550 1.385 ;
-        RECT 1.730 1.155 2.020 1.200 ;
-        RECT 6.620 1.155 6.910 1.200 ;
-        RECT 1.730 1.015 6.910 1.155 ;
-        RECT 1.730 0.970 2.020 1.015 ;
-        RECT 6.620 0.970 6.910 1.015 ;
-        RECT 3.020 0.670 3.310 0.715 ;
-        RECT 6.035 0.670 6.325 0.715 ;
-        RECT 3.020 0.530 6.325 0.670 ;
-        RECT 3.020 0.485 3.310 0.530 ;
-        RECT 6.035 0.485 6.325 0.530 ;
+        RECT 4.210 1.740 4.530 2.000 ;
+        RECT 5.590 1.740 5.910 2.000 ;
+        RECT 1.860 1.260 2.150 1.305 ;
+        RECT 4.515 1.260 4.805 1.305 ;
+        RECT 7.970 1.260 8.260 1.305 ;
+        RECT 1.860 1.120 4.850 1.260 ;
+        RECT 4.990 1.120 8.260 1.260 ;
+        RECT 1.860 1.075 2.150 1.120 ;
+        RECT 4.515 1.075 4.805 1.120 ;
+        RECT 4.990 0.920 5.130 1.120 ;
+        RECT 7.970 1.075 8.260 1.120 ;
+        RECT 1.440 0.920 1.730 0.965 ;
+        RECT 3.995 0.920 4.285 0.965 ;
+        RECT 5.835 0.920 6.125 0.965 ;
+        RECT 8.390 0.920 8.680 0.965 ;
+        RECT 1.440 0.780 5.130 0.920 ;
+        RECT 5.270 0.780 8.680 0.920 ;
+        RECT 1.440 0.735 1.730 0.780 ;
+        RECT 3.995 0.735 4.285 0.780 ;
+        RECT 5.835 0.735 6.125 0.780 ;
+        RECT 8.390 0.735 8.680 0.780 ;
+        RECT 2.530 0.580 2.820 0.625 ;
+        RECT 6.295 0.580 6.585 0.625 ;
+        RECT 7.300 0.580 7.590 0.625 ;
+        RECT 7.745 0.580 8.035 0.625 ;
+        RECT 2.085 0.440 8.035 0.580 ;
+        RECT 2.530 0.395 2.820 0.440 ;
+        RECT 6.295 0.395 6.585 0.440 ;
+        RECT 7.300 0.395 7.590 0.440 ;
+        RECT 7.745 0.395 8.035 0.440 ;
+      LAYER met2 ;
+        RECT 4.210 1.740 4.530 2.000 ;
+        RECT 5.590 1.740 5.910 2.000 ;
+        RECT 4.300 1.600 4.440 1.740 ;
+        RECT 5.680 1.600 5.820 1.740 ;
+        RECT 4.300 1.460 5.820 1.600 ;
   END
 END sabl_and2_1
 END LIBRARY

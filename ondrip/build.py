@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from ondrip import netlist
-from ondrip.layout import gds as gdsout, draw as layout, lef
+from ondrip.layout import draw, gds, lef
 from ondrip.topology import TopologyError, load
 
 
@@ -19,8 +19,8 @@ def build(name, root=".", out="build"):
         path.parent.mkdir(parents=True, exist_ok=True)
 
     netlist.write_cdl(cell, paths["cdl"])
-    design = layout.generate(cell, layout.load_plan(name, root))
-    gdsout.write(design, paths["gds"], name)
+    design = draw.generate(cell, draw.load_plan(name, root))
+    gds.write(design, paths["gds"], name)
     lef.write_lef(cell, paths["gds"], paths["lef"])
     return paths
 
@@ -33,7 +33,7 @@ def main(argv=None):
     for name in args.cells:
         try:
             paths = build(name, args.root)
-        except (TopologyError, layout.LayoutError) as error:
+        except (TopologyError, draw.LayoutError) as error:
             print(f"build: {error}", file=sys.stderr)
             return 1
         print(f"{name}: " + " ".join(str(p) for p in paths.values()))

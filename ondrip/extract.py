@@ -18,7 +18,7 @@ GDS = Path("build") / "gds"
 LIMIT = 0.1  # fF, largest difference allowed between the nets of a mirror pair
 FEMTO = 1e15
 HAND_CELL, HAND_NET = "sabl_and2_1", "X"
-HAND_COUPLING = ("OUT_T", "CLK")  # the pair-table entry compared with the hand calculation, net and neighbour
+HAND_COUPLING = ("OUT_F", "W")  # the largest part difference of the sense pair, net and neighbour
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)

@@ -592,3 +592,7 @@ def test_hand_coupling_of_the_sense_node_agrees_with_magic():
     print(extract.format_coupling(check))
     assert check.hand.net == extract.HAND_COUPLING[0]
     assert check.passed
+
+    # The other sense node faces W across no li1 gap, so a swapped pair falls far outside the band.
+    twin = 1000 * capacitance.coupling("OUT_T", extract.HAND_COUPLING[1])
+    assert abs(check.hand_af / twin - 1) > wirecap.TOLERANCE

@@ -3,7 +3,7 @@ import copy
 import gdstk
 import pytest
 
-from ondrip.layout import gds as gdsout, draw as layout, mirror
+from ondrip.layout import draw, gds, mirror
 from ondrip.layout.primitives import licon_rows
 from ondrip.layout.template import RULES, SITE
 from ondrip.topology import load
@@ -16,11 +16,11 @@ def cell():
 
 @pytest.fixture(scope="module")
 def plan():
-    return layout.load_plan("sabl_and2_1")
+    return draw.load_plan("sabl_and2_1")
 
 
 def build(cell, plan, path):
-    gdsout.write(layout.generate(cell, plan), path, cell.name)
+    gds.write(draw.generate(cell, plan), path, cell.name)
     return path
 
 
@@ -55,29 +55,34 @@ def test_every_port_is_labelled(cell, plan, tmp_path):
 
 def test_device_between_wrong_nets_is_refused(cell, plan):
     broken = copy.deepcopy(plan)
-    strip = broken["strips"]["n"][1]
+    strip = broken["strips"][1]
     strip[2], strip[4] = strip[4], strip[2]
-    with pytest.raises(layout.LayoutError, match="not its drain and source"):
-        layout.generate(cell, broken)
+    with pytest.raises(draw.LayoutError, match="sabl_and2_1: .* not its drain and source"):
+        draw.generate(cell, broken)
 
 
 def test_unknown_device_in_strip_is_refused(cell, plan):
     broken = copy.deepcopy(plan)
-    broken["strips"]["n"][0][1] = "MNOPE"
-    with pytest.raises(layout.LayoutError, match="unknown device"):
-        layout.generate(cell, broken)
+    broken["strips"][0][1] = "MNOPE"
+    with pytest.raises(draw.LayoutError, match="unknown device"):
+        draw.generate(cell, broken)
+
+
+def test_too_few_sites_are_refused(cell, plan):
+    with pytest.raises(draw.LayoutError, match="too narrow for the shell"):
+        draw.generate(cell, dict(plan, sites=18))
 
 
 def test_missing_plan_fails(tmp_path):
-    with pytest.raises(layout.LayoutError):
-        layout.load_plan("sabl_and2_1", tmp_path)
+    with pytest.raises(draw.LayoutError):
+        draw.load_plan("sabl_and2_1", tmp_path)
 
 
 def test_garbled_plan_fails(tmp_path):
     (tmp_path / "layout").mkdir()
     (tmp_path / "layout" / "sabl_and2_1.yaml").write_text("columns: [unclosed\n")
-    with pytest.raises(layout.LayoutError):
-        layout.load_plan("sabl_and2_1", tmp_path)
+    with pytest.raises(draw.LayoutError):
+        draw.load_plan("sabl_and2_1", tmp_path)
 
 
 def test_licon_rows_at_the_limit():

@@ -5,7 +5,7 @@ import gdstk
 import pytest
 
 from ondrip import topology
-from ondrip.layout import connect, gds as gdsout, kitedges, draw as layout, lef
+from ondrip.layout import connect, draw, gds, kitedges, lef
 from ondrip.layout.lef import LefError
 from ondrip.topology import Cell
 from tests.cases.layouts import NAME, Drawing
@@ -237,8 +237,8 @@ def test_input_on_diffusion_alone_fails(tmp_path):
 
 def test_built_cell_gate_areas_follow_the_topology(tmp_path):
     cell = topology.load("sabl_and2_1", ROOT)
-    design = layout.generate(cell, layout.load_plan("sabl_and2_1", ROOT))
-    text = lef.lef_text(cell, gdsout.write(design, tmp_path / "sabl_and2_1.gds", cell.name))
+    design = draw.generate(cell, draw.load_plan("sabl_and2_1", ROOT))
+    text = lef.lef_text(cell, gds.write(design, tmp_path / "sabl_and2_1.gds", cell.name))
     outputs = {rail for pair in cell.outputs for rail in pair}
     signals = [port for port in cell.ports if port not in cell.supplies.values()]
     assert signals == ["A", "A_N", "B", "B_N", "CLK", "X", "X_N"]

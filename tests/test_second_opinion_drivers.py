@@ -88,9 +88,9 @@ def test_timing_outside_the_measured_cycles_is_left_out():
 
 def test_pin_capacitances_from_the_corner_liberty(cell):
     pins = drivers.pin_capacitances(TT_LIBRARY, cell)
-    assert pins["A"] == pytest.approx(0.0010340747)
-    assert pins["B_N"] == pytest.approx(0.0009465728)
-    assert pins["CLK"] == pytest.approx(0.0053655126)
+    assert pins["A"] == pytest.approx(0.0009393704)
+    assert pins["B_N"] == pytest.approx(0.0009288584)
+    assert pins["CLK"] == pytest.approx(0.0069819245)
 
 
 def test_missing_liberty_fails(cell, tmp_path):
@@ -104,9 +104,9 @@ def test_garbled_liberty_fails(cell):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("capacitance : 0.0010590477;", ""),
-    ("capacitance : 0.0010590477;", "capacitance : 0.0210590477;"),
-    ("capacitance : 0.0010590477;", "capacitance : -0.0010590477;"),
+    ("capacitance : 0.0009616262;", ""),
+    ("capacitance : 0.0009616262;", "capacitance : 0.0209616262;"),
+    ("capacitance : 0.0009616262;", "capacitance : -0.0009616262;"),
 ])
 def test_missing_or_impossible_pin_capacitance_fails(cell, tmp_path, old, new):
     text = TT_LIBRARY.read_text()

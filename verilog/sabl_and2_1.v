@@ -45,13 +45,13 @@ module sabl_and2_1 (
 
     specify
         // delays in ns from the Liberty tables at slew 53.1329 ps and load 3.40849 fF
-        (CLK => X) = (0.233, 0.353);
-        (A => X) = 0.227;
-        (B => X) = 0.242;
-        (CLK => X_N) = (0.189, 0.331);
-        (A_N => X_N) = 0.180;
-        (B => X_N) = 0.189;
-        (B_N => X_N) = 0.161;
+        (CLK => X) = (0.228, 0.405);
+        (A => X) = 0.219;
+        (B => X) = 0.233;
+        (CLK => X_N) = (0.238, 0.415);
+        (A_N => X_N) = 0.223;
+        (B => X_N) = 0.237;
+        (B_N => X_N) = 0.200;
     endspecify
 
 endmodule

@@ -7,10 +7,10 @@ from ondrip.layout.template import LABEL_LAYERS, LAYERS
 
 # GDS LAYERS
 DRAWING = {name: LAYERS[name] for name in
-           ("nwell", "diff", "poly", "licon", "li1", "mcon", "met1", "areaid.standardc")}
+           ("nwell", "diff", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "areaid.standardc")}
 TEXT = LABEL_LAYERS
-CONDUCTORS = ("li1", "met1", "nwell")
-VIA = ("mcon", ("li1", "met1"))
+CONDUCTORS = ("li1", "met1", "met2", "nwell")
+VIAS = {"mcon": ("li1", "met1"), "via": ("met1", "met2")}
 
 UNIT = 1e-6  # m per user unit
 PRECISION = 1e-4  # um, boolean operations
@@ -152,8 +152,7 @@ class _Sets:
 
 def extract(source):
     layout = source if isinstance(source, Layout) else read_layout(source)
-    via, via_layers = VIA
-    items = [(layer, polygon) for layer in CONDUCTORS + (via,) for polygon in layout.shapes[layer]]
+    items = [(layer, polygon) for layer in CONDUCTORS + tuple(VIAS) for polygon in layout.shapes[layer]]
     sets = _Sets(len(items))
 
     # Same-layer contact
@@ -168,11 +167,12 @@ def extract(source):
                     sets.join(first, second)
 
     # Vias
-    for cut in by_layer.get(via, []):
-        for layer in via_layers:
-            for index in by_layer.get(layer, []):
-                if overlap(items[cut][1], items[index][1]):
-                    sets.join(cut, index)
+    for via, via_layers in VIAS.items():
+        for cut in by_layer.get(via, []):
+            for layer in via_layers:
+                for index in by_layer.get(layer, []):
+                    if overlap(items[cut][1], items[index][1]):
+                        sets.join(cut, index)
 
     # Labels
     names = {}

@@ -48,7 +48,7 @@ def write(design, path, cellname):
         by_layer.setdefault(layer, []).append(gdstk.rectangle(lower, upper, layer=layer[0],
                                                                datatype=layer[1]))
     for (layer, datatype), polygons in sorted(by_layer.items()):
-        if (layer, datatype) in (LAYERS["licon"], LAYERS["mcon"]):
+        if (layer, datatype) in (LAYERS["licon"], LAYERS["mcon"], LAYERS["via"]):
             cell.add(*polygons)
             continue
         merged = gdstk.boolean(polygons, [], "or", precision=1e-4, layer=layer, datatype=datatype)

@@ -6,7 +6,7 @@ from ondrip import topology
 from ondrip.layout import connect, kitedges
 from ondrip.layout.connect import ConnectError
 
-ROUTING = ("li1", "met1")
+ROUTING = ("li1", "met1", "met2")
 USE = {"power": "POWER", "ground": "GROUND", "nwell": "POWER", "pwell": "GROUND"}
 ABUTMENT = ("power", "ground")
 AREA_DIGITS = 6  # um2, as the kit's hd LEF writes antenna areas

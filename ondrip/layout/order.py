@@ -140,20 +140,22 @@ def pitch_steps(gap):
 def _side(levels, gaps, centre_net):
     """Regions and gate x of one side, outward from the centre line, from its parts and the gaps."""
     half = FLOOR["gate_pitch"] // 2
+    end_contact = HALF_GATE + RULES["licon_gate"] + HALF_LI
     regions = [Region(0, centre_net, 2)]
     gates = []
     x = half
     for k, part in enumerate(levels):
         gates.append((part, x))
         if k + 1 == len(levels):
-            regions.append(Region(x + half, part.outer, 1))
+            regions.append(Region(x + end_contact, part.outer, 1))
             break
         gap = gaps[k]
         step = pitch_steps(gap)
+        if levels[k + 1].kind == "sense" and gap != "break":
+            step += FLOOR["sense_pitch"] - FLOOR["gate_pitch"]
         if gap == "break":
-            end = x + HALF_GATE + RULES["licon_gate"] + HALF_LI
-            regions.append(Region(end, part.outer, 1))
-            regions.append(Region(x + step - (end - x), levels[k + 1].inner, 1))
+            regions.append(Region(x + end_contact, part.outer, 1))
+            regions.append(Region(x + step - end_contact, levels[k + 1].inner, 1))
         else:
             region = Region(x + half, part.outer, 2)
             if gap == "wide":
@@ -224,15 +226,15 @@ def wire(regions, gates, net_work, allow_met2):
     else:
         options = [{}]
 
-    reason = "no wiring"
+    reasons = []
     for option in options:
         trial = dict(wires, **option)
         result = _check(trial, spans, by_net, contacted, gates, net_work, keep_out)
         if isinstance(result, str):
-            reason = result
+            reasons.append(result)
             continue
         return (trial, *result), None
-    return None, reason
+    return None, "; or ".join(reasons)
 
 
 def _check(wires, spans, by_net, contacted, gates, net_work, keep_out):
@@ -429,6 +431,18 @@ def _strip_lists(left, right, gaps, centre):
 
 # CHECK OF A GIVEN ORDER
 
+def _partner(net_work, name):
+    """The device that must sit at the mirror position of a named one."""
+    for first, second in net_work.pairs:
+        if name == first.name:
+            return second.name
+        if name == second.name:
+            return first.name
+    if name.endswith("_DUMMY"):
+        return name[:-len("_DUMMY")]
+    return f"{name}_DUMMY"
+
+
 def check(net_work, strips, wide, allow_met2=True):
     """Wires one written order, or raises OrderError with the reason it does not wire."""
     devices = {d.name: d for pair in net_work.pairs for d in pair}
@@ -472,6 +486,14 @@ def check(net_work, strips, wide, allow_met2=True):
     left, right = sides
     if len(left) != len(right):
         raise OrderError(f"{net_work.cell}: the two sides hold {len(left)} and {len(right)} gates")
+    for k, (one, other) in enumerate(zip(left, right)):
+        expected = _partner(net_work, one.name)
+        if other.name != expected:
+            raise OrderError(f"{net_work.cell}: {one.name} faces {other.name}, not {expected}")
+    placed = [part.name for part in left + right]
+    for name in devices:
+        if name not in placed:
+            raise OrderError(f"{net_work.cell}: device {name} is in no strip")
 
     gaps = []
     for k in range(len(right) - 1):

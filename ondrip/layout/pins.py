@@ -5,12 +5,14 @@ from pathlib import Path
 
 import gdstk
 
+from ondrip.layout.lef import LefError, rectangles
 from ondrip.layout.template import RULES, SITE
 
 # GDS LAYERS
 LI1_PIN = (67, 16)
 LI1_LABEL = (67, 5)
 MET1 = (68, 20)
+MET2 = (69, 20)
 
 # ROUTER GRID (nm)
 COLUMN_START, COLUMN_PITCH = SITE // 2, SITE
@@ -22,6 +24,12 @@ LEAST_ROWS = 2
 HALF_CUT = RULES["mcon"] // 2
 PAD_X, PAD_Y = HALF_CUT + RULES["met1_enclosure_long"], HALF_CUT + RULES["met1_enclosure_short"]
 MET1_SPACE = RULES["met1_space"]
+
+# A router's via on the pin, with its met2 pad long in x or in y.
+HALF_VIA = RULES["via"] // 2
+VIA_PADS = [(HALF_VIA + RULES["via_enclosure_long"], HALF_VIA + RULES["via_enclosure"]),
+            (HALF_VIA + RULES["via_enclosure"], HALF_VIA + RULES["via_enclosure_long"])]
+MET2_SPACE = RULES["met2_space"]
 
 
 class PinError(Exception):
@@ -69,18 +77,23 @@ def read(path):
     if len(tops) != 1:
         raise PinError(f"{path} must hold one top cell, found {len(tops)}")
     top = tops[0]
-    pins, met1 = [], []
+    # A merged met1 polygon is split into rectangles, since its bounding box would block rows that
+    # only a bend of it reaches.
+    pins, metal = [], {MET1: [], MET2: []}
     for polygon in top.get_polygons():
         key = (polygon.layer, polygon.datatype)
         if key == LI1_PIN:
             pins.append(_box(polygon))
-        elif key == MET1:
-            met1.append(_box(polygon))
+        elif key in metal:
+            try:
+                metal[key].extend(rectangles(polygon))
+            except LefError as error:
+                raise PinError(f"{path}: {error}") from error
     labels = [label for label in top.get_labels() if (label.layer, label.texttype) == LI1_LABEL]
-    return top.name, pins, met1, labels
+    return top.name, pins, metal[MET1], labels, metal[MET2]
 
 
-def access(pins, met1, labels):
+def access(pins, met1, labels, met2=()):
     found = {}
     for label in labels:
         if label.text in SUPPLIES:
@@ -102,11 +115,20 @@ def access(pins, met1, labels):
                 x = column_x(k)
                 rows = [row for row in ROWS
                         if shape[1] <= row - HALF_CUT and row + HALF_CUT <= shape[3]
-                        and not any(_overlaps(box, _zone(x, row)) for box in met1)]
+                        and not any(_overlaps(box, _zone(x, row)) for box in met1)
+                        and _via_fits(x, row, met2)]
                 if best.column is None or len(rows) > len(best.rows):
                     best = Access(pin=pin, column=k, rows=rows)
         results.append(best)
     return results
+
+
+def _via_fits(x, row, met2):
+    for half_x, half_y in VIA_PADS:
+        zone = (x - half_x - MET2_SPACE, row - half_y - MET2_SPACE, x + half_x + MET2_SPACE, row + half_y + MET2_SPACE)
+        if not any(_overlaps(box, zone) for box in met2):
+            return True
+    return False
 
 
 def _zone(x, row):
@@ -120,8 +142,8 @@ def main(argv=None):
     failed = False
     for path in args.gds:
         try:
-            cell, pins, met1, labels = read(path)
-            results = access(pins, met1, labels)
+            cell, pins, met1, labels, met2 = read(path)
+            results = access(pins, met1, labels, met2)
         except PinError as error:
             print(f"pins: {error}", file=sys.stderr)
             failed = True

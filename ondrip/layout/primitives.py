@@ -2,13 +2,14 @@ import numpy as np
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
-from ondrip.layout.template import RULES, nm
+from ondrip.layout.template import RULES
 
 LIBRARY = "ondrip_primitives"
 
 
 def rect(x0, y0, x1, y1, layer, net=None):
-    return Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, "drawing"], netname=net)
+    return Rect(xy=[[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]], layer=[layer, "drawing"],
+                netname=net)
 
 
 def _instance(cellname, elements, pins, params):
@@ -21,7 +22,6 @@ def _instance(cellname, elements, pins, params):
                            unit_size=bbox[1] - bbox[0])
 
 
-# MOS STRIP
 def licon_rows(bottom, top):
     """y of the licons that fit between two limits, centred."""
     size, pitch = RULES["licon"], RULES["licon_pitch"]
@@ -33,119 +33,73 @@ def licon_rows(bottom, top):
     return [start + k * pitch for k in range(count)]
 
 
-def strip_regions(params):
-    """Diffusion regions of a strip: x span, licon x and the net of each."""
-    gates = params["gates"]
+# MOS STRIP
+# params: row ("n" or "p"), gates [{x, width, net, name}], regions [{net, x, licons, li}], where a
+# region's x is its licon column, licons the licon bottoms and li the y span of its li1. A region
+# with no licons has no contact.
+def diffusion_span(row, width):
+    if row == "n":
+        return RULES["diff_bottom"], RULES["diff_bottom"] + width
+    return RULES["diff_top"] - width, RULES["diff_top"]
+
+
+def _strip_shapes(params):
+    row, gates, regions = params["row"], params["gates"], params["regions"]
     half = RULES["gate_length"] // 2
     end = RULES["diff_end"]
-    regions = []
-    for index, net in enumerate(params["nets"]):
-        left_gate = gates[index - 1] if index > 0 else None
-        right_gate = gates[index] if index < len(gates) else None
-        if left_gate is None:
-            x1 = right_gate["x"] - half
-            x0 = x1 - end
-            licon_x = x1 - RULES["licon_gate"] - RULES["licon"]
-        elif right_gate is None:
-            x0 = left_gate["x"] + half
-            x1 = x0 + end
-            licon_x = x0 + RULES["licon_gate"]
-        else:
-            x0 = left_gate["x"] + half
-            x1 = right_gate["x"] - half
-            side = params.get("align", {}).get(index)
-            if side == "right":
-                licon_x = x1 - RULES["licon_gate"] - RULES["licon"]
-            elif side == "left":
-                licon_x = x0 + RULES["licon_gate"]
-            else:
-                licon_x = (x0 + x1 - RULES["licon"]) // 2
-                licon_x -= licon_x % 5
-        widths = [g["width"] for g in (left_gate, right_gate) if g is not None]
-        regions.append({"net": net, "x0": x0, "x1": x1, "licon_x": licon_x,
-                        "width": min(widths), "index": index})
-    return regions
+    elements = {}
+
+    # DIFFUSION
+    # Where two neighbouring gates differ in width, the wider diffusion stops 0.25 um past its own
+    # gate, so that poly contacts can sit close to the narrower device.
+    def edge(k):
+        left, right = gates[k], gates[k + 1]
+        if left["width"] > right["width"]:
+            return min(left["x"] + half + RULES["diff_overhang"], right["x"] - half)
+        if right["width"] > left["width"]:
+            return max(right["x"] - half - RULES["diff_overhang"], left["x"] + half)
+        return (left["x"] + right["x"]) // 2 // 5 * 5
+
+    for k, gate in enumerate(gates):
+        x0 = gate["x"] - half - end if k == 0 else edge(k - 1)
+        x1 = gate["x"] + half + end if k == len(gates) - 1 else edge(k)
+        y0, y1 = diffusion_span(row, gate["width"])
+        elements[f"diff{k}"] = rect(x0, y0, x1, y1, "diff")
+
+    # CONTACTS
+    size = RULES["licon"]
+    for index, region in enumerate(regions):
+        if not region["licons"]:
+            continue
+        x = region["x"] - size // 2
+        for j, y in enumerate(region["licons"]):
+            elements[f"licon{index}_{j}"] = rect(x, y, x + size, y + size, "licon")
+        y0, y1 = region["li"]
+        elements[f"li{index}"] = rect(x, y0, x + size, y1, "li1", region["net"])
+    return elements
 
 
 def _strip_bbox(params):
-    regions = strip_regions(params)
-    return np.array([[regions[0]["x0"], 0], [regions[-1]["x1"], 0]])
+    shapes = _strip_shapes(params)
+    return _instance("mos_strip", shapes, {}, params).bbox
 
 
 def _strip_pins(params):
-    return {}
+    shapes = _strip_shapes(params)
+    return {name: Pin(xy=shape.xy, layer=["li1", "pin"], netname=shape.netname)
+            for name, shape in shapes.items() if name.startswith("li")}
 
 
 def _strip_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-    row = params["row"]
-    gates = params["gates"]
-    regions = strip_regions(params)
-    half = RULES["gate_length"] // 2
-    elements = {}
-
-    def span(width):
-        if row == "n":
-            return RULES["diff_bottom"], RULES["diff_bottom"] + width
-        return RULES["diff_top"] - width, RULES["diff_top"]
-
-    # DIFFUSION
-    # Where two gates of a strip differ in width, the wider diffusion stops 0.25 um past
-    # its own gate, so that poly contacts can sit close to the narrower device.
-    def jog(region):
-        left_gate, right_gate = gates[region["index"] - 1], gates[region["index"]]
-        if left_gate["width"] > right_gate["width"]:
-            return min(region["x0"] + RULES["diff_overhang"], region["x1"])
-        if right_gate["width"] > left_gate["width"]:
-            return max(region["x1"] - RULES["diff_overhang"], region["x0"])
-        return (region["x0"] + region["x1"]) // 2 // 5 * 5
-
-    for k, gate in enumerate(gates):
-        left = regions[k]
-        right = regions[k + 1]
-        x0 = left["x0"] if k == 0 else jog(left)
-        x1 = right["x1"] if k == len(gates) - 1 else jog(right)
-        y0, y1 = span(gate["width"])
-        elements[f"diff{k}"] = rect(x0, y0, x1, y1, "diff")
-
-    # GATES
-    for k, gate in enumerate(gates):
-        y0, y1 = span(gate["width"])
-        bottom = min(y0 - RULES["poly_endcap"], gate.get("poly_to", y0))
-        top = max(y1 + RULES["poly_endcap"], gate.get("poly_to", y1))
-        elements[f"gate{k}"] = rect(gate["x"] - half, bottom, gate["x"] + half, top,
-                                    "poly", gate.get("net"))
-
-    # CONTACTS
-    pins = {}
-    for region in regions:
-        y0, y1 = span(region["width"])
-        limits = params.get("licon_limits", {}).get(region["index"])
-        bottom = y0 + RULES["licon_diff_end"]
-        top = y1 - RULES["licon_diff_end"]
-        if limits:
-            bottom = max(bottom, limits[0])
-            top = min(top, limits[1])
-        rows = licon_rows(bottom, top)
-        if params.get("licon_count", {}).get(region["index"]):
-            keep = params["licon_count"][region["index"]]
-            rows = rows[:keep] if row == "n" else rows[-keep:]
-        if not rows:
-            raise ValueError(f"{params['name']}: no room for a licon in region {region['index']}")
-        x = region["licon_x"]
-        for j, y in enumerate(rows):
-            elements[f"licon{region['index']}_{j}"] = rect(x, y, x + RULES["licon"],
-                                                          y + RULES["licon"], "licon")
-        patch = rect(x, rows[0] - RULES["li_enclosure"], x + RULES["licon"],
-                     rows[-1] + RULES["licon"] + RULES["li_enclosure"], "li1", region["net"])
-        elements[f"li{region['index']}"] = patch
-        pins[f"r{region['index']}"] = Pin(xy=patch.xy, layer=["li1", "pin"], netname=region["net"])
-    return _instance("mos_strip", elements, pins, params)
+    return _instance("mos_strip", _strip_shapes(params), _strip_pins(params), params)
 
 
 MOS_STRIP = UserDefinedTemplate(_strip_bbox, _strip_pins, _strip_generate, name="mos_strip")
 
 
 # POLY CONTACT
+# params: x and y of the licon's lower-left corner, the long sides of the poly pad ("x" or "y"),
+# the sides where li1 takes its 0.08 um enclosure ("x" or "y") and the net.
 def _pad_shapes(params):
     x, y = params["x"], params["y"]
     size = RULES["licon"]
@@ -153,17 +107,17 @@ def _pad_shapes(params):
     ex, ey = (long_side, short_side) if params["long"] == "x" else (short_side, long_side)
     npc = RULES["npc_enclosure"]
     li = RULES["li_enclosure"]
+    lx, ly = (li, 0) if params.get("li", "y") == "x" else (0, li)
     return {
         "licon": rect(x, y, x + size, y + size, "licon"),
         "poly": rect(x - ex, y - ey, x + size + ex, y + size + ey, "poly", params["net"]),
         "npc": rect(x - npc, y - npc, x + size + npc, y + size + npc, "npc"),
-        "li1": rect(x, y - li, x + size, y + size + li, "li1", params["net"]),
+        "li1": rect(x - lx, y - ly, x + size + lx, y + size + ly, "li1", params["net"]),
     }
 
 
 def _pad_bbox(params):
-    poly = _pad_shapes(params)["poly"]
-    return poly.xy
+    return _pad_shapes(params)["poly"].xy
 
 
 def _pad_pins(params):
@@ -179,7 +133,7 @@ POLY_CONTACT = UserDefinedTemplate(_pad_bbox, _pad_pins, _pad_generate, name="po
 
 
 # MCON
-def _via_shapes(params):
+def _mcon_shapes(params):
     x, y = params["x"], params["y"]
     half = RULES["mcon"] // 2
     x0, y0 = x - half, y - half
@@ -194,16 +148,43 @@ def _via_shapes(params):
     }
 
 
-def _via_bbox(params):
-    return _via_shapes(params)["met1"].xy
+def _mcon_bbox(params):
+    return _mcon_shapes(params)["met1"].xy
 
 
-def _via_pins(params):
+def _no_pins(params):
     return {}
 
 
-def _via_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-    return _instance("mcon", _via_shapes(params), {}, params)
+def _mcon_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    return _instance("mcon", _mcon_shapes(params), {}, params)
 
 
-MCON = UserDefinedTemplate(_via_bbox, _via_pins, _via_generate, name="mcon")
+MCON = UserDefinedTemplate(_mcon_bbox, _no_pins, _mcon_generate, name="mcon")
+
+
+# VIA STACK
+# An mcon and a via on one spot, from li1 to met2, with met1 and met2 pads long in x.
+def _stack_shapes(params):
+    x, y = params["x"], params["y"]
+    shapes = {f"{key}_m": shape for key, shape in _mcon_shapes(dict(params, long="x")).items()}
+    half = RULES["via"] // 2
+    short, long_side = RULES["via_enclosure"], RULES["via_enclosure_long"]
+    shapes["via"] = rect(x - half, y - half, x + half, y + half, "via")
+    pad = (x - half - long_side, y - half - short, x + half + long_side, y + half + short)
+    met1 = shapes["met1_m"].xy
+    shapes["met1_m"] = rect(min(pad[0], met1[0][0]), min(pad[1], met1[0][1]),
+                            max(pad[2], met1[1][0]), max(pad[3], met1[1][1]), "met1", params["net"])
+    shapes["met2"] = rect(*pad, "met2", params["net"])
+    return shapes
+
+
+def _stack_bbox(params):
+    return _stack_shapes(params)["met1_m"].xy
+
+
+def _stack_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    return _instance("via_stack", _stack_shapes(params), {}, params)
+
+
+VIA_STACK = UserDefinedTemplate(_stack_bbox, _no_pins, _stack_generate, name="via_stack")

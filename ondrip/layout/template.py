@@ -39,7 +39,7 @@ LAYERS = {
     "areaid.standardc": (81, 4),
 }
 PIN_LAYERS = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "nwell": (64, 16), "pwell": (122, 16)}
-LABEL_LAYERS = {"li1": (67, 5), "met1": (68, 5), "nwell": (64, 5), "pwell": (64, 59)}
+LABEL_LAYERS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "nwell": (64, 5), "pwell": (64, 59)}
 
 # DESIGN RULES (nm)
 RULES = {
@@ -55,6 +55,7 @@ RULES = {
     "poly_pad_short": 50,
     "npc_enclosure": 100,        # licon.15 of the periphery rules
     "npc_space": 270,
+    "npc_width": 270,
     "li_enclosure": 80,
     "li_space": 170,
     "mcon": 170,
@@ -150,4 +151,13 @@ FLOOR = {
     "riser_keep_out": 700,       # no li1 riser this close to the centre line
     "under_pass_left": 400,      # the under-pass leaves the upper sense row here, left of the centre
     "leg_least": 355,            # its leg keeps met1 spacing from the jog of the other sense node
+}
+
+# SABL SHELL (nm, outward from the sense pair's gate column)
+SHELL = {
+    "precharge_pitch": 520,      # sense pair to precharge pfet, OUT strap between
+    "inverter_pitch": 760,       # precharge pfet to output inverter, with its width jog
+    "sense_pad": 205,            # cross-coupled gate contact, toward the centre
+    "precharge_pad": 115,        # precharge gate contact, away from the OUT strap
+    "inverter_pad": 125,         # inverter gate contact, toward the centre
 }
