@@ -8,22 +8,12 @@ silent.
 Layout of sabl_and2_1
 ---------------------
 
-- The cell is 18 unithd sites wide (8.28 um by 2.72 um, 22.52 um2).
-- The foot is drawn as two nfet fingers (MF1 and MF2) in parallel between W and VGND, each
-  of width ``w_eval``, so that the pull-down network fits one diffusion strip with a
-  shared VGND contact.
-- The n row holds four strips: the true output inverter, the true sense nfet with the whole
-  pull-down network and the foot, the always-on nfet with the false sense nfet, and the
-  false output inverter. The p row holds two strips, one per output side.
-- The output inverters, precharge pfets, sense amplifier halves and the output rails X and
-  X_N are mirror images about the vertical centre line. The pull-down network sits between
-  them and is not symmetric.
-- Inside the cell, li1 carries the output rails, the straps and the nested arcs of W, N1
-  and NX. met1 carries four wires: NY, the two cross-coupled sense nodes OUT_T and OUT_F,
-  and CLK. The met1 track at y = 2.21 um stays free over the input pins for the router.
-- Input pins A, A_N, B_N and B sit on poly contacts along the top of the cell, each on an
-  li1 track. CLK is a pin on li1 over the two foot gates, joined by met1 to the precharge
-  gates.
+- The foot is drawn as two nfet fingers (MF1 and MF2) in parallel between W and VGND, each of
+  width ``w_eval``.
+- The first drawing was 18 sites wide, with one CLK track beside OUT_T, the pull-down network in
+  one strip between the shell halves and the output pins at the cell ends. It read 8.60% NED at tt
+  on the extracted netlist against 3.13% for its CDL. The redraw replaced it (section Floor plan
+  of the redraw).
 
 Balance figures
 ---------------
@@ -75,8 +65,8 @@ Sequential cells and the block
 Open layout rules
 -----------------
 
-These rules came from the review of the changes above and apply from the next layout
-change of sabl_and2_1 and to every later cell.
+These rules came from the review of the changes above. The next section shows that they do not
+fit one row, and the twisted sense pair of the plan replaced them.
 
 - CLK takes both outer met1 tracks inside a cell, OUT_T and OUT_F run between them and NY
   in the centre, and both sense nfets have a diffusion break beside them, so the sense
@@ -122,12 +112,8 @@ seven devices remains, with or without the foot rule. A landing near the diffusi
 (96 orders and orientations keep the foot rule, with the crossing net on met1 at 0.525 um),
 but it sits on the row of the lower CLK track. In every one of the 96 the crossing net is NY
 and runs across the whole pull-down network, so over the network OUT_T would lie beside NY
-instead of CLK, while OUT_F keeps CLK. The generator rebuild waits for a decision on which
-balance rule gives way, and it is not drawn in this step.
-
-Until then sabl_and2_1 keeps the first generator's layout, which misses the sense-node pair
-row and the binding NED row, and its output pins stay at the cell ends (open:generator_rebuild,
-open:sense_node_symmetry, open:output_pin_spacing).
+instead of CLK, while OUT_F keeps CLK. The plan then took the twisted sense pair, and the
+redraw (section Floor plan of the redraw) puts N1 rather than NY on the met2 segment.
 
 Proposed floor plan with a twisted sense pair
 --------------------------------------------
@@ -164,12 +150,12 @@ the next attempt.
 Floor plan of the redraw
 ------------------------
 
-The redraw of sabl_and2_1 keeps the twisted sense pair of the plan (Layout balance) and the
-fixes of the design review rows 55 to 58, with the pins of every input pair as mirror images
-about the centre line. The device order comes from ``python -m ondrip.layout.order``, which
-tries every mirror-symmetric order of the pull-down network: each input pair and the two foot
-fingers at mirror positions, the sense nfets outermost, a device without a partner (MAON) facing
-a shorted dummy, every orientation, and a shared, wide or broken region between neighbours.
+sabl_and2_1 is drawn on the twisted sense pair of the plan (Layout balance), with the fixes of
+the design review rows 55 to 58, and with the pins of every input pair as mirror images about the
+centre line. The device order comes from ``python -m ondrip.layout.order``, which tries every
+mirror-symmetric order of the pull-down network: each input pair and the two foot fingers at
+mirror positions, the sense nfets outermost, a device without a partner (MAON) facing a shorted
+dummy, every orientation, and a shared, wide or broken region between neighbours.
 
 - Without met2 no order wires (20520 orders tried). A mirror-symmetric network of a fully
   connected AND needs three nets across the centre line: W, because the feet straddle it, N1,
@@ -177,8 +163,8 @@ a shorted dummy, every orientation, and a shared, wide or broken region between 
   The middle of the row holds the under-pass of the step, the contacts of the foot gates hold the
   level under the upper CLK track, and li1 can carry only one more net across, as a bar over the
   diffusion above a ground contact.
-- With the one met2 segment of the plan's fallback, 32 orders wire. The best one, and the
-  narrowest, is drawn. It puts N1 on met2.
+- With the one met2 segment of the plan's fallback, 32 orders wire. The narrowest is drawn, and it
+  puts N1 on met2.
 
 The order, left to right, in three strips:
 
@@ -192,8 +178,8 @@ The order, left to right, in three strips:
    * - VGND
      - contact at the centre line, li1 down to the rail only
    * - W
-     - li1 bar over the diffusion (0.615 to 0.785 um), joining the contacts at 0.46 um either side
-       of the centre line above the short ground contact, with no riser
+     - li1 bar over the diffusion (0.615 to 0.785 um), joining the contacts 0.46 um either side of
+       the centre line above the short ground contact, with no riser
    * - NY
      - mcon on the lower met1 track at every NY contact, the track symmetric about the centre
    * - NX
@@ -201,33 +187,41 @@ The order, left to right, in three strips:
        row, with a mirrored NY arc on the right
    * - N1
      - li1 risers beside MB and beyond MAN, li1 under the upper CLK track to the grid columns
-       0.69 um either side of the centre, and a met2 segment between landings on the upper pin
-       row
+       0.69 um either side of the centre, landings on the lower pin row, and a met2 segment
+       between them at the height of the upper CLK track
 
-The step sits at the centre line. OUT_T climbs from the lower sense row to the upper one in
-met1. OUT_F leaves the upper row 0.40 um left of the centre and runs in li1 above the W bar to
-the free half of the wide W region 0.92 um right of the centre, where it drops to the lower row.
-The W region on each side is two pitches wide for that reason, so no input gate lies under the
-step, and the nearest li1 riser (N1 beside MB) is 1.38 um from the centre line.
+The step sits at the centre line. OUT_T climbs from the lower sense row to the upper one in met1.
+OUT_F leaves the upper row 0.40 um left of the centre and runs in li1 above the W bar to the free
+half of the wide W region 0.92 um right of the centre, where it drops to the lower row. The W
+region on each side is two pitches wide for that reason, so no input gate lies under the step, and
+the nearest li1 riser (N1 beside MB) is 1.38 um from the centre line. Each sense row of OUT_F runs
+on to the met1 spacing of the jog, so both nodes lie beside the lower track and the upper CLK track
+for the same length. OUT_T gets a copy of the leg 0.92 um left of the centre, on its own mcon, with
+an li1 detour toward the under-pass.
 
 Every gate of the network sits on the routing grid at 0.46 um pitch, so each input pin stands over
 its own gate: B and B_N at 1.15 um and A and A_N at 1.61 um either side of the centre. Poly contacts
-of neighbouring gates are staggered in height to keep poly spacing at that pitch. The foot gates are
-joined by one poly bar under the upper CLK track, which carries the mcon, and CLK has its pin over
-the left foot. The cell is 22 sites wide (10.12 um by 2.72 um, 27.53 um2), against 18 sites before.
+of neighbouring input gates are staggered in height to keep poly spacing at that pitch. The foot
+gates are joined by one poly bar under the upper CLK track, which has its mcon over the right foot,
+and CLK has its pin over the left foot. Every pin has both pin rows free for the router's met1 and
+for a via to met2, which ``python -m ondrip.layout.pins`` checks. The cell is 22 sites wide
+(10.12 um by 2.72 um, 27.53 um2), against 18 sites before.
 
 These rules of the plan's Layout balance section are changed:
 
 - One met2 segment is used, for N1 and not for the crossing net of the lower track, because the
-  mirrored input pins make N1 cross the centre.
+  mirrored input pins make N1 cross the centre. It runs at the height of the upper CLK track, so
+  that a via on either pin row of CLK, which lies between its landings, keeps met2 spacing.
 - W crosses the centre in li1 over the diffusion, not midway between the sense rows, since the
   under-pass takes that level there.
 - The NX arc runs under the lower sense row, not midway, because its riser beside MSNT would
   meet the gate contact of the sense pair on the upper sense row. The twist puts OUT_T over it on
   the left and OUT_F over the mirrored NY arc on the right.
-- MAON faces a shorted dummy nfet on NY, gate on VPWR, so the diffusion and the poly of the two
-  halves are mirror images.
+- MAON faces a dummy nfet whose gate, source and drain are all NY, so the diffusion and the poly
+  of the two halves are mirror images, LVS drops the dummy as shorted, and its gate charge costs
+  nothing.
 - Risers are counted by row, and mirrored NY stubs even the counts under the lower sense row.
+- The line-end trims of the plan are not drawn yet. The sizing loop sets them.
 
 Liberty of the SABL cells
 -------------------------

@@ -134,12 +134,12 @@ MACRO sabl_and2_1
         RECT 0.000 2.635 10.120 2.805 ;
         RECT 0.980 2.080 1.150 2.635 ;
         RECT 1.930 2.080 2.100 2.635 ;
-        RECT 2.375 1.705 2.545 2.635 ;
+        RECT 2.395 1.705 2.565 2.635 ;
         RECT 8.020 2.080 8.190 2.635 ;
         RECT 8.970 2.080 9.140 2.635 ;
         RECT 1.500 1.245 1.670 2.465 ;
         RECT 8.450 1.245 8.620 2.465 ;
-        RECT 7.575 0.935 7.745 2.035 ;
+        RECT 7.555 0.935 7.725 2.035 ;
         RECT 4.285 1.615 4.455 1.955 ;
         RECT 5.665 1.615 5.835 1.955 ;
         RECT 3.595 1.445 4.455 1.615 ;

@@ -114,3 +114,11 @@ def test_unknown_device_fails(cell, plan):
     strips[1][1] = "MNOPE"
     with pytest.raises(pulldown.LayoutError, match="unknown device MNOPE"):
         pulldown.section(cell, {**plan, "strips": strips})
+
+
+def test_command_fails_without_met2_and_prints_the_committed_order_with_it(capsys, plan):
+    assert order.main([CELL]) == 1
+    assert "0 wire" in capsys.readouterr().out
+    assert order.main([CELL, "--met2", "--show", "1"]) == 0
+    printed = capsys.readouterr().out
+    assert " ".join(plan["strips"][1]) in printed and "N1 met2" in printed

@@ -512,3 +512,40 @@ def check(net_work, strips, wide, allow_met2=True):
     if result.met2 and not allow_met2:
         raise OrderError(f"{net_work.cell}: the order needs the met2 segment for {', '.join(result.met2)}")
     return result
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ondrip.layout.order",
+                                     description="Mirror-symmetric orders of a cell's pull-down network that wire, best first.")
+    parser.add_argument("cell")
+    parser.add_argument("--lower", default=None, help="net of the lower met1 track, default the false sense source")
+    parser.add_argument("--met2", action="store_true", help="allow the one met2 segment of the fallback")
+    parser.add_argument("--show", type=int, default=5, help="orders to print")
+    arguments = parser.parse_args(argv)
+    try:
+        cell = topology.load(arguments.cell)
+        lower = arguments.lower or (cell.sense_sources[1] if cell.sense_sources else None)
+        net_work = network(cell, lower)
+    except (topology.TopologyError, OrderError) as error:
+        print(f"order: {error}", file=sys.stderr)
+        return 1
+
+    found, tried = search(net_work, allow_met2=arguments.met2)
+    unique = []
+    for arrangement in found:
+        if all(arrangement.strips != other.strips for other in unique):
+            unique.append(arrangement)
+    print(f"{cell.name}: {tried} orders tried, {len(found)} wire, {len(unique)} with distinct strips")
+    for arrangement in unique[:arguments.show]:
+        left, right = arrangement.risers
+        wired = ", ".join(f"{net} {kind}" for net, kind in sorted(arrangement.wires.items()))
+        print(f"  network span {arrangement.width / 1000:.2f} um, arc risers {left} left and {right} right, {wired}")
+        for strip in arrangement.strips:
+            print("    " + " ".join(strip))
+    return 0 if found else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -154,8 +154,8 @@ class Stage(Canvas):
         elif kind == LOWER:
             licons, li = [335], (LI_FLOOR, LOWER_ROW + HALF_LI)
         elif kind == BAR:
-            licons, li = [LEVELS["bar"][1] - LI - RULES["licon"]], (LEVELS["bar"][1] - LI - RULES["licon"] - LI,
-                                                                    LEVELS["bar"][1])
+            licon = min(LEVELS["bar"][1] - LI, top - MARGIN) - RULES["licon"]
+            licons, li = [licon], (licon - LI, LEVELS["bar"][1])
         elif kind == MID:
             licons, li = deep, (LI_FLOOR, LEVELS["arc"][1])
         elif kind == MET2:
@@ -447,12 +447,17 @@ class Stage(Canvas):
             centre = self.at(x)
             y = PAD_LICON["low"]
             net = self.regions[min(self.regions, key=lambda r: abs(r - x))][0] if dummy else self.power
-            self.pad(centre, y, net, long="y", li="y")
+
+            # The contact leans toward the centre as far as the sense pfet's diffusion needs.
+            p_end = self.columns["sense"] - HALF_GATE - RULES["diff_end"]
+            lean = max(0, HALF_LI + RULES["licon_poly_pdiff"] - (p_end - abs(x)))
+            contact = centre - lean if x > 0 else centre + lean
+            self.pad(contact, y, net, long="y", li="y")
             self.box(centre - HALF_GATE, RULES["diff_bottom"], centre + HALF_GATE, y, "poly", net)
             if dummy:
-                self.li(centre - HALF_LI, LEVELS["arc"][0], centre + HALF_LI, y, net)
+                self.li(contact - HALF_LI, LEVELS["arc"][0], contact + HALF_LI, y, net)
             else:
-                self.li(centre - HALF_LI, y - LI, centre + HALF_LI, rail(self.power, "li1")[0], net)
+                self.li(contact - HALF_LI, y - LI, contact + HALF_LI, rail(self.power, "li1")[0], net)
 
         # CLOCK AND OUTPUT PINS
         x0, y0, x1, y1 = self.clock_pin

@@ -51,6 +51,7 @@ RULES = {
     "licon_diff_end": 60,        # diffusion past the last licon
     "licon_pitch": 340,
     "licon_poly_diff": 190,      # poly licon to diffusion
+    "licon_poly_pdiff": 235,     # poly licon to p diffusion, with the psdm around it
     "poly_pad_long": 80,         # poly past a poly licon, long sides
     "poly_pad_short": 50,
     "npc_enclosure": 100,        # licon.15 of the periphery rules

@@ -18,9 +18,8 @@ A cell is described once, in a topology file (topology/CELL.yaml): devices, nets
 and false rails, single-rail ports, the precharge clock, the named width variables and the
 pairs whose capacitance must match (mirror, and sense_sources for NX and NY). The
 chosen widths are in sizing/CELL.yaml and the search bounds in sizing/bounds.csv. From these
-the build writes the CDL schematic, and a layout generator draws the cell from its own
-laygo2 primitives on the template grid, with the placement and wire heights of each cell in
-layout/CELL.yaml. The LEF abstract is read back from the drawn GDS, and its signal pins carry
+the build writes the CDL schematic, and the layout package (ondrip/layout) draws the cell from
+its own laygo2 primitives on the template grid. The LEF abstract is read back from the drawn GDS, and its signal pins carry
 the areas that a router's antenna check reads, in um2 as in the kit's hd LEF. An input gets
 ANTENNAGATEAREA, the gates whose poly its li1 contacts, and an output gets ANTENNADIFFAREA, the
 source and drain regions that its li1 contacts through licon. `signoff extract` then
@@ -33,17 +32,41 @@ topology with its specify delays read from the tt Liberty.
 | cell height | 2.72 um |
 | site | unithd, 0.46 um |
 | power rails | met1, 0.48 um wide, VGND at y = 0 and VPWR at y = 2.72 um |
-| pins | li1, each on an li1 track |
-| routing inside a cell | li1 and met1 |
+| pins | li1, on the routing grid (x = 0.23 + 0.46k um), each with two free met1 rows |
+| routing inside a cell | li1 and met1, and one met2 segment in sabl_and2_1 |
 | devices | sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, L = 0.15 um |
 | narrow nfets | 0.36 and 0.39 um, written as sky130_fd_pr__special_nfet_01v8 |
 | wells, implants, marker | edges read from the kit's LEF and GDS by `python -m ondrip.layout.kitedges` |
 | taps | none inside a cell; the kit's tapvpwrvgnd_1 goes between cells |
 
-The true and false halves of a cell (output inverters, precharge pfets and sense amplifier)
-and the output rails X and X_N are drawn as mirror images about the vertical centre line.
-`python -m ondrip.layout.mirror` compares the X and X_N shapes after reflection and reports the
-difference, layer by layer. The pull-down network between the two halves is not symmetric.
+## Layout
+
+The true and false halves of a SABL cell (output inverters, precharge pfets and sense
+amplifier) form a shell that is drawn by code from the topology's mirror pairs, as exact mirror
+images about the vertical centre line. `python -m ondrip.layout.mirror` compares the X and X_N
+shapes after reflection and reports the difference, layer by layer.
+
+Between the rails, the router rows from 0.51 to 1.53 um carry a lower track, the two sense
+rows and the CLK track, and the rows at 1.87 and 2.21 um are left to the pins. The sense nodes
+swap rows at the centre line: OUT_T climbs in met1 and OUT_F passes under it in li1. Each node
+therefore lies beside CLK and beside the lower track for the same length. The lower track is CLK
+over the shell halves and NY over the pull-down network.
+
+The pull-down section of a cell is read from layout/CELL.yaml: its diffusion strips in order,
+left to right, and the track of each net that needs one (0 for an li1 bar over the diffusion,
+1 for an li1 arc under the lower sense row, 2 for the met2 segment). Every input pair and the
+two foot fingers sit at mirror positions, and a device without a partner faces a shorted dummy.
+`python -m ondrip.layout.order CELL` tries every such order and prints those that wire, best
+first, and the build refuses a layout/CELL.yaml whose order or tracks do not wire. No order of
+sabl_and2_1 wires in li1 and met1 alone, so its N1 crosses the centre on the one met2 segment
+that the plan allows (doc/plan_changes.rst, Floor plan of the redraw).
+
+`python -m ondrip.layout.pins GDS` counts, for every labelled li1 pin, the free met1 rows of the
+router (y = 0.51 to 2.21 um at a 0.34 um pitch) at the routing-grid column that the pin covers. A
+row is free where an mcon fits inside the pin, the router's met1 around it keeps 0.14 um from
+every met1 shape of the cell, the pin's own net included, and a via to met2 in one of its two
+orientations keeps 0.14 um from every met2 shape. A pin needs two free rows, and `make test`
+runs the count on every cell.
 
 laygo2 0.6.9 holds the grids, the primitive templates and the placed objects. Its own GDS
 export needs gdspy and drops texts and instance transforms, so the project writes the GDS
@@ -54,7 +77,7 @@ reason.
 
 | cell | inputs | outputs | function | size | kit cell compared |
 |---|---|---|---|---|---|
-| sabl_and2_1 | A A_N B B_N CLK | X X_N | X = A & B, X_N = (A_N & B) \| B_N | 8.28 um x 2.72 um (22.52 um2) | and2_1, 2.30 um x 2.72 um (6.26 um2) |
+| sabl_and2_1 | A A_N B B_N CLK | X X_N | X = A & B, X_N = (A_N & B) \| B_N | 10.12 um x 2.72 um (27.53 um2) | and2_1, 2.30 um x 2.72 um (6.26 um2) |
 
 X_N is written as the pull-down network conducts. For legal inputs it equals A_N | B_N, and
 it stays low while the B pair is still low, as the cell does.
@@ -155,12 +178,6 @@ diffusion and tap (licon.14). The kit's KLayout deck in this PDK checks the firs
 areaid.core and the second not at all. A GDS that cannot be read, or that holds no poly licon,
 fails. `--cell NAME` checks a named cell of a library GDS in place of the top cell.
 
-`python -m ondrip.layout.pins GDS` counts, for every labelled li1 pin, the free met1 rows of the
-router (y = 0.51 to 2.21 um at a 0.34 um pitch) at the routing-grid column (x = 0.23 + 0.46k
-um) that the pin covers. A row is free where an mcon fits inside the pin and the router's met1
-around it keeps 0.14 um from every met1 shape of the cell, the pin's own net included. A pin
-needs two free rows. The drawn sabl_and2_1 does not meet this yet (signoff/pending), so the
-count is not part of `make test`.
 
 The project needs the `signoff` command, which is installed on the machine, together with
 Magic, Netgen, KLayout, ngspice, Yosys, Icarus Verilog, OpenROAD and the sky130A kit under
@@ -178,8 +195,8 @@ built yet, each with its reason.
 |---|---|
 | topology/ | one topology file per cell |
 | sizing/ | bounds table and chosen widths |
-| layout/ | placement and wire heights of each cell's layout |
-| ondrip/ | the Python package (template, primitives, topology, netlist, layout, extraction, characterisation, views, checks) |
+| layout/ | pull-down section of each cell: strips in order and the track of each wired net |
+| ondrip/ | the Python package: topology, netlist, extraction, characterisation, balance and views at the top, and ondrip/layout for the template, primitives, shell, pull-down section, order search, GDS and LEF writers and own layout checks |
 | benches/ | SPICE testbenches that signoff runs |
 | lef/ lib/ verilog/ | committed views, equal to the rebuilt ones |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
