@@ -336,7 +336,7 @@ misses, almost all in the B_N driver (doc/second_opinion.rst).
    * - 38
      - Mean plus three sigma of NED over 20 samples reads low and depends on the seeds, because NED is a skewed figure. The schematic gave 3.64% with seeds 1 to 20 and 3.15% with seeds 21 to 40, and in a model fitted to 40 samples the figure fell under the true 99.865% point for 93% of seed sets.
      - low
-     - None in the row, whose statistic is locked. The balance report also prints the largest |mean| + 3 sigma of the difference between two cycles over the samples, which is close to normal.
+     - None in the row, whose statistic is locked. The balance report also prints the largest absolute mean plus three sigma of the difference between two cycles over the samples, which is close to normal.
      - doc/balance.rst.
      - Reported. The locked row stays a stretch row with seeds 1 to 20.
 
@@ -363,7 +363,7 @@ balance bench in CI.
      - high
      - CLK on both outer met1 tracks, mirrored sense-node neighbours, a pair table with the sense-node and output-rail pairs under 0.1 fF, and at most 0.3 points of NED added by the layout.
      - The pair rows sabl_and2_1_sense_pair and sabl_and2_1_rail_pair (bench pairs_sabl_and2_1), and the balance bench on the extracted netlist and on the schematic (``signoff sim --schematic``) at tt and ss.
-     - Open, pending as ``open:sense_node_symmetry`` and ``open:layout_ned``. The floor plan under these rules does not close in one row (row 48).
+     - Fixed for the sense pair by the redraw (changes to the plan, Floor plan of the redraw). CLK couples 0.632 fF to OUT_T and 0.662 fF to OUT_F, the totals differ by 0.097 fF, and the extracted cell reads 2.96% NED at tt against 2.92% for its CDL, and 2.56% against 2.86% at ss. The binding 1% row still misses (``ondrip:spec:sabl_and2_1_ned``).
    * - 40
      - Input timing unstated (plan row 12).
      - high
@@ -387,7 +387,7 @@ balance bench in CI.
      - high
      - One separation with the true pin on the left, each input pair in its own columns, shell met1 out of pin columns, width parity.
      - python -m ondrip.pins counts the free met1 rows of every pin of a drawn GDS, with tests for one and two free rows, met1 at and inside the spacing, an off-grid pin, and a missing or garbled GDS.
-     - Open, pending as ``open:pin_access``. Every pin of the drawn cell is off the grid or has no free row, and that test stays in as an expected failure.
+     - Fixed. Every pin of the redrawn cell sits over a grid column with both pin rows free for met1 and for a via to met2, and ``make test`` runs the count on every cell.
    * - 44
      - Trim moves the leak to the driver (plan row 16).
      - high
@@ -415,9 +415,9 @@ balance bench in CI.
    * - 48
      - The layout balance rules do not fit one row. With 0.42 um sense nfets the lowest sense track a gate contact reaches is at 0.85 um, the four shell tracks at the least met1 pitch then block the router rows from 0.51 to 1.53 um, and the pull-down network of sabl_and2_1 needs one net in met1 for which no track is left. No order of its seven devices in one row lets its li1 arcs nest.
      - high
-     - None drawn yet. Changes to the plan (Layout rules against the row height) give three ways out, and the review (rows 49 to 54) leaves only the met2 segment, which waits for a decision.
-     - The pin count (row 43), the pair rows (row 39) and the NED of the extracted cell against its schematic.
-     - Open, pending as ``open:generator_rebuild``.
+     - The plan took the twisted sense pair, and the redraw puts N1 on the one met2 segment that the plan allows (changes to the plan, Floor plan of the redraw).
+     - The order search (``python -m ondrip.layout.order``, tests/test_order.py), which finds no mirror-symmetric order in li1 and met1 alone out of 20520 and 32 with N1 on met2. The pin count, the pair rows and the extracted NED against the CDL.
+     - Fixed by the redraw.
 
 Review of the row budget
 ------------------------
@@ -444,13 +444,13 @@ the judgement of the ways out and the route-length figures were reasoned, not dr
      - medium
      - The tracks sit on the router rows at 0.34 um. licon.14 joins licon.15 in the project's own check of poly licons.
      - ``make polylicon`` with tests at 0.19 um (passes), 0.18 um (fails) and across a corner (0.183 um).
-     - Fixed in the study. The drawn cell passes both rules (13 poly licons).
+     - Fixed. The drawn tracks sit on the router rows, and the redrawn cell passes both rules (0 of 14 poly licons).
    * - 50
      - The claim that the pull-down network needs a net in met1 holds only for li1 on one side. With one net in li1 under the diffusion, 512 orders wire, and one such jumper was drawn clean in both decks.
      - high
      - The study now states the jumper, and what stops it: the foot's gate contact must reach the upper CLK track, and with that no order remains.
      - The order searches named in the study.
-     - Open, pending as ``open:generator_rebuild``.
+     - Fixed in the redraw. The bar over the diffusion above a short ground contact is this row's second li1 level, and the foot gates reach the CLK track through a poly bar, so no li1 arc has to pass a foot contact. The order search and its tests (tests/test_order.py) cover it.
    * - 51
      - NX and NY on the outer tracks over the network leave CLK no path across it, and NX and NY do not swing fully (1.08 V at the end of precharge in the probe).
      - high
@@ -468,13 +468,13 @@ the judgement of the ways out and the route-length figures were reasoned, not dr
      - medium
      - Kept as the remaining way out, but landings on the pin rows leave no device order, and landings near the diffusion put the crossing net (NY in all 96 orders found) beside OUT_T in place of CLK over the whole network (changes to the plan).
      - The routed block's pin access, and the block parasitics of the crossing net against the cell's extraction.
-     - Open, waiting for a decision (``open:generator_rebuild``).
+     - Taken for N1 (row 48). Its landings sit on grid columns between pin columns and the segment runs at the height of the CLK track, so every pin keeps two rows for a via (``make pins``). The comparison of N1's routed neighbours with the cell's extraction waits for the routed block (``ondrip:routed``).
    * - 54
      - The interim layout misses the binding NED row twice: its single CLK track read 8.60% at tt, and output pins at the cell ends sit about 4 um apart, so the routes of X and X_N to an input pair differ by about 3 um. In the probe 0.25 fF on X_N moved NED from 3.23% to 6.18%.
      - high
      - The miss stands in signoff/pending with its figure, and the first routed block waits for the redraw.
      - The block's routed rail-pair capacitance against 0.1 fF.
-     - Open (``ondrip:spec:sabl_and2_1_ned``, ``open:output_pin_spacing``).
+     - Partly fixed. The CLK imbalance is gone (row 39). The output pins still sit at the cell ends, as the plan allows in this release, and the routed rail pairs wait for the block (``open:routed_rail_pairs``).
 
 Review of the twisted sense pair
 --------------------------------
@@ -502,34 +502,122 @@ area were reasoned, not drawn.
      - high
      - OUT_T gets an li1 detour of the same shape beside the step, the line ends are trimmed to equal CLK and NY lengths, and no input poly runs under the step. The pair table gets a limit per kind of coupling (about 3.2 fJ per fF to ground, 5.5 to CLK and 2 to NY in that bench) in place of one limit on the totals.
      - Extraction of the drawn step alone and in the cell, with per-kind pair rows, and the extracted against schematic NED.
-     - Open, with the generator rebuild (``open:generator_rebuild``).
+     - Fixed as drawn. OUT_T gets a copy of OUT_F's leg with an li1 detour, each sense row runs on to the jog's met1 spacing, and no input gate lies under the step. By kind OUT_F still takes 0.081 fF more to W and 0.030 fF more to CLK (pair table of the redrawn cell at tt), and the hand sidewall of OUT_F to W reads 85.9 aF against Magic's 112.2 aF. The extracted cell adds 0.05 points of NED at tt and takes 0.30 off at ss. The per-kind limit of the fix was not made a row, because NED is the binding figure.
    * - 56
      - Equal capacitance is not equal energy. 0.1 fF from OUT_T to NY added 0.20 fJ to X_N cycles and 0.1 fF from OUT_F to NY 0.17 fJ to X cycles, so an even split still left 0.10% of spread, 0.34% at the drawn lengths (about 0.2 fF each), and 0.5 fF of CLK on each side 0.59%. NY itself swings alike in every cycle (1.16 V to 0 V within 1 mV).
      - medium
      - The NY and CLK lengths of each side are set from the extracted balance bench, not from equal capacitance.
      - The extracted balance bench at tt and ss with the stretch timings, and a case with the NY piece moved 0.3 um to one side, which must move NED.
-     - Open, with the generator rebuild.
+     - Open with the sizing loop, whose balance trims set the NY and CLK lengths from the extracted bench. The case with the NY piece moved 0.3 um is not built.
    * - 57
      - Risers and foot contacts are not balanced. An li1 riser to the midway arcs couples 0.016 fF to the lower sense row and 0.004 fF to the upper one, and the proposed order puts three risers under OUT_T and two under OUT_F. Each foot contact lies beside the upper row (0.0126 against 0.0037 fF). In the bench the foot contacts added 0.34% and the risers 0.18%.
      - medium
      - One foot finger on each side of the centre line, risers counted by row in the order search, and mirrored dummies where the counts differ.
      - A per-net pair table after extraction.
-     - Open, with the generator rebuild.
+     - Fixed. One foot finger sits on each side of the centre contact, with one poly bar for both foot contacts. The risers under the lower sense row are three on each side at mirror positions, two of them mirrored NY stubs on the right.
    * - 58
      - The proposed order does not wire. The under-pass keeps li1 out to 0.695 um from the centre (clean at 0.695 um, li.3 at 0.690 um), while MB's contacts sit about 0.215 um from it. Landings on adjacent rows at the same x fail m1.2 and ct.2 unless staggered by 0.38 um, and NY's landing next to the VGND rail is clean only with the long enclosure along x.
      - medium
      - The network is centred on a contact whose li1 stays low (NY or VGND), risers keep 0.7 um from the centre, and the step and the stagger join the order search before the width is counted again.
      - The generator drawing the step at the lowest and highest widths through the kit's deck.
-     - Open, with the generator rebuild.
+     - Fixed for the chosen widths. The order search keeps risers 0.785 um (0.7 um to the li1 edge) from the centre line and finds the leg's place. The generator draws the cell clean at the lowest widths of the bounds table, but not yet at the highest pfet widths (``open:generator_bounds``).
    * - 59
      - The output pins stay at the cell ends, further apart than today, so rail routes cannot be mirror images and the single-separation pin rule is not met (row 54).
      - high
      - Show X and X_N at the library separation before the floor plan is taken, for example with the output inverters beside the centre line, or state that the pin rule is not met.
      - A template test of pin separation, and the routed block's rail pairs under 0.1 fF.
-     - Open (``open:output_pin_spacing``).
+     - Open as the plan allows in this release (``open:routed_rail_pairs``). The pins of each input pair are mirror images about the centre line.
    * - 60
      - Width. 23 sites is 28.8 um2, 4.6 times the kit's and2_1 and 28% above today, before the keep-out of row 58.
      - low
      - State the final width after rows 58 and 59.
      - The area comparison with sky130_fd_sc_hd.
-     - Open (``open:area_comparison``).
+     - Stated. The redrawn cell is 22 sites, 10.12 um by 2.72 um (27.53 um2), 4.4 times the kit's and2_1. The area comparison is pending (``open:area_comparison``).
+
+Fourth round of the plan review
+-------------------------------
+
+The plan's fourth round (rows 20 to 23 of the plan's own review) came with the floor plan, the
+clock arcs and the budget. The rows below carry them with the test or run of this library that
+covers each, named as this step or a later one runs it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 17 15
+
+   * - \#
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 61
+     - Budget built on the wrong cost (plan row 20). signoff's header loads the models in about 0.5 s, while the project's ``.lib`` line takes 5.7 to 9.6 s, and the transients are the real cost: 228 cycles a polarity at 0.3 s a cycle put the library at 64 to 86 minutes on two cores.
+     - high
+     - A budget by simulated cycles with every bench listed, ``.include`` model loading in the project's own decks, a lower cost per cycle and per characterisation corner with no row, sample, polarity or corner dropped, and a committed projection kept in pending while it is over 60 minutes.
+     - Two-core CI timing at every landing that adds a cell or a balance row, and the committed projection for the ten cells, which come with the central cells sabl_xor2_1 and sabl_ao21_1. The test that one deck gives the same figures both ways comes with the sizing loop.
+     - Open (``open:balance_budget``, ``open:characterisation_budget``).
+   * - 62
+     - Constraint arcs by function pass leaking chains (plan row 21). At ss, inputs rising 1.4 to 1.0 ns before CLK fell moved the A=B=1 cycles by 0.10 to 0.22 fJ with a residual of 0.11%, and at 0.6 ns by about 0.8 fJ with a residual of 3.7%, which the 10% row passes.
+     - high
+     - Both constraint arcs set by energy, by a scan on a grid, with the residual as the function check and NED at both ends of the window reported.
+     - The constraint characterisation with its second simulation at one point, a chain of two extracted cells just inside and just outside the window, which the first routed block brings.
+     - Open (``open:input_fall_setup``, ``open:late_arrival``).
+   * - 63
+     - Sizing cost and plateau (plan row 22). A candidate needs four transients, and single 0.01 um steps of six widths moved the objective less than the 0.05-point tie band while B_N at 0.50 um took it from 3.19% to 1.55%.
+     - medium
+     - Each variable swept over its whole bound first, the tie band only at ranking, and at least 30 evaluations per variable.
+     - The sizing loop's tests (a budget stop by count, ties only at ranking) and the run record of its Pareto table.
+     - Open (``open:sizing_loop``).
+   * - 64
+     - Loop before the redraw moves the wrong way (plan row 23). On the first drawing, narrowing B_N from 0.65 to 0.50 um raised the extracted NED from 8.58% to 8.79% at tt while the CDL fell from 2.97% to 1.44%.
+     - medium
+     - The sizing loop lands after the redraw.
+     - The order of work. This step lands the redraw, whose extracted NED lies within 0.05 points of its CDL at tt and 0.30 points under it at ss at equal widths.
+     - Fixed by the order of work.
+
+Review of the redraw
+--------------------
+
+The floor plan of the redraw (changes to the plan, Floor plan of the redraw) was given, with the
+statement of work, the plan and the locked limits, to a reader who had no part in it and who did
+not read the code. The reader extracted a slice of the cell around the step with Magic, ran the
+kit's KLayout deck on six variants of it, and ran 15 schematic ngspice transients of a SABL AND2
+at tt and ss with capacitors added for each case (16 measured cycles, 1.3 fF on each rail, 2.57%
+NED at tt as drawn). The dummy's gate charge, the count of blocked met2 tracks and the site count
+were reasoned. The redraw then took the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 17 15
+
+   * - \#
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 65
+     - The step leaves the sense nodes unequal by kind while the totals pass. In the slice OUT_F less OUT_T was -0.103 fF to NY, +0.084 fF to W, +0.052 fF to ground, +0.044 fF to N1 and +0.010 fF to CLK, a total of +0.086 fF, and in the bench these raised NED from 2.57% to 3.77% at tt. OUT_F lay 0.85 um less beside NY.
+     - high
+     - A copy of OUT_F's leg on OUT_T 0.92 um left of the centre, and equal lengths beside NY.
+     - The pair table by kind of the extracted cell and the extracted NED against the CDL at tt and ss.
+     - Fixed. Each sense row of OUT_F runs on to the jog's met1 spacing and OUT_T has the leg's copy with an li1 detour. By kind OUT_F less OUT_T is -0.076 fF to NX and NY, +0.081 fF to W and +0.030 fF to CLK, and the extracted NED lies within 0.05 points of the CDL at tt. The reader's unit case, a step table that passes the 0.1 fF total and must still be flagged by an energy check, is not built, since no such check exists and NED is the binding figure.
+   * - 66
+     - CLK at the column left of the centre has one usable pin row. With N1's met2 on the upper pin row, a via there lands in it, and a via on the lower row keeps only 0.11 um of met2 spacing.
+     - medium
+     - Move the CLK pin out of the met2 span, or state a one-row pin.
+     - A pin count that asks for a via to met2 on each row, and the routed block.
+     - Fixed otherwise. The met2 segment runs at the height of the CLK track with its landings on the lower pin row, so CLK keeps both rows. ``python -m ondrip.layout.pins`` now also asks that a via fit on each row, with tests at the met2 spacing and 5 nm inside it.
+   * - 67
+     - The mcon of the foot bar cannot sit under the CLK pin. At 0.23 um left of the centre its met1 is 0.11 um from OUT_F's landing on the upper sense row (m1.2, ct.2).
+     - low
+     - Put the mcon over the right foot.
+     - DRC of the drawn cell.
+     - Fixed. The mcon sits over the right foot, 0.46 um from the CLK pin column, and the drawn cell passes DRC.
+   * - 68
+     - The dummy facing MAON, with its gate on VPWR, puts about 0.8 fF of inverted channel on NY alone. In the bench it raised the cycle energy by 2.27 fJ at tt and 1.66 fJ at ss, and with the gate on VGND by 1.0 and 0.77 fJ.
+     - low
+     - Tie the dummy's gate to VGND.
+     - LVS of the cell and the energy row.
+     - Fixed otherwise. The dummy's gate, source and drain are all NY, so LVS drops it as shorted and its gate charge stays on NY. With its gate on VPWR LVS had counted it as an eleventh nfet.

@@ -116,7 +116,7 @@ instead of CLK, while OUT_F keeps CLK. The plan then took the twisted sense pair
 redraw (section Floor plan of the redraw) puts N1 rather than NY on the met2 segment.
 
 Proposed floor plan with a twisted sense pair
---------------------------------------------
+---------------------------------------------
 
 This floor plan keeps every rule of the statement of work and changes one rule of the plan's
 layout balance budget. It is worked out on paper and by the order searches above, and it is
