@@ -165,16 +165,6 @@ def _side(levels, gaps, centre_net):
     return regions, gates
 
 
-def _strips(left, right):
-    """Strips left to right, as region net, device, region net, ..."""
-    sequence = []
-    for part, _ in reversed(left):
-        sequence.append(("gate", part.name, part.inner, part.outer))
-    for part, _ in right:
-        sequence.append(("gate", part.name, part.inner, part.outer))
-    return sequence
-
-
 # WIRING
 
 def _contacted(regions, net_work):
@@ -215,16 +205,11 @@ def wire(regions, gates, net_work, allow_met2):
         if len(found) > 1:
             spans[net] = _span([r.x for r in found])
 
-    choices = [(BAR,), (MET2,)] if allow_met2 else [(BAR,)]
-    if len(straddling) > 2 or (len(straddling) == 2 and not allow_met2):
+    # Each net that crosses the centre line takes the bar or the met2 segment, one net each.
+    kinds = (BAR, MET2) if allow_met2 else (BAR,)
+    options = [dict(zip(straddling, chosen)) for chosen in itertools.permutations(kinds, len(straddling))]
+    if not options:
         return None, f"{len(straddling)} nets cross the centre line"
-    options = []
-    if len(straddling) == 1:
-        options = [dict(zip(straddling, choice)) for choice in choices]
-    elif len(straddling) == 2:
-        options = [{straddling[0]: BAR, straddling[1]: MET2}, {straddling[0]: MET2, straddling[1]: BAR}]
-    else:
-        options = [{}]
 
     reasons = []
     for option in options:
@@ -447,7 +432,6 @@ def check(net_work, strips, wide, allow_met2=True):
     """Wires one written order, or raises OrderError with the reason it does not wire."""
     devices = {d.name: d for pair in net_work.pairs for d in pair}
     devices.update({d.name: d for d in net_work.single})
-    centre_strip = None
     for strip in strips:
         if len(strip) % 2 == 0 or len(strip) < 3:
             raise OrderError(f"{net_work.cell}: a strip must alternate region nets and devices: {strip}")
@@ -486,7 +470,7 @@ def check(net_work, strips, wide, allow_met2=True):
     left, right = sides
     if len(left) != len(right):
         raise OrderError(f"{net_work.cell}: the two sides hold {len(left)} and {len(right)} gates")
-    for k, (one, other) in enumerate(zip(left, right)):
+    for one, other in zip(left, right):
         expected = _partner(net_work, one.name)
         if other.name != expected:
             raise OrderError(f"{net_work.cell}: {one.name} faces {other.name}, not {expected}")

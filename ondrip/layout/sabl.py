@@ -123,9 +123,8 @@ class Stage(Canvas):
                 elif k == len(nets) - 1:
                     x = xs[-1] + END_CONTACT
                 else:
-                    x = next(r.x for r in by_x.values() if xs[k - 1] < r.x < xs[k] and r.net == net) \
-                        if any(xs[k - 1] < r.x < xs[k] and r.net == net for r in by_x.values()) \
-                        else (xs[k - 1] + xs[k]) // 2
+                    between = [r.x for r in by_x.values() if xs[k - 1] < r.x < xs[k] and r.net == net]
+                    x = between[0] if between else (xs[k - 1] + xs[k]) // 2
                 widths = [g["width"] for g in gates[max(0, k - 1):k + 1]]
                 kind = self.wires.get(net) if x in by_x else None
                 if net in (self.halves[0].sense, self.halves[1].sense):
