@@ -20,8 +20,9 @@ and transition are taken at the thresholds that the Liberty states. The point is
 fails when the Liberty has no such grid point.
 
 The bench fails when X rises above 10% of VDD before A arrives, when X_N rises above 10% of
-VDD, or when X ends below 90% of VDD. Moving the arrival of A from 0.2 to 3 ns after the CLK
-edge moved the delay by 0.35 ps at tt, and loading X_N as well moved it by less than 0.01 ps.
+VDD, or when X ends below 90% of VDD. In an earlier run on the first drawing of the cell
+(18 sites), moving the arrival of A from 0.2 to 3 ns after the CLK edge moved the delay by
+0.35 ps at tt, and loading X_N as well moved it by less than 0.01 ps.
 
 Pin capacitance
 ---------------
@@ -32,7 +33,8 @@ gives the gate node a DC path for the operating point and carries 2 pA at most. 
 current charges a plain 2 fF capacitor in the same run, and the ratio of its timed value to
 2 fF is a binding row.
 
-The method was checked in two ways at tt.
+The method was checked in two ways at tt, in an earlier run on the first drawing of the cell
+(18 sites).
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +60,8 @@ Capacitance band
 
 Pin A couples through MA to NX and N1, which float while CLK is low and settle after the
 edge. The charge that the pin draws therefore depends on the edge rate and on where a charge
-window ends, even in one cell state. These figures were taken at tt with CLK low.
+window ends, even in one cell state. These figures were taken at tt with CLK low, in an earlier
+run on the first drawing of the cell (18 sites).
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +81,8 @@ A ramp characteriser can thus read between 0.90 and 1.04 times the bench's figur
 same state. The row allows 0.85 to 1.15, which is that spread with about 5% on either side,
 and it fails on a factor of 2 or a unit error.
 
-The cell state moves the figure much more. With CLK high, the same 20 uA method gives
-1.18 fF with B high (A evaluates X) and 1.42 fF with B_N high (X_N has evaluated). A
+The cell state moves the figure much more. In the same earlier run with CLK high, the 20 uA
+method gave 1.18 fF with B high (A evaluates X) and 1.42 fF with B_N high (X_N has evaluated). A
 Liberty figure taken while CLK is high fails the row, so the characteriser must measure the
 input capacitance with CLK low as well, or the two must agree on another state.
 
@@ -111,8 +114,8 @@ shorter pulse as a violation. The figure is at most 1.25 times the least pulse, 
 the figure is at most 0.875 times the least pulse of the slowest vector.
 
 These figures come from the bench's own log (command.log) in ``signoff run
-signoff/ondrip.toml -v`` on the netlist extracted from the layout and on the Liberty files that
-``make characterise`` wrote with the pulse load at 3.4 fF.
+signoff/ondrip.toml`` on commit ee90854, on the netlist extracted from the redrawn layout and on
+the committed Liberty files, whose pulse widths were taken at 3.4 fF.
 
 .. list-table::
    :header-rows: 1
@@ -121,33 +124,38 @@ signoff/ondrip.toml -v`` on the netlist extracted from the layout and on the Lib
      - tt
      - ss
    * - least pulse, A and B high (X rises)
-     - 183.6 ps
-     - 325.2 ps
+     - 182.2 ps
+     - 323.9 ps
    * - least pulse, A high and B low
-     - 121.4 ps
-     - 209.1 ps
+     - 146.7 ps
+     - 255.7 ps
    * - least pulse, A low and B high
-     - 153.2 ps
-     - 267.0 ps
+     - 188.8 ps
+     - 333.0 ps
    * - least pulse, A and B low
-     - 119.5 ps
-     - 204.2 ps
+     - 146.1 ps
+     - 252.7 ps
    * - Liberty rise_constraint
      - 184.4 ps
      - 344.3 ps
    * - pulse_high_ratio
-     - 1.004
-     - 1.059
+     - 0.977
+     - 1.034
    * - every vector works at 0.7 times the Liberty figure
      - no
      - no
 
-The deck runs 52 transients and adds about 3 s to each corner.
+The slowest vector of the redrawn cell is A low and B high at both corners. At tt the Liberty
+figure lies 2.3% under its least pulse, inside the 5% that the row allows below 1 for the
+differences between the two methods.
 
-These checks of the method were run at tt with 0.5 fF on each rail, before the pulse load
-moved to 3.4 fF. The load rows use the bench's ``--pulse-load-pf``
-option, and the row with an earlier evaluation used a separate deck with a PWL clock, stepping
-the width by 1 ps.
+The deck runs 52 transients, which took about 4 s at tt and 6 s at ss in this run, where
+signoff ran several benches at once.
+
+These checks of the method were earlier runs on the first drawing of the cell (18 sites), at tt
+with 0.5 fF on each rail, before the pulse load moved to 3.4 fF. The load rows use the bench's
+``--pulse-load-pf`` option, and the row with an earlier evaluation used a separate deck with a
+PWL clock, stepping the width by 1 ps.
 
 .. list-table::
    :header-rows: 1
@@ -172,13 +180,15 @@ evaluation. The load moves the figure far more. The Liberty constraint has no lo
 is taken at 3.4 fF, about one input pin and a short wire. A cell that drives more needs a
 wider pulse than the Liberty states.
 
-The 90% test does not ask the rail to stay up. At the 145.0 ps pulse with 0.5 fF, X crosses 50% 37 ps
-after CLK has fallen through 50%, reaches 90% 105 ps after it, and stays above 90% for 11 ps.
+The 90% test does not ask the rail to stay up. In those runs, at the 145.0 ps pulse with
+0.5 fF, X crossed 50% 37 ps after CLK had fallen through 50%, reached 90% 105 ps after it, and
+stayed above 90% for 11 ps.
 
 Figures
 -------
 
-The bench prints these figures. A ratio is the Liberty value over the ngspice value.
+The bench prints these figures, here from the run on commit ee90854. A ratio is the Liberty
+value over the ngspice value.
 
 .. list-table::
    :header-rows: 1
@@ -189,29 +199,53 @@ The bench prints these figures. A ratio is the Liberty value over the ngspice va
      - ss, ngspice
    * - a_x_delay_ps
      - ps
-     - 220.5
-     - 376.3
+     - 217.9
+     - 370.1
    * - a_x_slew_ps
      - ps
-     - 69.3
-     - 105.6
+     - 73.1
+     - 112.3
    * - a_cap_ff
      - fF
-     - 0.981
-     - 0.990
+     - 1.029
+     - 1.030
    * - reference_cap_ratio
      -
      - 1.0000
      - 1.0000
    * - pulse_high_ps
      - ps
-     - 183.6
-     - 325.2
+     - 188.8
+     - 333.0
 
 It also prints a_x_delay_lib_ps, a_x_slew_lib_ps, a_cap_lib_ff and pulse_high_lib_ps as read
 from the Liberty, the ratios a_x_delay_ratio, a_x_slew_ratio, a_cap_ratio and pulse_high_ratio
 that the rows bind, and pulse_high_short_works (1 when every vector works at
-pulse_high_short_ps), which a row holds at 0.
+pulse_high_short_ps), which a row holds at 0. Every row passes in this run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ratio
+     - tt
+     - ss
+     - row
+   * - a_x_delay_ratio
+     - 1.004
+     - 0.994
+     - 0.9 to 1.1
+   * - a_x_slew_ratio
+     - 1.008
+     - 1.006
+     - 0.9 to 1.1
+   * - a_cap_ratio (Liberty 0.940 fF at tt, 0.930 fF at ss)
+     - 0.913
+     - 0.903
+     - 0.85 to 1.15
+   * - pulse_high_ratio
+     - 0.977
+     - 1.034
+     - 0.95 to 1.35
 
 Energy balance
 --------------
@@ -233,9 +267,9 @@ Two goals in signoff/ondrip.toml divide the balance bench's figure by the deck's
 ned_supply_direct_pct and ned_all_direct_pct against the deck's ned_supply_pct and
 ned_all_pct, and hold each ratio between 0.95 and 1.05. A goal reads the
 figures of spec rows, so each figure has a stretch row at tt, and the goals only run together
-with the spec group. These figures come from ``signoff run signoff/ondrip.toml --only
-spec,goals`` on the netlist extracted from the layout, after the balance load moved to 1.3 fF
-and the bench to reltol 3e-5. The deck took 3.2 s in ngspice.
+with the spec group. These figures come from ``signoff run signoff/ondrip.toml`` on commit
+ee90854, on the netlist extracted from the redrawn layout. The deck took 3.9 s of analysis in
+ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -245,20 +279,23 @@ and the bench to reltol 3e-5. The deck took 3.2 s in ngspice.
      - deck
      - ratio
    * - ned_supply_pct
-     - 8.600
-     - 8.562
-     - 1.004
+     - 2.965
+     - 2.979
+     - 0.995
    * - ned_all_pct
-     - 7.842
-     - 7.814
-     - 1.004
+     - 2.573
+     - 2.538
+     - 1.014
 
-The checks below were run at the earlier conditions, 3.4 fF on each rail and both rails of a
-pair on the later arc, when the two figures read 6.970% and 6.989%. Running the deck with gear,
-a 1 ps step limit, reltol 1e-5 or the balance bench's own options gave ratios between 0.994 and
-1.011. The extreme cycles differ by about 4 fJ, so the 5% band is about 0.2 fJ on one cycle.
-Mistakes were planted in copies of the deck that signoff wrote, which were then run in ngspice
-at tt.
+Both ratios lie inside the band, so both goals pass. In the direct run the extreme cycles of the
+redrawn cell differ by 1.67 fJ at tt, so the 5% band is about 0.08 fJ on one cycle.
+
+The checks below were earlier runs on the first drawing of the cell (18 sites), at the earlier
+conditions of 3.4 fF on each rail and both rails of a pair on the later arc, when the two
+figures read 6.970% and 6.989%. Running the deck with gear, a 1 ps step limit, reltol 1e-5 or
+the balance bench's own options gave ratios between 0.994 and 1.011. The extreme cycles then
+differed by about 4 fJ, so the band was about 0.2 fJ on one cycle. Mistakes were planted in
+copies of the deck that signoff wrote, which were then run in ngspice at tt.
 
 .. list-table::
    :header-rows: 1
@@ -297,11 +334,12 @@ at tt.
      - 1.020
      - 1.021
 
-Every mistake above the last three leaves the band. A window cut in the wrong place moves
-NED by only 2%. A vector that follows itself (11 after 11, 01 after 01) draws the same energy
-wherever its cycle is cut, and those two cycles lie within 0.1 fJ of the highest and lowest. The
-numerical spread of about 0.04 fJ would be 7% of NED for a cell near the 1% limit, so the band
-must be widened, or the comparison made on the difference, before the cell gets there.
+Every mistake above the last three left the band. A window cut in the wrong place moved NED by
+only 2%. A vector that follows itself (11 after 11, 01 after 01) draws the same energy wherever
+its cycle is cut, and on the first drawing those two cycles lay within 0.1 fJ of the highest
+and lowest. The numerical spread of about 0.04 fJ would be 7% of NED for a cell near the 1%
+limit, so the band must be widened, or the comparison made on the difference, before the cell
+gets there.
 
 Real drivers
 ------------
@@ -318,19 +356,19 @@ Every cell and driver has a supply source of its own, with its VPB on it.
   X on the true rail and X_N on the false one, which is the direct run of the balance bench.
   The upstream B rails are ideal ramps with the CLK slew that rise 0.5 ns before CLK rises and
   fall 0.5 ns after it falls, so the upstream outputs follow their CLK arcs. Each input net
-  carries the pin and a capacitor of 1.30547 fF less the pin's Liberty capacitance (0.25 to
-  0.39 fF). CLK is one ideal ramp for all three cells.
+  carries the pin and a capacitor of 1.30547 fF less the pin's Liberty capacitance (0.34 to
+  0.38 fF). CLK is one ideal ramp for all three cells.
 - Kit drivers. Each input rail is driven by a sky130_fd_sc_hd__inv_1, and CLK by a clkinv_1
   followed by a clkinvlp_2. The inverter inputs are ideal ramps of 320 ps for a rising rail,
-  650 ps for a falling rail and 88.6 ps for CLK, which give rail edges of 45 to 50 ps and CLK
-  edges of 50 to 52 ps from 20 to 80%, against the bench's 46 to 49 ps and 53 ps. Each ramp
-  starts early by its driver's delay, so that every rail and CLK crosses 50% at the balance
-  bench's time. A first session over four cycles measures these delays, and the bench fails
-  when an edge of the whole run misses its time by more than 3 ps (2.3 ps in this run). A 0 V
-  source between each driver and its pin reads the charge that the balance bench would count,
-  in the bench's own windows.
-- Capacitors. The same drivers, fed by the same ramps, drive 5.37 fF on CLK (the Liberty's CLK
-  pin) and 0.988 fF on each rail (the mean of the four input pins).
+  650 ps for a falling rail and 88.6 ps for CLK. On the redrawn cell these give rail edges of
+  46 to 50 ps and CLK edges of 59 to 63 ps from 20 to 80%, against the bench's 50.5 to 56.1 ps
+  and 53 ps. Each ramp starts early by its driver's delay, so that every rail and CLK crosses
+  50% at the balance bench's time. A first session over four cycles measures these delays, and
+  the bench fails when an edge of the whole run misses its time by more than 3 ps (2.5 ps in
+  this run). A 0 V source between each driver and its pin reads the charge that the balance
+  bench would count, in the bench's own windows.
+- Capacitors. The same drivers, fed by the same ramps, drive 6.98 fF on CLK (the Liberty's CLK
+  pin) and 0.939 fF on each rail (the mean of the four input pins).
 
 Both cells under test carry 1.30547 fF on X and X_N and see the balance bench's order of
 vectors, with its start-up cycle and its repeat. Each cycle is integrated from 1 ns before CLK
@@ -344,11 +382,12 @@ vector. A plain deck bench is treated differently: in a probe deck with one inv_
 dropped the same include and simulated its own Magic extraction of the kit's inv_1 layout in
 its place.
 
-These figures come from ``signoff run signoff/ondrip.toml --only spec,goals -v`` on commit
-c582098, on the netlist extracted from the layout, next to the balance bench's direct run in
-the same run. signoff ran the bench at tt only. Alone under ``signoff sim`` it took 44 s on one
-core: 4 s to read the Liberty and write the first deck, 9 s for the calibration session and
-31 s for the main session.
+These figures come from ``signoff run signoff/ondrip.toml`` on commit ee90854, on the netlist
+extracted from the redrawn layout, next to the balance bench's direct run in the same run.
+signoff ran the bench at tt only. In that run, beside other benches, it took about 55 s: 3 s to
+read the Liberty and write the first deck, 10 s for the calibration session and 41 s for the
+main session. In an earlier run on the first drawing of the cell (18 sites), alone under
+``signoff sim``, it took 44 s on one core.
 
 .. list-table::
    :header-rows: 1
@@ -358,89 +397,100 @@ core: 4 s to read the Liberty and write the first deck, 9 s for the calibration 
      - this bench
      - ratio
    * - NED of VPWR, upstream sabl_and2_1 (ned_supply_chain_pct)
-     - 8.600%
-     - 8.678%
-     - 1.009
+     - 2.965%
+     - 3.115%
+     - 1.051
    * - NED of VPWR, kit drivers (ned_supply_drivers_pct)
-     - 8.600%
-     - 8.698%
-     - 1.011
+     - 2.965%
+     - 3.299%
+     - 1.113
    * - NED of VPWR and VDD times the pin charges in the bench's windows, kit drivers (ned_all_counted_pct)
-     - 7.842%
-     - 8.034%
-     - 1.025
+     - 2.573%
+     - 2.743%
+     - 1.066
    * - NED of VPWR and every driver supply (ned_all_drivers_pct)
-     - 7.842%
-     - 5.753%
-     - 0.734
+     - 2.573%
+     - 2.066%
+     - 0.803
    * - mean VPWR energy per cycle, chain
-     - 46.09 fJ
-     - 46.00 fJ
+     - 55.51 fJ
+     - 55.41 fJ
      -
    * - A pair, charge per rise over VDD, true less false
-     - 0.066 fF
-     - 0.062 fF (driver supplies), 0.067 fF (pins)
+     - -0.008 fF
+     - -0.007 fF (driver supplies), -0.012 fF (pins)
      -
    * - B pair, the same
-     - -0.009 fF
-     - -0.034 fF (driver supplies), 0.003 fF (pins)
+     - -0.020 fF
+     - -0.023 fF (driver supplies), -0.007 fF (pins)
      -
 
-The balance bench prints a_pair_ff and b_pair_ff as the larger in magnitude of its two runs.
-Its A pair figure of 0.096 fF is that of the swapped run. The direct run reads 0.066 fF, which
-we read by calling the bench's own functions on the same netlist.
+The first three ratios (1.051, 1.113 and 1.066) miss the bands of their goals in this run
+(Goals and bands below).
+
+The balance bench prints a_pair_ff and b_pair_ff as the larger in magnitude of its two runs,
+which in this run are those of the swapped run (-0.020 and -0.032 fF). The direct run's figures
+in the table are its a_pair_direct_ff and b_pair_direct_ff, and its mean VPWR energy is that
+of the 16 measured cycles of the direct run in its log.
 
 Chain
 ~~~~~
 
-The upstream edges differ from the bench's in two ways. An upstream with A held true
-discharges X_N through the B_N nfet alone, so X_N rises 27 to 32 ps before the slowest-vector
-arc that the bench uses, while X rises up to 5 ps after its arc. The rise skew from X_N to X at
-the pins is therefore 75.6 ps against the bench's 42.8 ps. On the precharge X falls 2.3 to
-3.2 ps later and X_N up to 2.6 ps earlier than their arcs, a fall skew of up to 25.8 ps against
-21.5 ps. The upstream's timing also follows the cell's data. The A rail rises about 4 ps later
-in the cycles with B low than in those with B high (chain_rise_spread_ps, 5.0 ps), because the
-pin of the cell under test loads the upstream differently in the two states.
+The upstream edges differ from the bench's in two ways. An upstream with A held true discharges
+X_N through the B_N nfet alone, so X_N rises 39 to 42 ps before the slowest-vector arc that the
+bench uses, while X rises between 3.1 ps before and 0.3 ps after its arc. The rise skew of X
+less X_N at the pins is therefore 29.9 ps against the bench's -9.4 ps. On the precharge X falls
+2.0 to 4.2 ps later than its arc and X_N within 1 ps of its arc, a fall skew of -6.8 ps against
+the bench's -9.9 ps. The upstream's timing also follows the cell's data. The A rail rises 0.7
+to 1.5 ps before its arc in the cycles with B low and 2.4 to 3.1 ps before it in those with B
+high, because the pin of the cell under test loads the upstream differently in the two states.
+The widest spread of one rail's rise over the cycles is 2.4 ps (chain_rise_spread_ps).
 
-The cell hardly notices. Every measured cycle of the chain lies 0.04 to 0.14 fJ below the
-bench's cycle of the same pair, and the lowest shifts most: the cycles with A low and B high,
-where the early A_N and B meet, drop by 0.10 to 0.14 fJ. The highest less lowest cycle grows
-from 4.20 to 4.23 fJ, so NED reads 0.9% above the bench. The kit drivers below keep the
-bench's times and read 1.1% above it, so the early X_N is not what lifts the figure. Wired the
-other way round (X_N on the true rails, the swapped run), the chain read 7.008% against the
-bench's 7.214%, or 3% below.
+Every measured cycle of the chain lies between 0.18 fJ below and 0.06 fJ above the bench's
+cycle of the same pair. The lowest cycles, with A and B high, drop by 0.06 to 0.17 fJ, while
+those with A high and B low move by 0.06 fJ at most. The highest less lowest cycle grows from
+1.67 to 1.75 fJ, so NED reads 5.1% above the bench, outside the band of its goal (Goals and
+bands below). The kit drivers below keep the bench's times and still read 11% above it, so the
+time of the edges is not the only difference that moves the figure. In an earlier run on the
+first drawing of the cell (18 sites), the chain wired the other way round (X_N on the true
+rails, the swapped run) read 7.008% against the bench's 7.214%, or 3% below.
 
 Kit drivers
 ~~~~~~~~~~~
 
-With the kit inverters the VPWR energy of each cycle stays within 0.06 fJ of the bench's, and
-NED reads 1.1% above it. Counted as the bench counts, at the pins and in its windows, the real
-edges draw 0.57 to 0.72 fJ a cycle more than the ideal ramps, most in the cycles that raise X,
-and that NED reads 2.5% above the bench's.
+With the kit inverters the VPWR energy of every cycle lies 0.03 to 0.35 fJ below the bench's.
+The lowest cycles, with A and B high, drop most (0.24 to 0.35 fJ), so the highest less lowest
+cycle grows from 1.67 to 1.85 fJ and NED reads 11% above the bench. Counted as the bench
+counts, at the pins and in its windows, the real edges deliver 0.93 to 1.03 fJ a cycle less
+than the ideal ramps. With VPWR added, every cycle lies 1.06 to 1.29 fJ under the bench's
+all-source figure, most in the cycles with A and B high, and that NED reads 6.6% above the
+bench's.
 
-The driver supplies pay the counted charge and a part of their own, which is 29.7 fJ a cycle
-on average: 22.5 fJ of it in the CLK pair (41.0 fJ against 18.5 fJ counted) and 3.5 to
-3.6 fJ for each rising rail (6.4 to 6.6 fJ against 2.8 to 3.0 fJ counted). It pays for the
+The driver supplies pay the counted charge and a part of their own, which is 31.4 fJ a cycle
+on average: 24.8 fJ of it in the CLK pair (46.5 fJ against 21.7 fJ counted) and 3.30 to
+3.35 fJ for each rising rail (6.14 to 6.46 fJ against 2.84 to 3.15 fJ counted). It pays for the
 driver's own output node, for the current through both of its devices while the slow input
 passes, and for pin charge outside the bench's windows. On the capacitors every rail driver
-drew 5.902 to 5.904 fJ per rise and the highest less lowest cycle was 0.018 fJ (NED 0.034%),
-so the drivers themselves are balanced and their own part is the same in every cycle. Driving the cell, that part moved by 0.12 fJ from cycle to cycle
-(drivers_fixed_spread_fj), against 2.17 fJ for the counted charge, so the data-dependent part
-of the driver energy matches VDD times the counted charge within about 5%. Most of the 0.12 fJ
-is in the B_N driver, which pays 0.12 fJ more per rise beyond its counted charge than the B
-driver. The driver supplies therefore see the B pair 0.034 fF apart where the pins, in the
-bench's windows, show 0.003 fF. The A pair reads 0.062 fF at the supplies and 0.067 fF at the
-pins. We did not separate these parts.
+drew 5.746 to 5.748 fJ per rise and the highest less lowest cycle was 0.015 fJ (NED 0.026%),
+so the drivers themselves are balanced and their own part is the same in every cycle. Driving
+the cell, that part moved by 0.086 fJ from cycle to cycle (drivers_fixed_spread_fj), against
+1.12 fJ for the counted charge (counted_spread_fj), so the data-dependent part of the driver
+energy matches VDD times the counted charge within about 8%. The B_N driver pays 0.05 fJ more
+per rise beyond its counted charge than the B driver, and the A and A_N drivers differ by
+0.015 fJ. The driver supplies therefore see the B pair 0.023 fF apart where the pins, in the
+bench's windows, show 0.007 fF. The A pair reads 0.007 fF at the supplies and 0.012 fF at the
+pins. In both pairs the false rail draws more. We did not separate these parts.
 
-With the drivers' own part included, NED of every supply reads 5.75%, 0.73 times the bench's
-all-source figure. The highest less lowest cycle is 5.99 fJ against the bench's 5.78 fJ, but
-the drivers add 29.7 fJ to every cycle, which the bench's denominator lacks. This ratio has no
+With the drivers' own part included, NED of every supply reads 2.07%, 0.80 times the bench's
+all-source figure. The highest less lowest cycle is 2.38 fJ against the bench's 2.18 fJ, but
+the drivers add 31.4 fJ to every cycle, which the bench's denominator lacks. This ratio has no
 goal, since it measures the drivers chosen, not the cell.
 
 Goals and bands
 ~~~~~~~~~~~~~~~
 
-These runs changed one setting of the module at a time, at tt on the same netlist.
+These runs changed one setting of the module at a time, at tt on one netlist. They were
+earlier runs on the first drawing of the cell (18 sites), whose bench read 8.600% NED of VPWR.
 
 .. list-table::
    :header-rows: 1
@@ -498,3 +548,10 @@ load (1.06) and a factor of 2. The counted ratio read 1.024 to 1.026 with the dr
 0.995 and 1.05. That band catches half the load (1.058) and a factor of 2, and the bench's
 swapped figure in place of the direct one would read 1.09. Every figure of the bench has a
 stretch row at tt.
+
+On the redrawn cell all three goals miss in the run on commit ee90854. The chain ratio reads
+1.051 and the kit drivers' VPWR ratio 1.113, against 0.99 to 1.035, and the counted ratio reads
+1.066 against 0.995 to 1.05. The bands were set on the first drawing, whose NED was 8.6%, so a
+disagreement of a given size in fJ now weighs about three times as much in each ratio. The
+three misses are listed in the pending list, under Second opinions that disagree, with what is
+known of their causes.

@@ -107,19 +107,22 @@ wave from a rising CLK through the input arcs of the following cells.
 
 | figure at tt, 53 ps slew, 3.4 fF load | sabl_and2_1 | kit and2_1 |
 |---|---|---|
-| CLK to X, evaluation | 0.233 ns | |
-| CLK to X_N, evaluation | 0.189 ns | |
-| CLK to X, precharge | 0.353 ns | |
-| A to X, rising | 0.227 ns | 0.117 ns |
-| B to X, rising | 0.242 ns | 0.122 ns |
-| supply energy per cycle with X rising, load included | 57.1 fJ | 29.5 fJ per rise and fall of X |
-| CLK pin | 5.36 fF | |
-| pin A | 1.03 fF | 1.46 fF |
+| CLK to X, evaluation | 0.228 ns | |
+| CLK to X_N, evaluation | 0.238 ns | |
+| CLK to X, precharge | 0.405 ns | |
+| A to X, rising | 0.219 ns | 0.117 ns |
+| B to X, rising | 0.233 ns | 0.122 ns |
+| supply energy per cycle with X rising, load included | 63.8 fJ | 29.5 fJ per rise and fall of X |
+| CLK pin | 6.98 fF | |
+| pin A | 0.940 fF | 1.46 fF |
 
-The sabl_and2_1 figures are read from the committed Liberty files, which `make views` wrote,
-and the and2_1 figures from the kit's tt library (its A-related tables). Note that
-sabl_and2_1 draws its energy in every cycle, while and2_1 draws it only when X toggles, and
-that the clock driver adds 5.36 fF x (1.8 V)^2 = 17.4 fJ per cycle to the SABL figure.
+The sabl_and2_1 figures are read from the committed Liberty files of the redrawn cell, which
+`make views` wrote and which the sign-off run on commit ee90854 found equal to the rebuilt ones.
+The energy is the rise_power and fall_power of X related to CLK at that point, plus the load's
+3.41 fF x (1.8 V)^2. The and2_1 figures come from the kit's tt library (its A-related tables).
+Note that sabl_and2_1 draws its energy in every cycle, while and2_1 draws it only when X
+toggles, and that the clock driver adds 6.98 fF x (1.8 V)^2 = 22.6 fJ per cycle to the SABL
+figure.
 
 ## Balance
 
@@ -134,17 +137,27 @@ bench balance_sabl_and2_1 at tt, ss and 20 mismatch samples, on the netlist that
 
 | figure | tt | ss | limit |
 |---|---|---|---|
-| NED, the worst of VPWR alone and every source, both runs | 8.60% | 8.56% | 1% at tt |
-| NED under mismatch, mean plus three sigma of 20 samples | 12.9% | | reported |
-| NSD | 3.44% | 3.43% | reported |
-| energy per cycle from VPWR | 46.1 fJ | 36.6 fJ | |
-| highest inner node at the end of evaluation, of VDD | under 0.001% | under 0.001% | 10% |
+| NED, the worst of VPWR alone and every source, both runs | 2.96% | 2.56% | 1% at tt |
+| NED under mismatch, mean plus three sigma of 20 samples | 7.62% | | reported |
+| NSD | 1.02% | 0.88% | reported |
+| energy per cycle from VPWR | 55.5 fJ | 44.2 fJ | |
+| highest inner node at the end of evaluation, of VDD | under 0.0001% | 0.0014% | 10% |
 
-These figures are from `signoff run signoff/ondrip.toml` on the commit named in
-doc/balance.rst, which holds the whole table with the energy of every cycle. sabl_and2_1 misses
-the NED limit as drawn. The cycles that raise X draw about 3.5 fJ more than those that raise
-X_N, because CLK couples more to OUT_T than to OUT_F, and the schematic reads 3.13%. After
-`make test`, `python -m ondrip.balance_report` writes doc/balance.rst from the run's logs.
+These figures are from `signoff run signoff/ondrip.toml` on commit ee90854, and the balance
+report (Balance of sabl_and2_1, Energy per cycle at tt) holds the whole table with the energy of
+every cycle. The redrawn sabl_and2_1 still misses the 1% NED limit. Its CDL reads 2.92% at tt
+and 2.86% at ss at the same widths (runs of `signoff sim --schematic`), so the layout adds
+0.05 points at tt and takes 0.30 off at ss.
+
+The spread that is left is the pull-down network's own. The energy of a cycle is set by its
+vector, and the vector before it moves it by 0.11 fJ at most at tt. In the direct run at tt
+every cycle with B = 0 draws 55.62 to 56.30 fJ from VPWR and every cycle with B = 1 draws 54.63
+to 55.51 fJ, and A = 0 adds another 0.6 to 0.9 fJ. A = B = 0 is therefore the heaviest vector,
+and A = B = 1, the only one that raises X, is the lightest. The three vectors that raise X_N
+differ among themselves by up to 0.9 fJ, so the spread is not a matter of which rail rises
+alone. The swapped run at tt and both runs at ss also put every cycle with B = 0 above every
+cycle with B = 1, with A = B = 0 the heaviest. After `make test`, `python -m ondrip.balance_report`
+rewrites the balance report from the run's logs.
 
 ## Use
 
