@@ -59,7 +59,7 @@ two foot fingers sit at mirror positions, and a device without a partner faces a
 `python -m ondrip.layout.order CELL` tries every such order and prints those that wire, best
 first, and the build refuses a layout/CELL.yaml whose order or tracks do not wire. No order of
 sabl_and2_1 wires in li1 and met1 alone, so its N1 crosses the centre on the one met2 segment
-that the plan allows (doc/plan_changes.rst, Floor plan of the redraw).
+that the plan allows (changes to the plan, Floor plan of the redraw).
 
 `python -m ondrip.layout.pins GDS` counts, for every labelled li1 pin, the free met1 rows of the
 router (y = 0.51 to 2.21 um at a 0.34 um pitch) at the routing-grid column that the pin covers. A
