@@ -363,7 +363,7 @@ balance bench in CI.
      - high
      - CLK on both outer met1 tracks, mirrored sense-node neighbours, a pair table with the sense-node and output-rail pairs under 0.1 fF, and at most 0.3 points of NED added by the layout.
      - The pair rows sabl_and2_1_sense_pair and sabl_and2_1_rail_pair (bench pairs_sabl_and2_1), and the balance bench on the extracted netlist and on the schematic (``signoff sim --schematic``) at tt and ss.
-     - Fixed for the sense pair by the redraw (changes to the plan, Floor plan of the redraw). CLK couples 0.632 fF to OUT_T and 0.662 fF to OUT_F, the totals differ by 0.097 fF, and the extracted cell reads 2.96% NED at tt against 2.92% for its CDL, and 2.56% against 2.86% at ss. The binding 1% row still misses (``ondrip:spec:sabl_and2_1_ned``).
+     - Fixed for the sense pair by the redraw (changes to the plan, Floor plan of the redraw). CLK couples 0.632 fF to OUT_T and 0.662 fF to OUT_F, the totals differ by 0.098 fF, and the extracted cell reads 2.96% NED at tt against 2.92% for its CDL, and 2.56% against 2.86% at ss. The binding 1% row still misses (``ondrip:spec:sabl_and2_1_ned``).
    * - 40
      - Input timing unstated (plan row 12).
      - high
@@ -602,7 +602,7 @@ were reasoned. The redraw then took the fixes below.
      - high
      - A copy of OUT_F's leg on OUT_T 0.92 um left of the centre, and equal lengths beside NY.
      - The pair table by kind of the extracted cell and the extracted NED against the CDL at tt and ss.
-     - Fixed. Each sense row of OUT_F runs on to the jog's met1 spacing and OUT_T has the leg's copy with an li1 detour. By kind OUT_F less OUT_T is -0.076 fF to NX and NY, +0.081 fF to W and +0.030 fF to CLK, and the extracted NED lies within 0.05 points of the CDL at tt. The reader's unit case, a step table that passes the 0.1 fF total and must still be flagged by an energy check, is not built, since no such check exists and NED is the binding figure.
+     - Fixed. Each sense row of OUT_F runs on to the jog's met1 spacing and OUT_T has the leg's copy with an li1 detour. By kind OUT_F less OUT_T is -0.075 fF to NX and NY, +0.081 fF to W and +0.030 fF to CLK, and the extracted NED lies within 0.05 points of the CDL at tt. The reader's unit case, a step table that passes the 0.1 fF total and must still be flagged by an energy check, is not built, since no such check exists and NED is the binding figure.
    * - 66
      - CLK at the column left of the centre has one usable pin row. With N1's met2 on the upper pin row, a via there lands in it, and a via on the lower row keeps only 0.11 um of met2 spacing.
      - medium
