@@ -145,13 +145,15 @@ class Stage(Canvas):
     def _contact(self, row, net, kind, x, width):
         """Licons and li1 span of one n-row contact, by the wire that serves it."""
         bottom, top = diffusion_span(row, width)
-        deep = [335] + ([675] if top - MARGIN >= 675 + RULES["licon"] else [])
+        first = LI_FLOOR + LI
+        second = first + RULES["licon_pitch"]
+        deep = [first] + ([second] if top - MARGIN >= second + RULES["licon"] else [])
         if kind == DOWN:
             covered = any(low < x < high for low, high in self.bars.values())
             licons = [bottom + MARGIN]
             li = (rail(self.ground, "li1")[1], bottom + MARGIN + RULES["licon"] + (0 if covered else LI))
         elif kind == LOWER:
-            licons, li = [335], (LI_FLOOR, LOWER_ROW + HALF_LI)
+            licons, li = [first], (LI_FLOOR, LOWER_ROW + HALF_LI)
         elif kind == BAR:
             licon = min(LEVELS["bar"][1] - LI, top - MARGIN) - RULES["licon"]
             licons, li = [licon], (licon - LI, LEVELS["bar"][1])
@@ -269,7 +271,8 @@ class Stage(Canvas):
 
         # FALSE NODE, UNDER THE STEP IN LI1
         # Its two rows run on to the jog's spacing, so that each node lies beside the same
-        # tracks for the same length, and the true node gets a copy of the leg.
+        # tracks for the same length, and the true node gets a copy of the leg with an li1
+        # detour toward the under-pass.
         reach = HALF_WIRE + RULES["met1_space"]
         self.wire(false_pad, centre - reach, HIGH_SENSE_ROW, false.sense)
         self.mcon(landing, HIGH_SENSE_ROW, false.sense)
