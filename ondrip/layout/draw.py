@@ -4,7 +4,7 @@ from laygo2.object.physical import Pin, Text
 from ondrip.layout import template
 from ondrip.layout.primitives import MCON, MOS_STRIP, POLY_CONTACT, VIA_STACK, rect
 from ondrip.layout.pulldown import LayoutError, load_plan, section  # noqa: F401
-from ondrip.layout.template import HEIGHT, RULES, SITE
+from ondrip.layout.template import RULES, SITE
 
 
 class Canvas:
@@ -31,9 +31,9 @@ class Canvas:
     def met1(self, x0, y0, x1, y1, net):
         return self.box(x0, y0, x1, y1, "met1", net)
 
-    def wire(self, x0, x1, y, net, layer="met1"):
+    def wire(self, x0, x1, y, net):
         half = RULES["met1_width"] // 2
-        return self.box(min(x0, x1), y - half, max(x0, x1), y + half, layer, net)
+        return self.box(min(x0, x1), y - half, max(x0, x1), y + half, "met1", net)
 
     def instance(self, template_, params):
         self.count += 1
@@ -126,7 +126,4 @@ def generate(cell, plan):
     """Returns the laygo2 design of a cell from its topology and layout plan."""
     from ondrip.layout import sabl
 
-    pulldown = section(cell, plan)
-    if HEIGHT != template.nm(template.EDGES["height"]):
-        raise LayoutError(f"{cell.name}: template height differs from the kit's row")
-    return sabl.draw(cell, pulldown)
+    return sabl.draw(cell, section(cell, plan))

@@ -398,7 +398,7 @@ class Stage(Canvas):
     def mirror_risers(self):
         """Raises a low contact opposite every riser under the lower sense row, and mirrors each arc onto it."""
         dummies = {}
-        for x, net in sorted(self.risers.items()):
+        for x in sorted(self.risers):
             if -x in self.risers:
                 continue
             found = self.regions.get(-x)
@@ -409,7 +409,7 @@ class Stage(Canvas):
             dummies[-x] = other
         for low, high, net in self.arc_li:
             mirrored = (-high, -low)
-            blocked = [(x - HALF_LI - LI_SPACE, x + HALF_LI + LI_SPACE) for x, other in self.risers.items()]
+            blocked = [(x - HALF_LI - LI_SPACE, x + HALF_LI + LI_SPACE) for x in self.risers]
             for start, stop in _clear(mirrored, blocked):
                 held = {dummies[x] for x in dummies if start <= x - HALF_LI and x + HALF_LI <= stop}
                 if len(held) == 1:
