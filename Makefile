@@ -5,10 +5,18 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
+NUM_CORES ?= $(shell nproc)
+
+BLOCK_RUN := build/block
+BLOCK_RESULTS := $(BLOCK_RUN)/results/sky130hd/ondrip_block/base
+BLOCK_LOGS := $(BLOCK_RUN)/logs/sky130hd/ondrip_block/base
+BLOCK_GDS := $(BLOCK_RESULTS)/6_final.gds
+BLOCK_STAGES := 2_1_floorplan 3_3_place_gp 3_4_place_resized 3_5_place_dp 4_1_cts 5_1_grt 5_2_route 5_3_fillcell 6_final
+BLOCK_STEPS := $(filter-out 6_final,$(BLOCK_STAGES)) 6_report
 
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/characterise/$(corner)/$(cell).json))
 
-.PHONY: all cells characterise views test polylicon pins unit signoff clean
+.PHONY: all cells characterise views block block-summary test polylicon pins unit signoff clean
 
 all: cells
 
@@ -48,9 +56,23 @@ views: cells
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
 	$(PY) -m ondrip.extract $(CELLS) --report doc/pair_capacitance.rst
 
+# A fresh run of the flow on the block, then the rail nets of every stage against the netlist.
+# The flow's own make must not see this make's flags and variables, and yosys-abc needs TMPDIR.
+block: $(VENV)/installed
+	test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	rm -rf $(BLOCK_RUN)
+	env -u MAKEFLAGS -u MFLAGS TMPDIR=/tmp make -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath block/config.mk) \
+		WORK_HOME=$(abspath $(BLOCK_RUN)) NUM_CORES=$(NUM_CORES) finish
+	$(PY) -m ondrip.flowlog $(BLOCK_LOGS) --stages $(BLOCK_STEPS) --summary $(BLOCK_RUN)/summary.txt
+	$(PY) -m ondrip.railnets block/ondrip_block.v --results $(BLOCK_RESULTS) --stages $(BLOCK_STAGES) \
+		--dumps $(BLOCK_RUN)/railnets --report $(BLOCK_RUN)/railnets.txt
+
+block-summary:
+	cat $(BLOCK_RUN)/summary.txt $(BLOCK_RUN)/railnets.txt
+
 # The kit's deck in this PDK checks npc over poly licons only inside areaid.core, so licon.15 is ours.
 polylicon: $(VENV)/installed
-	$(PY) -m ondrip.layout.polylicon $(CELLS:%=build/gds/%.gds)
+	$(PY) -m ondrip.layout.polylicon $(CELLS:%=build/gds/%.gds) $(BLOCK_GDS)
 
 # Every pin needs two free met1 rows on the routing grid, with room for a via to met2.
 pins: $(VENV)/installed
@@ -62,7 +84,7 @@ unit: $(VENV)/installed
 signoff:
 	signoff run signoff/ondrip.toml
 
-test: cells polylicon pins unit signoff
+test: cells block polylicon pins unit signoff
 
 clean:
 	rm -rf build
