@@ -23,8 +23,8 @@ export DONT_BUFFER_PORTS = 1
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)dont_touch_rails.tcl
 
 # FLOORPLAN
-export DIE_AREA = 0 0 80 80
-export CORE_AREA = 5.52 5.44 74.52 74.8
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 5.52 5.44 54.28 54.4
 
 # ANTENNAS
 # A diode on one rail would load it alone and add a cell that the rail check refuses, so the
