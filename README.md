@@ -159,13 +159,58 @@ alone. The swapped run at tt and both runs at ss also put every cycle with B = 0
 cycle with B = 1, with A = B = 0 the heaviest. After `make test`, `python -m ondrip.balance_report`
 rewrites the balance report from the run's logs.
 
+## Block
+
+The first routed block, ondrip_block in block/, holds 20 sabl_and2_1 cells on one clock CLK:
+a dual-rail AND tree of eight input pairs (seven cells, three levels, output pair y) and a chain
+of 13 cells (output pair z). Every signal is a pair named x and x_n, and the X and X_N of a cell
+feed the true and false rails of the next one. Each chain cell takes its A pair from the cell
+before it and its B pair from a port.
+
+OpenROAD flow scripts place and route it on sky130hd, with the committed LEF and tt Liberty and
+the built GDS of the cell added to the kit's. The netlist goes to the floorplan as written
+(SYNTH_NETLIST_FILES), so the rail nets keep their names.
+
+| item | value |
+|---|---|
+| die, core | 60 x 60 um, 5.52 5.44 54.28 54.4 um |
+| clock | period in ondrip_block.sdc, 4 ns for now |
+| port delays | inputs 0.3 ns after the rising edge, outputs 0.2 ns before the falling edge |
+| rails | dont_touch on every net of a signal pin of an ONDRIP cell other than CLK, set before the floorplan |
+| port buffers | none (DONT_BUFFER_PORTS) |
+| resizer | ONDRIP cells in DONT_USE_CELLS |
+| antenna repair | off, since a diode would load one rail alone |
+| taps | the kit's tapvpwrvgnd_1 |
+
+The ONDRIP cells themselves are not set dont_touch, because global_connect then skips them and
+leaves their supply pins open. On an 80 um die the port rails of the tree ran in met3 past the
+kit's side-area antenna ratio (eight nets, 420 against 400), which the 60 um die avoids.
+
+`make block` empties build/block/ and runs the flow there, with NUM_CORES threads (default: the
+output of nproc). It then writes build/block/summary.txt, the wall and CPU time of every flow step
+and the violations left after each detailed-route iteration, read from the flow's logs. It fails
+when a step has no finished log or a violation is left. Last, `python -m ondrip.railnets` dumps the
+signal nets of the floorplan, placement, resizer, CTS, global-route repair, detailed route, fill
+and final databases, and compares every rail net with the instance pins and ports that the
+netlist gives it. An added cell, a moved or exchanged pin, a lost port, a missing or renamed net,
+a rail without dont_touch or a swapped cell fails, and so does a stage without a database or a
+dump. Its report, build/block/railnets.txt, also lists the cells that the flow added at each stage
+and the clock nets. `make block-summary` prints both reports. The planted bug
+tests/faults/unguarded_rails.patch switches port buffering back on and drops the dont_touch
+script. `make block` on a patched copy is run by hand, not in CI, and failed with a kit buffer on
+each of the 48 port rails from global placement on.
+
+The flow's results are in build/block/results/sky130hd/ondrip_block/base/ (6_final.odb, .gds,
+.def, .v, .sdc and .spef), its logs and reports beside them under logs/ and reports/. signoff's
+routed check reads the final database and GDS.
+
 ## Use
 
 Two commands are needed. Both create the Python 3.11 environment in .venv first.
 
 ```
 make          # rebuild every cell into build/
-make test     # unit tests, rebuild every cell, then signoff run signoff/ondrip.toml
+make test     # rebuild every cell, route the block, own checks, unit tests, then signoff
 ```
 
 `make` draws, extracts and characterises every cell. The characterisation takes about 1.5
@@ -185,7 +230,7 @@ The totals of the sense nodes and of the output rails must differ by less than 0
 passes `--keep-going`, so a missed limit is left to the pair rows of the sign-off, which the
 bench `python -m ondrip.pairs CELL` feeds from the netlist that signoff simulates.
 
-`make polylicon` runs `python -m ondrip.layout.polylicon` on every cell GDS. It checks that npc
+`make polylicon` runs `python -m ondrip.layout.polylicon` on every cell GDS and on the block's. It checks that npc
 encloses every poly licon by 0.10 um (licon.15) and that every poly licon keeps 0.19 um from
 diffusion and tap (licon.14). The kit's KLayout deck in this PDK checks the first only inside
 areaid.core and the second not at all. A GDS that cannot be read, or that holds no poly licon,
@@ -193,8 +238,8 @@ fails. `--cell NAME` checks a named cell of a library GDS in place of the top ce
 
 
 The project needs the `signoff` command, which is installed on the machine, together with
-Magic, Netgen, KLayout, ngspice, Yosys, Icarus Verilog, OpenROAD and the sky130A kit under
-$PDK_ROOT. The Liberty files are read back with the PyPI package liberty-parser.
+Magic, Netgen, KLayout, ngspice, Yosys, Icarus Verilog, OpenROAD, the sky130A kit under
+$PDK_ROOT and OpenROAD flow scripts under $FLOW_HOME. The Liberty files are read back with the PyPI package liberty-parser.
 `signoff run signoff/ondrip.toml` judges what the build wrote. Only a last line
 of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is
 on signoff/pending, which lists every figure not yet met and every part of the library not
@@ -210,6 +255,7 @@ built yet, each with its reason.
 | sizing/ | bounds table and chosen widths |
 | layout/ | pull-down section of each cell: strips in order and the track of each wired net |
 | ondrip/ | the Python package: topology, netlist, extraction, characterisation, balance and views at the top, and ondrip/layout for the template, primitives, shell, pull-down section, order search, GDS and LEF writers and own layout checks |
+| block/ | the routed block: netlist, constraints, flow configuration, rail dont_touch script |
 | benches/ | SPICE testbenches that signoff runs |
 | lef/ lib/ verilog/ | committed views, equal to the rebuilt ones |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
