@@ -197,8 +197,8 @@ a rail without dont_touch or a swapped cell fails, and so does a stage without a
 dump. Its report, build/block/railnets.txt, also lists the cells that the flow added at each stage
 and the clock nets. `make block-summary` prints both reports. The planted bug
 tests/faults/unguarded_rails.patch switches port buffering back on and drops the dont_touch
-script. `make block` on a patched copy is run by hand, not in CI, and failed with a kit buffer on
-each of the 48 port rails from global placement on.
+script. signoff's faults check runs `make block` on a patched copy, which must fail in the rail
+check. Run by hand, it failed with a kit buffer on each of the 48 port rails from global placement on.
 
 The flow's results are in build/block/results/sky130hd/ondrip_block/base/ (6_final.odb, .gds,
 .def, .v, .sdc and .spef), its logs and reports beside them under logs/ and reports/. signoff's
