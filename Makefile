@@ -6,9 +6,13 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
+BLOCK_RUN ?= build/block
+BLOCK_DESIGN ?= ondrip_block
+BLOCK_RESULTS ?= $(BLOCK_RUN)/results/sky130hd/$(BLOCK_DESIGN)/base
+
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/characterise/$(corner)/$(cell).json))
 
-.PHONY: all cells characterise views test polylicon pins unit signoff clean
+.PHONY: all cells characterise views block-checks test polylicon pins unit signoff clean
 
 all: cells
 
@@ -47,6 +51,15 @@ views: cells
 	cp build/lib/*.lib lib/
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
 	$(PY) -m ondrip.extract $(CELLS) --report doc/pair_capacitance.rst
+
+# Timing at tt and ss, power at tt and the routed rail pairs of the block in $(BLOCK_RESULTS).
+# All three run, so that a timing failure still leaves the power and pair reports.
+block-checks: $(VENV)/installed
+	status=0; \
+	$(PY) -m ondrip.blocktiming --results $(BLOCK_RESULTS) --design $(BLOCK_DESIGN) --out $(BLOCK_RUN)/timing || status=1; \
+	$(PY) -m ondrip.blockpower --results $(BLOCK_RESULTS) --design $(BLOCK_DESIGN) --out $(BLOCK_RUN)/power || status=1; \
+	$(PY) -m ondrip.railpairs --results $(BLOCK_RESULTS) --report $(BLOCK_RUN)/routed_rail_pairs.rst || status=1; \
+	exit $$status
 
 # The kit's deck in this PDK checks npc over poly licons only inside areaid.core, so licon.15 is ours.
 polylicon: $(VENV)/installed
