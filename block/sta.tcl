@@ -38,7 +38,12 @@ foreach inst [get_cells *] {
   }
   lassign [dict get $pulse_tables $ref] pin index high low
   set pin [get_pins [get_full_name $inst]/$pin]
-  set slew [get_property $pin slew_max]
+  # an ideal clock reaches every pin at the clock's own transition
+  if {$::env(ONDRIP_CLOCKS) eq "propagated"} {
+    set slew [get_property $pin slew_max]
+  } else {
+    set slew $::env(ONDRIP_CLOCK_SLEW)
+  }
   set high_width [interpolate $index $high $slew]
   set low_width [interpolate $index $low $slew]
   set_min_pulse_width -high $high_width $pin

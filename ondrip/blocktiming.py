@@ -314,15 +314,17 @@ def verdict(reports):
 
 def summary(corner, reports):
     lines = [f"corner {corner}"]
-    setup, hold = worst(reports["setup"]), worst(reports["hold"])
-    if setup is None:
-        lines.append("  worst setup slack: no setup check on any path")
-    else:
-        lines.append(f"  worst setup slack: {setup.slack:.4f} ns at {setup.name} ({len(reports['setup'])} endpoints)")
-    if hold is None:
-        lines.append("  worst hold slack: no hold check on any path")
-    else:
-        lines.append(f"  worst hold slack: {hold.slack:.4f} ns at {hold.name} ({len(reports['hold'])} endpoints)")
+    for check in ("setup", "hold"):
+        rows = reports[check]
+        if not rows:
+            lines.append(f"  worst {check} slack: no {check} check on any path")
+            continue
+        kinds = {}
+        for row in rows:
+            kinds[row.kind] = kinds.get(row.kind, 0) + 1
+        where = ", ".join(f"{count} on {'output ports' if kind == 'output' else f'{kind} pins'}"
+                          for kind, count in sorted(kinds.items()))
+        lines.append(f"  worst {check} slack: {worst(rows).slack:.4f} ns at {worst(rows).name} ({where})")
     pulse = worst(reports["pulse"])
     lines.append(f"  worst pulse width slack: {pulse.slack:.4f} ns at {pulse.pin} ({pulse.sense}), "
                  f"required {pulse.required:.4f} ns, actual {pulse.actual:.4f} ns")

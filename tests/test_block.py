@@ -137,6 +137,19 @@ def test_missing_kit_library_fails(tmp_path):
         blocktiming.corner_libraries("ff", pdk_root=tmp_path)
 
 
+@needs_sta
+def test_timing_run_without_a_check(tmp_path):
+    found = blocktiming.run_sta("tt", CASES / "chain3.v", "chain3", CASES / "chain3.sdc", CASES / "chain3.spef",
+                                tmp_path, clocks="ideal", clock_slew=0.1)
+    assert found["setup"] == [] and found["hold"] == []
+    assert [limit["pin"] for limit in found["limits"]] == ["u0/CLK", "u1/CLK", "u2/CLK"]
+    assert all(limit["slew"] == pytest.approx(0.1) for limit in found["limits"])
+    assert blocktiming.worst(found["pulse"]).required > 0
+    assert found["clock_nets"] == ["CLK"] and found["clock_cells"] == [] and len(found["clock_sinks"]) == 3
+    assert "no setup check on any path, so nothing was timed" in blocktiming.verdict(found)
+    assert "  worst hold slack: no hold check on any path" in blocktiming.summary("tt", found)
+
+
 # SPEF
 
 def test_spef_totals_and_coupling():
@@ -288,3 +301,34 @@ def test_power_against_a_hand_calculation(tmp_path):
     assert hand["switching"] == pytest.approx(0.5 * (hand["loads_ff"]["X"] + hand["loads_ff"]["X_N"]) * 1.8 ** 2)
     assert hand["total"] / figures["cells_fj"][instance] == pytest.approx(1.0, abs=0.01)
     assert instances[instance][1] * 4e-9 * 1e15 == pytest.approx(hand["switching"], rel=0.01)
+
+
+# CHAIN DEPTH AT SS
+
+SS_LIB = ROOT / "lib" / "ondrip__ss_100C_1v60.lib"
+FITS = 3  # stages that evaluate within the high phase at ss
+has_arcs = "setup_falling" in SS_LIB.read_text()
+
+
+def chain_timing(tmp_path, name):
+    # An unplaced netlist has no clock tree, so an ideal clock with a set transition stands in for it.
+    return blocktiming.run_sta("ss", CASES / f"{name}.v", name, CASES / "chain_ss.sdc", None, tmp_path / name,
+                               clocks="ideal", clock_slew=0.2)
+
+
+@needs_sta
+@pytest.mark.xfail(not has_arcs, reason="the committed Liberty has no setup_falling arcs yet", strict=True)
+def test_chain_that_fits_the_high_phase_passes(tmp_path):
+    found = chain_timing(tmp_path, "chain_fit")
+    checked = {row.name for row in found["setup"]}
+    assert checked == {f"stage{k}/{pin}" for k in range(FITS) for pin in ("A", "A_N", "B", "B_N")}
+    assert blocktiming.verdict(found) == []
+
+
+@needs_sta
+@pytest.mark.xfail(not has_arcs, reason="the committed Liberty has no setup_falling arcs yet", strict=True)
+def test_chain_one_stage_too_long_fails(tmp_path):
+    found = chain_timing(tmp_path, "chain_long")
+    failing = {row.name for row in found["setup"] if row.slack < 0}
+    assert failing and failing <= {f"stage{FITS}/A", f"stage{FITS}/A_N"}
+    assert blocktiming.verdict(found)
