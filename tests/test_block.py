@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import pytest
@@ -9,7 +8,6 @@ from ondrip.blocktiming import Endpoint, TimingError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
 TT_LIB = ROOT / "lib" / "ondrip__tt_025C_1v80.lib"
-needs_sta = pytest.mark.skipif(shutil.which("sta") is None, reason="sta is not on PATH")
 
 
 def row(name, slack):
@@ -137,7 +135,6 @@ def test_missing_kit_library_fails(tmp_path):
         blocktiming.corner_libraries("ff", pdk_root=tmp_path)
 
 
-@needs_sta
 def test_timing_run_without_a_check(tmp_path):
     found = blocktiming.run_sta("tt", CASES / "chain3.v", "chain3", CASES / "chain3.sdc", CASES / "chain3.spef",
                                 tmp_path, clocks="ideal", clock_slew=0.1)
@@ -282,7 +279,6 @@ def test_interpolation_is_bilinear_and_extrapolates():
     assert blockpower.interpolate([0.0, 1.0], [0.0, 1.0], values, 2.0, 0.0) == pytest.approx(5.0)
 
 
-@needs_sta
 def test_power_against_a_hand_calculation(tmp_path):
     """One rise and one fall a cycle on a pair, so one transition on each rail: (rise + fall) / 2
     of each rail's internal table plus C V^2 / 2 on each rail, against OpenSTA's instance power."""
@@ -316,7 +312,6 @@ def chain_timing(tmp_path, name):
                                clocks="ideal", clock_slew=0.2)
 
 
-@needs_sta
 @pytest.mark.xfail(not has_arcs, reason="the committed Liberty has no setup_falling arcs yet", strict=True)
 def test_chain_that_fits_the_high_phase_passes(tmp_path):
     found = chain_timing(tmp_path, "chain_fit")
@@ -325,7 +320,6 @@ def test_chain_that_fits_the_high_phase_passes(tmp_path):
     assert blocktiming.verdict(found) == []
 
 
-@needs_sta
 @pytest.mark.xfail(not has_arcs, reason="the committed Liberty has no setup_falling arcs yet", strict=True)
 def test_chain_one_stage_too_long_fails(tmp_path):
     found = chain_timing(tmp_path, "chain_long")

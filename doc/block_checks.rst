@@ -1,0 +1,104 @@
+Timing, power and rail pairs of the routed block
+================================================
+
+After ``make block`` has routed the block, ``make block-checks`` times it at tt and ss, runs its
+power at tt and reports its routed rail pairs. All three read the flow's final netlist, SPEF and
+SDC (``6_final.v``, ``6_final.spef``, ``6_final.sdc``). The target fails when any of them fails,
+and it runs all three first, so a timing failure still leaves the power and pair reports in
+build/block/.
+
+Timing
+------
+
+``python -m ondrip.blocktiming`` runs OpenSTA (``sta``) with block/sta.tcl once per corner, with
+propagated clocks. Each corner reads the project's Liberty named for it in signoff/ondrip.toml and
+the kit's sky130_fd_sc_hd Liberty of the same name, so the clock tree that the flow built is timed
+with sky130_fd_sc_hd__tt_025C_1v80.lib at tt and sky130_fd_sc_hd__ss_100C_1v60.lib at ss. The kit
+ships that ss library at exactly our ss corner (100 C, 1.60 V).
+
+The corner fails on negative setup, hold or pulse width slack, and when no setup check exists at
+all. Hold slack is printed as absent when no hold check exists, never as zero. sabl_and2_1 has no
+hold arc, so the only hold checks of the block are those that the SDC puts on output ports.
+
+OpenSTA 3.1.0 reads no required width from the ``min_pulse_width`` tables of sabl_and2_1. It
+reports 0 for the high and low pulse at every CLK pin, and it also reports 0 when the pin carries
+``min_pulse_width_high`` and ``min_pulse_width_low`` attributes or the cell an ``ff`` group, while
+it reads the kit's dfxtp_1 correctly. The script therefore interpolates each cell's high and low
+tables at the slew of its own CLK pin and sets them with ``set_min_pulse_width`` on that pin, and
+``report_check_types -min_pulse_width`` then checks them.
+
+The summary (build/block/timing/summary.txt) gives the worst setup and hold slack of each corner
+with the kind of endpoint, the worst pulse width check, the pulse limits and CLK slews, and the
+clock nets, buffers, inverters and sinks, which the script finds by walking from the clock source
+through every buffer and inverter.
+
+Power
+-----
+
+``python -m ondrip.blockpower`` runs block/power.tcl at tt with the routed parasitics. Every pin
+of every rail net and every input rail port gets ``set_power_activity -activity 1 -duty 0.25``.
+OpenSTA reads ``-activity`` as transitions per period of the fastest clock (``-density`` would be
+per library time unit), so each rail makes one transition a cycle, which is one rise and one fall
+of the pair. The clock network keeps the activity that OpenSTA gives a clock. The run fails when a
+pin outside the clock network and the output ports has no activity.
+
+For an output pin OpenSTA takes the mean of the rise and fall internal energy of its CLK table, at
+the CLK pin's slew and the rail's load, times the pin's transitions. The switching power of a rail
+is C V^2 / 2 per transition. The energy of a cell in a cycle is therefore the sum of rise and fall
+energy of one rail plus C V^2 of one rail, averaged over the pair. With the groups of our
+Liberty, which have no ``when`` on the pins, the duty only weighs the conditional leakage.
+
+The hand check repeats this for the first cell whose rails feed only other cells. It reads the
+rail loads from the SPEF and the Liberty input capacitances, interpolates the Liberty tables at the
+CLK slew that OpenSTA reports, and must agree with OpenSTA's instance power times the period within
+3%. A rail counted twice or an activity read per second would be a factor of 2 or more off.
+
+Rail pairs
+----------
+
+``python -m ondrip.railpairs`` writes the capacitance of every routed rail pair, with the hand
+estimate of its longest rail, into a report like the committed Routed rail pairs.
+
+Figures
+-------
+
+The figures below are those of ``make block-checks`` on the flow results of ``make block`` on
+commit f84cf95 of the block branch, with the 4 ns clock of its SDC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - worst setup slack
+     - -1.562 ns at z_n
+     - -4.042 ns at z_n
+   * - worst hold slack, output ports only
+     - 1.024 ns at y
+     - 1.603 ns at y
+   * - worst pulse width slack, low
+     - 1.300 ns (0.719 ns required)
+     - 0.847 ns (1.178 ns required)
+   * - high pulse required
+     - 0.465 to 0.466 ns
+     - 0.678 to 0.679 ns
+   * - CLK slew at the cells
+     - 0.222 ns
+     - 0.344 to 0.345 ns
+
+The clock tree holds the nets CLK, clknet_0_CLK, clknet_1_0__leaf_CLK and clknet_1_1__leaf_CLK,
+and three sky130_fd_sc_hd__clkbuf_4 cells (clkbuf_0_CLK, clkbuf_1_0__f_CLK, clkbuf_1_1__f_CLK)
+with the 20 CLK pins as sinks.
+
+At tt the block draws 473.1 uW, 94.6 fJ per cycle for each of its 20 cells, of which the clock
+network takes 32.1 fJ. Each cell draws 58.2 to 74.1 fJ with the switching of its own rails (mean
+62.6 fJ), against the balance bench's 55.47 fJ with 1.3 fF on each rail (spec row
+sabl_and2_1_energy, as Balance of sabl_and2_1 gives it for the sign-off run on commit ee90854). The
+hand check of chain_0 gave 51.98 fJ internal and 9.89 fJ switching, 61.87 fJ, equal to OpenSTA's to
+four digits.
+
+The largest rail pair difference is 3.393 fF, on the input ports b1 and b1_n. Among the 18 pairs
+that no port touches it is -2.225 fF, on s6 and s6_n.
+
+Timing, power and pairs took 3.5 s, 3.4 s and 2.2 s of wall time on two cores (taskset -c 0,1).
