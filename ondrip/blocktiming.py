@@ -158,6 +158,27 @@ def parse_clock(text):
     return nets, cells, sinks
 
 
+def parse_annotation(text):
+    """Driver pins that the SPEF leaves wholly or partly unannotated."""
+    found, current, counts = {"unannotated": [], "partial": []}, None, {}
+    for line in text.splitlines():
+        stripped = line.strip()
+        match = re.fullmatch(r"Found (\d+) (unannotated|partially unannotated) drivers\.", stripped)
+        if match:
+            current = "unannotated" if match.group(2) == "unannotated" else "partial"
+            counts[current] = int(match.group(1))
+        elif stripped and current is not None and len(stripped.split()) == 1:
+            found[current].append(stripped)
+        elif stripped:
+            raise TimingError(f"parasitic annotation report: unparsed line {stripped!r}")
+    if set(counts) != {"unannotated", "partial"}:
+        raise TimingError("parasitic annotation report lacks a count")
+    for key, count in counts.items():
+        if len(found[key]) != count:
+            raise TimingError(f"parasitic annotation report counts {count} {key} drivers and lists {len(found[key])}")
+    return found
+
+
 def worst(rows):
     return min(rows, key=lambda row: row.slack) if rows else None
 
@@ -292,6 +313,7 @@ def read_reports(out):
         "clock_cells": cells,
         "clock_sinks": sinks,
         "parasitics": text("parasitics.rpt").strip(),
+        "annotation": parse_annotation(text("parasitics.rpt")),
     }
 
 
@@ -307,6 +329,12 @@ def verdict(reports):
     for check in reports["pulse"]:
         if check.slack < 0:
             failures.append(f"{check.sense} pulse slack {check.slack:.4f} ns at {check.pin}")
+    # only the output of an unloaded dummy in the clock tree may lack parasitics
+    dummies = {name for name, _, _ in reports["clock_cells"]}
+    annotation = reports["annotation"]
+    for pin in annotation["unannotated"] + annotation["partial"]:
+        if pin.rpartition("/")[0] not in dummies:
+            failures.append(f"driver {pin} has no or partial parasitics")
     if not reports["limits"]:
         failures.append("no CLK pin of a project cell got a pulse width limit")
     return failures

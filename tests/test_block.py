@@ -24,6 +24,7 @@ def reports(setup=(), hold=(), pulse_slack=1.0):
         "clock_cells": [],
         "clock_sinks": [("u0/CLK", "sabl_and2_1")],
         "parasitics": "Found 0 unannotated drivers.",
+        "annotation": {"unannotated": [], "partial": []},
     }
 
 
@@ -95,6 +96,18 @@ def test_no_setup_check_fails():
 
 def test_negative_pulse_slack_fails():
     assert blocktiming.verdict(reports(setup=[row("y", 0.5)], pulse_slack=-0.001))
+
+
+def test_unannotated_driver_fails_unless_a_clock_dummy():
+    text = "Found 2 unannotated drivers.\n clkload0/Y\n u3/X\nFound 0 partially unannotated drivers.\n"
+    found = reports(setup=[row("y", 0.5)])
+    found["annotation"] = blocktiming.parse_annotation(text)
+    found["clock_cells"] = [("clkload0", "sky130_fd_sc_hd__clkinv_8", "inverter")]
+    assert blocktiming.verdict(found) == ["driver u3/X has no or partial parasitics"]
+    with pytest.raises(TimingError, match="lists 1"):
+        blocktiming.parse_annotation(text.replace(" u3/X\n", ""))
+    with pytest.raises(TimingError, match="lacks a count"):
+        blocktiming.parse_annotation("Found 0 unannotated drivers.\n")
 
 
 def test_pulse_report_of_the_block():
