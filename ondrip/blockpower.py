@@ -12,7 +12,7 @@ from ondrip.blocktiming import TimingError
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "block" / "power.tcl"
 CELLS = ("sabl_and2_1",)
-HAND_TOLERANCE = 0.03  # share of OpenSTA's figure; a rail counted twice or activity per second is far outside
+HAND_BAND = (0.97, 1.03)  # of OpenSTA's figure; a rail counted twice or activity per second is far outside
 GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total")
 NUMBER = r"(-?\d\.\d+e[-+]\d+)"
 GROUP_ROW = re.compile(rf"^(\w+)\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+(-?[\d.]+|nan)%$")
@@ -243,6 +243,10 @@ def pick_instance(design, nets):
     raise TimingError("no project cell drives two rails without a port")
 
 
+def hand_agrees(ratio):
+    return HAND_BAND[0] <= ratio <= HAND_BAND[1]
+
+
 # RUN
 
 def bench_energy(report):
@@ -257,14 +261,14 @@ def bench_energy(report):
 
 
 def run_power(netlist, design_name, sdc, spef_path, out, corner="tt", clocks="propagated", clock_slew=0.0,
-              project_libs=None, kit_libs=None, cells=CELLS):
+              project_libs=None, kit_libs=None, cells=CELLS, script=SCRIPT):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     if project_libs is None:
         project_libs, kit_libs = blocktiming.corner_libraries(corner)
     for name in ("design.txt", "activity.rpt", "power.rpt", "instances.rpt"):
         (out / name).unlink(missing_ok=True)
-    blocktiming.run_script(SCRIPT, out,
+    blocktiming.run_script(script, out,
                            ONDRIP_LIBS=" ".join(str(Path(path).resolve()) for path in list(project_libs) + list(kit_libs)),
                            ONDRIP_NETLIST=str(Path(netlist).resolve()), ONDRIP_DESIGN=design_name,
                            ONDRIP_SPEF=str(Path(spef_path).resolve()) if spef_path else "",
@@ -346,9 +350,8 @@ def main(argv=None):
     loads = ", ".join(f"{pin} {value:.3f} fF" for pin, value in sorted(hand["loads_ff"].items()))
     lines.append(f"  hand check of {instance}: internal {hand['internal']:.2f} fJ + switching {hand['switching']:.2f} fJ "
                  f"= {hand['total']:.2f} fJ against OpenSTA's {reported:.2f} fJ (ratio {ratio:.4f}, loads {loads})")
-    failed = abs(ratio - 1) > HAND_TOLERANCE
-    lines.append("result: " + ("FAIL, the hand check is more than "
-                               f"{HAND_TOLERANCE:.0%} off" if failed else "PASS"))
+    failed = not hand_agrees(ratio)
+    lines.append("result: " + (f"FAIL, the hand check is outside {HAND_BAND[0]} to {HAND_BAND[1]}" if failed else "PASS"))
     (args.out / "summary.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 1 if failed else 0

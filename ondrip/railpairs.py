@@ -153,6 +153,10 @@ def hand_estimate(layers, per_um):
     return sum(length * per_um[layer] for layer, length in layers.items())
 
 
+def hand_agrees(ratio):
+    return HAND_BAND[0] <= ratio <= HAND_BAND[1]
+
+
 # REPORT
 
 def _paragraph(text):
@@ -247,7 +251,7 @@ def main(argv=None):
     print(f"railpairs: {len(pairs)} pairs, largest difference {worst.difference_ff:.3f} fF on "
           f"{worst.true.net}/{worst.false.net}; hand estimate of {longest.net} {estimate:.3f} fF against "
           f"{longest.wire_ff:.3f} fF in the SPEF (ratio {hand['ratio']:.3f})")
-    if not HAND_BAND[0] <= hand["ratio"] <= HAND_BAND[1]:
+    if not hand_agrees(hand["ratio"]):
         print(f"railpairs: the hand estimate is outside {HAND_BAND[0]} to {HAND_BAND[1]} of the SPEF", file=sys.stderr)
         return 1
     return 0

@@ -1,5 +1,8 @@
 from pathlib import Path
 
+import shutil
+import subprocess
+
 import pytest
 
 from ondrip import blockpower, blocktiming, railpairs, second_opinion, spef
@@ -246,6 +249,12 @@ def test_wire_length_and_hand_estimate():
         railpairs.hand_estimate({"met3": 1.0}, per_um)
 
 
+@pytest.mark.parametrize("ratio, agrees", [(0.7, True), (0.6999, False), (1.4, True), (1.4001, False), (2.0, False),
+                                           (0.5, False)])
+def test_hand_estimate_band(ratio, agrees):
+    assert railpairs.hand_agrees(ratio) == agrees
+
+
 @pytest.mark.parametrize("text", ["", WIRE_REPORT.replace("12.92um", "2.92um"), WIRE_REPORT.replace("Layer", "Level")])
 def test_garbled_wire_report_fails(text):
     with pytest.raises(TimingError):
@@ -285,11 +294,38 @@ def test_power_groups_that_do_not_add_up_fail():
         blockpower.parse_power("\n".join(lines))
 
 
+@pytest.mark.parametrize("ratio, agrees", [(0.97, True), (0.9699, False), (1.03, True), (1.0301, False), (2.0, False),
+                                           (0.5, False)])
+def test_power_hand_check_band(ratio, agrees):
+    assert blockpower.hand_agrees(ratio) == agrees
+
+
 def test_interpolation_is_bilinear_and_extrapolates():
     import numpy
     values = numpy.array([[1.0, 2.0], [3.0, 4.0]])
     assert blockpower.interpolate([0.0, 1.0], [0.0, 1.0], values, 0.5, 0.5) == pytest.approx(2.5)
     assert blockpower.interpolate([0.0, 1.0], [0.0, 1.0], values, 2.0, 0.0) == pytest.approx(5.0)
+
+
+def power_hand_ratio(out, script=blockpower.SCRIPT):
+    design, power, instances = blockpower.run_power(CASES / "chain3.v", "chain3", CASES / "chain3.sdc",
+                                                    CASES / "chain3.spef", out, clocks="ideal", clock_slew=0.1,
+                                                    script=script)
+    nets = spef.read(CASES / "chain3.spef")
+    entry = design["instances"]["u0"]
+    hand = blockpower.hand_energy(TT_LIB, "u0", entry["cell"], entry["slew_rise"], entry["slew_fall"], nets,
+                                  {name: value["cell"] for name, value in design["instances"].items()})
+    return hand["total"] / blockpower.energies(design, power, instances)["cells_fj"]["u0"]
+
+
+def test_power_hand_check_catches_activity_per_ns(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "block", copy / "block")
+    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "faults" / "power_density.patch")],
+                   check=True, capture_output=True)
+    ratio = power_hand_ratio(tmp_path / "run", copy / "block" / "power.tcl")
+    assert ratio == pytest.approx(0.25, rel=0.01)
+    assert not blockpower.hand_agrees(ratio)
 
 
 def test_power_against_a_hand_calculation(tmp_path):
