@@ -349,10 +349,10 @@ def summary(corner, reports):
             continue
         kinds = {}
         for row in rows:
-            kinds[row.kind] = kinds.get(row.kind, 0) + 1
-        where = ", ".join(f"{count} on {'output ports' if kind == 'output' else f'{kind} pins'}"
-                          for kind, count in sorted(kinds.items()))
-        lines.append(f"  worst {check} slack: {worst(rows).slack:.4f} ns at {worst(rows).name} ({where})")
+            kinds.setdefault(row.kind, []).append(row)
+        where = ", ".join(f"{len(found)} on {'output ports' if kind == 'output' else f'{kind} pins'} "
+                          f"(worst {worst(found).slack:.4f})" for kind, found in sorted(kinds.items()))
+        lines.append(f"  worst {check} slack: {worst(rows).slack:.4f} ns at {worst(rows).name}; endpoints {where}")
     pulse = worst(reports["pulse"])
     lines.append(f"  worst pulse width slack: {pulse.slack:.4f} ns at {pulse.pin} ({pulse.sense}), "
                  f"required {pulse.required:.4f} ns, actual {pulse.actual:.4f} ns")

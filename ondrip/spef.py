@@ -83,8 +83,8 @@ def read(path):
                 header[words[0]] = (words[1], words[2])
                 if words[0] == "*C_UNIT":
                     scale = _unit(header, "*C_UNIT", path)
-            elif line.startswith("*") and section is None:
-                pass
+            elif re.match(r"\*[A-Z_]", line):
+                section = None
             else:
                 raise SpefError(f"{where}: unexpected line {line!r}")
             continue
