@@ -273,7 +273,11 @@ def run_sta(corner, netlist, design, sdc, spef, out, clocks="propagated", clock_
                ONDRIP_SPEF=str(Path(spef).resolve()) if spef else "", ONDRIP_SDC=str(Path(sdc).resolve()),
                ONDRIP_CLOCKS=clocks, ONDRIP_CLOCK_SLEW=f"{clock_slew:g}",
                ONDRIP_PULSE=str(pulse.resolve()), ONDRIP_OUT=str(out.resolve()))
-    return read_reports(out)
+    found = read_reports(out)
+    if not spef:
+        found["annotation"] = None
+        found["parasitics"] = "no SPEF read, so every net has no wire load"
+    return found
 
 
 def run_script(script, out, timeout=STA_TIMEOUT, **variables):
@@ -331,7 +335,7 @@ def verdict(reports):
             failures.append(f"{check.sense} pulse slack {check.slack:.4f} ns at {check.pin}")
     # only the output of an unloaded dummy in the clock tree may lack parasitics
     dummies = {name for name, _, _ in reports["clock_cells"]}
-    annotation = reports["annotation"]
+    annotation = reports["annotation"] or {"unannotated": [], "partial": []}
     for pin in annotation["unannotated"] + annotation["partial"]:
         if pin.rpartition("/")[0] not in dummies:
             failures.append(f"driver {pin} has no or partial parasitics")

@@ -151,16 +151,20 @@ def test_missing_kit_library_fails(tmp_path):
         blocktiming.corner_libraries("ff", pdk_root=tmp_path)
 
 
-def test_timing_run_without_a_check(tmp_path):
+def test_timing_run_of_the_chain(tmp_path):
     found = blocktiming.run_sta("tt", CASES / "chain3.v", "chain3", CASES / "chain3.sdc", CASES / "chain3.spef",
                                 tmp_path, clocks="ideal", clock_slew=0.1)
-    assert found["setup"] == [] and found["hold"] == []
+    assert found["hold"] == []
+    assert "  worst hold slack: no hold check on any path" in blocktiming.summary("tt", found)
     assert [limit["pin"] for limit in found["limits"]] == ["u0/CLK", "u1/CLK", "u2/CLK"]
     assert all(limit["slew"] == pytest.approx(0.1) for limit in found["limits"])
     assert blocktiming.worst(found["pulse"]).required > 0
     assert found["clock_nets"] == ["CLK"] and found["clock_cells"] == [] and len(found["clock_sinks"]) == 3
-    assert "no setup check on any path, so nothing was timed" in blocktiming.verdict(found)
-    assert "  worst hold slack: no hold check on any path" in blocktiming.summary("tt", found)
+    if "setup_falling" in TT_LIB.read_text():
+        assert {row.kind for row in found["setup"]} == {"sabl_and2_1"}
+    else:
+        assert found["setup"] == []
+        assert "no setup check on any path, so nothing was timed" in blocktiming.verdict(found)
 
 
 # SPEF
