@@ -1,4 +1,6 @@
-create_clock -name clk -period 4.0 [get_ports CLK]
+# At ss a rail must rise about 1.7 ns before CLK falls and fall about 1.5 ns before it rises, so
+# the 4 ns clock of the block leaves no stage room and this case runs at 8 ns.
+create_clock -name clk -period 8.0 [get_ports CLK]
 
 # Every port rail arrives as from an upstream sabl_and2_1 at ss with a 0.2 ns CLK transition
 # and 3.4 fF on its rail: it rises 0.43 ns after the rising edge and falls 0.71 ns after the
