@@ -53,6 +53,18 @@ rail loads from the SPEF and the Liberty input capacitances, interpolates the Li
 CLK slew that OpenSTA reports, and must agree with OpenSTA's instance power times the period within
 3%. A rail counted twice or an activity read per second would be a factor of 2 or more off.
 
+Chain depth at ss
+-----------------
+
+A unit test times two unplaced chains of sabl_and2_1 at ss with an ideal clock of 0.2 ns
+transition, because an unplaced netlist has no clock tree to propagate. Each port rail rises 0.43
+ns after the rising edge and falls 0.71 ns after the falling edge, the CLK to X delays of an
+upstream cell at ss. Under the arcs branch's Liberty a rail must rise about 1.73 ns before CLK
+falls and fall about 1.54 ns before it rises, so the 4 ns clock of the block leaves no stage room
+and the case runs at 8 ns. There six stages pass (0.161 ns slack at the sixth) and a seventh
+fails (-0.170 ns at its A pin). The committed Liberty has no such arcs, so both cases are expected
+to fail until the arcs are merged, and the test then requires them to pass.
+
 Rail pairs
 ----------
 
@@ -86,6 +98,14 @@ commit f84cf95 of the block branch, with the 4 ns clock of its SDC.
    * - CLK slew at the cells
      - 0.222 ns
      - 0.344 to 0.345 ns
+
+These figures come from the committed Liberty, which has no constraint arcs, so every setup
+check ends at an output port. With the ``setup_falling`` and ``setup_rising`` arcs that the arcs
+branch wrote into its Liberty at 02:53 UTC (not committed there yet), the same run gives a worst
+setup slack of -2.578 ns at tt and -4.512 ns at ss, both at chain_12/A, with 80 checks on cell
+pins and 38 and 40 endpoints failing. At ss the 13-stage chain then needs a clock of about 13.1 ns
+(13.0 ns fails by 0.012 ns, 13.2 ns passes by 0.088 ns), and at tt about 9.1 ns (9.0 ns fails by
+0.078 ns, 9.2 ns passes by 0.022 ns), with the SDC of the block otherwise unchanged.
 
 The clock tree holds the nets CLK, clknet_0_CLK, clknet_1_0__leaf_CLK and clknet_1_1__leaf_CLK,
 and three sky130_fd_sc_hd__clkbuf_4 cells (clkbuf_0_CLK, clkbuf_1_0__f_CLK, clkbuf_1_1__f_CLK)
