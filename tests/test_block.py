@@ -152,7 +152,7 @@ def test_missing_kit_library_fails(tmp_path):
 
 
 def test_timing_run_of_the_chain(tmp_path):
-    found = blocktiming.run_sta("tt", CASES / "chain3.v", "chain3", CASES / "chain3.sdc", CASES / "chain3.spef",
+    found = blocktiming.run_sta("tt", CASES / "chain3.v", "chain3", CASES / "chain3.sdc", CASES / "chain3_spef.txt",
                                 tmp_path, clocks="ideal", clock_slew=0.1)
     assert found["hold"] == []
     assert "  worst hold slack: no hold check on any path" in blocktiming.summary("tt", found)
@@ -170,7 +170,7 @@ def test_timing_run_of_the_chain(tmp_path):
 # SPEF
 
 def test_spef_totals_and_coupling():
-    nets = spef.read(CASES / "chain3.spef")
+    nets = spef.read(CASES / "chain3_spef.txt")
     assert nets["n0"].total_ff == pytest.approx(4.0)
     assert nets["n0"].coupling_ff == {"n0_n": pytest.approx(0.1)}
     assert nets["n0_n"].coupling_ff == {"n0": pytest.approx(0.1)}
@@ -184,7 +184,7 @@ def test_spef_totals_and_coupling():
     ("*RES\n1 *6:X *7:A 30\n*END", "*RES\n1 *6:X *7:A 30", "no \\*END|inside"),
 ])
 def test_garbled_spef_fails(tmp_path, old, new, message):
-    text = (CASES / "chain3.spef").read_text()
+    text = (CASES / "chain3_spef.txt").read_text()
     assert old in text
     (tmp_path / "bad.spef").write_text(text.replace(old, new))
     with pytest.raises(spef.SpefError, match=message):
@@ -205,7 +205,7 @@ def pin_capacitance(cell, pin):
 def test_pairs_of_the_chain():
     pin_pairs = {"sabl_and2_1": [("A", "A_N"), ("B", "B_N"), ("X", "X_N")]}
     assert railpairs.rail_pairs(["sabl_and2_1"]) == pin_pairs
-    pairs = railpairs.find_pairs(spef.read(CASES / "chain3.spef"), pin_pairs, pin_capacitance)
+    pairs = railpairs.find_pairs(spef.read(CASES / "chain3_spef.txt"), pin_pairs, pin_capacitance)
     found = {(p.true.net, p.false.net): p for p in pairs}
     assert set(found) == {("a", "a_n"), ("b0", "b0_n"), ("b1", "b1_n"), ("b2", "b2_n"), ("n0", "n0_n"), ("n1", "n1_n"),
                           ("y", "y_n")}
@@ -222,7 +222,7 @@ def test_largest_pair_in_both_orders(order):
 
 
 def test_rail_missing_from_the_spef_fails(tmp_path):
-    text = (CASES / "chain3.spef").read_text()
+    text = (CASES / "chain3_spef.txt").read_text()
     start = text.index("*D_NET *8 ")
     (tmp_path / "cut.spef").write_text(text[:start] + text[text.index("*END", start) + 4:])
     with pytest.raises(TimingError, match="u0 .sabl_and2_1. has no net on A$"):
@@ -230,7 +230,7 @@ def test_rail_missing_from_the_spef_fails(tmp_path):
 
 
 def test_swapped_rails_fail():
-    nets = spef.read(CASES / "chain3.spef")
+    nets = spef.read(CASES / "chain3_spef.txt")
     with pytest.raises(TimingError, match="pairs with|swaps"):
         railpairs.find_pairs(nets, {"sabl_and2_1": [("A", "A_N"), ("X_N", "X")]}, pin_capacitance)
 
@@ -313,9 +313,9 @@ def test_interpolation_is_bilinear_and_extrapolates():
 
 def power_hand_ratio(out, script=blockpower.SCRIPT):
     design, power, instances = blockpower.run_power(CASES / "chain3.v", "chain3", CASES / "chain3.sdc",
-                                                    CASES / "chain3.spef", out, clocks="ideal", clock_slew=0.1,
+                                                    CASES / "chain3_spef.txt", out, clocks="ideal", clock_slew=0.1,
                                                     script=script)
-    nets = spef.read(CASES / "chain3.spef")
+    nets = spef.read(CASES / "chain3_spef.txt")
     entry = design["instances"]["u0"]
     hand = blockpower.hand_energy(TT_LIB, "u0", entry["cell"], entry["slew_rise"], entry["slew_fall"], nets,
                                   {name: value["cell"] for name, value in design["instances"].items()})
@@ -336,8 +336,8 @@ def test_power_against_a_hand_calculation(tmp_path):
     """One rise and one fall a cycle on a pair, so one transition on each rail: (rise + fall) / 2
     of each rail's internal table plus C V^2 / 2 on each rail, against OpenSTA's instance power."""
     design, power, instances = blockpower.run_power(CASES / "chain3.v", "chain3", CASES / "chain3.sdc",
-                                                    CASES / "chain3.spef", tmp_path, clocks="ideal", clock_slew=0.1)
-    nets = spef.read(CASES / "chain3.spef")
+                                                    CASES / "chain3_spef.txt", tmp_path, clocks="ideal", clock_slew=0.1)
+    nets = spef.read(CASES / "chain3_spef.txt")
     figures = blockpower.energies(design, power, instances)
     instance = blockpower.pick_instance(design, nets)
     assert instance == "u0"
