@@ -75,7 +75,8 @@ Figures
 -------
 
 The figures below are those of ``make block-checks`` on the flow results of ``make block`` on
-commit f84cf95 of the block branch, with the 4 ns clock of its SDC.
+commit 7998d97 of the block branch (02:31 UTC), with the 4 ns clock of its SDC. The run on f84cf95
+gave the same figures.
 
 .. list-table::
    :header-rows: 1
