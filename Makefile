@@ -8,15 +8,16 @@ JOBS ?= $(shell nproc)
 NUM_CORES ?= $(shell nproc)
 
 BLOCK_RUN := build/block
-BLOCK_RESULTS := $(BLOCK_RUN)/results/sky130hd/ondrip_block/base
-BLOCK_LOGS := $(BLOCK_RUN)/logs/sky130hd/ondrip_block/base
+BLOCK_DESIGN := ondrip_block
+BLOCK_RESULTS := $(BLOCK_RUN)/results/sky130hd/$(BLOCK_DESIGN)/base
+BLOCK_LOGS := $(BLOCK_RUN)/logs/sky130hd/$(BLOCK_DESIGN)/base
 BLOCK_GDS := $(BLOCK_RESULTS)/6_final.gds
 BLOCK_STAGES := 2_1_floorplan 3_3_place_gp 3_4_place_resized 3_5_place_dp 4_1_cts 5_1_grt 5_2_route 5_3_fillcell 6_final
 BLOCK_STEPS := $(filter-out 6_final,$(BLOCK_STAGES)) 6_report
 
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/characterise/$(corner)/$(cell).json))
 
-.PHONY: all cells characterise views block block-summary test polylicon pins unit signoff clean
+.PHONY: all cells characterise views block block-checks block-summary test polylicon pins unit signoff clean
 
 all: cells
 
@@ -66,9 +67,19 @@ block: $(VENV)/installed
 	$(PY) -m ondrip.flowlog $(BLOCK_LOGS) --stages $(BLOCK_STEPS) --summary $(BLOCK_RUN)/summary.txt
 	$(PY) -m ondrip.railnets block/ondrip_block.v --results $(BLOCK_RESULTS) --stages $(BLOCK_STAGES) \
 		--dumps $(BLOCK_RUN)/railnets --report $(BLOCK_RUN)/railnets.txt
+	$(MAKE) --no-print-directory block-checks
 
 block-summary:
 	cat $(BLOCK_RUN)/summary.txt $(BLOCK_RUN)/railnets.txt
+
+# Timing at tt and ss, power at tt and the routed rail pairs of the block in $(BLOCK_RESULTS).
+# All three run, so that a timing failure still leaves the power and pair reports.
+block-checks: $(VENV)/installed
+	status=0; \
+	$(PY) -m ondrip.blocktiming --results $(BLOCK_RESULTS) --design $(BLOCK_DESIGN) --out $(BLOCK_RUN)/timing || status=1; \
+	$(PY) -m ondrip.blockpower --results $(BLOCK_RESULTS) --design $(BLOCK_DESIGN) --out $(BLOCK_RUN)/power || status=1; \
+	$(PY) -m ondrip.railpairs --results $(BLOCK_RESULTS) --report $(BLOCK_RUN)/routed_rail_pairs.rst || status=1; \
+	exit $$status
 
 # The kit's deck in this PDK checks npc over poly licons only inside areaid.core, so licon.15 is ours.
 polylicon: $(VENV)/installed
