@@ -53,6 +53,12 @@ library ("ondrip__ss_100C_1v60") {
         variable_1 : "related_pin_transition";
         index_1 ("1, 2, 3");
     }
+    lu_table_template ("vio_3_3_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }
     lu_table_template ("driver_waveform_template") {
         variable_1 : "input_net_transition";
         variable_2 : "normalized_voltage";
@@ -137,6 +143,28 @@ library ("ondrip__ss_100C_1v60") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0009297894;
+            timing () {
+                rise_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("1.4754285000, 1.2754285000, 1.4354285000", \
+                        "2.1708035000, 2.1308035000, 1.8108035000", \
+                        "3.7192159000, 3.6792159000, 3.5192159000");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_falling";
+            }
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("1.3068485000, 1.3068485000, 1.2968485000", \
+                        "1.9075621000, 1.9075621000, 1.8975621000", \
+                        "3.0601066000, 3.0601066000, 3.0501066000");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+            }
         }
         pin ("A_N") {
             capacitance : 0.0009507471;
@@ -151,6 +179,28 @@ library ("ondrip__ss_100C_1v60") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0009503402;
+            timing () {
+                rise_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("0.9423482000, 1.1023482000, 1.4223482000", \
+                        "0.9913499000, 1.1513499000, 1.4713499000", \
+                        "1.0935278000, 1.2535278000, 1.4135278000");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_falling";
+            }
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("1.2651620000, 1.2751620000, 1.2651620000", \
+                        "1.8902238000, 1.8902238000, 1.8802238000", \
+                        "3.0443325000, 3.0443325000, 3.0343325000");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+            }
         }
         pin ("B") {
             capacitance : 0.0009101923;
@@ -165,6 +215,28 @@ library ("ondrip__ss_100C_1v60") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0009094386;
+            timing () {
+                rise_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("1.4354285000, 1.4354285000, 1.4354285000", \
+                        "2.1308035000, 2.1308035000, 1.9708035000", \
+                        "3.5192159000, 3.5192159000, 3.5192159000");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_falling";
+            }
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("0.3568485000, 1.2768485000, 1.2768485000", \
+                        "0.6375621000, 1.8775621000, 1.8775621000", \
+                        "1.4701066000, 3.0301066000, 3.0301066000");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+            }
         }
         pin ("B_N") {
             capacitance : 0.0009169687;
@@ -179,6 +251,28 @@ library ("ondrip__ss_100C_1v60") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0009174731;
+            timing () {
+                rise_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("1.4223482000, 1.4223482000, 1.2623482000", \
+                        "2.1513499000, 2.1513499000, 2.1513499000", \
+                        "3.7335278000, 3.7335278000, 3.7335278000");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_falling";
+            }
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("1.2451620000, 1.2451620000, 1.2451620000", \
+                        "1.8602238000, 1.8602238000, 1.8602238000", \
+                        "3.0143325000, 3.0143325000, 3.0143325000");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+            }
         }
         pin ("CLK") {
             capacitance : 0.0068358057;

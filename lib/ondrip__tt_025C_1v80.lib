@@ -53,6 +53,12 @@ library ("ondrip__tt_025C_1v80") {
         variable_1 : "related_pin_transition";
         index_1 ("1, 2, 3");
     }
+    lu_table_template ("vio_3_3_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }
     lu_table_template ("driver_waveform_template") {
         variable_1 : "input_net_transition";
         variable_2 : "normalized_voltage";
@@ -137,6 +143,28 @@ library ("ondrip__tt_025C_1v80") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0009400510;
+            timing () {
+                rise_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("1.6960240000, 1.2560240000, 1.4160240000", \
+                        "2.4456900000, 2.3656900000, 2.1656900000", \
+                        "4.0506579000, 3.9706579000, 3.8106579000");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_falling";
+            }
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("1.5494867000, 1.5494867000, 1.5469867000", \
+                        "2.1553247000, 2.1553247000, 2.1528247000", \
+                        "3.3705599000, 3.3705599000, 3.3705599000");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+            }
         }
         pin ("A_N") {
             capacitance : 0.0009621997;
@@ -151,6 +179,28 @@ library ("ondrip__tt_025C_1v80") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0009614966;
+            timing () {
+                rise_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("1.5675073000, 1.6475073000, 1.4075073000", \
+                        "2.3917936000, 0.7117936000, 2.1517936000", \
+                        "4.0357851000, 3.9557851000, 1.0757851000");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_falling";
+            }
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("1.5392445000, 1.5392445000, 1.5367445000", \
+                        "2.1458897000, 2.1458897000, 2.1433897000", \
+                        "3.3598104000, 3.3598104000, 3.3598104000");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+            }
         }
         pin ("B") {
             capacitance : 0.0009222563;
@@ -165,6 +215,28 @@ library ("ondrip__tt_025C_1v80") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0009209944;
+            timing () {
+                rise_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("1.6560240000, 1.5760240000, 1.5760240000", \
+                        "2.3656900000, 2.3656900000, 2.3256900000", \
+                        "3.6506579000, 3.8106579000, 3.6506579000");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_falling";
+            }
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("0.4369867000, 1.5469867000, 1.5269867000", \
+                        "0.8828247000, 2.1328247000, 2.1328247000", \
+                        "1.7805599000, 3.3505599000, 3.3505599000");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+            }
         }
         pin ("B_N") {
             capacitance : 0.0009303655;
@@ -179,6 +251,28 @@ library ("ondrip__tt_025C_1v80") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0009314689;
+            timing () {
+                rise_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("1.6875073000, 1.5675073000, 1.5675073000", \
+                        "2.4317936000, 2.4317936000, 2.3517936000", \
+                        "4.0757851000, 4.0757851000, 4.0357851000");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_falling";
+            }
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("1.5367445000, 1.5367445000, 1.5167445000", \
+                        "2.1433897000, 2.1333897000, 2.1233897000", \
+                        "3.3498104000, 3.3398104000, 3.3398104000");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+            }
         }
         pin ("CLK") {
             capacitance : 0.0069844962;

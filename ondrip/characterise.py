@@ -679,16 +679,30 @@ def summarise(cell, corner, runs, waves_of):
     }
 
 
-def characterise(cell, corner, netlist, folder):
+def characterise(cell, corner, netlist, folder, reuse_tables=False):
     folder = Path(folder)
-    runs = plan(cell)
-    spice.run(deck(cell, corner, netlist, runs), folder, cell.name)
+    tables = folder / "tables.json"
+    if reuse_tables:
+        try:
+            result = json.loads(tables.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise CharacteriseError(f"cannot reuse the tables of {tables}: {error}") from error
+    else:
+        runs = plan(cell)
+        spice.run(deck(cell, corner, netlist, runs), folder, cell.name)
 
-    def waves_of(index):
-        path = folder / f"run{index}.raw"
-        return Waves(spice.read_raw(path), corner.vdd, f"{path.name} ({runs[index].kind}, slew {runs[index].slew:g} ns, load {runs[index].load:g} pF)")
+        def waves_of(index):
+            path = folder / f"run{index}.raw"
+            return Waves(spice.read_raw(path), corner.vdd, f"{path.name} ({runs[index].kind}, slew {runs[index].slew:g} ns, load {runs[index].load:g} pF)")
 
-    return summarise(cell, corner, runs, waves_of)
+        result = summarise(cell, corner, runs, waves_of)
+        tables.write_text(json.dumps(result, indent=1) + "\n")
+
+    # The scan takes its driver edges from the tables above, as the balance bench takes them from the Liberty.
+    from ondrip import constraint
+    result["constraints"], _, cost = constraint.characterise_constraints(cell, corner, netlist, folder / "constraint", result)
+    result["constraints"]["cost"] = {"cycles": cost["cycles"]}
+    return result
 
 
 def main(argv=None):
@@ -699,6 +713,8 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/ondrip.limits.toml")
     parser.add_argument("--netlist", help="default build/extracted/CELL.spice")
     parser.add_argument("--out", default="build/characterise")
+    parser.add_argument("--reuse-tables", action="store_true",
+                        help="scan the constraints again on the tables of an earlier run in the same folder")
     arguments = parser.parse_args(argv)
     root = Path(arguments.root)
     try:
@@ -707,7 +723,8 @@ def main(argv=None):
         netlist = Path(arguments.netlist or root / "build" / "extracted" / f"{cell.name}.spice")
         if not netlist.is_file():
             raise CharacteriseError(f"no extracted netlist {netlist}; run the extraction first")
-        result = characterise(cell, corner, netlist, root / arguments.out / corner.name / cell.name)
+        result = characterise(cell, corner, netlist, root / arguments.out / corner.name / cell.name,
+                              arguments.reuse_tables)
     except (topology.TopologyError, CharacteriseError, spice.SpiceError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

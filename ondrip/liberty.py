@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from ondrip import characterise, spice, topology
+from ondrip import characterise, constraint, spice, topology
 
 # Energy in pJ, capacitance in pF, time in ns, as the kit's hd libraries.
 HEADER = """\
@@ -65,6 +65,12 @@ library ("{library}") {{
         variable_1 : "related_pin_transition";
         index_1 ("1, 2, 3");
     }}
+    lu_table_template ("vio_3_3_1") {{
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }}
     lu_table_template ("driver_waveform_template") {{
         variable_1 : "input_net_transition";
         variable_2 : "normalized_voltage";
@@ -117,6 +123,27 @@ def liberty_function(cell, rail):
 
 # CELL
 
+def constraint_groups(cell, result, rail):
+    """setup_falling with the latest rise and setup_rising with the latest fall, both set by energy."""
+    found = result.get("constraints")
+    if found is None:
+        raise LibertyError(f"{cell.name} at {result['corner']}: the characterisation holds no constraint scan")
+    template = found["template"]
+    lines = []
+    for kind in constraint.TIMING_TYPES:
+        try:
+            rows = found["tables"][rail][kind]
+        except KeyError:
+            raise LibertyError(f"{cell.name} at {result['corner']}: no {kind} constraint of {rail}") from None
+        if len(rows) != len(template) or any(len(row) != len(template) for row in rows):
+            raise LibertyError(f"{cell.name} at {result['corner']}: the {kind} constraint of {rail} is not {len(template)} by {len(template)}")
+        lines.append("            timing () {")
+        lines += table(constraint.TABLES[kind], constraint.TEMPLATE, rows, template, template)
+        lines += [f'                related_pin : "{cell.clock}";',
+                  f'                timing_type : "{constraint.TIMING_TYPES[kind]}";', "            }"]
+    return lines
+
+
 def cell_text(cell, result, area):
     slews, loads = result["slews"], result["loads"]
     lines = [f'    cell ("{cell.name}") {{']
@@ -149,8 +176,9 @@ def cell_text(cell, result, area):
                       f"            max_transition : {number(slews[-1])};",
                       f'            related_ground_pin : "{cell.supplies["ground"]}";',
                       f'            related_power_pin : "{cell.supplies["power"]}";',
-                      f"            rise_capacitance : {number(rise)};",
-                      "        }"]
+                      f"            rise_capacitance : {number(rise)};"]
+            lines += constraint_groups(cell, result, rail)
+            lines.append("        }")
 
     clock = pins[cell.clock]
     pulse_slews = result["pulse_slews"]
@@ -286,6 +314,26 @@ def table_value(timing, name, slew, load):
     if not row or not column:
         raise LibertyError(f"table {name} has no grid point at slew {slew} and load {load}")
     return float(values[row[0]][column[0]])
+
+
+def constraint_table(pin, related, timing_type, name):
+    """Rows (related pin transition) and columns (constrained pin transition) of one constraint group."""
+    groups = arcs(pin, related, timing_type)
+    if len(groups) != 1:
+        raise LibertyError(f"{len(groups)} {timing_type} groups from {related}")
+    tables = groups[0].get_groups(name)
+    if len(tables) != 1:
+        raise LibertyError(f"the {timing_type} group from {related} has {len(tables)} {name} tables")
+    table_group = tables[0]
+    try:
+        first = [float(value) for value in table_group.get_array("index_1")[0]]
+        second = [float(value) for value in table_group.get_array("index_2")[0]]
+        values = [[float(value) for value in row] for row in table_group.get_array("values")]
+    except (KeyError, TypeError, ValueError, IndexError) as error:
+        raise LibertyError(f"table {name} of {timing_type} is garbled: {error}") from error
+    if len(values) != len(first) or any(len(row) != len(second) for row in values):
+        raise LibertyError(f"table {name} of {timing_type} does not match its indices")
+    return first, second, values
 
 
 def main(argv=None):

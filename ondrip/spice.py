@@ -111,3 +111,72 @@ def read_raw(path):
         raise SpiceError(f"{path} ends after {body.size // max(count, 1)} of {points} points")
     table = body[:count * points].reshape(points, count)
     return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
+# PIPE SESSION
+
+class Session:
+    """One ngspice process in pipe mode, so that the models load once and later runs follow earlier results.
+
+    Every command is followed by an echo of a marker, and its output is read up to that marker.
+    """
+
+    def __init__(self, deck, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        deck_path = self.folder / f"{name}.sp"
+        deck_path.write_text(deck)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.count = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", deck_path.name], cwd=self.folder, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+        )
+        self.command("echo loaded")
+
+    def command(self, text):
+        """Run one command and return its output lines; an error line or a lost process raises."""
+        self.count += 1
+        marker = f"ondrip_done_{self.count}"
+        try:
+            self.process.stdin.write(f"{text}\necho {marker}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise SpiceError(f"ngspice in {self.folder} stopped taking commands: {error}") from error
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                self.log.flush()
+                raise SpiceError(f"ngspice in {self.folder} ended during: {text[:80]}")
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        self.log.write("".join(lines))
+        self.log.flush()
+        errors = [line.strip() for line in lines if ERROR_LINE.search(line) or "too many args" in line]
+        if errors:
+            raise SpiceError(f"ngspice in {self.folder} failed on {text[:80]}: {'; '.join(errors[:3])}")
+        return lines
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except OSError:
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *details):
+        self.close()

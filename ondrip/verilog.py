@@ -92,6 +92,32 @@ def specify_lines(cell, library):
                     raise liberty.LibertyError(f"{cell.name}/{rail}: more than one arc from {source}")
                 # Inputs only rise while the clock is high, so one delay covers the path.
                 lines.append(f"({source} => {rail}) = {liberty.table_value(found[0], 'cell_rise', SPECIFY_SLEW, SPECIFY_LOAD):.3f};")
+    lines += setup_lines(cell, cell_group)
+    return lines
+
+
+def interpolate(first, second, values, x, y):
+    """Bilinear value of a table inside its index range."""
+    if not first[0] <= x <= first[-1] or not second[0] <= y <= second[-1]:
+        raise liberty.LibertyError(f"({x}, {y}) lies outside the table")
+    row = min(max(index for index, value in enumerate(first) if value <= x), len(first) - 2)
+    column = min(max(index for index, value in enumerate(second) if value <= y), len(second) - 2)
+    u = (x - first[row]) / (first[row + 1] - first[row])
+    v = (y - second[column]) / (second[column + 1] - second[column])
+    return ((1 - u) * (1 - v) * values[row][column] + u * (1 - v) * values[row + 1][column]
+            + (1 - u) * v * values[row][column + 1] + u * v * values[row + 1][column + 1])
+
+
+def setup_lines(cell, cell_group):
+    """Setup limits of every input rail, interpolated at the specify slew on CLK and on the rail."""
+    lines = [f"// setup in ns from the constraint tables at slew {SPECIFY_SLEW * 1000:g} ps on {cell.clock} and on the rail"]
+    for pair in cell.inputs:
+        for rail in pair:
+            pin = liberty.find_pin(cell_group, rail)
+            for timing_type, table, data, reference in (("setup_falling", "rise_constraint", "posedge", "negedge"),
+                                                        ("setup_rising", "fall_constraint", "negedge", "posedge")):
+                value = interpolate(*liberty.constraint_table(pin, cell.clock, timing_type, table), SPECIFY_SLEW, SPECIFY_SLEW)
+                lines.append(f"$setup({data} {rail}, {reference} {cell.clock}, {value:.3f});")
     return lines
 
 

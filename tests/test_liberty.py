@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ondrip import characterise, liberty, spice, topology, verilog
+from ondrip import characterise, constraint, liberty, spice, topology, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = spice.Corner("tt", "tt", 1.8, 25)
@@ -42,7 +42,17 @@ def result_for(cell, corner=CORNER):
         "pulse_low": [0.43, 0.88, 2.6],
         "leakage": [{"state": state, "power_nw": 0.005 + index * 0.001}
                     for index, state in enumerate(characterise.leakage_states(cell))],
+        "constraints": {"template": list(constraint.TEMPLATE_SLEWS), "tables": constraint_tables(cell)},
     }
+
+
+def constraint_tables(cell):
+    """3x3 tables whose entries name their rail, kind, row and column."""
+    rails = [rail for pair in cell.inputs for rail in pair]
+    return {rail: {kind: [[1 + index + (0.5 if kind == "fall" else 0) + row * 0.01 + column * 0.001
+                           for column in range(3)] for row in range(3)]
+                   for kind in ("rise", "fall")}
+            for index, rail in enumerate(rails)}
 
 
 @pytest.fixture(scope="module")
@@ -145,6 +155,23 @@ def test_specify_reads_the_grid_point(cell, library):
     assert "(CLK => X_N) = (1.222, 1.322);" in lines
     assert any(line.startswith("(B => X_N) = ") for line in lines)
     assert not any(line.startswith("(A => X_N)") for line in lines)
+    # the rise waits for the falling CLK edge and the fall for the rising one
+    u = v = (SLEWS[2] - 0.01) / 0.49
+    below = 1 + 0.5 + 3
+    expected = below + u * 0.01 + v * 0.001
+    assert f"$setup(negedge B_N, posedge CLK, {expected:.3f});" in lines
+    assert f"$setup(posedge A, negedge CLK, {1 + u * 0.01 + v * 0.001:.3f});" in lines
+    assert len([line for line in lines if line.startswith("$setup(")]) == 8
+
+
+def test_interpolation_stays_inside():
+    first = second = [0.01, 0.5, 1.5]
+    values = [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0], [7.0, 8.0, 9.0]]
+    assert verilog.interpolate(first, second, values, 0.5, 1.5) == pytest.approx(6.0)
+    assert verilog.interpolate(first, second, values, 1.0, 0.01) == pytest.approx(5.5)
+    assert verilog.interpolate(first, second, values, 0.01, 1.0) == pytest.approx(2.5)
+    with pytest.raises(liberty.LibertyError, match="outside the table"):
+        verilog.interpolate(first, second, values, 2.0, 0.5)
 
 
 def test_opensta_reads_it(cell, tmp_path):
@@ -173,3 +200,43 @@ def test_garbled_result_fails(cell, tmp_path, capsys):
     (results / "sabl_and2_1.json").write_text('{"cell": "sabl_and2_1", ')
     assert liberty.main(["tt", "sabl_and2_1", "--root", str(ROOT), "--results", str(tmp_path)]) == 1
     assert "cannot read characterisation" in capsys.readouterr().err
+
+
+# CONSTRAINT ARCS
+
+def test_constraint_groups_per_rail(cell, library):
+    group = liberty.find_cell(library, cell.name)
+    for index, rail in enumerate(["A", "A_N", "B", "B_N"]):
+        pin = liberty.find_pin(group, rail)
+        falling = liberty.arcs(pin, "CLK", "setup_falling")
+        rising = liberty.arcs(pin, "CLK", "setup_rising")
+        assert len(falling) == 1 and len(rising) == 1
+        # the latest rise is held to the falling edge, the latest fall to the next rising edge
+        assert falling[0].get_groups("fall_constraint") == []
+        assert rising[0].get_groups("rise_constraint") == []
+        first, second, values = liberty.constraint_table(pin, "CLK", "setup_falling", "rise_constraint")
+        assert first == second == [0.01, 0.5, 1.5]
+        assert values[2][1] == pytest.approx(1 + index + 0.021)
+        assert values[1][2] == pytest.approx(1 + index + 0.012)
+        _, _, values = liberty.constraint_table(pin, "CLK", "setup_rising", "fall_constraint")
+        assert values[0][0] == pytest.approx(1.5 + index)
+    assert liberty.arcs(liberty.find_pin(group, "CLK"), "CLK", "setup_falling") == []
+
+
+def test_constraint_table_missing_or_swapped(cell, library):
+    pin = liberty.find_pin(liberty.find_cell(library, cell.name), "A")
+    with pytest.raises(liberty.LibertyError, match="0 rise_constraint tables"):
+        liberty.constraint_table(pin, "CLK", "setup_rising", "rise_constraint")
+    with pytest.raises(liberty.LibertyError, match="0 hold_rising groups"):
+        liberty.constraint_table(pin, "CLK", "hold_rising", "rise_constraint")
+
+
+def test_result_without_constraints_refused(cell):
+    result = result_for(cell)
+    del result["constraints"]
+    with pytest.raises(liberty.LibertyError, match="no constraint scan"):
+        liberty.library_text(CORNER, [(cell, result, 22.5216)])
+    result = result_for(cell)
+    result["constraints"]["tables"]["B"]["fall"] = [[0.1, 0.2, 0.3]] * 2
+    with pytest.raises(liberty.LibertyError, match="fall constraint of B is not 3 by 3"):
+        liberty.library_text(CORNER, [(cell, result, 22.5216)])

@@ -52,6 +52,15 @@ module sabl_and2_1 (
         (A_N => X_N) = 0.223;
         (B => X_N) = 0.237;
         (B_N => X_N) = 0.200;
+        // setup in ns from the constraint tables at slew 53.1329 ps on CLK and on the rail
+        $setup(posedge A, negedge CLK, 1.726);
+        $setup(negedge A, posedge CLK, 1.603);
+        $setup(posedge A_N, negedge CLK, 1.633);
+        $setup(negedge A_N, posedge CLK, 1.593);
+        $setup(posedge B, negedge CLK, 1.712);
+        $setup(negedge B, posedge CLK, 0.575);
+        $setup(posedge B_N, negedge CLK, 1.743);
+        $setup(negedge B_N, posedge CLK, 1.590);
     endspecify
 
 endmodule

@@ -1,0 +1,88 @@
+Constraint arcs of sabl_and2_1
+==============================
+
+Every input rail of sabl_and2_1 has two setup arcs to CLK in the Liberty of each corner. A
+``setup_falling`` group with a ``rise_constraint`` holds the latest rise of the rail before CLK
+falls, and a ``setup_rising`` group with a ``fall_constraint`` holds the latest fall before CLK
+rises again. Both use the kit's ``vio_3_3_1`` template, with the CLK transition on index_1 and the
+rail's transition on index_2 (0.01, 0.5 and 1.5 ns), and every one of the nine points is scanned.
+
+The arcs are set by energy. A value is the latest arrival, counted between 50% points, up to which
+the VPWR energy of every cycle that the rail moves in stays within 0.1 fJ of the same cycle with
+the rail at the balance bench's time. A cycle runs from one CLK rise to the next, as in the balance
+bench. The energy moves both ways as the arrival grows later, so the arrival is scanned on a
+uniform grid from the bench's time toward later times, and the scan stops at the first grid point
+that moves some cycle by more than 0.1 fJ. The last point before it is the value. Points after the
+first failure are never simulated or read, so a later point that comes back within 0.1 fJ cannot
+extend the window.
+
+Stimulus
+--------
+
+One rail is late at a time, and the other three keep the bench's timing. The reference and the
+late runs share every other edge, so the difference of a cycle's energy is the effect of that one
+rail.
+
+- The moved cycles are the two vectors in which the rail rises. Each follows the vector that flips
+  both pairs, at the bench's timing, and the reference cycle has the same predecessor. A late fall
+  spills into the next cycle, so for the fall both the cycle of the late fall and the cycle after
+  it are judged, and the cycle after it is the flipped vector, in which the rail stays low.
+- The bench's timing is that of the balance bench: an input rises one evaluation delay after CLK
+  rises and falls one precharge delay after CLK falls, with the direct polarity (A and B take the
+  edges of X, A_N and B_N those of X_N) at the bench's load of 1.3 fF. The upstream cells see the
+  template's CLK slew as well, so the delays and ramps are read from the CLK tables of the same
+  characterisation at that slew (0.5 ns is interpolated between the delay grid's 0.282 and
+  0.651 ns).
+- The template's rail slew sets only the ramp of the constrained edge, in the reference as in the
+  late runs, so each template point is compared with its own reference. The other edge of the
+  rail keeps the driver's ramp.
+- CLK keeps the bench's flat top of 1.91 ns high and 1.91 ns low at every slew, so its 50% high
+  phase is 2.0 ns at the bench's slew and grows by the ramp at slower slews.
+
+The value of a ``rise_constraint`` is the 50% time of the CLK fall less that of the rail's latest
+good rise. The value of a ``fall_constraint`` is the 50% time of the next CLK rise less that of
+the rail's latest good fall. A late rise is scanned up to the CLK fall, and up to the start of the
+rail's own fall when its ramp is slow. A late fall is scanned up to the time at which the rail
+would rise again in the next evaluation.
+
+Grid
+----
+
+A scan starts on an 80 ps grid. When its first point already fails, it starts again on a grid four
+times finer (20, 5 and 1.25 ps), so the step never exceeds the window. The grid of each value is
+in the characterisation result. On the finest grid a failing first point leaves no arrival past
+the bench's and the characterisation stops with an error, and so does a scan that finds no failure
+before the end of its range. Neither ever writes a value.
+
+Each round of simulation adds grid points to every scan that has not failed yet, as many as it has
+passed so far and at most eight, so the cost follows the window and not the range.
+
+Simulation
+----------
+
+The scan runs in one ngspice process in pipe mode, after the table session of the same corner, so
+that the models load once and each round can follow the results of the last. A round is split
+into transients of at most 60 chained cycles, because ngspice refuses an ``alter`` line of about
+15000 characters. The scan uses reltol 1e-4 and a 20 ps step limit, looser than the balance
+bench's 3e-5 and 5 ps.
+
+Function check
+--------------
+
+The residual, the highest of NX, NY, N1 and W at the end of an evaluation as a share of VDD, is
+kept for every scan at the window's end. NED over the moved cycles of each template point and
+kind is kept at both ends of the window, at the bench's timing and at the constraint's arrival.
+Both are in the characterisation result (``constraints`` in build/characterise/CORNER/CELL.json).
+
+Second simulation
+-----------------
+
+signoff does not simulate the constraint arcs, so the bench
+``second_opinion_constraint_sabl_and2_1`` (ondrip.second_opinion_constraint) puts two extracted
+sabl_and2_1 in a chain, with the first cell's X on the second cell's A. Each cell has its own
+CLK source. The first cell's CLK rise (for the rise) or fall (for the fall) is moved in the moved
+cycles, so that its X reaches A at the bench's time, a little inside the Liberty's window and a
+little outside it. A calibration run measures the first cell's delay and X's slew, and the Liberty
+table is interpolated at CLK slew 0.01 ns and that slew. The second cell's VPWR energy per cycle
+is compared with the run at the bench's time. The goals want every cycle inside within 0.1 fJ and
+some cycle outside beyond it.
