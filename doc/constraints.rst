@@ -48,14 +48,18 @@ would rise again in the next evaluation.
 Grid
 ----
 
-A scan starts on an 80 ps grid. When its first point already fails, it starts again on a grid four
-times finer (20, 5 and 1.25 ps), so the step never exceeds the window. The grid of each value is
+A scan starts on a 160 ps grid. When its first point already fails, it starts again on a grid four
+times finer (40, 10 and 2.5 ps), so the step never exceeds the window. The windows range from
+about 10 ps (a late fall of A moves the energy by about 5 fJ/ns) to 2.9 ns (a late rise of A_N at
+slow slews), so one fixed grid would either miss the short windows or cost hundreds of points on the
+long ones. A window's end is known to within its grid step, and a failure narrower than the step
+between two passing points is not seen. The grid of each value is
 in the characterisation result. On the finest grid a failing first point leaves no arrival past
 the bench's and the characterisation stops with an error, and so does a scan that finds no failure
 before the end of its range. Neither ever writes a value.
 
 Each round of simulation adds grid points to every scan that has not failed yet, as many as it has
-passed so far and at most eight, so the cost follows the window and not the range.
+passed so far and at most four, so the cost follows the window and not the range.
 
 Simulation
 ----------
@@ -63,14 +67,23 @@ Simulation
 The scan runs in one ngspice process in pipe mode, after the table session of the same corner, so
 that the models load once and each round can follow the results of the last. A round is split
 into transients of at most 60 chained cycles, because ngspice refuses an ``alter`` line of about
-15000 characters. The scan uses reltol 1e-4 and a 20 ps step limit, looser than the balance
-bench's 3e-5 and 5 ps.
+15000 characters. The scan keeps the balance bench's reltol of 3e-5 and relaxes its step limit
+from 5 to 20 ps.
+
+At ss and the template point (0.01, 0.01), every one of the eight scans gave the same value with
+the bench's 5 ps step as with 20 ps (``python -m ondrip.constraint ss --compare 0.01 0.01``, 209
+cycles each, 42.9 s against 58.3 s). An earlier trial at reltol 1e-4 moved two of the eight by one
+80 ps step, because a grid point whose worst cycle sits within about 0.01 fJ of the bound can fall
+on either side, so reltol was kept.
 
 Function check
 --------------
 
-The residual, the highest of NX, NY, N1 and W at the end of an evaluation as a share of VDD, is
-kept for every scan at the window's end. NED over the moved cycles of each template point and
+The residual, the highest of NX, NY, N1 and W as a share of VDD, is kept for every scan at the
+window's end. It is read at the 50% point of the CLK fall, because with a slow clock the foot stays
+on well into the fall ramp and a late rail may still be rising when the ramp starts. At that point
+the falling CLK has pulled every inner node a little below ground through the foot, so a fully
+discharged cell reads about -2% at CLK slew 0.01 ns. NED over the moved cycles of each template point and
 kind is kept at both ends of the window, at the bench's timing and at the constraint's arrival.
 Both are in the characterisation result (``constraints`` in build/characterise/CORNER/CELL.json).
 

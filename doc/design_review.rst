@@ -254,7 +254,7 @@ pass at both corners. Case 7 of that reading is row 24 above.
      - high
      - Every dual-rail input gets a ``setup_rising`` check with a ``fall_constraint`` only, found by trials with the input falling one precharge delay after CLK falls. signoff 1.6c accepts such a group and notes it as not simulated, so a second simulation compares it at one point. Until then the block times the precharge wave itself.
      - A two-cell ngspice chain at ss that works at the stated low phase and fails 30% short of it, and an OpenSTA case with a short low phase that must report the violation.
-     - Open, pending as ``open:input_fall_setup``.
+     - Every input rail has a ``setup_rising`` group with a ``fall_constraint``, set by energy rather than by trials (row 62 and the note on the constraint arcs). The chain of two extracted cells compares the fall at one point at ss. The OpenSTA case with a short low phase is not built.
    * - 29
      - Leakage read 10 ns after the clock edge need not have settled. In the reviewer's schematic cell (A and B high, CLK high, gmin 1e-15) it read 62 pW at ss and 63 pW at tt at 10 ns, and 23.0 and 11.24 pW after 200 ns, which is what signoff gave.
      - medium
@@ -320,7 +320,7 @@ misses, almost all in the B_N driver (doc/second_opinion.rst).
      - high
      - The least time from the last input to the falling CLK edge at which the cell still discharges is to be stated as an energy setup time, and the block's wave check is to hold every chain to it.
      - The stretch rows sabl_and2_1_ned_late and sabl_and2_1_residual_late (every input 0.6 ns before CLK falls, at ss).
-     - Open, pending as ``open:late_arrival``. The extracted cell reads 6.87% NED and a 3.7% residual at 0.6 ns, and 0.5 ns fails to raise X to 90% before the fall.
+     - The energy setup time is in the Liberty as ``setup_falling`` with a ``rise_constraint`` on every input rail (row 62). The block's wave check that holds every chain to it is not built yet. The extracted cell reads 6.87% NED and a 3.7% residual at 0.6 ns, and 0.5 ns fails to raise X to 90% before the fall.
    * - 36
      - The stated 3.4 fF hid part of the leak. The spread of the cycle energies did not move with the load (1.013 fJ at 3.4 fF, 1.002 fJ at 1.4 fF), so the schematic's 2.31% became 2.70% at 1.4 fF, and a cell at 0.80% would read 1.04%. 2.34 fF of wire is about 28 um, which is not a short wire.
      - medium
@@ -562,7 +562,7 @@ covers each, named as this step or a later one runs it.
      - high
      - Both constraint arcs set by energy, by a scan on a grid, with the residual as the function check and NED at both ends of the window reported.
      - The constraint characterisation with its second simulation at one point, a chain of two extracted cells just inside and just outside the window, which the first routed block brings.
-     - Open (``open:input_fall_setup``, ``open:late_arrival``).
+     - Built (the note on the constraint arcs of sabl_and2_1). The chain's rise just inside the window misses its goal at ss, pending as ``ondrip:goals:sabl_and2_1_rise_inside_fj/max``, and the scan's cost is over its aim, pending as ``open:constraint_budget``.
    * - 63
      - Sizing cost and plateau (plan row 22). A candidate needs four transients, and single 0.01 um steps of six widths moved the objective less than the 0.05-point tie band while B_N at 0.50 um took it from 3.19% to 1.55%.
      - medium

@@ -22,9 +22,10 @@ LOAD = balance.LOAD  # pF on the second cell's outputs and on the first cell's X
 MARGINS = {"rise": (0.01, 0.04), "fall": (0.002, 0.008)}
 
 # UPSTREAM
-# The first cell's data settle well before its CLK rises, so its X follows the CLK arcs.
-UPSTREAM_LEAD = 1.0  # ns before CLK rises
-UPSTREAM_HOLD = 0.5  # ns after CLK falls
+# The first cell's data settle before its CLK rises, so its X follows the CLK arcs. They stay
+# close to its CLK, so that a table twice its size, which moves that CLK by 1.4 ns, still works.
+UPSTREAM_LEAD = 0.2  # ns before CLK rises
+UPSTREAM_HOLD = 0.2  # ns after CLK falls
 UPSTREAM_RAMP = 0.05  # ns
 TIMING_LIMIT = 0.001  # ns, largest miss of the first cell's X against its target
 ATTEMPTS = 4
@@ -101,13 +102,15 @@ def stimulus(cell, kind, timeline, edges, shift):
         moved = cycle.measured
         sources["clk_b"].move(cycle.start, 1, ramp)
         sources["clk_b"].move(cycle.fall, 0, ramp)
-        sources["clk_a"].move(cycle.start + (shift if moved and kind == "rise" else 0.0), 1, ramp)
-        sources["clk_a"].move(cycle.fall + (shift if moved and kind == "fall" else 0.0), 0, ramp)
+        rise = cycle.start + (shift if moved and kind == "rise" else 0.0)
+        fall = cycle.fall + (shift if moved and kind == "fall" else 0.0)
+        sources["clk_a"].move(rise, 1, ramp)
+        sources["clk_a"].move(fall, 0, ramp)
         # the first cell computes A & B, so A = B = 1 raises its X and A = B = 0 its X_N
         level = cycle.vector[RAIL]
         for name in (("a_a", "b_a") if level else ("a_n_a", "b_n_a")):
-            sources[name].move(cycle.start - UPSTREAM_LEAD, 1, UPSTREAM_RAMP)
-            sources[name].move(cycle.fall + UPSTREAM_HOLD, 0, UPSTREAM_RAMP)
+            sources[name].move(rise - UPSTREAM_LEAD, 1, UPSTREAM_RAMP)
+            sources[name].move(fall + UPSTREAM_HOLD, 0, UPSTREAM_RAMP)
         for rail in ("A_N", "B", "B_N"):
             if not cycle.vector[rail]:
                 continue
@@ -145,7 +148,7 @@ def transient(session, sources, timeline, vdd, name):
         session.command(f"alter @v{port}[pwl] = {characterise.vector_text(source.pwl(vdd))}")
     step = balance.STEP_LIMIT
     session.command(f"tran {step / 5:g}n {timeline[-1].end:.6g}n 0 {step:g}n")
-    session.command(f"write {name}.raw v(a) v(clk_b) i(vpwr_b)")
+    session.command(f"write {name}.raw v(a) v(clk_a) v(clk_b) i(vpwr_b)")
     session.command("destroy all")
     path = session.folder / f"{name}.raw"
     return characterise.Waves(spice.read_raw(path), vdd, path.name)
@@ -160,7 +163,9 @@ def rail_edges(waves, timeline, kind):
     for cycle in timeline:
         if not cycle.measured:
             continue
-        start, stop = (cycle.start, cycle.end) if kind == "rise" else (cycle.fall, cycle.end + (cycle.end - cycle.start))
+        # wide enough for a table twice or half its size, which moves the edge by a phase or more
+        half = cycle.fall - cycle.start
+        start, stop = (cycle.start - half, cycle.fall + half) if kind == "rise" else (cycle.start, cycle.end + 2 * half)
         middle, slew = characterise.edge(waves, wave, kind == "rise", 0.0, start, stop, f"{waves.where} {RAIL}")
         found.append((middle, slew))
     return found
@@ -236,19 +241,24 @@ def run(cell, header, netlist, library, vdd, folder):
 
 
 def stimulus_shifted(cell, kind, timeline, edges, shifts):
-    """As stimulus, with its own shift of the first cell's CLK in every measured cycle."""
+    """As stimulus, with its own shift of the first cell's CLK, and of its data, in every measured cycle."""
     measured = [cycle for cycle in timeline if cycle.measured]
     if len(shifts) != len(measured):
         raise ChainError(f"{len(shifts)} shifts for {len(measured)} measured cycles")
     ramp = CLOCK_SLEW * characterise.RAMP
     sources = stimulus(cell, kind, timeline, edges, 0.0)
-    clock = Source(0)
+    for name in ("clk_a", "a_a", "b_a", "a_n_a", "b_n_a"):
+        sources[name] = Source(0)
     lookup = dict(zip((cycle.start for cycle in measured), shifts))
     for cycle in timeline:
         shift = lookup.get(cycle.start, 0.0)
-        clock.move(cycle.start + (shift if kind == "rise" else 0.0), 1, ramp)
-        clock.move(cycle.fall + (shift if kind == "fall" else 0.0), 0, ramp)
-    sources["clk_a"] = clock
+        rise = cycle.start + (shift if kind == "rise" else 0.0)
+        fall = cycle.fall + (shift if kind == "fall" else 0.0)
+        sources["clk_a"].move(rise, 1, ramp)
+        sources["clk_a"].move(fall, 0, ramp)
+        for name in (("a_a", "b_a") if cycle.vector[RAIL] else ("a_n_a", "b_n_a")):
+            sources[name].move(rise - UPSTREAM_LEAD, 1, UPSTREAM_RAMP)
+            sources[name].move(fall + UPSTREAM_HOLD, 0, UPSTREAM_RAMP)
     return sources
 
 
@@ -267,6 +277,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
     parser.add_argument("--netlist", type=Path, help="outside signoff, default build/extracted/CELL.spice")
     parser.add_argument("--folder", type=Path, help="outside signoff, default build/second_opinion_constraint/CORNER")
+    parser.add_argument("--library", type=Path, help="this Liberty in place of the corner's from the configuration")
     arguments = parser.parse_args(argv)
     try:
         cell = topology.load(CELL)
@@ -282,7 +293,7 @@ def main(argv=None):
             corner_name = _environment("SIGNOFF_CORNER")
             header, netlist = _environment("SIGNOFF_HEADER"), Path(_environment("SIGNOFF_NETLIST"))
             vdd, folder = float(_environment("SIGNOFF_VDD")), Path(_environment("SIGNOFF_DIR"))
-        library = balance.corner_library(arguments.config, corner_name)
+        library = arguments.library or balance.corner_library(arguments.config, corner_name)
         rows, lines = run(cell, Path(header).resolve(), Path(netlist).resolve(), library, vdd, folder)
     except (ChainError, balance.BalanceError, CharacteriseError, spice.SpiceError, topology.TopologyError,
             OSError) as error:

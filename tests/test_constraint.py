@@ -205,3 +205,33 @@ def test_chain_depth_by_hand():
         constraint.chain_depth(0.25, 0.0, 1.2, 2.0)
     with pytest.raises(constraint.ConstraintError, match="finite"):
         constraint.chain_depth(math.nan, 0.22, 1.2, 2.0)
+
+
+# REPORT
+
+def test_report_lists_every_table_and_the_chain_depth(cell):
+    tables = {rail: {"rise": [[1.5, 1.4, 1.3], [2.0, 1.9, 1.8], [3.5, 3.4, 3.3]],
+                     "fall": [[1.2, 1.2, 1.1], [1.8, 1.8, 1.7], [3.0, 3.0, 2.9]]}
+              for pair in cell.inputs for rail in pair}
+    delays = [[0.3] * 7 for _ in range(7)]
+    result = {"vdd": 1.6, "temp": 100, "clock_arcs": {"X": {"delay_rise": delays}, "X_N": {"delay_rise": delays}},
+              "input_arcs": [{"delay": [[0.35] * 7 for _ in range(7)]}],
+              "constraints": {"template": [0.01, 0.5, 1.5], "tables": tables, "cost": {"cycles": 12},
+                              "scans": [{"kind": "rise", "rail": "A", "clock_slew": 0.01, "rail_slew": 0.01,
+                                         "grid_ns": 0.04, "residual_pct": 0.5}],
+                              "window_ends": [{"kind": "rise", "clock_slew": 0.01, "rail_slew": 0.01,
+                                               "ned_bench_pct": 2.5, "ned_window_pct": 2.4}]}}
+    text = constraint.report_text({"ss": result}, "abc1234")
+    assert "commit\nabc1234" in text
+    assert text.count("rise_constraint") == 4 and text.count("fall_constraint") == 4
+    assert "1.5000 / 1.4000 / 1.3000" in text
+    assert "0.500% of VDD (rise of A" in text
+    # 0.3 + (n - 1) 0.35 + setup <= H, with the setup interpolated at 53 ps on both pins
+    setup = constraint.depth_figures(result)[2]
+    share = (0.0531329 - 0.01) / 0.49
+    assert setup == pytest.approx(1.5 + 0.5 * share - 0.1 * share)
+    assert constraint.chain_depth(0.3, 0.35, setup, 2.0) == 1
+    assert constraint.chain_depth(0.3, 0.35, setup, 5.0) == 10
+    assert "   * - 5 ns\n     - 10" in text
+    with pytest.raises(constraint.ConstraintError, match="no constraint scan"):
+        constraint.report_text({"ss": {"vdd": 1.6, "temp": 100}}, "abc1234")

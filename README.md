@@ -97,6 +97,7 @@ libraries, so a table compares point for point with a kit cell.
 | CLK to each rail | `rising_edge` arc for evaluation, `falling_edge` arc for precharge, delay and transition tables of the slowest input vector |
 | input rail to its output rail | combinational, positive unate, rise tables only, for a rail that arrives while CLK is high and is the last one the pull-down network waits for |
 | CLK | `min_pulse_width` high and low at 0.01, 0.5 and 1.5 ns slew |
+| input rail to CLK | `setup_falling` with a `rise_constraint` and `setup_rising` with a `fall_constraint`, on the kit's `vio_3_3_1` template, each the latest arrival that keeps every cycle's energy within 0.1 fJ of the balance bench's timing (doc/constraints.rst) |
 | input pins | charge over swing with CLK low, and the supply energy of each pair toggling with CLK low |
 | output pins | supply energy of evaluation and precharge from CLK, less the load's C V^2 |
 | leakage | every legal vector with CLK low and high, reached by a transient |
@@ -169,7 +170,8 @@ make test     # unit tests, rebuild every cell, then signoff run signoff/ondrip.
 ```
 
 `make` draws, extracts and characterises every cell. The characterisation takes about 1.5
-minutes per corner on one core, and the corners run in parallel. `make views` copies the
+minutes per corner on one core for the tables and about 6 more for the scan of the constraint
+arcs, and the corners run in parallel. `make views` copies the
 built LEF, Liberty and Verilog into lef/, lib/ and verilog/ and writes the pair capacitance
 report doc/pair_capacitance.rst. CI never runs it, and the sign-off configuration holds the
 committed views equal to the rebuilt ones.
@@ -213,7 +215,7 @@ built yet, each with its reason.
 | benches/ | SPICE testbenches that signoff runs |
 | lef/ lib/ verilog/ | committed views, equal to the rebuilt ones |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
-| doc/ | design review table, changes to the plan, pair capacitance report, second opinion on the Liberty, balance report |
+| doc/ | design review table, changes to the plan, pair capacitance report, second opinion on the Liberty, balance report, constraint arcs and their scan report |
 | tests/ | unit tests, tests/cases/ (own inputs), tests/faults/ (planted bugs) |
 
 GDS, extraction output, waveforms and logs stay in build/ and are never committed.
