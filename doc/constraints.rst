@@ -64,8 +64,11 @@ passed so far and at most four, so the cost follows the window and not the range
 Simulation
 ----------
 
-The scan runs in one ngspice process in pipe mode, after the table session of the same corner, so
-that the models load once and each round can follow the results of the last. A round is split
+The scan is a second ngspice session after the table session of the same corner, because its
+reference timing comes from the CLK tables of the first. It runs in one ngspice process in pipe
+mode, so that the models load once and each round can follow the results of the last.
+``python -m ondrip.characterise CELL CORNER --reuse-tables`` runs the scan again on the tables of
+the last run. A round is split
 into transients of at most 60 chained cycles, because ngspice refuses an ``alter`` line of about
 15000 characters. The scan keeps the balance bench's reltol of 3e-5 and relaxes its step limit
 from 5 to 20 ps.
@@ -93,9 +96,97 @@ Second simulation
 signoff does not simulate the constraint arcs, so the bench
 ``second_opinion_constraint_sabl_and2_1`` (ondrip.second_opinion_constraint) puts two extracted
 sabl_and2_1 in a chain, with the first cell's X on the second cell's A. Each cell has its own
-CLK source. The first cell's CLK rise (for the rise) or fall (for the fall) is moved in the moved
-cycles, so that its X reaches A at the bench's time, a little inside the Liberty's window and a
-little outside it. A calibration run measures the first cell's delay and X's slew, and the Liberty
-table is interpolated at CLK slew 0.01 ns and that slew. The second cell's VPWR energy per cycle
-is compared with the run at the bench's time. The goals want every cycle inside within 0.1 fJ and
-some cycle outside beyond it.
+CLK source, at 0.01 ns slew. The first cell's CLK rise (for the rise) or fall (for the fall), with
+its data, is moved in the two cycles that raise A, so that its X reaches A at the bench's time,
+10 ps (rise) or 2 ps (fall) inside the Liberty's window, and 40 ps or 8 ps outside it. A
+calibration run measures the first cell's delay and X's 20-80% time, the Liberty table of A is
+interpolated at CLK slew 0.01 ns and that time, and up to four runs correct the first cell's
+CLK until X lands within 1 ps of its target. The second cell's VPWR energy per cycle is compared
+with the run at the bench's time. The goals want every cycle inside within 0.1 fJ and some cycle
+outside beyond it, at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - at ss, ``signoff sim`` on commit 285f97d
+     - rise (setup_falling)
+     - fall (setup_rising)
+   * - X's 20-80% time
+     - 70.8 ps
+     - 62.5 ps
+   * - Liberty value at that slew
+     - 1.4506 ns
+     - 1.3069 ns
+   * - largest change inside
+     - 0.109 fJ (goal at most 0.1, missed)
+     - 0.067 fJ
+   * - largest change outside
+     - 0.160 fJ
+     - 0.147 fJ
+
+Runs of the same bench on edited copies of the ss Liberty (``--library``) read as follows. With
+both tables halved, inside moved by 0.174 fJ (rise) and 1.16 fJ (fall). With the two kinds
+swapped (the rise values under ``setup_rising`` and the fall values under ``setup_falling``),
+inside moved by 0.181 fJ and 1.09 fJ. With the fall table doubled, inside moved by 7.24 fJ. All
+of these break an inside goal. With the rise table doubled, A would have to rise 1 ns before the
+second cell's CLK rises, and the first cell, left with less than 0.5 ns of precharge, does not
+raise X at all, so the bench stops with an error and its rows fail.
+
+Results
+-------
+
+The tables, the grid of each scan, the residual and NED at both ends of every window are in the
+constraint scan report, which ``python -m ondrip.constraint tt ss`` writes from the results of
+``make views``. Two rebuilds of the views gave the same Liberty to every digit. The main points
+are these.
+
+- A late fall costs energy fastest. The fall windows of A and A_N are 7.5 to 10 ps at tt and 10
+  to 20 ps at ss, and those of B_N 10 to 40 ps. A late fall of B, whose device sits under N1,
+  moves the energy by about 0.1 fJ/ns, so at rail slew 0.01 ns its window is 1.1 to 1.6 ns, while
+  at slower rail slews it is 10 to 40 ps.
+- The rise windows are 40 to 480 ps, except A_N, whose window reaches 3.0 ns at tt and 2.7 ns at
+  ss at slow slews.
+- The residual at every window's end is at most 0.12% of VDD at tt and below zero at ss, so no
+  scanned arrival that passes on energy fails to discharge.
+- NED over the moved cycles is 2.6% to 7.7% at the bench's timing, and it moves by at most 0.33
+  points (tt) and 0.37 points (ss) between the two ends of a window.
+
+The Verilog model carries a ``$setup`` for each group, read from the table at 53 ps on both pins.
+signoff's liberty check passes with and without them, and checks their range when they are there.
+
+Chain depth
+-----------
+
+With a clock of 50% duty and high phase H, a chain of n cells fits when the CLK to output delay of
+the first cell, n - 1 input arc delays and the setup_falling value of the last input add up to no
+more than H. At ss, 53 ps slew and the stated 3.4 fF the Liberty gives 0.4005 ns (CLK to X_N,
+rising_edge), 0.3984 ns (B to X_N, the slowest input arc) and 1.5203 ns (the largest
+setup_falling, B_N, interpolated at 53 ps on both pins).
+
+.. list-table::
+   :header-rows: 1
+
+   * - high phase at ss
+     - cells in a chain
+   * - 2 ns, the balance bench
+     - 1
+   * - 5 ns, a 10 ns period
+     - 8
+
+A second cell already misses at 2 ns, because a rise window of 120 ps or less is shorter than one
+input arc. The figure for 5 ns assumes that the window counts back from the CLK fall whatever the
+high phase, which the scan, run at the bench's 2 ns only, does not show.
+
+Weaknesses
+----------
+
+- The scan costs about 6 minutes of one core per corner against the 2 minutes aimed for (pending
+  as ``open:constraint_budget``).
+- The grid is coarse where the window is long (160 ps) and a window's end is known only to within
+  a step. A failing region narrower than a step between two passing points would not be seen.
+- Each moved vector follows one predecessor, the vector that flips both pairs. Other
+  predecessors are not scanned.
+- The values hold for the bench's 2 ns phases. A late fall is measured against the next CLK rise,
+  so the fall constraint grows with the low phase that the scan used.
+- The three-point slew axis is read linearly by a timer. In the chain, a 71 ps rail took the rise
+  value 25 ps later than the 0.01 ns point, and the cycle inside the window moved by 0.109 fJ.

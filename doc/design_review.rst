@@ -562,7 +562,7 @@ covers each, named as this step or a later one runs it.
      - high
      - Both constraint arcs set by energy, by a scan on a grid, with the residual as the function check and NED at both ends of the window reported.
      - The constraint characterisation with its second simulation at one point, a chain of two extracted cells just inside and just outside the window, which the first routed block brings.
-     - Built (the note on the constraint arcs of sabl_and2_1). The chain's rise just inside the window misses its goal at ss, pending as ``ondrip:goals:sabl_and2_1_rise_inside_fj/max``, and the scan's cost is over its aim, pending as ``open:constraint_budget``.
+     - Built (the note on the constraint arcs of sabl_and2_1). The chain's rise just inside the window misses its goal at ss, pending as ``ondrip:goals:sabl_and2_1_rise_inside_fj``, and the scan's cost is over its aim, pending as ``open:constraint_budget``.
    * - 63
      - Sizing cost and plateau (plan row 22). A candidate needs four transients, and single 0.01 um steps of six widths moved the objective less than the 0.05-point tie band while B_N at 0.50 um took it from 3.19% to 1.55%.
      - medium

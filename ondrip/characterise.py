@@ -698,7 +698,8 @@ def characterise(cell, corner, netlist, folder, reuse_tables=False):
         result = summarise(cell, corner, runs, waves_of)
         tables.write_text(json.dumps(result, indent=1) + "\n")
 
-    # The scan takes its driver edges from the tables above, as the balance bench takes them from the Liberty.
+    # The scan takes its driver edges from the tables above, as the balance bench takes them from the
+    # Liberty. It is imported here because it imports this module through ondrip.balance.
     from ondrip import constraint
     result["constraints"], _, cost = constraint.characterise_constraints(cell, corner, netlist, folder / "constraint", result)
     result["constraints"]["cost"] = {"cycles": cost["cycles"]}

@@ -32,7 +32,6 @@ CHAIN_CYCLES = 60  # longest transient, since ngspice refuses an alter line of a
 # one template point at ss ended one 80 ps step away from a run with the bench's options.
 STEP_LIMIT = 0.02  # ns
 OPTIONS = "method=gear reltol=3e-5 chgtol=1e-16 abstol=1e-12"
-BENCH_OPTIONS = "method=gear reltol=3e-5 chgtol=1e-16 abstol=1e-12"
 START = 1.0  # ns
 
 
@@ -534,7 +533,7 @@ def compare(cell, corner, netlist, folder, result, clock_slew, rail_slew):
     """Every scan of one template point with the scan's options and with the balance bench's."""
     wanted = [Scan(kind, rail, clock_slew, rail_slew) for kind in TIMING_TYPES for pair in cell.inputs for rail in pair]
     found = {}
-    for name, options, step in (("scan", OPTIONS, STEP_LIMIT), ("bench", BENCH_OPTIONS, balance.STEP_LIMIT)):
+    for name, options, step in (("scan", OPTIONS, STEP_LIMIT), ("bench", balance.OPTIONS, balance.STEP_LIMIT)):
         _, values, cost = characterise_constraints(cell, corner, netlist, Path(folder) / name, result, options, step, wanted)
         found[name] = ({(scan.kind, scan.rail): (scan.grid, value) for scan, value in values.items()}, cost)
     return found
