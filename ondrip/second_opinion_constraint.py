@@ -13,7 +13,6 @@ from ondrip.characterise import CharacteriseError, Source
 CELL = "sabl_and2_1"
 RAIL = "A"  # the second cell's rail that the first cell's X drives
 CLOCK_SLEW = 0.01  # ns, the first point of the template on both clocks
-BOUND = 0.1  # fJ
 LOAD = balance.LOAD  # pF on the second cell's outputs and on the first cell's X_N
 
 # ARRIVALS (ns)
@@ -23,7 +22,7 @@ MARGINS = {"rise": (0.01, 0.04), "fall": (0.002, 0.008)}
 
 # UPSTREAM
 # The first cell's data settle before its CLK rises, so its X follows the CLK arcs. They stay
-# close to its CLK, so that a table twice its size, which moves that CLK by 1.4 ns, still works.
+# within 0.2 ns of its CLK, so that a CLK moved by a nanosecond does not meet the next data.
 UPSTREAM_LEAD = 0.2  # ns before CLK rises
 UPSTREAM_HOLD = 0.2  # ns after CLK falls
 UPSTREAM_RAMP = 0.05  # ns

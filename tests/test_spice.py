@@ -1,3 +1,4 @@
+import os
 
 import numpy as np
 import pytest
@@ -72,3 +73,55 @@ def test_run_reports_errors(tmp_path):
     bad = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError, match="ngspice failed"):
         spice.run(bad, tmp_path / "bad", "divider")
+
+
+# PIPE SESSION
+
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import sys
+for line in sys.stdin:
+    line = line.strip()
+    print(f"ngspice 1 -> {line}", flush=True)
+    if line == "quit":
+        break
+    if line.startswith("echo "):
+        print(line[5:], flush=True)
+    elif line.startswith("alter") and len(line) > 200:
+        print("alter: too many args.", flush=True)
+    elif line == "crash":
+        sys.exit(3)
+    elif line.startswith("tran"):
+        print("Error: timestep too small", flush=True)
+    else:
+        print(f"done {line}", flush=True)
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text(FAKE_NGSPICE)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    return tmp_path / "run"
+
+
+def test_session_reads_each_command_up_to_its_marker(fake_ngspice):
+    with spice.Session("title\n.end\n", fake_ngspice, "case") as session:
+        assert session.command("print v(x)") == ["ngspice 1 -> print v(x)\n", "done print v(x)\n",
+                                                  "ngspice 1 -> echo ondrip_done_2\n"]
+        assert session.command("destroy all")[1] == "done destroy all\n"
+    assert (fake_ngspice / "case.sp").read_text() == "title\n.end\n"
+    assert "done destroy all" in (fake_ngspice / "case.log").read_text()
+
+
+def test_session_fails_on_an_error_line_a_refused_alter_and_an_early_end(fake_ngspice):
+    with spice.Session("title\n.end\n", fake_ngspice, "case") as session:
+        with pytest.raises(spice.SpiceError, match="timestep too small"):
+            session.command("tran 1p 1n")
+        with pytest.raises(spice.SpiceError, match="too many args"):
+            session.command("alter @v1[pwl] = [ " + "0 " * 200 + "]")
+        with pytest.raises(spice.SpiceError, match="ended during: crash"):
+            session.command("crash")
