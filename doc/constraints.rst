@@ -124,6 +124,11 @@ outside beyond it, at ss.
      - 0.160 fJ
      - 0.147 fJ
 
+The same bench at tt, where no row judges it, read 0.118 fJ inside and 0.309 fJ outside for the
+rise, and 0.101 fJ inside and 0.293 fJ outside for the fall. The inside points therefore sit at the
+0.1 fJ bound in the chain at both corners, with a real edge of 40 to 70 ps in place of the scan's
+ramps, and a margin of one grid step is not enough to keep them under it.
+
 Runs of the same bench on edited copies of the ss Liberty (``--library``) read as follows. With
 both tables halved, inside moved by 0.174 fJ (rise) and 1.16 fJ (fall). With the two kinds
 swapped (the rise values under ``setup_rising`` and the fall values under ``setup_falling``),
@@ -180,8 +185,9 @@ high phase, which the scan, run at the bench's 2 ns only, does not show.
 Weaknesses
 ----------
 
-- The scan costs about 6 minutes of one core per corner against the 2 minutes aimed for (pending
-  as ``open:constraint_budget``).
+- The scan costs about 5 minutes of one core per corner (5 min 23 s at tt and 5 min 4 s at ss in
+  ``make views``, about 0.16 s per simulated cycle) against the 2 minutes aimed for (pending as
+  ``open:constraint_budget``).
 - The grid is coarse where the window is long (160 ps) and a window's end is known only to within
   a step. A failing region narrower than a step between two passing points would not be seen.
 - Each moved vector follows one predecessor, the vector that flips both pairs. Other

@@ -170,7 +170,7 @@ make test     # unit tests, rebuild every cell, then signoff run signoff/ondrip.
 ```
 
 `make` draws, extracts and characterises every cell. The characterisation takes about 1.5
-minutes per corner on one core for the tables and about 6 more for the scan of the constraint
+minutes per corner on one core for the tables and about 5 more for the scan of the constraint
 arcs, and the corners run in parallel. `make views` copies the
 built LEF, Liberty and Verilog into lef/, lib/ and verilog/ and writes the pair capacitance
 report doc/pair_capacitance.rst. CI never runs it, and the sign-off configuration holds the
