@@ -50,11 +50,11 @@ Grid
 
 A scan starts on a 160 ps grid. When its first point already fails, it starts again on a grid four
 times finer (40, 10 and 2.5 ps), so the step never exceeds the window. The windows range from
-about 10 ps (a late fall of A moves the energy by about 5 fJ/ns) to 2.9 ns (a late rise of A_N at
+about 10 ps (a late fall of A moves the energy by about 5 fJ/ns) to 3 ns (a late rise of A_N at
 slow slews), so one fixed grid would either miss the short windows or cost hundreds of points on the
 long ones. A window's end is known to within its grid step, and a failure narrower than the step
-between two passing points is not seen. The grid of each value is
-in the characterisation result. On the finest grid a failing first point leaves no arrival past
+between two passing points is not seen. The grid of each value is in the characterisation result.
+On the finest grid a failing first point leaves no arrival past
 the bench's and the characterisation stops with an error, and so does a scan that finds no failure
 before the end of its range. Neither ever writes a value.
 
@@ -68,8 +68,7 @@ The scan is a second ngspice session after the table session of the same corner,
 reference timing comes from the CLK tables of the first. It runs in one ngspice process in pipe
 mode, so that the models load once and each round can follow the results of the last.
 ``python -m ondrip.characterise CELL CORNER --reuse-tables`` runs the scan again on the tables of
-the last run. A round is split
-into transients of at most 60 chained cycles, because ngspice refuses an ``alter`` line of about
+the last run. A round is split into transients of at most 60 chained cycles, because ngspice refuses an ``alter`` line of about
 15000 characters. The scan keeps the balance bench's reltol of 3e-5 and relaxes its step limit
 from 5 to 20 ps.
 
