@@ -240,3 +240,32 @@ def test_result_without_constraints_refused(cell):
     result["constraints"]["tables"]["B"]["fall"] = [[0.1, 0.2, 0.3]] * 2
     with pytest.raises(liberty.LibertyError, match="fall constraint of B is not 3 by 3"):
         liberty.library_text(CORNER, [(cell, result, 22.5216)])
+
+
+def test_opensta_holds_a_rise_to_the_falling_edge_and_a_fall_to_the_next_rise(cell, tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(liberty.library_text(CORNER, [(cell, result_for(cell), 22.5216)]))
+    netlist = tmp_path / "chain.v"
+    netlist.write_text(
+        "module top (clk, a, a_n, b, b_n, x, x_n);\n"
+        "  input clk, a, a_n, b, b_n;\n  output x, x_n;\n  wire m, m_n;\n"
+        "  sabl_and2_1 u1 (.A(a), .A_N(a_n), .B(b), .B_N(b_n), .CLK(clk), .X(m), .X_N(m_n));\n"
+        "  sabl_and2_1 u2 (.A(m), .A_N(m_n), .B(b), .B_N(b_n), .CLK(clk), .X(x), .X_N(x_n));\n"
+        "endmodule\n")
+    script = tmp_path / "chain.tcl"
+    script.write_text(
+        f"read_liberty {path}\nread_verilog {netlist}\nlink_design top\n"
+        "create_clock -name clk -period 8 [get_ports clk]\n"
+        "report_checks -from [get_pins u1/CLK] -rise_to [get_pins u2/A] -format full_clock_expanded\n"
+        "puts SPLIT\n"
+        "report_checks -from [get_pins u1/CLK] -fall_to [get_pins u2/A] -format full_clock_expanded\n"
+        "exit\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    rise, fall = result.stdout.split("SPLIT")
+    # the evaluation wave is launched at the rise and captured at the fall of the same cycle
+    assert "falling edge-triggered flip-flop" in rise and "4.00 v u2/CLK" in rise
+    assert "library setup time" in rise
+    # the precharge wave is launched at the fall and captured at the next rise
+    assert "rising edge-triggered flip-flop" in fall.split("Endpoint")[1].splitlines()[0]
+    assert "8.00 ^ u2/CLK" in fall and "library setup time" in fall
