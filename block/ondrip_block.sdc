@@ -1,5 +1,6 @@
-# The period is the one figure to change when the chain depth at ss is settled.
-set period 4.0
+# The 13-cell chain needs about 13.1 ns at ss under the setup_falling arcs, which were
+# characterised with 2 ns phases and do not hold the energy window at this period.
+set period 14.0
 
 create_clock -name clk -period $period [get_ports CLK]
 

@@ -59,11 +59,15 @@ Chain depth at ss
 A unit test times two unplaced chains of sabl_and2_1 at ss with an ideal clock of 0.2 ns
 transition, because an unplaced netlist has no clock tree to propagate. Each port rail rises 0.43
 ns after the rising edge and falls 0.71 ns after the falling edge, the CLK to X delays of an
-upstream cell at ss. Under the arcs branch's Liberty a rail must rise about 1.73 ns before CLK
-falls and fall about 1.54 ns before it rises, so the 4 ns clock of the block leaves no stage room
+upstream cell at ss. Under the Liberty's constraint arcs a rail must rise about 1.73 ns before CLK
+falls and fall about 1.54 ns before it rises at these slews, so a 4 ns clock leaves no stage room
 and the case runs at 8 ns. There six stages pass (0.161 ns slack at the sixth) and a seventh
-fails (-0.170 ns at its A pin). The committed Liberty has no such arcs, so both cases are expected
-to fail until the arcs are merged, and the test then requires them to pass.
+fails (-0.170 ns at its A pin).
+
+The arcs were characterised with 2 ns phases, and their energy windows end a fixed time after the
+edge that opens the phase (the note on the constraint arcs, section Clock phases). The test
+therefore shows that the timer holds a chain to the arcs, not that six cells keep their bench
+energy at 8 ns. Under the energy criterion one cell fits the high phase at ss, at any period.
 
 Rail pairs
 ----------
@@ -74,9 +78,10 @@ estimate of its longest rail, into a report like the committed Routed rail pairs
 Figures
 -------
 
-The figures below are those of ``make block-checks`` on the flow results of ``make block`` on
-commit 7998d97 of the block branch (02:31 UTC), with the 4 ns clock of its SDC. The run on f84cf95
-gave the same figures.
+The figures below are those of ``make block`` on main with the 14 ns clock, after the constraint
+arcs were merged (tree of c78b1a2 with the period and this note changed). The routing is the same
+as that of the block branch's 4 ns runs on 7998d97 and f84cf95, and so are the rail pairs and the
+power per cycle.
 
 .. list-table::
    :header-rows: 1
@@ -85,39 +90,37 @@ gave the same figures.
      - tt
      - ss
    * - worst setup slack
-     - -1.562 ns at z_n
-     - -4.042 ns at z_n
+     - 2.422 ns at chain_12/A
+     - 0.488 ns at chain_12/A
    * - worst hold slack, output ports only
      - 1.024 ns at y
      - 1.603 ns at y
    * - worst pulse width slack, low
-     - 1.300 ns (0.719 ns required)
-     - 0.847 ns (1.178 ns required)
+     - 6.300 ns (0.719 ns required)
+     - 5.847 ns (1.178 ns required)
    * - high pulse required
      - 0.465 to 0.466 ns
      - 0.678 to 0.679 ns
    * - CLK slew at the cells
-     - 0.222 ns
+     - 0.222 to 0.223 ns
      - 0.344 to 0.345 ns
 
-These figures come from the committed Liberty, which has no constraint arcs, so every setup
-check ends at an output port. With the ``setup_falling`` and ``setup_rising`` arcs that the arcs
-branch wrote into its Liberty at 02:53 UTC (not committed there yet), the same run gives a worst
-setup slack of -2.578 ns at tt and -4.512 ns at ss, both at chain_12/A, with 80 checks on cell
-pins and 38 and 40 endpoints failing. At ss the 13-stage chain then needs a clock of about 13.1 ns
-(13.0 ns fails by 0.012 ns, 13.2 ns passes by 0.088 ns), and at tt about 9.1 ns (9.0 ns fails by
-0.078 ns, 9.2 ns passes by 0.022 ns), with the SDC of the block otherwise unchanged.
+Of the 84 setup checks, 80 end at sabl_and2_1 pins and 4 at output ports. At 4 ns the same
+Liberty gave -2.578 ns at tt and -4.512 ns at ss, both at chain_12/A. The 13-cell chain needs
+about 13.1 ns at ss and 9.1 ns at tt.
 
 The clock tree holds the nets CLK, clknet_0_CLK, clknet_1_0__leaf_CLK and clknet_1_1__leaf_CLK,
 and three sky130_fd_sc_hd__clkbuf_4 cells (clkbuf_0_CLK, clkbuf_1_0__f_CLK, clkbuf_1_1__f_CLK)
 with the 20 CLK pins as sinks.
 
-At tt the block draws 473.1 uW, 94.6 fJ per cycle for each of its 20 cells, of which the clock
-network takes 32.1 fJ. Each cell draws 58.2 to 74.1 fJ with the switching of its own rails (mean
-62.6 fJ), against the balance bench's 55.47 fJ with 1.3 fF on each rail (spec row
+At tt the block draws 135.2 uW at 14 ns, 94.6 fJ per cycle for each of its 20 cells, of which the
+clock network takes 32.1 fJ. Each cell draws 58.2 to 74.1 fJ with the switching of its own rails
+(mean 62.6 fJ), against the balance bench's 55.47 fJ with 1.3 fF on each rail (spec row
 sabl_and2_1_energy, as Balance of sabl_and2_1 gives it for the sign-off run on commit ee90854). The
-hand check of chain_0 gave 51.98 fJ internal and 9.89 fJ switching, 61.87 fJ, equal to OpenSTA's to
-four digits.
+routed rails are heavier, for example 4.07 fF on X of chain_0 and 2.03 fF on its X_N. The hand
+check of chain_0 gave 51.98 fJ internal and 9.89 fJ switching, 61.87 fJ, equal to OpenSTA's to four
+digits. ``make block`` does not read the bench's figure, because it runs before signoff; give
+``--bench`` a signoff report.json to compare.
 
 The largest rail pair difference is 3.393 fF, on the input ports b1 and b1_n. Among the 18 pairs
 that no port touches it is -2.225 fF, on s6 and s6_n.

@@ -179,19 +179,90 @@ setup_falling, B_N, interpolated at 53 ps on both pins).
 
 A second cell already misses at 2 ns, because a rise window of 120 ps or less is shorter than one
 input arc. The figure for 5 ns assumes that the window counts back from the CLK fall whatever the
-high phase, which the scan, run at the bench's 2 ns only, does not show.
+high phase. The phase study below shows that it does not, so at 5 ns the chain depth is also 1.
+
+Clock phases
+------------
+
+We scanned one template point (CLK and rail slew 0.01 ns) again with both CLK phases lengthened
+from 2 to 5 ns, with ``python -m ondrip.constraint CORNER --compare 0.01 0.01 --stretch 0 3`` on
+the tables and extraction of ``make views`` on the arcs branch at 836cd06. The 2 ns runs
+reproduce the committed values to every digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rail and kind
+     - tt, 2 ns phases
+     - tt, 5 ns phases
+     - ss, 2 ns phases
+     - ss, 5 ns phases
+   * - A rise
+     - 1.6960
+     - 4.6960
+     - 1.4754
+     - 4.4754
+   * - A_N rise
+     - 1.5675
+     - 4.5675
+     - 0.9423
+     - 0.9023
+   * - B rise
+     - 1.6560
+     - 4.6560
+     - 1.4354
+     - 4.4354
+   * - B_N rise
+     - 1.6875
+     - 4.6875
+     - 1.4223
+     - 4.4223
+   * - A fall
+     - 1.5495
+     - 4.5495
+     - 1.3068
+     - 4.3068
+   * - A_N fall
+     - 1.5392
+     - 4.5392
+     - 1.2652
+     - 4.2652
+   * - B fall
+     - 0.4370
+     - 1.0370
+     - 0.3568
+     - 0.4768
+   * - B_N fall
+     - 1.5367
+     - 4.5367
+     - 1.2452
+     - 4.2452
+
+Values in ns, as the Liberty counts them (a rise to the CLK fall, a fall to the next CLK rise).
+Thirteen of the sixteen values grow by exactly the 3 ns added to the phase. Their windows end a
+fixed time after the edge that opens the phase (the CLK rise for a rising rail, the CLK fall for
+a falling one) and not a fixed time before the edge that closes it. The energy of these cycles
+moves with how long the evaluation or the precharge has run before the rail arrives. Only the
+long windows of the B fall at both corners and of the A_N rise at ss do not follow the opening
+edge.
+
+The Liberty values therefore hold only at the bench's 2 ns phases. At any longer phase a timer
+passes arrivals that move a cycle by more than 0.1 fJ, and no chain of two sabl_and2_1 stays inside
+the window at any high phase, because the second cell's rails arrive one input arc (0.33 to 0.40
+ns at ss) after the bench's time. The block runs at 14 ns with these arcs, so its setup slack does
+not show that its cells keep their bench energy. This is recorded in the changes to the plan and
+waits for a decision (``open:constraint_phases``).
 
 Weaknesses
 ----------
 
 - The scan costs about 5 minutes of one core per corner (5 min 23 s at tt and 5 min 4 s at ss in
-  ``make views``, about 0.16 s per simulated cycle) against the 2 minutes aimed for (pending as
-  ``open:constraint_budget``).
+  ``make views``, about 0.16 s per simulated cycle), which the characterisation budget does not
+  hold (pending as ``open:characterisation_budget``).
 - The grid is coarse where the window is long (160 ps) and a window's end is known only to within
   a step. A failing region narrower than a step between two passing points would not be seen.
 - Each moved vector follows one predecessor, the vector that flips both pairs. Other
   predecessors are not scanned.
-- The values hold for the bench's 2 ns phases. A late fall is measured against the next CLK rise,
-  so the fall constraint grows with the low phase that the scan used.
+- The values hold for the bench's 2 ns phases only (section Clock phases).
 - The three-point slew axis is read linearly by a timer. In the chain, a 71 ps rail took the rise
   value 25 ps later than the 0.01 ns point, and the cycle inside the window moved by 0.109 fJ.

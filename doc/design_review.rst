@@ -468,13 +468,13 @@ the judgement of the ways out and the route-length figures were reasoned, not dr
      - medium
      - Kept as the remaining way out, but landings on the pin rows leave no device order, and landings near the diffusion put the crossing net (NY in all 96 orders found) beside OUT_T in place of CLK over the whole network (changes to the plan).
      - The routed block's pin access, and the block parasitics of the crossing net against the cell's extraction.
-     - Taken for N1 (row 48). Its landings sit on grid columns between pin columns and the segment runs at the height of the CLK track, so every pin keeps two rows for a via (``make pins``). The comparison of N1's routed neighbours with the cell's extraction waits for the routed block (``ondrip:routed``).
+     - Taken for N1 (row 48). Its landings sit on grid columns between pin columns and the segment runs at the height of the CLK track, so every pin keeps two rows for a via (``make pins``). The block is routed, with every pin reached and no route violation left (``make block``). The comparison of N1's routed neighbours with the cell's extraction is not built.
    * - 54
      - The interim layout misses the binding NED row twice: its single CLK track read 8.60% at tt, and output pins at the cell ends sit about 4 um apart, so the routes of X and X_N to an input pair differ by about 3 um. In the probe 0.25 fF on X_N moved NED from 3.23% to 6.18%.
      - high
      - The miss stands in signoff/pending with its figure, and the first routed block waits for the redraw.
      - The block's routed rail-pair capacitance against 0.1 fF.
-     - Partly fixed. The CLK imbalance is gone (row 39). The output pins still sit at the cell ends, as the plan allows in this release, and the routed rail pairs wait for the block (``open:routed_rail_pairs``).
+     - Partly fixed. The CLK imbalance is gone (row 39). The output pins still sit at the cell ends, as the plan allows in this release, and the routed rail pairs of the block differ by up to 3.393 fF (``open:routed_rail_pairs``).
 
 Review of the twisted sense pair
 --------------------------------
@@ -526,7 +526,7 @@ area were reasoned, not drawn.
      - high
      - Show X and X_N at the library separation before the floor plan is taken, for example with the output inverters beside the centre line, or state that the pin rule is not met.
      - A template test of pin separation, and the routed block's rail pairs under 0.1 fF.
-     - Open as the plan allows in this release (``open:routed_rail_pairs``). The pins of each input pair are mirror images about the centre line.
+     - Open as the plan allows in this release (``open:routed_rail_pairs``, 3.393 fF in the routed block). The pins of each input pair are mirror images about the centre line.
    * - 60
      - Width. 23 sites is 28.8 um2, 4.6 times the kit's and2_1 and 28% above today, before the keep-out of row 58.
      - low
@@ -562,7 +562,7 @@ covers each, named as this step or a later one runs it.
      - high
      - Both constraint arcs set by energy, by a scan on a grid, with the residual as the function check and NED at both ends of the window reported.
      - The constraint characterisation with its second simulation at one point, a chain of two extracted cells just inside and just outside the window, which the first routed block brings.
-     - Built (the note on the constraint arcs of sabl_and2_1). The chain's rise just inside the window misses its goal at ss, pending as ``ondrip:goals:sabl_and2_1_rise_inside_fj``, and the scan's cost is over its aim, pending as ``open:constraint_budget``.
+     - Built, and blocked on a decision (row 69). The arcs are set by energy on a grid at tt and ss (the note on the constraint arcs of sabl_and2_1). The chain's rise just inside the window misses its goal at ss, pending as ``ondrip:goals:sabl_and2_1_rise_inside_fj``, and the scan's cost is pending under ``open:characterisation_budget``. At 2 ns phases one sabl_and2_1 fits the high phase at ss.
    * - 63
      - Sizing cost and plateau (plan row 22). A candidate needs four transients, and single 0.01 um steps of six widths moved the objective less than the 0.05-point tie band while B_N at 0.50 um took it from 3.19% to 1.55%.
      - medium
@@ -621,3 +621,44 @@ were reasoned. The redraw then took the fixes below.
      - Tie the dummy's gate to VGND.
      - LVS of the cell and the energy row.
      - Fixed otherwise. The dummy's gate, source and drain are all NY, so LVS drops it as shorted and its gate charge stays on NY. With its gate on VPWR LVS had counted it as an eleventh nfet.
+
+The first routed block
+----------------------
+
+These findings came from the constraint scan, its phase study and the first routed block of 20
+sabl_and2_1 cells, each named by the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 17 15
+
+   * - \#
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 69
+     - The energy windows of the constraint arcs follow the edge that opens the phase. With 5 ns phases instead of the bench's 2 ns, 13 of the 16 values of one template point grew by exactly the 3 ns added, at tt and ss. The Liberty values hold only at 2 ns phases, and no chain of two cells stays inside the window at any high phase, so the block's 0.49 ns of setup slack at ss at 14 ns does not show that its cells keep their bench energy.
+     - high
+     - None yet. The plan's rule cannot be met as written, and the choices (arcs per clock waveform, a bound on arrival after the CLK rise in the block's timing, or a window judged by the spread across vectors) are in the changes to the plan.
+     - The phase study, ``python -m ondrip.constraint CORNER --compare 0.01 0.01 --stretch 0 3``.
+     - Open (``open:constraint_phases``), waiting for a decision.
+   * - 70
+     - Routed rail pairs differ. The largest difference of the 42 pairs is 3.393 fF (b1 less b1_n, input ports), and 2.225 fF among pairs that no port touches (s6). chain_0 drives 4.07 fF on X and 2.03 fF on X_N.
+     - medium
+     - Paired routing, a later step of the order of work.
+     - ``python -m ondrip.railpairs`` in ``make block``, with its hand estimate of the longest rail.
+     - Open (``open:routed_rail_pairs``).
+   * - 71
+     - OpenSTA 3.1.0 reads no required pulse width from the ``min_pulse_width`` groups of sabl_and2_1, nor from ``min_pulse_width_high`` and ``min_pulse_width_low``, and reports 0, while it reads the kit's dfxtp_1.
+     - medium
+     - The block's timing script interpolates our table at each CLK pin's slew and sets it with ``set_min_pulse_width``.
+     - The block's timing summary, which states the required widths (0.719 ns low at tt, 1.178 ns at ss).
+     - Worked round in our script. The cause in OpenSTA is not found.
+   * - 72
+     - The rail guards can be lost. Without DONT_BUFFER_PORTS and the dont_touch script the flow put a kit buffer on each of the 48 port rails from global placement on.
+     - high
+     - DONT_BUFFER_PORTS, dont_touch on every rail net before the floorplan, and the rail-net check after every stage.
+     - The fault ``unguarded_rails``, which runs ``make block`` on a patched copy in signoff's faults check.
+     - Fixed, and caught in CI.

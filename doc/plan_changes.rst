@@ -273,13 +273,31 @@ plan's Characterisation and Block sections that they name.
   CLK groups alone and one transition per cycle on every rail gave exactly the energy per
   cycle times the clock frequency, so the block's power run sets that activity.
 
-Not built yet
--------------
+Constraint arcs against the clock phases
+----------------------------------------
 
-- An input of a SABL cell must have fallen before the next rising CLK edge, or the cell
-  evaluates the stale rail. The input arcs are rise-only and nothing states that limit, so
-  a timer passes a low phase that a chain of cells fails. Every dual-rail input is to get a
-  ``setup_rising`` check with a ``fall_constraint`` only, found by trials with the input
-  falling one precharge delay after CLK falls, and compared with a second simulation at one
-  point because signoff does not simulate it. Until then the block step times the
-  precharge wave itself.
+The plan's Characterisation section sets both constraint arcs by energy, at the balance bench's
+timing, and says that the ``setup_falling`` arcs hold every chain to the falling edge of its last
+cell, so that the block can state the chain depth that fits the high phase at ss. That rule
+cannot be met as written. The scan ran with the bench's 2 ns phases, and a study of one template
+point with 5 ns phases (the note on the constraint arcs, section Clock phases) moved 13 of the 16
+values by exactly the 3 ns added. The energy windows end a fixed time after the edge that opens
+the phase, not a fixed time before the edge that closes it.
+
+- The Liberty values hold only at 2 ns phases. At a longer phase the timer passes arrivals that
+  move a cycle by more than 0.1 fJ.
+- The rise windows are 40 to 480 ps past the bench's time, apart from A_N, and one input arc takes
+  0.33 to 0.40 ns at ss. A second cell in a chain is outside its window at any high phase, so the
+  chain depth under the plan's criterion is 1.
+- The block is routed at 14 ns, where its 13-cell chain passes the timer with 0.49 ns of setup
+  slack at ss. That slack does not show that the chain's cells keep their bench energy.
+
+A decision is needed before the arcs can do what the plan asks. The choices we see are these.
+
+- Keep the per-vector 0.1 fJ criterion, and state the arcs at the block's own clock waveform,
+  with one Liberty for each high and low phase.
+- Keep the criterion and check each SABL input against the opening edge in the block's own
+  timing (a bound on arrival after the CLK rise), outside the Liberty.
+- Judge the window by the spread of the energies across vectors (NED at the arrival against NED
+  at the bench's time) instead of the shift of each vector, so that a common shift along a chain
+  is allowed.

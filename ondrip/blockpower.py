@@ -311,7 +311,8 @@ def main(argv=None):
     parser.add_argument("--results", required=True, type=Path, help="flow results folder of the block")
     parser.add_argument("--design", required=True)
     parser.add_argument("--out", required=True, type=Path)
-    parser.add_argument("--bench", type=Path, default=ROOT / "build" / "signoff" / "ondrip" / "report.json")
+    # make block runs before signoff, so the bench's figure is read only from a report that is named
+    parser.add_argument("--bench", type=Path, help="signoff report.json that holds the bench's energy")
     args = parser.parse_args(argv)
 
     spef_path = args.results / "6_final.spef"
@@ -325,7 +326,7 @@ def main(argv=None):
         entry = design["instances"][instance]
         project_libs, _ = blocktiming.corner_libraries("tt")
         hand = hand_energy(project_libs[0], instance, entry["cell"], entry["slew_rise"], entry["slew_fall"], nets, cell_of)
-        bench, bench_source = bench_energy(args.bench)
+        bench, bench_source = (None, "no signoff report given") if args.bench is None else bench_energy(args.bench)
     except (TimingError, spef.SpefError, second_opinion.SecondOpinionError) as error:
         print(f"blockpower: {error}", file=sys.stderr)
         return 1

@@ -100,6 +100,7 @@ class Scan:
     clock_slew: float  # ns, 20-80%
     rail_slew: float
     grid: float = GRIDS[0]  # ns
+    stretch: float = 0.0  # ns added to both CLK phases, for the phase study only
 
     @property
     def clock_ramp(self):
@@ -112,11 +113,11 @@ class Scan:
     @property
     def high(self):
         """CLK 50% rise to 50% fall; the flat top stays the bench's at every slew."""
-        return balance.HIGH - balance.CLOCK_SLEW * characterise.RAMP + self.clock_ramp
+        return balance.HIGH + self.stretch - balance.CLOCK_SLEW * characterise.RAMP + self.clock_ramp
 
     @property
     def low(self):
-        return balance.LOW - balance.CLOCK_SLEW * characterise.RAMP + self.clock_ramp
+        return balance.LOW + self.stretch - balance.CLOCK_SLEW * characterise.RAMP + self.clock_ramp
 
 
 def bench_edges(result, clock_slew):
@@ -539,6 +540,18 @@ def compare(cell, corner, netlist, folder, result, clock_slew, rail_slew):
     return found
 
 
+def phase_study(cell, corner, netlist, folder, result, clock_slew, rail_slew, stretches):
+    """Every scan of one template point with both CLK phases lengthened by each stretch."""
+    found = {}
+    for stretch in stretches:
+        wanted = [Scan(kind, rail, clock_slew, rail_slew, stretch=stretch)
+                  for kind in TIMING_TYPES for pair in cell.inputs for rail in pair]
+        _, values, cost = characterise_constraints(cell, corner, netlist, Path(folder) / f"stretch_{stretch:g}",
+                                                   result, wanted=wanted)
+        found[stretch] = ({(scan.kind, scan.rail): (scan.grid, value) for scan, value in values.items()}, cost)
+    return found
+
+
 def main(argv=None):
     import argparse
     import json
@@ -554,6 +567,8 @@ def main(argv=None):
     parser.add_argument("--out", help="rst file, default standard output")
     parser.add_argument("--compare", nargs=2, type=float, metavar=("CLOCK_SLEW", "RAIL_SLEW"),
                         help="scan one template point of the first corner with the scan's and the bench's options")
+    parser.add_argument("--stretch", nargs="+", type=float, metavar="NS",
+                        help="with --compare, scan that point with both CLK phases longer by each NS instead")
     arguments = parser.parse_args(argv)
     try:
         if arguments.compare:
@@ -561,6 +576,16 @@ def main(argv=None):
             corner = characterise.read_corner(Path("signoff/ondrip.limits.toml"), arguments.corners[0])
             folder = Path(arguments.results) / corner.name / cell.name
             result = json.loads((folder / "tables.json").read_text())
+            if arguments.stretch:
+                found = phase_study(cell, corner, Path("build/extracted") / f"{cell.name}.spice", folder / "phases",
+                                    result, *arguments.compare, arguments.stretch)
+                for stretch, (values, cost) in found.items():
+                    print(f"# phases {balance.HIGH + stretch:g} ns: {cost['cycles']} cycles in {cost['seconds']:.1f} s")
+                    for key in sorted(values):
+                        grid, value = values[key]
+                        print(f"{key[0]:4s} {key[1]:3s} {value:.4f} ns on {grid * 1e3:g} ps, "
+                              f"{value - stretch:.4f} ns less the stretch")
+                return 0
             found = compare(cell, corner, Path("build/extracted") / f"{cell.name}.spice", folder / "compare", result,
                             *arguments.compare)
             for name, (values, cost) in found.items():

@@ -129,6 +129,17 @@ def test_values_count_to_the_right_edge():
     assert rise.high == pytest.approx(balance.HIGH - balance.CLOCK_SLEW * characterise.RAMP + 0.01 * characterise.RAMP)
 
 
+def test_stretched_phases_move_the_edges_and_the_value():
+    plain = constraint.Scan("rise", "A", 0.01, 0.01, 0.04)
+    stretched = constraint.Scan("rise", "A", 0.01, 0.01, 0.04, stretch=3.0)
+    assert stretched.high == pytest.approx(plain.high + 3.0)
+    assert stretched.low == pytest.approx(plain.low + 3.0)
+    # the same arrival after the CLK rise lies 3 ns further from the CLK fall
+    assert constraint.constraint_value(stretched, EDGE, 2) == pytest.approx(
+        constraint.constraint_value(plain, EDGE, 2) + 3.0)
+    fall = constraint.Scan("fall", "A", 0.01, 0.01, 0.04, stretch=3.0)
+    assert constraint.constraint_value(fall, EDGE, 0) == pytest.approx(fall.low - 0.1)
+
 def crossing(source, rising):
     """50% time of the first edge of the given sense."""
     for (t0, v0), (t1, v1) in zip(source.points, source.points[1:]):

@@ -175,7 +175,7 @@ the built GDS of the cell added to the kit's. The netlist goes to the floorplan 
 | item | value |
 |---|---|
 | die, core | 60 x 60 um, 5.52 5.44 54.28 54.4 um |
-| clock | period in ondrip_block.sdc, 4 ns for now |
+| clock | 14 ns, set in ondrip_block.sdc |
 | port delays | inputs 0.3 ns after the rising edge, outputs 0.2 ns before the falling edge |
 | rails | dont_touch on every net of a signal pin of an ONDRIP cell other than CLK, set before the floorplan |
 | port buffers | none (DONT_BUFFER_PORTS) |
