@@ -1,21 +1,7 @@
 # Run by python -m ondrip.blocktiming, which sets every ONDRIP_ variable.
 
 # DESIGN
-foreach lib $::env(ONDRIP_LIBS) {
-  read_liberty $lib
-}
-read_verilog $::env(ONDRIP_NETLIST)
-link_design $::env(ONDRIP_DESIGN)
-if {$::env(ONDRIP_SPEF) ne ""} {
-  read_spef $::env(ONDRIP_SPEF)
-}
-read_sdc $::env(ONDRIP_SDC)
-if {$::env(ONDRIP_CLOCKS) eq "propagated"} {
-  set_propagated_clock [all_clocks]
-} else {
-  set_clock_transition $::env(ONDRIP_CLOCK_SLEW) [all_clocks]
-}
-set out $::env(ONDRIP_OUT)
+source [file join [file dirname [info script]] design.tcl]
 
 # CLOCK PULSE LIMITS
 # OpenSTA reads no required width from the min_pulse_width tables of our cells, so each CLK pin

@@ -408,6 +408,20 @@ def _environment(name):
     return value
 
 
+def bench_setting(corner_option, folder_option, netlist_option, default_folder, cell_name):
+    """Corner name, header, netlist, VDD and run folder, of --corner outside signoff or of signoff's environment."""
+    if corner_option:
+        corner = characterise.read_corner(Path("signoff/ondrip.limits.toml"), corner_option)
+        folder = folder_option or Path(default_folder) / corner.name
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(spice.header(corner))
+        netlist = netlist_option or Path("build/extracted") / f"{cell_name}.spice"
+        return corner.name, header, netlist, corner.vdd, folder
+    return (_environment("SIGNOFF_CORNER"), _environment("SIGNOFF_HEADER"), Path(_environment("SIGNOFF_NETLIST")),
+            float(_environment("SIGNOFF_VDD")), Path(_environment("SIGNOFF_DIR")))
+
+
 def corner_library(config, corner_name):
     libraries = second_opinion.corner_libraries(config, corner_name)
     library = next((path for path in libraries if DRIVER in path.read_text()), None)

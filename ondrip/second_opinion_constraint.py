@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -261,13 +260,6 @@ def stimulus_shifted(cell, kind, timeline, edges, shifts):
     return sources
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ChainError(f"{name} is not set; run this under signoff or give --corner")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ondrip.second_opinion_constraint",
                                      description="Two extracted sabl_and2_1 in a chain, the second's A just inside "
@@ -280,18 +272,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         cell = topology.load(CELL)
-        if arguments.corner:
-            corner = characterise.read_corner(Path("signoff/ondrip.limits.toml"), arguments.corner)
-            folder = arguments.folder or Path("build/second_opinion_constraint") / corner.name
-            folder.mkdir(parents=True, exist_ok=True)
-            header = folder / "header.spice"
-            header.write_text(spice.header(corner))
-            netlist = arguments.netlist or Path("build/extracted") / f"{CELL}.spice"
-            corner_name, vdd = corner.name, corner.vdd
-        else:
-            corner_name = _environment("SIGNOFF_CORNER")
-            header, netlist = _environment("SIGNOFF_HEADER"), Path(_environment("SIGNOFF_NETLIST"))
-            vdd, folder = float(_environment("SIGNOFF_VDD")), Path(_environment("SIGNOFF_DIR"))
+        corner_name, header, netlist, vdd, folder = balance.bench_setting(
+            arguments.corner, arguments.folder, arguments.netlist, "build/second_opinion_constraint", CELL)
         library = arguments.library or balance.corner_library(arguments.config, corner_name)
         rows, lines = run(cell, Path(header).resolve(), Path(netlist).resolve(), library, vdd, folder)
     except (ChainError, balance.BalanceError, CharacteriseError, spice.SpiceError, topology.TopologyError,

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -523,13 +522,6 @@ def run(cell, template, header, netlist, library, vdd, folder, kit_root=None):
     return rows, lines + report_cycles(cell, result, whole.timeline) + notes
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise DriversError(f"{name} is not set; run this under signoff or give --corner")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ondrip.second_opinion_drivers",
                                      description="Balance of sabl_and2_1 fed by upstream cells and by kit drivers.")
@@ -542,18 +534,8 @@ def main(argv=None):
 
     try:
         cell = topology.load(CELL)
-        if arguments.corner:
-            corner = characterise.read_corner(Path("signoff/ondrip.limits.toml"), arguments.corner)
-            folder = arguments.folder or Path("build/second_opinion_drivers") / corner.name
-            folder.mkdir(parents=True, exist_ok=True)
-            header = folder / "header.spice"
-            header.write_text(spice.header(corner))
-            netlist = arguments.netlist or Path("build/extracted") / f"{CELL}.spice"
-            corner_name, vdd = corner.name, corner.vdd
-        else:
-            corner_name = _environment("SIGNOFF_CORNER")
-            header, netlist = _environment("SIGNOFF_HEADER"), Path(_environment("SIGNOFF_NETLIST"))
-            vdd, folder = float(_environment("SIGNOFF_VDD")), Path(_environment("SIGNOFF_DIR"))
+        corner_name, header, netlist, vdd, folder = balance.bench_setting(
+            arguments.corner, arguments.folder, arguments.netlist, "build/second_opinion_drivers", CELL)
         library = balance.corner_library(arguments.config, corner_name)
         rows, lines = run(cell, arguments.deck, header, netlist, library, vdd, folder)
     except (DriversError, balance.BalanceError, CharacteriseError, second_opinion.SecondOpinionError,
