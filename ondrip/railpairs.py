@@ -224,9 +224,13 @@ def main(argv=None):
     parser.add_argument("--report", required=True, type=Path)
     parser.add_argument("--cells", nargs="+", default=list(blockpower.CELLS))
     parser.add_argument("--run", help="the run to name in the report, by default the flow results and this commit")
-    parser.add_argument("--platform", type=Path,
-                        default=Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd")
+    parser.add_argument("--platform", type=Path, help="the flow's sky130hd platform, by default under $FLOW_HOME")
     args = parser.parse_args(argv)
+    if args.platform is None:
+        if not os.environ.get("FLOW_HOME"):
+            print("railpairs: FLOW_HOME is not set and no --platform is given", file=sys.stderr)
+            return 1
+        args.platform = Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hd"
 
     try:
         nets = spef.read(args.results / "6_final.spef")

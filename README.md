@@ -199,7 +199,8 @@ dump. Its report, build/block/railnets.txt, also lists the cells that the flow a
 and the clock nets. `make block-summary` prints both reports. The planted bug
 tests/faults/unguarded_rails.patch switches port buffering back on and drops the dont_touch
 script. signoff's faults check runs `make block` on a patched copy, which must fail in the rail
-check. Run by hand, it failed with a kit buffer on each of the 48 port rails from global placement on.
+check. On a patched copy outside signoff, it failed with a kit buffer on each of the 48 port rails
+from global placement on.
 
 The flow's results are in build/block/results/sky130hd/ondrip_block/base/ (6_final.odb, .gds,
 .def, .v, .sdc and .spef), its logs and reports beside them under logs/ and reports/. signoff's
