@@ -46,12 +46,48 @@ def pdk_root():
     return Path(root)
 
 
-def header(corner, root=None, seed=None):
-    """Model library of the corner; with a seed, its mismatch section and that seed."""
+def library_section(models, section):
+    """The statements of one section of the combined library, its includes as absolute paths."""
+    try:
+        text = Path(models).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpiceError(f"cannot read the model library {models}: {error}") from error
+    lines, inside, closed = [], False, False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if not inside:
+            inside = keyword == ".lib" and words[1:] == [section]
+            continue
+        if keyword == ".endl":
+            closed = True
+            break
+        if keyword == ".param" and len(words) >= 2:
+            lines.append(" ".join(words))
+        elif keyword == ".include" and len(words) == 2:
+            lines.append(f".include {Path(models).parent / words[1].strip(chr(34))}")
+        else:
+            raise SpiceError(f"{models}:{number}: section {section} holds a statement that is not read: {line.strip()}")
+    if not closed:
+        raise SpiceError(f"{models} has no complete section {section}")
+    if not any(line.startswith(".include") for line in lines):
+        raise SpiceError(f"section {section} of {models} includes no model file")
+    return lines
+
+
+def header(corner, root=None, seed=None, library=False):
+    """Models of the corner as .include lines from its section of the combined library.
+
+    With a seed, the mismatch section and that seed. With library, one .lib line instead, which
+    ngspice takes 6 to 10 s to parse against about 0.5 s for the includes.
+    """
     models = Path(root or pdk_root()) / MODELS
     if not models.is_file():
         raise SpiceError(f"no model library at {models}")
-    lines = [f".lib {models} {corner.process}" + ("_mm" if seed is not None else "")]
+    section = corner.process + ("_mm" if seed is not None else "")
+    lines = [f".lib {models} {section}"] if library else library_section(models, section)
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
     lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
