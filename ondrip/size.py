@@ -9,7 +9,7 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, wait
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +28,7 @@ VARIANT = "variant"  # the discrete variable of the DPDN variants
 SWEEP_SHARE = 0.5  # of the budget, spent on the sweeps
 
 # Figures that a good record must hold at every corner, with the range that is not garbage.
+# Energies and the delay must be above their lower end, the percentages may reach it.
 FIGURES = {
     "ned_pct": (0.0, 100.0),
     "ned_supply_pct": (0.0, 100.0),
@@ -38,6 +39,7 @@ FIGURES = {
     "residual_pct": (0.0, 100.0),
     "delay_ns": (0.0, 4.0),
 }
+ABOVE = ("energy_fj", "energy_all_fj", "delay_ns")
 
 
 class SizeError(RuntimeError):
@@ -102,12 +104,11 @@ class Space:
 def read_space(cell, root="."):
     """Variables of the cell from its bounds rows, and its variants, each with the values the reader takes."""
     root = Path(root)
-    base = topology.load(cell, root)
+    topology.load(cell, root)
     description = topology._read_yaml(cell, root / "topology" / f"{cell}.yaml")
     sizing = topology._read_yaml(cell, root / "sizing" / f"{cell}.yaml")
     bounds = topology.read_bounds(root / "sizing" / "bounds.csv", cell)
     space = Space(cell, root, description, sizing, bounds, [])
-    current = space.base()
 
     for row in bounds:
         if row.get("cell") != cell:
@@ -115,6 +116,7 @@ def read_space(cell, root="."):
         name = row["variable"]
         try:
             values = grid(float(row["minimum"]), float(row["maximum"]), float(row["step"]))
+            values = sorted({float(text) for text in (row.get("narrow") or "").split()} | set(values))
         except (TypeError, ValueError) as error:
             raise SizeError(f"{cell}: bounds row of {name} is not numeric: {error}") from error
         start = float(sizing[holder(sizing, name)][name])
@@ -123,7 +125,7 @@ def read_space(cell, root="."):
         allowed = []
         for value in values:
             try:
-                space.parse({**current, name: value})
+                space.parse({name: value})
             except topology.TopologyError:
                 continue
             allowed.append(value)
@@ -138,7 +140,6 @@ def read_space(cell, root="."):
         space.variables.append(Variable(VARIANT, names, sizing.get(VARIANT, names[0])))
     if not space.variables:
         raise SizeError(f"{cell}: no variable has a bounds row")
-    del base
     return space
 
 
@@ -252,7 +253,8 @@ def check_figures(corner, rows):
     """Refuse a corner's figures that are missing, not finite or outside any sensible range."""
     for name, (low, high) in FIGURES.items():
         value = rows.get(name)
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or not low <= value <= high:
+        usable = isinstance(value, (int, float)) and math.isfinite(value) and low <= value <= high
+        if not usable or (name in ABOVE and value == low):
             raise SizeError(f"{corner}: {name} reads {value!r}, outside {low} to {high}")
 
 
@@ -394,55 +396,56 @@ def combined_point(space, records):
 class Search:
     """Sweep, then a local search with shrinking strides around the best points, within a budget by count."""
 
-    def __init__(self, space, budget, seed=SEED, jobs=1, batch=None):
+    def __init__(self, space, budget, seed=SEED, jobs=1):
         self.space = space
         self.budget = budget
         self.rng = np.random.default_rng(seed)
-        self.batch = batch or max(1, jobs)
+        self.batch = max(1, jobs)
         self.records = []
         self.seen = set()
-        self.stride = max(1, max(len(v.choices) for v in space.variables) // 8)
-        self.queue = []
+        self.stride = max(1, max(len(variable.choices) for variable in space.variables) // 8)
 
-    def add(self, records):
-        for record in records:
-            self.records.append(record)
-
-    def fresh(self, points):
-        unique = []
+    def take(self, points, room):
+        """Up to room points not evaluated yet, in order; only these count as seen."""
+        taken = []
         for point in points:
             key = key_of(point)
-            if key not in self.seen:
+            if key not in self.seen and len(taken) < room:
                 self.seen.add(key)
-                unique.append(point)
-        return unique
+                taken.append(point)
+        return taken
+
+    def shuffled(self, points):
+        return [points[position] for position in self.rng.permutation(len(points))]
 
     def first(self):
         share = max(2, int(self.budget * SWEEP_SHARE) // len(self.space.variables))
-        return self.fresh([self.space.base()] + sweep_points(self.space, share))
+        points = [self.space.base()] + sweep_points(self.space, share)
+        return self.take(points, len(points))
+
+    def unseen(self, points):
+        return [point for point in points if key_of(point) not in self.seen]
 
     def next(self, room):
-        """Up to room new points around the best records so far."""
-        if room <= 0:
-            return []
-        ranked = sorted((r for r in self.records if r["status"] == "ok"), key=objective)
-        if not ranked:
-            return []
-        points = []
-        combined = self.fresh([combined_point(self.space, self.records)])
-        points += combined
-        while len(points) < room and self.stride >= 1:
+        """Up to room new points around the best records so far, then anywhere once those run out."""
+        ranked = sorted((record for record in self.records if record["status"] == "ok"), key=objective)
+        points = self.unseen([combined_point(self.space, self.records)]) if ranked else []
+        while len(points) < room:
             for record in ranked[:3]:
-                around = self.fresh(neighbours(self.space, record["values"], self.stride))
-                order = self.rng.permutation(len(around))
-                points += [around[position] for position in order]
-                if len(points) >= room:
-                    break
-            if len(points) < room:
-                if self.stride == 1:
-                    break
-                self.stride = max(1, self.stride // 2)
-        return points[:room]
+                points += self.shuffled(self.unseen(neighbours(self.space, record["values"], self.stride)))
+            if len(points) >= room or self.stride == 1:
+                break
+            self.stride = max(1, self.stride // 2)
+        for record in ranked[3:]:
+            if len(points) >= room:
+                break
+            points += self.shuffled(self.unseen(neighbours(self.space, record["values"], 1)))
+        for _ in range(50 * room):
+            if len(self.unseen(points)) >= room:
+                break
+            points.append({variable.name: variable.choices[self.rng.integers(len(variable.choices))]
+                           for variable in self.space.variables})
+        return self.take(points, room)
 
 
 def run(space, budget, executor, folder, seed=SEED, jobs=1, progress=print, records_path=None):
@@ -469,7 +472,7 @@ def run(space, budget, executor, folder, seed=SEED, jobs=1, progress=print, reco
         futures = [executor.submit(evaluate, task) for task in tasks]
         wait(futures)
         records = [future.result() for future in futures]
-        search.add(records)
+        search.records += records
         for record in records:
             if records_path is not None:
                 with open(records_path, "a") as handle:

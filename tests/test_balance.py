@@ -348,7 +348,7 @@ def test_mismatch_batch_seeds_and_statistics(cell, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     models = tmp_path / spice.MODELS
     models.parent.mkdir(parents=True)
-    models.write_text("* models\n")
+    models.write_text("* models\n.lib tt_mm\n.param MC_MM_SWITCH=1\n.include mm.spice\n.endl tt_mm\n")
     seen = {}
 
     def fake(cell, header, netlist, library, vdd, folder, fall_scale, load):
@@ -359,7 +359,7 @@ def test_mismatch_batch_seeds_and_statistics(cell, tmp_path, monkeypatch):
     monkeypatch.setattr(balance, "run_once", fake)
     rows, lines = balance.mismatch_batch(cell, corner, "cell.spice", TT_LIBRARY, tmp_path, 3, 2, 1.0, balance.LOAD)
     assert sorted(seen) == [1, 2, 3]
-    assert " tt_mm\n" in seen[2] and ".option seed=2" in seen[2]
+    assert ".param MC_MM_SWITCH=1\n" in seen[2] and ".option seed=2" in seen[2]
     # 7, 8 and 9: mean 8, sample sigma 1
     assert dict(rows) == pytest.approx({"ned_pct_mean": 8.0, "ned_pct_sigma": 1.0, "ned_pct_3sigma": 11.0,
                                         "energy_fj_mean": 50.0, "energy_fj_sigma": 0.0, "energy_fj_3sigma": 50.0})
