@@ -17,7 +17,7 @@ BLOCK_STEPS := $(filter-out 6_final,$(BLOCK_STAGES)) 6_report
 
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/characterise/$(corner)/$(cell).json))
 
-.PHONY: all cells characterise views block block-checks block-summary test polylicon pins unit signoff clean
+.PHONY: all cells characterise views block block-checks block-summary test polylicon pins unit signoff size pareto clean
 
 all: cells
 
@@ -88,6 +88,20 @@ polylicon: $(VENV)/installed
 # Every pin needs two free met1 rows on the routing grid, with room for a via to met2.
 pins: $(VENV)/installed
 	$(PY) -m ondrip.layout.pins $(CELLS:%=build/gds/%.gds)
+
+# The sizing loop runs outside CI. BUDGET is a count of evaluations, at least 30 for each variable.
+CELL ?= sabl_and2_1
+SIZE_JOBS ?= 2
+BUDGET ?=
+SEED ?= 18
+
+size: $(VENV)/installed
+	$(PY) -m ondrip.size $(CELL) --jobs $(SIZE_JOBS) --seed $(SEED) $(if $(BUDGET),--budget $(BUDGET))
+
+# The chosen point runs again in the second-opinion deck before the table is written.
+pareto: $(VENV)/installed
+	$(PY) -m ondrip.recheck $(CELL)
+	$(PY) -m ondrip.pareto $(CELL)
 
 unit: $(VENV)/installed
 	$(PY) -m pytest -q
