@@ -422,8 +422,8 @@ def bench_setting(corner_option, folder_option, netlist_option, default_folder, 
             float(_environment("SIGNOFF_VDD")), Path(_environment("SIGNOFF_DIR")))
 
 
-def corner_library(config, corner_name):
-    libraries = second_opinion.corner_libraries(config, corner_name)
+def corner_library(config, corner_name, root="."):
+    libraries = second_opinion.corner_libraries(config, corner_name, root)
     library = next((path for path in libraries if DRIVER in path.read_text()), None)
     if library is None:
         raise BalanceError(f"no Liberty of corner {corner_name} holds {DRIVER}")

@@ -18,6 +18,8 @@ import yaml
 from ondrip import balance, characterise, extract, netlist, spice, topology
 from ondrip.layout import draw, gds, lef
 
+# The configuration, corners and Liberty come from the project folder of a task, and the cell
+# files from its root, so that a worker elsewhere needs only the two paths.
 CONFIG = Path("signoff") / "ondrip.toml"
 LIMITS = Path("signoff") / "ondrip.limits.toml"
 CORNERS = ("tt", "ss")
@@ -152,6 +154,7 @@ class Task:
     values: dict
     root: str
     folder: str
+    project: str = "."
 
     @property
     def name(self):
@@ -194,7 +197,7 @@ def draw_candidate(space, task, folder):
 
 
 def extract_candidate(space, task, folder):
-    with open(space.root / CONFIG, "rb") as handle:
+    with open(Path(task.project) / CONFIG, "rb") as handle:
         library_config = tomllib.load(handle)
     library_config["cell_name"] = space.cell
     config = folder / "signoff.toml"
@@ -273,9 +276,10 @@ def evaluate(task):
         record["step"] = "extract"
         netlist_path = extract_candidate(space, task, folder)
         record["step"] = "simulate"
-        limits = characterise.read_corners(space.root / LIMITS)
+        project = Path(task.project)
+        limits = characterise.read_corners(project / LIMITS)
         for corner_name in CORNERS:
-            library = balance.corner_library(space.root / CONFIG, corner_name)
+            library = balance.corner_library(CONFIG, corner_name, project)
             rows = simulate_corner(cell, limits[corner_name], netlist_path, library, folder / corner_name)
             check_figures(corner_name, rows)
             record["corners"][corner_name] = rows
@@ -465,7 +469,7 @@ def run(space, budget, executor, folder, seed=SEED, jobs=1, progress=print, reco
         wave, pending = pending[:min(search.batch, budget - index)], pending[min(search.batch, budget - index):]
         tasks = []
         for values in wave:
-            task = Task(space.cell, index, values, str(space.root.resolve()), "")
+            task = Task(space.cell, index, values, str(space.root.resolve()), "", str(Path.cwd()))
             task.folder = str((folder / task.name).resolve())
             tasks.append(task)
             index += 1

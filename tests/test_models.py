@@ -63,13 +63,13 @@ def test_section_refused(tmp_path, text, message):
 def extracted(tmp_path_factory):
     folder = tmp_path_factory.mktemp("models")
     space = size.read_space(CELL, ROOT)
-    task = size.Task(CELL, 0, space.base(), str(ROOT), str(folder))
+    task = size.Task(CELL, 0, space.base(), str(ROOT), str(folder), str(ROOT))
     cell, _ = size.draw_candidate(space, task, folder)
     return cell, size.extract_candidate(space, task, folder), folder
 
 
 def short_run(cell, netlist, corner, folder, library_line):
-    edges = balance.rail_edges(cell, balance.driver_edges(balance.corner_library(ROOT / size.CONFIG, corner.name)),
+    edges = balance.rail_edges(cell, balance.driver_edges(balance.corner_library(size.CONFIG, corner.name, ROOT)),
                                "direct")
     sources, timeline = balance.stimulus(cell, ORDER, edges)
     header = folder / "header.spice"

@@ -74,7 +74,7 @@ def test_just_past_the_noise_floor_is_no_tie():
 
 def failed_task(tmp_path):
     space = size.read_space(CELL, ROOT)
-    return space, size.Task(CELL, 7, space.base(), str(ROOT), str(tmp_path / "s0007"))
+    return space, size.Task(CELL, 7, space.base(), str(ROOT), str(tmp_path / "s0007"), str(ROOT))
 
 
 def test_drawing_failure_is_recorded(tmp_path, monkeypatch):
@@ -111,7 +111,7 @@ def test_garbage_figures_are_a_failure(tmp_path, monkeypatch, garbage):
     monkeypatch.setattr(size, "draw_candidate", lambda space, task, folder: (None, {"lef": tmp_path / "x.lef"}))
     monkeypatch.setattr(size, "lef_area", lambda path: 27.5)
     monkeypatch.setattr(size, "extract_candidate", lambda space, task, folder: tmp_path / "x.spice")
-    monkeypatch.setattr(size.balance, "corner_library", lambda config, corner: tmp_path / "x.lib")
+    monkeypatch.setattr(size.balance, "corner_library", lambda config, corner, root=".": tmp_path / "x.lib")
     corners = []
 
     def simulated(cell, corner, netlist, library, folder):

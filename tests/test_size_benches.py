@@ -20,13 +20,13 @@ def schematic(cell, path):
 
 
 def test_narrow_bn_device_fails_the_all_source_figure(tmp_path):
-    cell = topology.load(CELL, NARROW_BN)
+    cell = size.read_space(CELL, NARROW_BN).parse({"w_bn": 0.36})
     assert cell.device("MBN").width == 0.36 and cell.device("MBN").model == topology.SPECIAL_NFET
     corner = characterise.read_corner(ROOT / size.LIMITS, "tt")
     header = tmp_path / "header.spice"
     header.write_text(spice.header(corner))
     path = schematic(cell, tmp_path / f"{CELL}.spice")
-    library = balance.corner_library(ROOT / size.CONFIG, "tt")
+    library = balance.corner_library(size.CONFIG, "tt", ROOT)
     _, _, results = balance.balance(cell, header, path, library, corner.vdd, tmp_path)
     rows = dict(balance.figures(cell, results, corner.vdd, 4))
     print(f"w_bn 0.36 um, schematic at tt: ned_all_pct {rows['ned_all_pct']:.3f}, "
@@ -41,7 +41,7 @@ def test_pareto_point_agrees_with_the_second_deck(tmp_path):
     chosen = next(row for row in rows if row["rank"] == "1")
     space = size.read_space(CELL, ROOT)
     values = {variable.name: type(variable.base)(chosen[variable.name]) for variable in space.variables}
-    task = size.Task(CELL, int(chosen["index"]), values, str(ROOT), str(tmp_path))
+    task = size.Task(CELL, int(chosen["index"]), values, str(ROOT), str(tmp_path), str(ROOT))
     size.draw_candidate(space, task, tmp_path)
     extracted = size.extract_candidate(space, task, tmp_path)
     deck = recheck.run_second_deck(ROOT, CELL, task.name, extracted, tmp_path / "second")

@@ -30,7 +30,7 @@ variables:
   w_san: 0.42      # sense amplifier nfet, true side
   w_san_f: 0.42    # sense amplifier nfet, false side (trim)
   w_eval: 0.65     # pull-down network and foot fingers
-  w_bn: 0.36       # direct B_N device of the pull-down network
+  w_bn: 0.65       # direct B_N device of the pull-down network
   w_aon: 0.42      # always-on nfet
 fixed:
   w_invp: 1.00
