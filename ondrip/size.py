@@ -189,7 +189,10 @@ def draw_candidate(space, task, folder):
     for path in paths.values():
         path.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_cdl(cell, paths["cdl"])
-    plan = dict(draw.load_plan(space.cell, space.root), cell=task.name)
+    plan = draw.load_plan(space.cell, space.root)
+    # A reader that keeps the topology's own name in source checks the plan against that.
+    if not getattr(cell, "source", ""):
+        plan = dict(plan, cell=task.name)
     design = draw.generate(cell, plan)
     gds.write(design, paths["gds"], task.name)
     lef.write_lef(cell, paths["gds"], paths["lef"])
@@ -371,13 +374,19 @@ def sweep_points(space, share):
     return points
 
 
-def neighbours(space, values, stride):
+def stride_of(variable, fraction):
+    return max(1, int(round(fraction * (len(variable.choices) - 1))))
+
+
+def neighbours(space, values, fraction):
+    """One step up and down of every variable, each step that fraction of its own range, at least one value."""
     found = []
     for variable in space.variables:
         position = variable.index(values[variable.name])
         if variable.name == VARIANT:
             found += [{**values, VARIANT: other} for other in variable.choices if other != values[VARIANT]]
             continue
+        stride = stride_of(variable, fraction)
         for move in (-stride, stride):
             other = position + move
             if 0 <= other < len(variable.choices):
@@ -407,7 +416,11 @@ class Search:
         self.batch = max(1, jobs)
         self.records = []
         self.seen = set()
-        self.stride = max(1, max(len(variable.choices) for variable in space.variables) // 8)
+        self.fraction = 1 / 8  # of each variable's range, halved as the points around the best run out
+
+    def finest(self):
+        return all(stride_of(variable, self.fraction) == 1 for variable in self.space.variables
+                   if variable.name != VARIANT)
 
     def take(self, points, room):
         """Up to room points not evaluated yet, in order; only these count as seen."""
@@ -436,14 +449,14 @@ class Search:
         points = self.unseen([combined_point(self.space, self.records)]) if ranked else []
         while len(points) < room:
             for record in ranked[:3]:
-                points += self.shuffled(self.unseen(neighbours(self.space, record["values"], self.stride)))
-            if len(points) >= room or self.stride == 1:
+                points += self.shuffled(self.unseen(neighbours(self.space, record["values"], self.fraction)))
+            if len(points) >= room or self.finest():
                 break
-            self.stride = max(1, self.stride // 2)
+            self.fraction /= 2
         for record in ranked[3:]:
             if len(points) >= room:
                 break
-            points += self.shuffled(self.unseen(neighbours(self.space, record["values"], 1)))
+            points += self.shuffled(self.unseen(neighbours(self.space, record["values"], 0)))
         for _ in range(50 * room):
             if len(self.unseen(points)) >= room:
                 break
