@@ -92,7 +92,7 @@ def write_csv(records, variables, path):
             row += [record["values"].get(name, "") for name in variables]
             if record["status"] == "ok":
                 figures = summary(record)
-                row += [f"{figures[name]:.6g}" for name in fields[5 + len(variables):]]
+                row += ["" if figures[name] is None else f"{figures[name]:.6g}" for name in fields[5 + len(variables):]]
             else:
                 row += [""] * (len(fields) - len(row))
             writer.writerow(row)
@@ -144,6 +144,11 @@ def document(cell, records, run_record, recheck=None):
             ours, theirs = recheck["loop"][name], recheck["deck"][name]
             lines.append(f"| {name} | {ours:.4f} | {theirs:.4f} | {ours / theirs:.4f} |")
         lines.append("")
+        if "mismatch" in recheck:
+            spread = recheck["mismatch"]
+            lines += [f"Over {spread['samples']} mismatch samples at tt (the kit's tt_mm section, seeds 1 to "
+                      f"{spread['samples']}) the same point reads {spread['mean']:.3f}% NED on average with a sigma "
+                      f"of {spread['sigma']:.3f} points, {spread['3sigma']:.3f}% at the mean plus three sigma.", ""]
     lines += ["## Points", ""] + table(records, variables) + [""]
     return "\n".join(lines)
 

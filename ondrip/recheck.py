@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from ondrip import characterise, size, spice
+from ondrip import balance, characterise, size, spice
 
 FIGURES = ("ned_supply_pct", "ned_all_pct")
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)")
@@ -57,12 +57,25 @@ def run_second_deck(root, cell, candidate, netlist, folder):
     return read_measures(spice.run(deck, folder, "second_opinion_balance"))
 
 
+def mismatch(root, cell, point, netlist, folder, samples, jobs):
+    """NED of the point over mismatch samples at tt: mean, sigma and mean plus three sigma."""
+    corner = characterise.read_corner(Path(root) / size.LIMITS, "tt")
+    described = size.read_space(cell, root).parse(point["values"], point["name"])
+    library = balance.corner_library(size.CONFIG, "tt", root)
+    rows, _ = balance.mismatch_batch(described, corner, Path(netlist).resolve(), library, folder, samples, jobs,
+                                     1.0, balance.LOAD)
+    rows = dict(rows)
+    return {"samples": samples, **{key: rows[f"ned_pct_{key}"] for key in ("mean", "sigma", "3sigma")}}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ondrip.recheck",
                                      description="Run the chosen point of a sizing run in the second-opinion deck.")
     parser.add_argument("cell")
     parser.add_argument("--folder", type=Path, help="default build/size/CELL")
     parser.add_argument("--index", type=int, help="a point other than the chosen one")
+    parser.add_argument("--samples", type=int, default=0, help="mismatch samples at tt, seeds 1 to N")
+    parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs of the mismatch samples")
     arguments = parser.parse_args(argv)
     folder = arguments.folder or Path("build") / "size" / arguments.cell
     try:
@@ -80,10 +93,16 @@ def main(argv=None):
         deck = run_second_deck(".", arguments.cell, point["name"], netlist, folder / "recheck")
         tt = point["corners"]["tt"]
         loop = {"ned_supply_pct": tt["ned_supply_direct_pct"], "ned_all_pct": tt["ned_all_direct_pct"]}
-    except (size.SizeError, RecheckError, spice.SpiceError, OSError, KeyError) as error:
+        result = {"index": point["index"], "loop": loop, "deck": deck}
+        if arguments.samples:
+            result["mismatch"] = mismatch(".", arguments.cell, point, netlist, folder / "mismatch",
+                                          arguments.samples, arguments.jobs)
+            print(f"recheck: point {point['index']} ned_pct over {arguments.samples} mismatch samples at tt: mean "
+                  f"{result['mismatch']['mean']:.3f}%, mean plus three sigma {result['mismatch']['3sigma']:.3f}%")
+    except (size.SizeError, RecheckError, spice.SpiceError, balance.BalanceError, characterise.CharacteriseError,
+            OSError, KeyError) as error:
         print(f"recheck: FAIL, {error}", file=sys.stderr)
         return 1
-    result = {"index": point["index"], "loop": loop, "deck": deck}
     (folder / "recheck.json").write_text(json.dumps(result, indent=1) + "\n")
     for name in FIGURES:
         print(f"recheck: point {point['index']} {name} loop {loop[name]:.4f} deck {deck[name]:.4f} "
