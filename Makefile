@@ -17,7 +17,7 @@ BLOCK_STEPS := $(filter-out 6_final,$(BLOCK_STAGES)) 6_report
 
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/characterise/$(corner)/$(cell).json))
 
-.PHONY: all cells characterise views block block-checks block-summary test polylicon pins unit signoff clean
+.PHONY: all cells characterise views block block-checks block-summary test polylicon pins bounds unit signoff clean
 
 all: cells
 
@@ -89,13 +89,27 @@ polylicon: $(VENV)/installed
 pins: $(VENV)/installed
 	$(PY) -m ondrip.layout.pins $(CELLS:%=build/gds/%.gds)
 
+# Every cell drawn at both ends of its bounds for each variant, under names of its own, through our
+# own layout checks and signoff's drc and lvs. With --only, signoff ends in SIGNOFF PARTIAL when
+# every check it ran passed, so anything else fails the target.
+BOUNDS_LOG := build/bounds/signoff.log
+bounds: $(VENV)/installed
+	rm -rf build/bounds
+	$(PY) -m ondrip.bounds $(CELLS)
+	$(PY) -m ondrip.layout.polylicon build/bounds/gds/*.gds
+	$(PY) -m ondrip.layout.pins build/bounds/gds/*.gds
+	signoff run build/bounds/ondrip_bounds.toml --only drc,lvs > $(BOUNDS_LOG) 2>&1; \
+	status=$$?; cat $(BOUNDS_LOG); \
+	test $$status -eq 0 && grep -q '^PASS  drc' $(BOUNDS_LOG) && grep -q '^PASS  lvs' $(BOUNDS_LOG) \
+		&& tail -n 1 $(BOUNDS_LOG) | grep -q '^SIGNOFF PARTIAL'
+
 unit: $(VENV)/installed
 	$(PY) -m pytest -q
 
 signoff:
 	signoff run signoff/ondrip.toml
 
-test: cells block polylicon pins unit signoff
+test: cells block polylicon pins bounds unit signoff
 
 clean:
 	rm -rf build

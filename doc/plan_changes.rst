@@ -223,6 +223,48 @@ These rules of the plan's Layout balance section are changed:
 - Risers are counted by row, and mirrored NY stubs even the counts under the lower sense row.
 - The line-end trims of the plan are not drawn yet. The sizing loop sets them.
 
+Bounds, trims and variants
+--------------------------
+
+These changes were made when the bounds table, the balance trims and the pull-down variants were
+added for the sizing loop. The bound candidates of ``make bounds`` passed signoff's drc and lvs,
+our poly licon check and the pin check in the run on the commit that added them.
+
+- The direct B_N device has its own width variable, w_bn, so sabl_and2_1 has seven width
+  variables where the plan's Topology file section asks for four to six.
+- Every nfet variable of sabl_and2_1 also allows 0.36 and 0.39 um, written as
+  special_nfet_01v8. The bounds table lists them in a column of their own, so the step of a row
+  no longer reaches widths that have no model (w_aon ran from 0.36 um at a 0.01 um step before).
+- Above w_pre 0.63 um the precharge gate contact under the upper CLK track no longer keeps the
+  0.235 um of a poly contact beside p diffusion. For a wider pfet the contact sits on the lower
+  CLK track, with its mcon over the licon, where its npc keeps the npc spacing from the
+  inverter's gate contact. The committed cell (w_pre 0.42 um) is drawn as before. The step
+  changes the CLK wiring of both halves alike, so the loop sees a step in the CLK coupling
+  between 0.63 and 0.64 um.
+- w_sap stops at 0.97 um in place of 1.00 um. The cross-coupled gate contact sits on the upper
+  sense row beside the sense pfet's VPWR end, and it must keep 0.235 um from that p diffusion,
+  which a 0.98 um pfet leaves 0.23 um (signoff's drc failed at 0.98 um and passed at 0.97 um).
+  Lowering the contact by the 0.03 um that 1.00 um needs brings its li1 within 0.14 um of the NX
+  contact below it, and moving the NX arc would change the network's wiring, so we kept the
+  floor plan and lowered the bound.
+- The balance trims of the plan are drawn as six layout variables: clk_t and clk_f run each
+  sense node's lower row on past its strap beside the lower CLK track (0 to 1.00 um, the
+  greatest length that keeps met1 spacing from the CLK riser at the cell end), ny_t and ny_f move
+  the split between the NY and CLK pieces of the lower track (0 to 0.50 um), and nx_diff and
+  ny_diff hang a diffusion tab under a strip end of NX or NY (0 to 0.10 um deep). A tab reaches at
+  most 0.135 um from the cell's lower edge, half the diffusion spacing to the flipped row below,
+  so it adds about 0.02 um2 of junction at most. The n diffusion cannot grow upward, because the
+  template's nsdm band ends 0.13 um above the diffusion of a 0.65 um nfet, and nsdm must enclose
+  diffusion by 0.125 um.
+- No trim of the input pins is drawn yet. Beside an input pin there is 0.29 um of li1 room to the
+  next pin and no ground shape, and a poly stub over field beside the B gates would pass under the
+  li1 of a sense node.
+- sabl_and2_1 has a second pull-down variant, a_direct, in which the A pair sits at the bottom
+  and A_N joins NY to W. ``python -m ondrip.layout.order sabl_and2_1 --variant a_direct --met2``
+  finds the same 32 orders as for b_direct with the two pairs exchanged, and its section is the
+  narrowest. The dummy gate on B_N that the sizing issue names is not a variant yet, because the
+  order search expects each input rail to drive one device.
+
 Liberty of the SABL cells
 -------------------------
 

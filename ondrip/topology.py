@@ -57,6 +57,11 @@ class Cell:
     variables: dict
     devices: list = field(default_factory=list)
     sense_sources: list = field(default_factory=list)  # [true side, false side], or empty
+    trims: dict = field(default_factory=dict)  # layout trim to its value, um
+    trim_bounds: dict = field(default_factory=dict)
+    variant: str = ""  # chosen pull-down variant, empty when the topology names none
+    variants: list = field(default_factory=list)
+    source: str = ""  # topology cell, when the cell is drawn under another name
 
     def device(self, name):
         for device in self.devices:
@@ -67,15 +72,21 @@ class Cell:
 
 # FILE ACCESS
 
-def load(cell, root="."):
+def load(cell, root=".", sizing=None):
+    """The checked cell. A sizing mapping given here replaces sizing/CELL.yaml."""
     root = Path(root)
     topology = _read_yaml(cell, root / "topology" / f"{cell}.yaml")
-    sizing = _read_yaml(cell, root / "sizing" / f"{cell}.yaml")
+    if sizing is None:
+        sizing = _read_yaml(cell, root / "sizing" / f"{cell}.yaml")
     bounds = read_bounds(root / "sizing" / "bounds.csv", cell)
     parsed = parse(topology, sizing, bounds)
     if parsed.name != cell:
         raise TopologyError(f"{cell}: topology file names cell {parsed.name}")
     return parsed
+
+
+def sizing_file(cell, root="."):
+    return _read_yaml(cell, Path(root) / "sizing" / f"{cell}.yaml")
 
 
 def read_bounds(path, cell="?"):
@@ -124,7 +135,8 @@ def parse(topology, sizing, bounds_rows):
     outputs = _pairs(check, topology.get("outputs", []), "output")
     single_rail = _single_rail(check, topology.get("single_rail") or [], ports)
     _check_rails(check, ports, supplies, clock, inputs, outputs, single_rail)
-    function = _functions(check, topology.get("function") or {}, inputs, outputs, single_rail, clock)
+    variant, variants, device_entries, functions = _variant(check, topology, sizing)
+    function = _functions(check, functions, inputs, outputs, single_rail, clock)
 
     nets = check.names(topology.get("nets", []), "nets")
     check.unique(nets, "inner net")
@@ -132,8 +144,9 @@ def parse(topology, sizing, bounds_rows):
         if net in ports:
             check.fail(f"net {net} is both a port and an inner net")
 
-    widths, variables, length = _sizing(check, topology, sizing, bounds_rows)
-    devices = [_device(check, entry, widths, length) for entry in _list(check, topology.get("devices"), "devices")]
+    widths, variables, length, trims, trim_bounds = _sizing(check, topology, sizing, bounds_rows)
+    devices = [_device(check, entry, widths, length) for entry in device_entries]
+    _check_narrow(check, topology, variables)
     if not devices:
         check.fail("has no devices")
     check.unique([device.name for device in devices], "device")
@@ -170,6 +183,11 @@ def parse(topology, sizing, bounds_rows):
         variables=variables,
         devices=devices,
         sense_sources=sense_sources,
+        trims=trims,
+        trim_bounds=trim_bounds,
+        variant=variant,
+        variants=variants,
+        source=name,
     )
 
 
@@ -385,6 +403,50 @@ def _check_expression(check, output, text, allowed):
             check.fail(f"function of {output} uses {name}, which is not an input")
 
 
+# VARIANTS
+
+def _variant(check, topology, sizing):
+    """The chosen variant, every variant's name, and the device list and functions it gives.
+
+    A variant replaces the devices it names and may give new functions for the outputs.
+    """
+    devices = _list(check, topology.get("devices"), "devices")
+    functions = topology.get("function") or {}
+    declared = topology.get("variants")
+    chosen = sizing.get("variant") if isinstance(sizing, dict) else None
+    if declared is None:
+        if chosen is not None:
+            check.fail(f"sizing file names variant {chosen!r}, but the topology has no variants")
+        return "", [], devices, functions
+    if not isinstance(declared, dict) or not declared:
+        check.fail("variants must map each variant name to its changes")
+    if chosen is None:
+        check.fail(f"sizing file names no variant of {sorted(declared)}")
+    if chosen not in declared:
+        check.fail(f"sizing file names unknown variant {chosen!r}, not one of {sorted(declared)}")
+    for name, change in declared.items():
+        change = change or {}
+        if not isinstance(change, dict) or set(change) - {"devices", "function"}:
+            check.fail(f"variant {name} may give only devices and function")
+    change = declared[chosen] or {}
+    replaced = {}
+    for entry in _list(check, change.get("devices", []), f"devices of variant {chosen}"):
+        if not isinstance(entry, dict) or not entry.get("name"):
+            check.fail(f"variant {chosen} has a device without a name")
+        replaced[entry["name"]] = entry
+    names = [entry.get("name") for entry in devices if isinstance(entry, dict)]
+    for name in replaced:
+        if name not in names:
+            check.fail(f"variant {chosen} replaces unknown device {name}")
+    devices = [replaced.get(entry.get("name"), entry) if isinstance(entry, dict) else entry for entry in devices]
+    given = change.get("function") or {}
+    if not isinstance(given, dict):
+        check.fail(f"function of variant {chosen} must be a mapping")
+    if not isinstance(functions, dict):
+        check.fail("function must map outputs to expressions")
+    return chosen, list(declared), devices, dict(functions, **given)
+
+
 # SIZING
 
 def _sizing(check, topology, sizing, bounds_rows):
@@ -421,15 +483,59 @@ def _sizing(check, topology, sizing, bounds_rows):
             check.fail(f"sizing file misses variable {name}")
         if name not in bounds:
             check.fail(f"free variable {name} has no bounds row")
-        value = check.number(given[name], f"sizing {name}")
         row = bounds[name]
-        if value < row["minimum"] - TOLERANCE or value > row["maximum"] + TOLERANCE:
-            check.fail(f"{name} = {value} is outside its bounds [{row['minimum']}, {row['maximum']}]")
-        if not _on_grid(value - row["minimum"], row["step"]):
-            check.fail(f"{name} = {value} is off its step {row['step']} from {row['minimum']}")
+        value = _in_bounds(check, name, check.number(given[name], f"sizing {name}"), row)
         widths[name] = value
         variables[name] = row
-    return widths, variables, length
+
+    given_trims = sizing.get("trims") or {}
+    if not isinstance(given_trims, dict):
+        check.fail("trims of the sizing file must be a mapping")
+    trims, trim_bounds = {}, {}
+    for name, row in bounds.items():
+        if name in free or name in fixed:
+            continue
+        if name not in given_trims:
+            check.fail(f"sizing file misses trim {name}")
+        if row["narrow"]:
+            check.fail(f"trim {name} cannot take narrow device widths")
+        trims[name] = _in_bounds(check, name, check.number(given_trims[name], f"trim {name}"), row)
+        trim_bounds[name] = row
+    for name in given_trims:
+        if name not in trims:
+            check.fail(f"sizing file names trim {name}, which has no bounds row")
+    return widths, variables, length, trims, trim_bounds
+
+
+def values(row):
+    """Every value that a bounds row allows, least first."""
+    count = int(round((row["maximum"] - row["minimum"]) / row["step"]))
+    grid = [round(row["minimum"] + k * row["step"], 6) for k in range(count + 1)]
+    return sorted(row["narrow"]) + grid
+
+
+def _in_bounds(check, name, value, row):
+    if any(_close(value, narrow) for narrow in row["narrow"]):
+        return value
+    if value < row["minimum"] - TOLERANCE or value > row["maximum"] + TOLERANCE:
+        check.fail(f"{name} = {value} is outside its bounds [{row['minimum']}, {row['maximum']}]")
+    if not _on_grid(value - row["minimum"], row["step"]):
+        check.fail(f"{name} = {value} is off its step {row['step']} from {row['minimum']}")
+    return value
+
+
+def _check_narrow(check, topology, variables):
+    """A narrow width is a special_nfet_01v8, so every device on that variable must be an nfet_01v8."""
+    entries = list(topology.get("devices") or [])
+    for change in (topology.get("variants") or {}).values():
+        if isinstance(change, dict):
+            entries += list(change.get("devices") or [])
+    for name, row in variables.items():
+        if not row["narrow"]:
+            continue
+        kinds = {entry.get("kind") for entry in entries if isinstance(entry, dict) and entry.get("width") == name}
+        if kinds - {"nfet_01v8"}:
+            check.fail(f"variable {name} allows narrow widths {row['narrow']} but sets {sorted(map(str, kinds))}")
 
 
 def _bounds(check, rows):
@@ -447,6 +553,21 @@ def _bounds(check, rows):
         parsed = {key: check.number(row.get(key), f"bounds {key} of {name}") for key in ("minimum", "maximum", "step")}
         if parsed["step"] <= 0 or parsed["minimum"] > parsed["maximum"]:
             check.fail(f"bounds row of {name} is empty or has no positive step")
+        if not _on_grid(parsed["maximum"] - parsed["minimum"], parsed["step"]):
+            check.fail(f"bounds row of {name} does not end on its step")
+        narrow = row.get("narrow") or ""
+        if not isinstance(narrow, str):
+            check.fail(f"bounds row of {name} has more fields than the header")
+        parsed["narrow"] = [check.number(item, f"narrow width of {name}") for item in narrow.split()]
+        for width in parsed["narrow"]:
+            if not any(_close(width, special) for special in SPECIAL_NFET_WIDTHS):
+                check.fail(f"narrow width {width} of {name} is not one of {SPECIAL_NFET_WIDTHS}")
+            if width >= parsed["minimum"] - TOLERANCE:
+                check.fail(f"narrow width {width} of {name} is not under its minimum {parsed['minimum']}")
+        if len(set(parsed["narrow"])) != len(parsed["narrow"]):
+            check.fail(f"bounds row of {name} lists a narrow width twice")
+        if None in row:
+            check.fail(f"bounds row of {name} has more fields than the header")
         bounds[name] = parsed
     return bounds
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from ondrip import topology
+from ondrip import netlist, topology
 from ondrip.topology import TopologyError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,7 +37,7 @@ def test_shipped_cell_loads():
     assert cell.ports[:5] == ["A", "A_N", "B", "B_N", "CLK"]
     assert cell.device("MIPT").width == 1.0
     assert cell.device("MPT").model == "sky130_fd_pr__pfet_01v8_hvt"
-    assert cell.variables["w_aon"] == {"minimum": 0.36, "maximum": 0.65, "step": 0.01}
+    assert cell.variables["w_aon"] == {"minimum": 0.42, "maximum": 0.65, "step": 0.01, "narrow": [0.36, 0.39]}
 
 
 # MODELS
@@ -64,9 +64,12 @@ def test_width_without_model_refused(name, width):
 def test_free_width_without_model_refused():
     source, sizing, bounds = shipped()
     sizing["widths"]["w_aon"] = 0.40
-    refused(source, sizing, bounds, "MAON width 0.4 has no nfet_01v8 model")
+    refused(source, sizing, bounds, r"w_aon = 0.4 is outside its bounds \[0.42, 0.65\]")
     sizing["widths"]["w_aon"] = 0.39
     assert topology.parse(source, sizing, bounds).device("MAON").model == "sky130_fd_pr__special_nfet_01v8"
+    bounds = [dict(row, minimum="0.40", narrow="") if row["variable"] == "w_aon" else row for row in bounds]
+    sizing["widths"]["w_aon"] = 0.40
+    refused(source, sizing, bounds, "MAON width 0.4 has no nfet_01v8 model")
 
 
 def test_length():
@@ -233,6 +236,157 @@ def test_free_variable_without_bounds_refused():
     source, sizing, bounds = shipped()
     bounds = [row for row in bounds if row["variable"] != "w_aon"]
     refused(source, sizing, bounds, "w_aon has no bounds row")
+
+
+# NARROW WIDTHS
+
+@pytest.mark.parametrize("variable, devices", [("w_bn", ["MBN"]), ("w_aon", ["MAON"]), ("w_eval", ["MA", "MF1"]),
+                                               ("w_san", ["MSNT"]), ("w_san_f", ["MSNF"])])
+@pytest.mark.parametrize("width", [0.36, 0.39])
+def test_narrow_bound_is_read_and_written_as_special_nfet(variable, devices, width, tmp_path):
+    source, sizing, bounds = shipped()
+    row = next(row for row in bounds if row["variable"] == variable)
+    assert row["narrow"].split() == ["0.36", "0.39"]
+    sizing["widths"][variable] = width
+    cell = topology.parse(source, sizing, bounds)
+    assert topology.values(cell.variables[variable])[:3] == [0.36, 0.39, 0.42]
+    for name in devices:
+        assert cell.device(name).model == "sky130_fd_pr__special_nfet_01v8"
+        line = next(line for line in netlist.cdl_text(cell).splitlines() if line.startswith(f"{name} "))
+        assert line.endswith(f"sky130_fd_pr__special_nfet_01v8 w={width:g} l=0.15")
+
+
+def test_width_between_narrow_and_minimum_refused():
+    source, sizing, bounds = shipped()
+    for width in (0.37, 0.38, 0.41):
+        sizing["widths"]["w_bn"] = width
+        refused(source, sizing, bounds, f"w_bn = {width} is outside its bounds")
+
+
+def test_narrow_width_on_a_pfet_variable_refused():
+    source, sizing, bounds = shipped()
+    bounds = [dict(row, narrow="0.36") if row["variable"] == "w_pre" else row for row in bounds]
+    refused(source, sizing, bounds, r"w_pre allows narrow widths \[0.36\] but sets \['pfet_01v8_hvt'\]")
+
+
+@pytest.mark.parametrize("narrow, match", [
+    ("0.37", "narrow width 0.37 of w_bn is not one of"),
+    ("0.36 0.36", "lists a narrow width twice"),
+    ("0.36 wide", "narrow width of w_bn is not a number"),
+])
+def test_bad_narrow_width_refused(narrow, match):
+    source, sizing, bounds = shipped()
+    bounds = [dict(row, narrow=narrow) if row["variable"] == "w_bn" else row for row in bounds]
+    refused(source, sizing, bounds, match)
+
+
+def test_narrow_width_over_the_minimum_refused():
+    source, sizing, bounds = shipped()
+    bounds = [dict(row, minimum="0.36", narrow="0.39") if row["variable"] == "w_bn" else row for row in bounds]
+    refused(source, sizing, bounds, "narrow width 0.39 of w_bn is not under its minimum 0.36")
+
+
+# BOUNDS FILE
+
+@pytest.mark.parametrize("row, match", [
+    ("sabl_and2_1,w_bn,0.42,0.65", None),
+    ("sabl_and2_1,w_bn,0.42,wide,0.01,", "bounds maximum of w_bn is not a number"),
+    ("sabl_and2_1,w_bn,0.65,0.42,0.01,", "bounds row of w_bn is empty"),
+    ("sabl_and2_1,w_bn,0.42,0.65,0,", "bounds row of w_bn is empty"),
+    ("sabl_and2_1,w_bn,0.42,0.655,0.01,", "bounds row of w_bn does not end on its step"),
+    ("sabl_and2_1,w_bn,0.42,0.65,0.01,0.36,0.39", "bounds row of w_bn has more fields than the header"),
+    ("sabl_and2_1,,0.42,0.65,0.01,", "names no variable"),
+])
+def test_garbled_bounds_row_fails(row, match, tmp_path):
+    lines = (ROOT / "sizing" / "bounds.csv").read_text().splitlines()
+    lines = [line for line in lines if ",w_bn," not in line] + [row]
+    path = tmp_path / "bounds.csv"
+    path.write_text("\n".join(lines) + "\n")
+    source, sizing, _ = shipped()
+    if match is None:
+        # A short row leaves step empty, which must fail too.
+        match = "bounds step of w_bn is not a number"
+    refused(source, sizing, topology.read_bounds(path), match)
+
+
+def test_bounds_values_run_from_the_narrow_widths_to_the_maximum():
+    row = {"minimum": 0.42, "maximum": 0.45, "step": 0.01, "narrow": [0.39, 0.36]}
+    assert topology.values(row) == [0.36, 0.39, 0.42, 0.43, 0.44, 0.45]
+    assert topology.values({"minimum": 0.0, "maximum": 0.1, "step": 0.05, "narrow": []}) == [0.0, 0.05, 0.1]
+
+
+# TRIMS
+
+def test_shipped_trims_are_zero_and_bounded():
+    cell = topology.load(CELL, ROOT)
+    assert set(cell.trims) == {"clk_t", "clk_f", "ny_t", "ny_f", "nx_diff", "ny_diff"}
+    assert all(value == 0 for value in cell.trims.values())
+    assert cell.trim_bounds["clk_t"] == {"minimum": 0.0, "maximum": 1.0, "step": 0.01, "narrow": []}
+    assert "clk_t" not in cell.variables and "w_bn" in cell.variables
+
+
+def test_trim_outside_bounds_or_off_step_refused():
+    source, sizing, bounds = shipped()
+    sizing["trims"]["ny_t"] = 0.51
+    refused(source, sizing, bounds, r"ny_t = 0.51 is outside its bounds \[0.0, 0.5\]")
+    sizing["trims"]["ny_t"] = 0.105
+    refused(source, sizing, bounds, "ny_t = 0.105 is off its step")
+    sizing["trims"]["ny_t"] = 0.5
+    assert topology.parse(source, sizing, bounds).trims["ny_t"] == 0.5
+
+
+def test_missing_or_unknown_trim_refused():
+    source, sizing, bounds = shipped()
+    del sizing["trims"]["clk_f"]
+    refused(source, sizing, bounds, "sizing file misses trim clk_f")
+    source, sizing, bounds = shipped()
+    sizing["trims"]["clk_x"] = 0.1
+    refused(source, sizing, bounds, "names trim clk_x, which has no bounds row")
+
+
+# VARIANTS
+
+def test_variant_replaces_its_devices_and_function():
+    source, sizing, bounds = shipped()
+    assert topology.parse(source, sizing, bounds).device("MBN").source == "W"
+    sizing["variant"] = "a_direct"
+    cell = topology.parse(source, sizing, bounds)
+    assert (cell.variant, cell.variants) == ("a_direct", ["b_direct", "a_direct"])
+    assert (cell.device("MAN").source, cell.device("MBN").source) == ("W", "N1")
+    assert cell.function["X_N"] == "(B_N & A) | A_N"
+
+
+@pytest.mark.parametrize("variant, match", [
+    ("c_direct", r"sizing file names unknown variant 'c_direct', not one of \['a_direct', 'b_direct'\]"),
+    (None, "sizing file names no variant"),
+])
+def test_unknown_or_missing_chosen_variant_refused(variant, match):
+    source, sizing, bounds = shipped()
+    if variant is None:
+        del sizing["variant"]
+    else:
+        sizing["variant"] = variant
+    refused(source, sizing, bounds, match)
+
+
+def test_variant_without_topology_variants_refused():
+    source, sizing, bounds = shipped()
+    del source["variants"]
+    refused(source, sizing, bounds, "names variant 'b_direct', but the topology has no variants")
+
+
+def test_variant_replacing_an_unknown_device_refused():
+    source, sizing, bounds = shipped()
+    source["variants"]["a_direct"]["devices"][0]["name"] = "MNOPE"
+    sizing["variant"] = "a_direct"
+    refused(source, sizing, bounds, "variant a_direct replaces unknown device MNOPE")
+
+
+def test_variant_with_wrong_function_refused():
+    source, sizing, bounds = shipped()
+    source["variants"]["a_direct"]["function"]["X_N"] = "A_N & B_N"
+    sizing["variant"] = "a_direct"
+    refused(source, sizing, bounds, "function of X_N is not the complement of X")
 
 
 # PROBES AND MIRROR

@@ -507,9 +507,14 @@ def main(argv=None):
     parser.add_argument("--lower", default=None, help="net of the lower met1 track, default the false sense source")
     parser.add_argument("--met2", action="store_true", help="allow the one met2 segment of the fallback")
     parser.add_argument("--show", type=int, default=5, help="orders to print")
+    parser.add_argument("--variant", default=None, help="pull-down variant, default the one sizing/CELL.yaml names")
     arguments = parser.parse_args(argv)
     try:
-        cell = topology.load(arguments.cell)
+        sizing = None
+        if arguments.variant:
+            sizing = topology.sizing_file(arguments.cell)
+            sizing["variant"] = arguments.variant
+        cell = topology.load(arguments.cell, sizing=sizing)
         lower = arguments.lower or (cell.sense_sources[1] if cell.sense_sources else None)
         net_work = network(cell, lower)
     except (topology.TopologyError, OrderError) as error:

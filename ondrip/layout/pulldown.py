@@ -6,6 +6,7 @@ import yaml
 from ondrip.layout import order
 
 FIELDS = {"cell", "sites", "strips", "wide", "tracks", "lower"}
+VARIANT_FIELDS = {"variant", "variants"}
 
 
 class LayoutError(ValueError):
@@ -32,9 +33,39 @@ def load_plan(cell, root="."):
     return plan
 
 
+def chosen(cell, plan):
+    """The plan of the cell's chosen variant.
+
+    The top-level section draws the variant that the plan's variant names, and variants holds a
+    section for each other one. Every variant of the topology needs a section.
+    """
+    name = cell.source or cell.name
+    if not (VARIANT_FIELDS & set(plan)):
+        if cell.variants:
+            raise LayoutError(f"{name}: the layout plan has no pull-down section for variants {cell.variants}")
+        return plan
+    top = plan.get("variant")
+    others = plan.get("variants") or {}
+    if not isinstance(top, str) or not isinstance(others, dict):
+        raise LayoutError(f"{name}: the layout plan needs a variant name and a variants mapping")
+    sections = {top: {key: plan[key] for key in plan if key not in VARIANT_FIELDS}}
+    for variant, entry in others.items():
+        if variant in sections or not isinstance(entry, dict) or "cell" in entry:
+            raise LayoutError(f"{name}: pull-down section of variant {variant} is repeated or not a mapping")
+        sections[variant] = dict(entry, cell=plan.get("cell"))
+    for variant in cell.variants:
+        if variant not in sections:
+            raise LayoutError(f"{name}: variant {variant} has no pull-down section in the layout plan")
+    for variant in sections:
+        if variant not in cell.variants:
+            raise LayoutError(f"{name}: the layout plan has a section for unknown variant {variant}")
+    return sections[cell.variant]
+
+
 def section(cell, plan):
     """The pull-down section of a cell, checked against its topology and wired by the order rules."""
-    name = cell.name
+    name = cell.source or cell.name
+    plan = chosen(cell, plan)
     unknown = set(plan) - FIELDS
     missing = FIELDS - set(plan)
     if unknown or missing:
@@ -61,4 +92,4 @@ def section(cell, plan):
     wanted = {net: order.TRACKS[kind] for net, kind in arrangement.wires.items() if kind in order.TRACKS}
     if wanted != tracks:
         raise LayoutError(f"{name}: the plan's tracks {tracks} differ from the wiring of its order {wanted}")
-    return Section(cell=name, sites=plan["sites"], lower=plan["lower"], tracks=tracks, arrangement=arrangement)
+    return Section(cell=cell.name, sites=plan["sites"], lower=plan["lower"], tracks=tracks, arrangement=arrangement)

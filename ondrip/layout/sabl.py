@@ -16,6 +16,14 @@ MARGIN = RULES["licon_diff_least"]
 LI_FLOOR = rail("VGND", "li1")[1] + LI_SPACE  # lowest li1 that keeps clear of the ground rail
 LI_CEILING = rail("VPWR", "li1")[0] - LI_SPACE
 
+# BALANCE TRIMS (um in sizing/CELL.yaml)
+# clk_t and clk_f run the sense node's lower row on outward past its strap, beside the lower CLK
+# track. ny_t and ny_f extend the NY piece of the lower track under the true or false sense node,
+# and shorten the CLK piece by as much. nx_diff and ny_diff hang a diffusion tab under the strip
+# end of that net nearest the left, as deep as the trim.
+TRIMS = ("clk_t", "clk_f", "ny_t", "ny_f", "nx_diff", "ny_diff")
+TAB_GATE_SPACE = 75  # diffusion tab to the gate's poly
+
 
 @dataclass
 class Half:
@@ -55,9 +63,13 @@ def halves(cell):
 
 
 def draw(cell, pulldown):
+    unknown = set(cell.trims) - set(TRIMS)
+    if unknown:
+        raise LayoutError(f"{cell.name}: the SABL stage draws no trims {sorted(unknown)}")
     stage = Stage(cell, pulldown)
     stage.draw_template()
     stage.place_network()
+    stage.diffusion_trims()
     stage.place_shell()
     stage.route_shell()
     stage.route_sense()
@@ -84,6 +96,8 @@ class Stage(Canvas):
         self.risers = {}  # x from the centre to the net of each li1 riser under the lower sense row
         self.arc_li = []  # (x0, x1, net) of li1 at the arc level
         self.probe_li = {}  # net to the li1 box of one contact, for its probe label
+        self.trims = {name: round(cell.trims.get(name, 0) * 1000) for name in TRIMS}
+        self.strip_ends = []  # (net, x of the gate, outward sign) of every strip end
 
         by_net = {}
         for region in self.arrangement.regions:
@@ -117,6 +131,7 @@ class Stage(Canvas):
             xs = [self.arrangement.gates[name] for name in names]
             for name, gate_x in zip(names, xs):
                 gates.append({"x": self.at(gate_x), "width": self._width(name), "net": None, "name": name})
+            self.strip_ends += [(nets[0], xs[0], -1), (nets[-1], xs[-1], 1)]
             for k, net in enumerate(nets):
                 if k == 0:
                     x = xs[0] - END_CONTACT
@@ -136,6 +151,27 @@ class Stage(Canvas):
                     if contact["li"] and (net not in self.probe_li or abs(x) < abs(self.probe_li[net][0])):
                         self.probe_li[net] = (x, contact["li"])
             self.strip("n", gates, regions)
+
+    def diffusion_trims(self):
+        """Diffusion tabs under a strip end of NX or NY, clear of the gate poly.
+
+        A tab may reach 0.135 um from the cell's lower edge, half the diffusion spacing to the
+        flipped row below.
+        """
+        for trim, net in (("nx_diff", self.cell.sense_sources[0]), ("ny_diff", self.cell.sense_sources[1])):
+            depth = self.trims[trim]
+            if not depth:
+                continue
+            if depth > RULES["diff_bottom"] - RULES["diff_space"] // 2:
+                raise LayoutError(f"{self.cell.name}: {trim} of {depth} nm reaches past the row's diffusion spacing")
+            ends = sorted((gate, sign) for end_net, gate, sign in self.strip_ends if end_net == net)
+            if not ends:
+                raise LayoutError(f"{self.cell.name}: no strip ends on {net}, so {trim} has no place")
+            gate, sign = ends[0]
+            near = gate + sign * (HALF_GATE + TAB_GATE_SPACE)
+            far = gate + sign * (HALF_GATE + RULES["diff_end"])
+            self.box(self.at(min(near, far)), RULES["diff_bottom"] - depth, self.at(max(near, far)),
+                     RULES["diff_bottom"], "diff")
 
     def _width(self, name):
         if name.endswith("_DUMMY"):
@@ -222,11 +258,12 @@ class Stage(Canvas):
             self.box(inverter - HALF_GATE, bottom, inverter + HALF_GATE, top, "poly", half.sense)
             self.box(sense - HALF_GATE, bottom, sense + HALF_GATE, top, "poly", self.halves[1 - side].sense)
             pre_pad = precharge - inward * SHELL["precharge_pad"]
-            self.box(precharge - HALF_GATE, CLOCK_ROW - HALF_LI, precharge + HALF_GATE, top, "poly", self.cell.clock)
+            pre_y = self._precharge_pad_y(half.precharge)
+            self.box(precharge - HALF_GATE, pre_y, precharge + HALF_GATE, top, "poly", self.cell.clock)
 
             # CONTACTS
-            self.pad(pre_pad, CLOCK_ROW - HALF_LI, self.cell.clock, long="y", li="x")
-            self.mcon(pre_pad, CLOCK_ROW, self.cell.clock)
+            self.pad(pre_pad, pre_y, self.cell.clock, long="y", li="x")
+            self.mcon(pre_pad, pre_y + HALF_LI, self.cell.clock)
             sense_pad = sense + inward * SHELL["sense_pad"]
             self.pad(sense_pad, HIGH_SENSE_ROW - HALF_LI, self.halves[1 - side].sense, long="y", li="x")
             self.mcon(sense_pad, HIGH_SENSE_ROW, self.halves[1 - side].sense)
@@ -251,6 +288,20 @@ class Stage(Canvas):
             self.box(x - HALF_GATE, RULES["diff_bottom"] - RULES["poly_endcap"], x + HALF_GATE,
                      n_top[name] + RULES["poly_endcap"], "poly")
 
+    def _precharge_pad_y(self, device):
+        """Bottom of the precharge gate contact: under the upper CLK track, or low for a wide pfet.
+
+        Under the upper track the contact keeps the 0.235 um of a poly contact beside p
+        diffusion only up to a 0.635 um pfet. A wider one takes its contact down onto the lower
+        CLK track, with the mcon over the licon, where its npc keeps the npc spacing from the
+        inverter's gate contact.
+        """
+        high = CLOCK_ROW - HALF_LI
+        p_bottom = diffusion_span("p", round(device.width * 1000))[0]
+        if high + RULES["licon"] + RULES["licon_poly_pdiff"] <= p_bottom:
+            return high
+        return LOWER_ROW - HALF_LI
+
     # SENSE ROWS
     def route_sense(self):
         true, false = self.halves
@@ -265,6 +316,18 @@ class Stage(Canvas):
 
         # TRUE NODE, STEPPING UP IN MET1
         self.wire(true_strap, centre, LOW_SENSE_ROW, true.sense)
+
+        # CLK TRIMS
+        # Each stub starts where the strap's mcon pad ends, so the met1 grows by the trim.
+        pad = RULES["mcon"] // 2 + RULES["met1_enclosure_long"]
+        for strap, trim, net, side in ((true_strap, "clk_t", true.sense, 0), (false_strap, "clk_f", false.sense, 1)):
+            length = self.trims[trim]
+            if length:
+                end = self.x(side, self.centre - SITE // 2 - HALF_WIRE - RULES["met1_space"])
+                outward = -1 if side == 0 else 1
+                if (strap + outward * (pad + length) - end) * outward > 0:
+                    raise LayoutError(f"{self.cell.name}: {trim} of {length} nm reaches the CLK riser")
+                self.wire(strap, strap + outward * (pad + length), LOW_SENSE_ROW, net)
         self.met1(centre - HALF_WIRE, LOW_SENSE_ROW - HALF_WIRE, centre + HALF_WIRE, HIGH_SENSE_ROW + HALF_WIRE,
                   true.sense)
         self.wire(centre, true_pad, HIGH_SENSE_ROW, true.sense)
@@ -295,9 +358,10 @@ class Stage(Canvas):
         self.wire(join, self.width - join, CLOCK_ROW, clock)
         for x in (join, self.width - join):
             self.met1(x - HALF_WIRE, LOWER_ROW - HALF_WIRE, x + HALF_WIRE, CLOCK_ROW + HALF_WIRE, clock)
-        self.wire(join, self.centre - lower_reach - RULES["met1_space"], LOWER_ROW, clock)
-        self.wire(self.centre + lower_reach + RULES["met1_space"], self.width - join, LOWER_ROW, clock)
-        self.wire(self.centre - lower_reach, self.centre + lower_reach, LOWER_ROW, self.lower)
+        left, right = self.centre - lower_reach - self.trims["ny_t"], self.centre + lower_reach + self.trims["ny_f"]
+        self.wire(join, left - RULES["met1_space"], LOWER_ROW, clock)
+        self.wire(right + RULES["met1_space"], self.width - join, LOWER_ROW, clock)
+        self.wire(left, right, LOWER_ROW, self.lower)
 
         # FOOT
         feet = sorted(x for name, x in self.arrangement.gates.items()

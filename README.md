@@ -17,7 +17,8 @@ so they are low during precharge and rise at most once during evaluation.
 A cell is described once, in a topology file (topology/CELL.yaml): devices, nets, the true
 and false rails, single-rail ports, the precharge clock, the named width variables and the
 pairs whose capacitance must match (mirror, and sense_sources for NX and NY). The
-chosen widths are in sizing/CELL.yaml and the search bounds in sizing/bounds.csv. From these
+chosen widths, layout trims and pull-down variant are in sizing/CELL.yaml and the search bounds
+in sizing/bounds.csv (section Sizing variables). From these
 the build writes the CDL schematic, and the layout package (ondrip/layout) draws the cell from
 its own laygo2 primitives on the template grid. The LEF abstract is read back from the drawn GDS, and its signal pins carry
 the areas that a router's antenna check reads, in um2 as in the kit's hd LEF. An input gets
@@ -59,7 +60,9 @@ two foot fingers sit at mirror positions, and a device without a partner faces a
 `python -m ondrip.layout.order CELL` tries every such order and prints those that wire, best
 first, and the build refuses a layout/CELL.yaml whose order or tracks do not wire. No order of
 sabl_and2_1 wires in li1 and met1 alone, so its N1 crosses the centre on the one met2 segment
-that the plan allows (changes to the plan, Floor plan of the redraw).
+that the plan allows (changes to the plan, Floor plan of the redraw). The precharge gate contact
+sits under the upper CLK track up to w_pre 0.63 um, and for a wider pfet it sits on the lower CLK
+track with its mcon over the licon (changes to the plan, Bounds, trims and variants).
 
 `python -m ondrip.layout.pins GDS` counts, for every labelled li1 pin, the free met1 rows of the
 router (y = 0.51 to 2.21 um at a 0.34 um pitch) at the routing-grid column that the pin covers. A
@@ -72,6 +75,58 @@ laygo2 0.6.9 holds the grids, the primitive templates and the placed objects. It
 export needs gdspy and drops texts and instance transforms, so the project writes the GDS
 from the laygo2 database with gdstk. laygo2 imports matplotlib, which is pinned for that
 reason.
+
+## Sizing variables
+
+The sizing loop moves the width variables of the topology file, the balance trims of the layout
+and the pull-down variant. sizing/bounds.csv gives each width and trim a row with its least and
+greatest value and its step, in um. The column narrow lists the widths under the least value that
+the row also allows, which are 0.36 and 0.39 um on a variable that only nfets use. The netlister
+writes such a device as sky130_fd_pr__special_nfet_01v8, and the topology reader refuses a narrow
+width on a variable that sets a pfet, any other width under 0.42 um, and a row that does not end
+on its step or holds more fields than the header.
+
+| variable | devices | bounds (um) |
+|---|---|---|
+| w_pre | precharge pfets MPT, MPF | 0.42 to 1.00 |
+| w_sap | sense pfets MSPT, MSPF | 0.42 to 0.97 |
+| w_san, w_san_f | sense nfets MSNT, MSNF | 0.36, 0.39, 0.42 to 0.65 |
+| w_eval | pull-down network and foot fingers | 0.36, 0.39, 0.42 to 0.65 |
+| w_bn | direct B_N device MBN | 0.36, 0.39, 0.42 to 0.65 |
+| w_aon | always-on nfet MAON | 0.36, 0.39, 0.42 to 0.65 |
+
+The trims are drawn by the SABL stage and are zero in the committed cell, which draws no trim.
+
+| trim | drawing | bounds (um) |
+|---|---|---|
+| clk_t, clk_f | the lower sense row of OUT_T (OUT_F) runs on past its strap, outward beside the lower CLK track, by the trim | 0 to 1.00 |
+| ny_t, ny_f | the NY piece of the lower track reaches further under OUT_T (OUT_F), and the CLK piece is shorter by as much | 0 to 0.50 |
+| nx_diff, ny_diff | a diffusion tab 0.21 um wide and as deep as the trim hangs under the leftmost strip end on NX (NY) | 0 to 0.10 |
+
+The topology file may name pull-down variants, each of which replaces some devices and output
+functions, and sizing/CELL.yaml names the chosen one. layout/CELL.yaml then holds a section for
+every variant: the top-level section draws the variant that its key variant names, and variants
+holds the others. The reader refuses a variant without a section, a section for an unknown
+variant and a sizing file that names an unknown variant. sabl_and2_1 has two.
+
+| variant | direct device | X_N |
+|---|---|---|
+| b_direct | MBN joins NY to W, MA and MB in series on the true side | (A_N & B) \| B_N |
+| a_direct | MAN joins NY to W, MB and MA in series on the true side | (B_N & A) \| A_N |
+
+`python -m ondrip.candidate CELL NAME --set JSON` draws a candidate under its own cell name into
+build/candidates/{cdl,gds,lef}, with the widths, trims and variant of the JSON in place of those of
+sizing/CELL.yaml. A point outside the bounds is refused. From Python,
+`ondrip.candidate.draw(cell, name, widths, trims, variant, out=...)` does the same, and
+`ondrip.candidate.config_text` writes a signoff configuration that lists the drawn candidates, for
+`signoff extract` and `signoff run`.
+
+`make bounds` draws every cell at both ends of its bounds, for each variant, with four candidates a
+variant: every width and trim at its least value, every one at its greatest, the least widths with
+the greatest trims and the greatest widths with the least trims. A width's least value is its
+narrow width where it has one. Each candidate goes through our own poly licon and pin checks and
+through `signoff run --only drc,lvs`, and the target fails unless both checks pass and the run ends
+in SIGNOFF PARTIAL. `make test` runs it.
 
 ## Cells
 
