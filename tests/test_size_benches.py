@@ -7,7 +7,6 @@ from ondrip import balance, characterise, netlist, recheck, size, spice, topolog
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sabl_and2_1"
-NARROW_BN = ROOT / "tests" / "cases" / "size"  # the cell with the direct B_N device on its own width
 PARETO = ROOT / "doc" / "pareto" / f"{CELL}.csv"
 
 
@@ -20,7 +19,7 @@ def schematic(cell, path):
 
 
 def test_narrow_bn_device_fails_the_all_source_figure(tmp_path):
-    cell = size.read_space(CELL, NARROW_BN).parse({"w_bn": 0.36})
+    cell = size.read_space(CELL, ROOT).parse({"w_bn": 0.36, "variant": "b_direct"})
     assert cell.device("MBN").width == 0.36 and cell.device("MBN").model == topology.SPECIAL_NFET
     corner = characterise.read_corner(ROOT / size.LIMITS, "tt")
     header = tmp_path / "header.spice"
