@@ -163,7 +163,7 @@ The changes made while sabl_and2_1 was drawn (doc/plan_changes.rst) were given, 
      - medium
      - Model loading and the transient are budgeted apart, and what is cut past 120 core-minutes is stated before the benches are added.
      - The timing test of the balance bench, split into model load and transient.
-     - Open, pending as ``open:balance_budget``. One balance run of sabl_and2_1 (18 cycles) took 12.6 s on one core at ss, 7.4 s of it to load the models.
+     - Open, pending as ``open:balance_budget``. One balance run of sabl_and2_1 (18 cycles) took 12.6 s on one core at ss, 7.4 s of it to load the models. With ``.include`` model loading the same run took 11.9 s on a machine shared with other runs.
 
 Characterisation of sabl_and2_1
 -------------------------------
@@ -392,8 +392,8 @@ balance bench in CI.
      - Trim moves the leak to the driver (plan row 16).
      - high
      - ned_pct is the worse of the VPWR and the all-source NED, and the input pairs are held within 0.1 fF.
-     - The rows sabl_and2_1_pair_a and sabl_and2_1_pair_b, and the input pairs of the pair table beside their charge in doc/balance.rst. The case at 0.36 um comes with the sizing loop.
-     - Partly open, with the sizing loop (``open:sizing_loop``).
+     - The rows sabl_and2_1_pair_a and sabl_and2_1_pair_b, and the input pairs of the pair table beside their charge in doc/balance.rst. tests/test_size_benches.py runs the CDL of sabl_and2_1 with w_bn at 0.36 um at tt and requires the all-source NED above 1%.
+     - Fixed. With the direct B_N device at 0.36 um the CDL reads 1.49% NED on VPWR but 3.04% over every source, with B less B_N at 0.159 fF, so ned_pct takes the all-source figure.
    * - 45
      - drp_enc_1 input charge (plan row 17).
      - high
@@ -555,8 +555,8 @@ covers each, named as this step or a later one runs it.
      - Budget built on the wrong cost (plan row 20). signoff's header loads the models in about 0.5 s, while the project's ``.lib`` line takes 5.7 to 9.6 s, and the transients are the real cost: 228 cycles a polarity at 0.3 s a cycle put the library at 64 to 86 minutes on two cores.
      - high
      - A budget by simulated cycles with every bench listed, ``.include`` model loading in the project's own decks, a lower cost per cycle and per characterisation corner with no row, sample, polarity or corner dropped, and a committed projection kept in pending while it is over 60 minutes.
-     - Two-core CI timing at every landing that adds a cell or a balance row, and the committed projection for the ten cells, which come with the central cells sabl_xor2_1 and sabl_ao21_1. The test that one deck gives the same figures both ways comes with the sizing loop.
-     - Open (``open:balance_budget``, ``open:characterisation_budget``).
+     - Two-core CI timing at every landing that adds a cell or a balance row, and the committed projection for the ten cells, which come with the central cells sabl_xor2_1 and sabl_ao21_1. tests/test_models.py runs a five-cycle balance transient of the extracted sabl_and2_1 with a ``.lib`` line and with the section's ``.include`` lines, at tt and at ss, and fails on any difference in the printed cycle energies.
+     - Model loading fixed: the project's own decks name the corner's files by ``.include`` lines (ondrip.spice.header), and the test passes with the same energies to six digits both ways (2.3 s against 11.5 s at tt, 1.8 s against 12.6 s at ss, on a machine shared with other runs). The budget stays open (``open:balance_budget``, ``open:characterisation_budget``).
    * - 62
      - Constraint arcs by function pass leaking chains (plan row 21). At ss, inputs rising 1.4 to 1.0 ns before CLK fell moved the A=B=1 cycles by 0.10 to 0.22 fJ with a residual of 0.11%, and at 0.6 ns by about 0.8 fJ with a residual of 3.7%, which the 10% row passes.
      - high

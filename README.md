@@ -215,6 +215,46 @@ alone. The swapped run at tt and both runs at ss also put every cycle with B = 0
 cycle with B = 1, with A = B = 0 the heaviest. After `make test`, `python -m ondrip.balance_report`
 rewrites the balance report from the run's logs.
 
+## Sizing loop
+
+`make size CELL=sabl_and2_1` runs `python -m ondrip.size`, which searches the variables of the
+cell for the least NED. Every row of sizing/bounds.csv is a variable, with the values on its step
+and its narrow widths that the topology reader accepts, and the pull-down variants of the
+topology file are one more variable. Each candidate is drawn under its own cell name
+(sabl_and2_1_s0012) in its own run folder under build/size/CELL/runs/, extracted there by
+`signoff extract` with a configuration that lists that candidate alone, and run through the
+balance bench at tt and ss in both polarities, at the bench's load and input timing. A candidate
+costs about 20 s of one core. Candidates go to a standard executor (a process pool with
+SIZE_JOBS workers, one ngspice thread each), so a Dask client's executor can take them as they
+are. A candidate whose drawing, extraction or simulation fails, or whose figures are missing, not
+finite or out of range, is recorded as failed and never ranks.
+
+The loop minimises the worst ned_pct over tt and ss, then the CLK-to-output delay, then the area.
+The delay runs from CLK at 50% to the rising output rail at 50%, the latest of the measured
+cycles, with the inputs arriving at the bench's times, so it holds the upstream cell's delay too.
+The search first sweeps each variable over its whole bound with the others at their committed
+values, spending half the budget, then tries the point that takes each variable's best value of
+its own sweep, and then steps every variable up and down around the three best points, by an
+eighth of its range at first and halving down to one step. The budget is a count of evaluations
+(BUDGET, at least 30 for each variable, which is also the default) and the seed is fixed
+(SEED, 18). NED values within the 0.05-point noise floor of the bench count as equal only when
+the finished candidates are ranked, so a faster or smaller point within the band of the best
+wins. The command prints the count of evaluations done of the budget and the best point after
+every round, and writes every record to build/size/CELL/evaluations.jsonl and the run record to
+build/size/CELL/run.json.
+
+`make pareto` runs the chosen point again in benches/second_opinion_balance_CELL.sp at tt, and
+then writes doc/pareto/CELL.md with every evaluated point, the run record and the comparison,
+doc/pareto/CELL.csv with the same points, and build/pareto/CELL.png, the worst NED against the
+energy per evaluation and against the delay. `python -m ondrip.recheck CELL --samples 20 --jobs N`
+also runs the chosen point over 20 mismatch samples at tt.
+
+The project's own decks name the model files of a corner by `.include` lines, which
+`ondrip.spice.header` reads from that corner's section of the kit's combined library, as
+signoff's header does. ngspice parses a `.lib` line on the combined library in 6 to 13 s and
+the same files named by `.include` lines in under 1 s. Runs under `signoff run` keep signoff's
+own header.
+
 ## Block
 
 The first routed block, ondrip_block in block/, holds 20 sabl_and2_1 cells on one clock CLK:
@@ -304,6 +344,9 @@ built yet, each with its reason.
 
 `bash .ci/run` is the CI entry: it installs what it uses and runs `make test`.
 
+`make size CELL=sabl_and2_1 SIZE_JOBS=5` runs the sizing loop and `make pareto CELL=sabl_and2_1`
+writes its table (section Sizing loop). Neither runs in CI.
+
 ## Repository
 
 | folder | contents |
@@ -316,7 +359,7 @@ built yet, each with its reason.
 | benches/ | SPICE testbenches that signoff runs |
 | lef/ lib/ verilog/ | committed views, equal to the rebuilt ones |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
-| doc/ | design review table, changes to the plan, pair capacitance report, second opinion on the Liberty, balance report, constraint arcs and their scan report |
+| doc/ | design review table, changes to the plan, pair capacitance report, second opinion on the Liberty, balance report, constraint arcs and their scan report, and the Pareto tables of the sizing runs in doc/pareto/ |
 | tests/ | unit tests, tests/cases/ (own inputs), tests/faults/ (planted bugs) |
 
 GDS, extraction output, waveforms and logs stay in build/ and are never committed.
