@@ -531,10 +531,16 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1, help="candidates evaluated at once, one ngspice thread each")
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--folder", type=Path, help="default build/size/CELL")
+    parser.add_argument("--variables", nargs="+", help="search these alone, the others held at the sizing file")
     arguments = parser.parse_args(argv)
 
     try:
         space = read_space(arguments.cell, arguments.root)
+        if arguments.variables:
+            unknown = set(arguments.variables) - {variable.name for variable in space.variables}
+            if unknown:
+                raise SizeError(f"no bounds row or variant for {', '.join(sorted(unknown))}")
+            space.variables = [variable for variable in space.variables if variable.name in arguments.variables]
         budget = budget_for(space, given=arguments.budget)
     except (SizeError, topology.TopologyError) as error:
         print(f"size: FAIL, {error}", file=sys.stderr)
@@ -554,6 +560,7 @@ def main(argv=None):
     run_record = {"cell": arguments.cell, "seed": arguments.seed, "budget": budget, "evaluations": len(records),
                   "failed": sum(record["status"] != "ok" for record in records), "jobs": arguments.jobs,
                   "wall_s": round(wall, 1), "variables": [v.name for v in space.variables],
+                  "start": space.base(),
                   "finished": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
     (folder / "run.json").write_text(json.dumps(run_record, indent=1) + "\n")
     ranked = rank(records)

@@ -239,3 +239,8 @@ def test_candidate_configuration_lists_the_candidate_alone():
                                                                {"name": "other", "legal": "x"}]})
     assert 'cells = ["sabl_and2_1_s0003"]' in text
     assert 'legal = "(A ^ A_N)"' in text and "other" not in text
+
+
+def test_unknown_variable_is_refused(capsys):
+    assert size.main([CELL, "--root", str(ROOT), "--variables", "w_pre", "w_none"]) == 1
+    assert "w_none" in capsys.readouterr().err
