@@ -118,6 +118,8 @@ def document(cell, records, run_record, recheck=None, command=None):
               f"| seed | {run_record['seed']} |",
               *([f"| start | {', '.join(f'{k} {value_text(v)}' for k, v in run_record['start'].items())} |"]
                 if run_record.get("start") else []),
+              *([f"| held | {', '.join(f'{k} {value_text(v)}' for k, v in run_record['held'].items())} |"]
+                if run_record.get("held") else []),
               f"| budget | {run_record['budget']} evaluations |",
               f"| evaluations | {run_record['evaluations']}, {run_record['failed']} failed |",
               f"| parallel candidates | {run_record['jobs']}, one ngspice thread each |",

@@ -540,7 +540,11 @@ def main(argv=None):
             unknown = set(arguments.variables) - {variable.name for variable in space.variables}
             if unknown:
                 raise SizeError(f"no bounds row or variant for {', '.join(sorted(unknown))}")
+            held = {variable.name: variable.base for variable in space.variables
+                    if variable.name not in arguments.variables}
             space.variables = [variable for variable in space.variables if variable.name in arguments.variables]
+        else:
+            held = {}
         budget = budget_for(space, given=arguments.budget)
     except (SizeError, topology.TopologyError) as error:
         print(f"size: FAIL, {error}", file=sys.stderr)
@@ -560,7 +564,7 @@ def main(argv=None):
     run_record = {"cell": arguments.cell, "seed": arguments.seed, "budget": budget, "evaluations": len(records),
                   "failed": sum(record["status"] != "ok" for record in records), "jobs": arguments.jobs,
                   "wall_s": round(wall, 1), "variables": [v.name for v in space.variables],
-                  "start": space.base(),
+                  "start": space.base(), "held": held,
                   "finished": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
     (folder / "run.json").write_text(json.dumps(run_record, indent=1) + "\n")
     ranked = rank(records)

@@ -249,6 +249,24 @@ doc/pareto/CELL.csv with the same points, and build/pareto/CELL.png, the worst N
 energy per evaluation and against the delay. `python -m ondrip.recheck CELL --samples 20 --jobs N`
 also runs the chosen point over 20 mismatch samples at tt.
 
+Three runs of the loop on sabl_and2_1, each on this machine with other work beside it, came to
+the points below (doc/pareto/sabl_and2_1_widths.md, sabl_and2_1.md and sabl_and2_1_trimmed.md).
+The first ran before the trims and the separate B_N width existed. The third held w_pre, w_sap,
+w_eval and w_aon at the first run's choice and started clk_t at 0.5 um from the second run's
+sweep. None reaches 1% at tt, and no chosen point is in sizing/sabl_and2_1.yaml yet.
+
+| run | variables | evaluations | parallel, wall time | chosen NED tt, ss | mismatch at tt, mean plus 3 sigma |
+|---|---|---|---|---|---|
+| widths | the six widths | 180 | 2, 1913 s | 1.471%, 1.543% | |
+| all | 7 widths, 6 trims, variant | 420 | 3, 3012 s | 1.394%, 1.420% | 3.555% |
+| trimmed | w_san, w_san_f, w_bn, clk_t, ny_f, variant | 180 | 2, 1919 s | 1.043%, 1.030% | 2.127% |
+
+The chosen point of the third run is w_san 0.44, w_san_f 0.50, w_bn 0.39 (a special nfet), clk_t
+0.56 and the b_direct variant, with 54.5 fJ per evaluation at tt, 477 ps and 848 ps of delay at tt
+and ss, 0.37% NSD and B less B_N at 0.045 fF. Swept alone from the committed point, w_san, w_pre
+and clk_t each stop the VPWR figure near 1.87% at tt, and a narrower B_N device lowers VPWR NED
+while the all-source figure rises with the pin difference.
+
 The project's own decks name the model files of a corner by `.include` lines, which
 `ondrip.spice.header` reads from that corner's section of the kit's combined library, as
 signoff's header does. ngspice parses a `.lib` line on the combined library in 6 to 13 s and
