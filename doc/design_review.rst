@@ -163,7 +163,7 @@ The changes made while sabl_and2_1 was drawn (doc/plan_changes.rst) were given, 
      - medium
      - Model loading and the transient are budgeted apart, and what is cut past 120 core-minutes is stated before the benches are added.
      - The timing test of the balance bench, split into model load and transient.
-     - Open, pending as ``open:balance_budget``. One balance run of sabl_and2_1 (18 cycles) took 12.6 s on one core at ss, 7.4 s of it to load the models.
+     - Open, pending as ``open:balance_budget``. One balance run of sabl_and2_1 (18 cycles) took 12.6 s on one core at ss, 7.4 s of it to load the models. With ``.include`` model loading the same run took 11.9 s on a machine shared with other runs.
 
 Characterisation of sabl_and2_1
 -------------------------------
@@ -392,8 +392,8 @@ balance bench in CI.
      - Trim moves the leak to the driver (plan row 16).
      - high
      - ned_pct is the worse of the VPWR and the all-source NED, and the input pairs are held within 0.1 fF.
-     - The rows sabl_and2_1_pair_a and sabl_and2_1_pair_b, and the input pairs of the pair table beside their charge in doc/balance.rst. The case at 0.36 um comes with the sizing loop.
-     - Partly open, with the sizing loop (``open:sizing_loop``).
+     - The rows sabl_and2_1_pair_a and sabl_and2_1_pair_b, and the input pairs of the pair table beside their charge in doc/balance.rst. tests/test_size_benches.py runs the CDL of sabl_and2_1 with w_bn at 0.36 um at tt and requires the all-source NED above 1%.
+     - Fixed. With the direct B_N device at 0.36 um the CDL reads 1.49% NED on VPWR but 3.04% over every source, with B less B_N at 0.159 fF, so ned_pct takes the all-source figure.
    * - 45
      - drp_enc_1 input charge (plan row 17).
      - high
@@ -520,7 +520,7 @@ area were reasoned, not drawn.
      - medium
      - The network is centred on a contact whose li1 stays low (NY or VGND), risers keep 0.7 um from the centre, and the step and the stagger join the order search before the width is counted again.
      - The generator drawing the step at the lowest and highest widths through the kit's deck.
-     - Fixed for the chosen widths. The order search keeps risers 0.785 um (0.7 um to the li1 edge) from the centre line and finds the leg's place. The generator draws the cell clean at the lowest widths of the bounds table, but not yet at the highest pfet widths (``open:generator_bounds``).
+     - Fixed for the chosen widths. The order search keeps risers 0.785 um (0.7 um to the li1 edge) from the centre line and finds the leg's place. ``make bounds``, which ``make test`` runs, draws each pull-down variant at both ends of every width and trim of the bounds table and passes it through signoff's drc and lvs. w_sap stops at 0.97 um for the cross-coupled gate contact (changes to the plan, Bounds, trims and variants).
    * - 59
      - The output pins stay at the cell ends, further apart than today, so rail routes cannot be mirror images and the single-separation pin rule is not met (row 54).
      - high
@@ -555,8 +555,8 @@ covers each, named as this step or a later one runs it.
      - Budget built on the wrong cost (plan row 20). signoff's header loads the models in about 0.5 s, while the project's ``.lib`` line takes 5.7 to 9.6 s, and the transients are the real cost: 228 cycles a polarity at 0.3 s a cycle put the library at 64 to 86 minutes on two cores.
      - high
      - A budget by simulated cycles with every bench listed, ``.include`` model loading in the project's own decks, a lower cost per cycle and per characterisation corner with no row, sample, polarity or corner dropped, and a committed projection kept in pending while it is over 60 minutes.
-     - Two-core CI timing at every landing that adds a cell or a balance row, and the committed projection for the ten cells, which come with the central cells sabl_xor2_1 and sabl_ao21_1. The test that one deck gives the same figures both ways comes with the sizing loop.
-     - Open (``open:balance_budget``, ``open:characterisation_budget``).
+     - Two-core CI timing at every landing that adds a cell or a balance row, and the committed projection for the ten cells, which come with the central cells sabl_xor2_1 and sabl_ao21_1. tests/test_models.py runs a five-cycle balance transient of the extracted sabl_and2_1 with a ``.lib`` line and with the section's ``.include`` lines, at tt and at ss, and fails on any difference in the printed cycle energies.
+     - Model loading fixed: the project's own decks name the corner's files by ``.include`` lines (ondrip.spice.header), and the test passes with the same energies to six digits both ways (2.3 s against 11.5 s at tt, 1.8 s against 12.6 s at ss, on a machine shared with other runs). The budget stays open (``open:balance_budget``, ``open:characterisation_budget``).
    * - 62
      - Constraint arcs by function pass leaking chains (plan row 21). At ss, inputs rising 1.4 to 1.0 ns before CLK fell moved the A=B=1 cycles by 0.10 to 0.22 fJ with a residual of 0.11%, and at 0.6 ns by about 0.8 fJ with a residual of 3.7%, which the 10% row passes.
      - high
@@ -567,8 +567,8 @@ covers each, named as this step or a later one runs it.
      - Sizing cost and plateau (plan row 22). A candidate needs four transients, and single 0.01 um steps of six widths moved the objective less than the 0.05-point tie band while B_N at 0.50 um took it from 3.19% to 1.55%.
      - medium
      - Each variable swept over its whole bound first, the tie band only at ranking, and at least 30 evaluations per variable.
-     - The sizing loop's tests (a budget stop by count, ties only at ranking) and the run record of its Pareto table.
-     - Open (``open:sizing_loop``).
+     - The sizing loop's tests (tests/test_size.py: the order at each level in both orders, a tie inside the band that counts only at ranking, failed and garbage candidates, a budget stop by count, the records read back) and the run records of its Pareto tables in doc/pareto.
+     - Built. The loop sweeps every variable over its whole bound with half the budget and then refines, with at least 30 evaluations a variable. Three runs came to 1.47%, 1.39% and 1.04% at tt, so ``spec:sabl_and2_1_ned`` stays pending, and the chosen point is not committed (``open:sizing_loop``).
    * - 64
      - Loop before the redraw moves the wrong way (plan row 23). On the first drawing, narrowing B_N from 0.65 to 0.50 um raised the extracted NED from 8.58% to 8.79% at tt while the CDL fell from 2.97% to 1.44%.
      - medium

@@ -17,7 +17,8 @@ so they are low during precharge and rise at most once during evaluation.
 A cell is described once, in a topology file (topology/CELL.yaml): devices, nets, the true
 and false rails, single-rail ports, the precharge clock, the named width variables and the
 pairs whose capacitance must match (mirror, and sense_sources for NX and NY). The
-chosen widths are in sizing/CELL.yaml and the search bounds in sizing/bounds.csv. From these
+chosen widths, layout trims and pull-down variant are in sizing/CELL.yaml and the search bounds
+in sizing/bounds.csv (section Sizing variables). From these
 the build writes the CDL schematic, and the layout package (ondrip/layout) draws the cell from
 its own laygo2 primitives on the template grid. The LEF abstract is read back from the drawn GDS, and its signal pins carry
 the areas that a router's antenna check reads, in um2 as in the kit's hd LEF. An input gets
@@ -59,7 +60,9 @@ two foot fingers sit at mirror positions, and a device without a partner faces a
 `python -m ondrip.layout.order CELL` tries every such order and prints those that wire, best
 first, and the build refuses a layout/CELL.yaml whose order or tracks do not wire. No order of
 sabl_and2_1 wires in li1 and met1 alone, so its N1 crosses the centre on the one met2 segment
-that the plan allows (changes to the plan, Floor plan of the redraw).
+that the plan allows (changes to the plan, Floor plan of the redraw). The precharge gate contact
+sits under the upper CLK track up to w_pre 0.63 um, and for a wider pfet it sits on the lower CLK
+track with its mcon over the licon (changes to the plan, Bounds, trims and variants).
 
 `python -m ondrip.layout.pins GDS` counts, for every labelled li1 pin, the free met1 rows of the
 router (y = 0.51 to 2.21 um at a 0.34 um pitch) at the routing-grid column that the pin covers. A
@@ -72,6 +75,58 @@ laygo2 0.6.9 holds the grids, the primitive templates and the placed objects. It
 export needs gdspy and drops texts and instance transforms, so the project writes the GDS
 from the laygo2 database with gdstk. laygo2 imports matplotlib, which is pinned for that
 reason.
+
+## Sizing variables
+
+The sizing loop moves the width variables of the topology file, the balance trims of the layout
+and the pull-down variant. sizing/bounds.csv gives each width and trim a row with its least and
+greatest value and its step, in um. The column narrow lists the widths under the least value that
+the row also allows, which are 0.36 and 0.39 um on a variable that only nfets use. The netlister
+writes such a device as sky130_fd_pr__special_nfet_01v8, and the topology reader refuses a narrow
+width on a variable that sets a pfet, any other width under 0.42 um, and a row that does not end
+on its step or holds more fields than the header.
+
+| variable | devices | bounds (um) |
+|---|---|---|
+| w_pre | precharge pfets MPT, MPF | 0.42 to 1.00 |
+| w_sap | sense pfets MSPT, MSPF | 0.42 to 0.97 |
+| w_san, w_san_f | sense nfets MSNT, MSNF | 0.36, 0.39, 0.42 to 0.65 |
+| w_eval | pull-down network and foot fingers | 0.36, 0.39, 0.42 to 0.65 |
+| w_bn | direct B_N device MBN | 0.36, 0.39, 0.42 to 0.65 |
+| w_aon | always-on nfet MAON | 0.36, 0.39, 0.42 to 0.65 |
+
+The trims are drawn by the SABL stage and are zero in the committed cell, which draws no trim.
+
+| trim | drawing | bounds (um) |
+|---|---|---|
+| clk_t, clk_f | the lower sense row of OUT_T (OUT_F) runs on past its strap, outward beside the lower CLK track, by the trim | 0 to 1.00 |
+| ny_t, ny_f | the NY piece of the lower track reaches further under OUT_T (OUT_F), and the CLK piece is shorter by as much | 0 to 0.50 |
+| nx_diff, ny_diff | a diffusion tab 0.21 um wide and as deep as the trim hangs under the leftmost strip end on NX (NY) | 0 to 0.10 |
+
+The topology file may name pull-down variants, each of which replaces some devices and output
+functions, and sizing/CELL.yaml names the chosen one. layout/CELL.yaml then holds a section for
+every variant: the top-level section draws the variant that its key variant names, and variants
+holds the others. The reader refuses a variant without a section, a section for an unknown
+variant and a sizing file that names an unknown variant. sabl_and2_1 has two.
+
+| variant | direct device | X_N |
+|---|---|---|
+| b_direct | MBN joins NY to W, MA and MB in series on the true side | (A_N & B) \| B_N |
+| a_direct | MAN joins NY to W, MB and MA in series on the true side | (B_N & A) \| A_N |
+
+`python -m ondrip.candidate CELL NAME --set JSON` draws a candidate under its own cell name into
+build/candidates/{cdl,gds,lef}, with the widths, trims and variant of the JSON in place of those of
+sizing/CELL.yaml. A point outside the bounds is refused. From Python,
+`ondrip.candidate.draw(cell, name, widths, trims, variant, out=...)` does the same, and
+`ondrip.candidate.config_text` writes a signoff configuration that lists the drawn candidates, for
+`signoff extract` and `signoff run`.
+
+`make bounds` draws every cell at both ends of its bounds, for each variant, with four candidates a
+variant: every width and trim at its least value, every one at its greatest, the least widths with
+the greatest trims and the greatest widths with the least trims. A width's least value is its
+narrow width where it has one. Each candidate goes through our own poly licon and pin checks and
+through `signoff run --only drc,lvs`, and the target fails unless both checks pass and the run ends
+in SIGNOFF PARTIAL. `make test` runs it.
 
 ## Cells
 
@@ -159,6 +214,64 @@ differ among themselves by up to 0.9 fJ, so the spread is not a matter of which 
 alone. The swapped run at tt and both runs at ss also put every cycle with B = 0 above every
 cycle with B = 1, with A = B = 0 the heaviest. After `make test`, `python -m ondrip.balance_report`
 rewrites the balance report from the run's logs.
+
+## Sizing loop
+
+`make size CELL=sabl_and2_1` runs `python -m ondrip.size`, which searches the variables of the
+cell for the least NED. Every row of sizing/bounds.csv is a variable, with the values on its step
+and its narrow widths that the topology reader accepts, and the pull-down variants of the
+topology file are one more variable. Each candidate is drawn under its own cell name
+(sabl_and2_1_s0012) in its own run folder under build/size/CELL/runs/, extracted there by
+`signoff extract` with a configuration that lists that candidate alone, and run through the
+balance bench at tt and ss in both polarities, at the bench's load and input timing. A candidate
+costs about 20 s of one core. Candidates go to a standard executor (a process pool with
+SIZE_JOBS workers, one ngspice thread each), so a Dask client's executor can take them as they
+are. A candidate whose drawing, extraction or simulation fails, or whose figures are missing, not
+finite or out of range, is recorded as failed and never ranks.
+
+The loop minimises the worst ned_pct over tt and ss, then the CLK-to-output delay, then the area.
+The delay runs from CLK at 50% to the rising output rail at 50%, the latest of the measured
+cycles, with the inputs arriving at the bench's times, so it holds the upstream cell's delay too.
+The search first sweeps each variable over its whole bound with the others at their committed
+values, spending half the budget, then tries the point that takes each variable's best value of
+its own sweep, and then steps every variable up and down around the three best points, by an
+eighth of its range at first and halving down to one step. The budget is a count of evaluations
+(BUDGET, at least 30 for each variable, which is also the default) and the seed is fixed
+(SEED, 18). NED values within the 0.05-point noise floor of the bench count as equal only when
+the finished candidates are ranked, so a faster or smaller point within the band of the best
+wins. The command prints the count of evaluations done of the budget and the best point after
+every round, and writes every record to build/size/CELL/evaluations.jsonl and the run record to
+build/size/CELL/run.json.
+
+`make pareto` runs the chosen point again in benches/second_opinion_balance_CELL.sp at tt, and
+then writes doc/pareto/CELL.md with every evaluated point, the run record and the comparison,
+doc/pareto/CELL.csv with the same points, and build/pareto/CELL.png, the worst NED against the
+energy per evaluation and against the delay. `python -m ondrip.recheck CELL --samples 20 --jobs N`
+also runs the chosen point over 20 mismatch samples at tt.
+
+Three runs of the loop on sabl_and2_1, each on this machine with other work beside it, came to
+the points below (doc/pareto/sabl_and2_1_widths.md, sabl_and2_1.md and sabl_and2_1_trimmed.md).
+The first ran before the trims and the separate B_N width existed. The third held w_pre, w_sap,
+w_eval and w_aon at the first run's choice and started clk_t at 0.5 um from the second run's
+sweep. None reaches 1% at tt, and no chosen point is in sizing/sabl_and2_1.yaml yet.
+
+| run | variables | evaluations | parallel, wall time | chosen NED tt, ss | mismatch at tt, mean plus 3 sigma |
+|---|---|---|---|---|---|
+| widths | the six widths | 180 | 2, 1913 s | 1.471%, 1.543% | |
+| all | 7 widths, 6 trims, variant | 420 | 3, 3012 s | 1.394%, 1.420% | 3.555% |
+| trimmed | w_san, w_san_f, w_bn, clk_t, ny_f, variant | 180 | 2, 1919 s | 1.043%, 1.030% | 2.127% |
+
+The chosen point of the third run is w_san 0.44, w_san_f 0.50, w_bn 0.39 (a special nfet), clk_t
+0.56 and the b_direct variant, with 54.5 fJ per evaluation at tt, 477 ps and 848 ps of delay at tt
+and ss, 0.37% NSD and B less B_N at 0.045 fF. Swept alone from the committed point, w_san, w_pre
+and clk_t each stop the VPWR figure near 1.87% at tt, and a narrower B_N device lowers VPWR NED
+while the all-source figure rises with the pin difference.
+
+The project's own decks name the model files of a corner by `.include` lines, which
+`ondrip.spice.header` reads from that corner's section of the kit's combined library, as
+signoff's header does. ngspice parses a `.lib` line on the combined library in 6 to 13 s and
+the same files named by `.include` lines in under 1 s. Runs under `signoff run` keep signoff's
+own header.
 
 ## Block
 
@@ -250,6 +363,9 @@ built yet, each with its reason.
 
 `bash .ci/run` is the CI entry: it installs what it uses and runs `make test`.
 
+`make size CELL=sabl_and2_1 SIZE_JOBS=5` runs the sizing loop and `make pareto CELL=sabl_and2_1`
+writes its table (section Sizing loop). Neither runs in CI.
+
 ## Repository
 
 | folder | contents |
@@ -262,7 +378,7 @@ built yet, each with its reason.
 | benches/ | SPICE testbenches that signoff runs |
 | lef/ lib/ verilog/ | committed views, equal to the rebuilt ones |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
-| doc/ | design review table, changes to the plan, pair capacitance report, second opinion on the Liberty, balance report, constraint arcs and their scan report |
+| doc/ | design review table, changes to the plan, pair capacitance report, second opinion on the Liberty, balance report, constraint arcs and their scan report, and the Pareto tables of the sizing runs in doc/pareto/ |
 | tests/ | unit tests, tests/cases/ (own inputs), tests/faults/ (planted bugs) |
 
 GDS, extraction output, waveforms and logs stay in build/ and are never committed.
