@@ -89,13 +89,15 @@ polylicon: $(VENV)/installed
 pins: $(VENV)/installed
 	$(PY) -m ondrip.layout.pins $(CELLS:%=build/gds/%.gds)
 
-# Every cell drawn at both ends of its bounds for each variant, under names of its own, through our
-# own layout checks and signoff's drc and lvs. With --only, signoff ends in SIGNOFF PARTIAL when
-# every check it ran passed, so anything else fails the target.
+# Every cell drawn at both ends of its bounds for each variant, and at BOUNDS_SAMPLE points inside
+# them from a fixed seed, under names of its own, through our own layout checks and signoff's drc
+# and lvs. With --only, signoff ends in SIGNOFF PARTIAL when every check it ran passed, so anything
+# else fails the target.
 BOUNDS_LOG := build/bounds/signoff.log
+BOUNDS_SAMPLE ?= 32
 bounds: $(VENV)/installed
 	rm -rf build/bounds
-	$(PY) -m ondrip.bounds $(CELLS)
+	$(PY) -m ondrip.bounds $(CELLS) --sample $(BOUNDS_SAMPLE) --seed 18
 	$(PY) -m ondrip.layout.polylicon build/bounds/gds/*.gds
 	$(PY) -m ondrip.layout.pins build/bounds/gds/*.gds
 	signoff run build/bounds/ondrip_bounds.toml --only drc,lvs > $(BOUNDS_LOG) 2>&1; \

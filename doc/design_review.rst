@@ -520,7 +520,7 @@ area were reasoned, not drawn.
      - medium
      - The network is centred on a contact whose li1 stays low (NY or VGND), risers keep 0.7 um from the centre, and the step and the stagger join the order search before the width is counted again.
      - The generator drawing the step at the lowest and highest widths through the kit's deck.
-     - Fixed for the chosen widths. The order search keeps risers 0.785 um (0.7 um to the li1 edge) from the centre line and finds the leg's place. ``make bounds``, which ``make test`` runs, draws each pull-down variant at both ends of every width and trim of the bounds table and passes it through signoff's drc and lvs. w_sap stops at 0.97 um for the cross-coupled gate contact (changes to the plan, Bounds, trims and variants).
+     - Fixed for the chosen widths. The order search keeps risers 0.785 um (0.7 um to the li1 edge) from the centre line and finds the leg's place. ``make bounds``, which ``make test`` runs, draws each pull-down variant at both ends of every width and trim of the bounds table, and 32 points inside them from a fixed seed, and passes them through signoff's drc and lvs. w_sap stops at 0.97 um for the cross-coupled gate contact (changes to the plan, Bounds, trims and variants).
    * - 59
      - The output pins stay at the cell ends, further apart than today, so rail routes cannot be mirror images and the single-separation pin rule is not met (row 54).
      - high

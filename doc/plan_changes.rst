@@ -230,17 +230,24 @@ These changes were made when the bounds table, the balance trims and the pull-do
 added for the sizing loop. The bound candidates of ``make bounds`` passed signoff's drc and lvs,
 our poly licon check and the pin check in the run on the commit that added them.
 
-- The direct B_N device has its own width variable, w_bn, so sabl_and2_1 has seven width
-  variables where the plan's Topology file section asks for four to six.
+- The B_N device MBN has its own width variable, w_bn, so sabl_and2_1 has seven width
+  variables where the plan's Topology file section asks for four to six. In the network as
+  drawn, MBN shares its NY region with MAN at the 0.46 um gate pitch, and diffusions of two widths
+  need 0.475 um there (the wider one runs 0.25 um past its gate, and the narrower gate's poly
+  keeps 0.075 um from it, poly.4). The committed variant b_direct therefore keeps MBN on w_eval,
+  and the variant b_apart draws the same network with that region two pitches wide, 24 sites
+  against 22, where MBN takes w_bn. The stage refuses neighbours of two widths closer than
+  0.475 um, so a width point that does not fit a section fails at the drawing.
 - Every nfet variable of sabl_and2_1 also allows 0.36 and 0.39 um, written as
   special_nfet_01v8. The bounds table lists them in a column of their own, so the step of a row
   no longer reaches widths that have no model (w_aon ran from 0.36 um at a 0.01 um step before).
 - Above w_pre 0.63 um the precharge gate contact under the upper CLK track no longer keeps the
-  0.235 um of a poly contact beside p diffusion. For a wider pfet the contact sits on the lower
-  CLK track, with its mcon over the licon, where its npc keeps the npc spacing from the
-  inverter's gate contact. The committed cell (w_pre 0.42 um) is drawn as before. The step
-  changes the CLK wiring of both halves alike, so the loop sees a step in the CLK coupling
-  between 0.63 and 0.64 um.
+  0.235 um of a poly contact beside p diffusion, nor beside a sense pfet over 0.635 um that is
+  wider than the precharge pfet, whose diffusion runs 0.25 um toward the contact. The stage then
+  puts the contact on the lower CLK track, with its mcon over the licon, where its npc keeps the
+  npc spacing from the inverter's gate contact. The committed cell (0.42 um pfets) is drawn as
+  before. The move changes the CLK wiring of both halves alike, so the loop sees a step in the
+  CLK coupling where it happens.
 - w_sap stops at 0.97 um in place of 1.00 um. The cross-coupled gate contact sits on the upper
   sense row beside the sense pfet's VPWR end, and it must keep 0.235 um from that p diffusion,
   which a 0.98 um pfet leaves 0.23 um (signoff's drc failed at 0.98 um and passed at 0.97 um).
@@ -259,11 +266,20 @@ our poly licon check and the pin check in the run on the commit that added them.
 - No trim of the input pins is drawn yet. Beside an input pin there is 0.29 um of li1 room to the
   next pin and no ground shape, and a poly stub over field beside the B gates would pass under the
   li1 of a sense node.
-- sabl_and2_1 has a second pull-down variant, a_direct, in which the A pair sits at the bottom
-  and A_N joins NY to W. ``python -m ondrip.layout.order sabl_and2_1 --variant a_direct --met2``
-  finds the same 32 orders as for b_direct with the two pairs exchanged, and its section is the
-  narrowest. The dummy gate on B_N that the sizing issue names is not a variant yet, because the
-  order search expects each input rail to drive one device.
+- sabl_and2_1 has a second network, a_direct, in which the A pair sits at the bottom and A_N
+  joins NY to W, and its apart form a_apart. ``python -m ondrip.layout.order sabl_and2_1 --variant
+  a_direct --met2`` finds the same 32 orders as for b_direct with the two pairs exchanged, and its
+  section is the narrowest. The apart sections are the narrowest orders that ``--apart MBN``
+  keeps, those in which MBN shares no region at the gate pitch. A wide region can now be named
+  as DEVICE:NET, the region of NET beyond DEVICE and its mirror image, because NY also lies
+  between the dummy and MSNF, where it stays one pitch wide. The dummy gate on B_N that the
+  sizing issue names is not a variant yet, because the order search expects each input rail to
+  drive one device.
+- The ends of the bounds alone missed two faults that points between them showed in signoff's
+  drc: the precharge gate contact beside a wide sense pfet (a probe at w_pre 0.63 um with w_sap
+  0.97 um), and MBN beside MAN at two widths (35 of 48 points of a sweep from a fixed seed, all
+  with w_bn unlike w_eval). Both are fixed above, and ``make bounds`` draws two crossed cases and
+  32 points from a fixed seed besides the ends.
 
 Liberty of the SABL cells
 -------------------------

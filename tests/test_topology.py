@@ -245,6 +245,7 @@ def test_free_variable_without_bounds_refused():
 @pytest.mark.parametrize("width", [0.36, 0.39])
 def test_narrow_bound_is_read_and_written_as_special_nfet(variable, devices, width, tmp_path):
     source, sizing, bounds = shipped()
+    sizing["variant"] = "b_apart"
     row = next(row for row in bounds if row["variable"] == variable)
     assert row["narrow"].split() == ["0.36", "0.39"]
     sizing["widths"][variable] = width
@@ -351,13 +352,13 @@ def test_variant_replaces_its_devices_and_function():
     assert topology.parse(source, sizing, bounds).device("MBN").source == "W"
     sizing["variant"] = "a_direct"
     cell = topology.parse(source, sizing, bounds)
-    assert (cell.variant, cell.variants) == ("a_direct", ["b_direct", "a_direct"])
+    assert (cell.variant, cell.variants) == ("a_direct", ["b_direct", "b_apart", "a_direct", "a_apart"])
     assert (cell.device("MAN").source, cell.device("MBN").source) == ("W", "N1")
     assert cell.function["X_N"] == "(B_N & A) | A_N"
 
 
 @pytest.mark.parametrize("variant, match", [
-    ("c_direct", r"sizing file names unknown variant 'c_direct', not one of \['a_direct', 'b_direct'\]"),
+    ("c_direct", r"sizing file names unknown variant 'c_direct', not one of \['a_apart', 'a_direct', 'b_apart', 'b_direct'\]"),
     (None, "sizing file names no variant"),
 ])
 def test_unknown_or_missing_chosen_variant_refused(variant, match):

@@ -166,7 +166,7 @@ def test_variant_section_with_the_other_order_does_not_wire():
 # CANDIDATES
 
 def test_candidate_is_drawn_under_its_own_name(tmp_path):
-    paths = candidate.draw(CELL, "cand_1", {"w_bn": 0.36}, {"clk_t": 0.2}, "b_direct", out=tmp_path)
+    paths = candidate.draw(CELL, "cand_1", {"w_bn": 0.36}, {"clk_t": 0.2}, "b_apart", out=tmp_path)
     assert gdstk.read_gds(str(paths["gds"])).top_level()[0].name == "cand_1"
     text = paths["cdl"].read_text()
     assert text.startswith(".SUBCKT cand_1 ") and "MBN NY B_N W VNB sky130_fd_pr__special_nfet_01v8 w=0.36" in text
@@ -185,7 +185,7 @@ def test_candidate_outside_the_bounds_is_refused(tmp_path):
 def test_bound_candidates_reach_both_ends_of_every_variable_and_trim():
     cell = topology.load(CELL)
     found = bounds.candidates(CELL)
-    assert len(found) == 4 * len(cell.variants)
+    assert len(found) == 6 * len(cell.variants)
     for variant in cell.variants:
         points = [(widths, trims) for _, widths, trims, chosen in found if chosen == variant]
         for rows, index in ((cell.variables, 0), (cell.trim_bounds, 1)):
@@ -196,7 +196,13 @@ def test_bound_candidates_reach_both_ends_of_every_variable_and_trim():
         # every trim at its maximum beside the least and the greatest widths
         for name, row in cell.trim_bounds.items():
             widths_seen = {tuple(sorted(w.items())) for w, t in points if t[name] == row["maximum"]}
-            assert len(widths_seen) == 2
+            assert len(widths_seen) >= 2
+        # neighbouring variables at opposite ends, both ways round
+        names = list(cell.variables)
+        for first, second in zip(names, names[1:]):
+            pairs = {(w[first] == cell.variables[first]["maximum"], w[second] == cell.variables[second]["maximum"])
+                     for w, _ in points}
+            assert {(True, False), (False, True)} <= pairs
     assert len({name for name, *_ in found}) == len(found)
 
 
@@ -212,11 +218,58 @@ def test_bounds_command_fails_on_a_cell_it_cannot_read(tmp_path, capsys):
     assert "sabl_nocell_1: cannot read" in capsys.readouterr().err
 
 
-def test_order_search_prints_the_committed_section_of_the_variant_first(capsys):
+@pytest.mark.parametrize("variant, apart", [("a_direct", []), ("b_apart", ["--apart", "MBN"]),
+                                            ("a_apart", ["--apart", "MBN"])])
+def test_order_search_prints_the_committed_section_of_the_variant_first(variant, apart, capsys):
     from ondrip.layout import order
 
-    assert order.main([CELL, "--variant", "a_direct", "--met2", "--show", "1"]) == 0
+    assert order.main([CELL, "--variant", variant, "--met2", "--show", "1", *apart]) == 0
     printed = capsys.readouterr().out.splitlines()
-    strips = draw.load_plan(CELL)["variants"]["a_direct"]["strips"]
-    assert [line.split() for line in printed[-len(strips):]] == strips
+    section = draw.load_plan(CELL)["variants"][variant]
+    strips = section["strips"]
+    assert [line.split() for line in printed[-len(strips) - 1:-1]] == strips
+    assert printed[-1].split()[1:] == sorted(section["wide"])
+
+
+def test_order_search_refuses_an_unknown_variant():
+    from ondrip.layout import order
+
     assert order.main([CELL, "--variant", "c_direct"]) == 1
+
+
+# WIDTHS THAT MEET
+
+def test_neighbours_of_two_widths_at_the_gate_pitch_are_refused():
+    cell = topology.load(CELL)
+    next(d for d in cell.devices if d.name == "MBN").width = 0.36
+    with pytest.raises(draw.LayoutError, match=r"MBN \(360 nm\) and MAN \(650 nm\) share a region 460 nm apart"):
+        draw.generate(cell, draw.load_plan(CELL))
+
+
+@pytest.mark.parametrize("variant", ["b_apart", "a_apart"])
+def test_apart_variants_give_mbn_its_own_width_two_pitches_from_its_neighbour(variant, tmp_path):
+    cell = topology.load(CELL, sizing=candidate.sizing(CELL, widths={"w_bn": 0.36}, variant=variant))
+    assert cell.device("MBN").width == 0.36 and cell.device("MAN").width == 0.65
+    section = draw.section(cell, draw.load_plan(CELL))
+    gates = section.arrangement.gates
+    assert min(abs(gates["MBN"] - x) for name, x in gates.items() if name != "MBN") == 920
+    assert section.sites == 24
+    drawn(tmp_path, "apart", widths={"w_bn": 0.36}, variant=variant)
+
+
+def test_direct_variants_keep_mbn_on_w_eval():
+    for variant in ("b_direct", "a_direct"):
+        cell = topology.load(CELL, sizing=candidate.sizing(CELL, widths={"w_bn": 0.36, "w_eval": 0.5}, variant=variant))
+        assert cell.device("MBN").width == 0.5
+
+
+def test_sample_is_fixed_by_its_seed_and_stays_inside_the_bounds():
+    cell = topology.load(CELL)
+    first, second = bounds.sample(CELL, 8, 18), bounds.sample(CELL, 8, 18)
+    assert first == second and first != bounds.sample(CELL, 8, 19)
+    assert [variant for *_, variant in first] == cell.variants * 2
+    for _, widths, trims, _ in first:
+        for rows, values in ((cell.variables, widths), (cell.trim_bounds, trims)):
+            for name, value in values.items():
+                assert value in topology.values(rows[name])
+    assert bounds.sample(CELL, 0, 18) == []

@@ -55,7 +55,7 @@ class Region:
 @dataclass
 class Arrangement:
     strips: list  # left to right, as region net, device, region net, ...
-    wide: list  # nets whose shared regions take two pitches
+    wide: list  # shared regions two pitches wide: a net for all of its regions, DEVICE:NET for one
     wires: dict  # net to wire kind
     gates: dict  # device to gate x, nm from the centre line
     regions: list
@@ -386,7 +386,14 @@ def _finish(net_work, left, right, gaps):
     if wired is None:
         return reason
     wires, leg, risers = wired
-    wide = sorted({side[k].outer for side in (left, right) for k, gap in enumerate(gaps) if gap == "wide"})
+    wide = set()
+    for k, gap in enumerate(gaps):
+        if gap != "wide":
+            continue
+        net = right[k].outer
+        shared = any(other == "share" and right[j].outer == net for j, other in enumerate(gaps))
+        wide.add(f"{right[k].name}:{net}" if shared else net)
+    wide = sorted(wide)
     return Arrangement(strips=_strip_lists(left, right, gaps, centre), wide=wide, wires=wires,
                        gates={part.name: x for part, x in gates}, regions=regions, leg=leg, risers=risers,
                        width=2 * max(abs(r.x) for r in regions))
@@ -412,6 +419,12 @@ def _strip_lists(left, right, gaps, centre):
 
     joined = mirrored[-1][:-1] + strips[0]
     return mirrored[:-1] + [joined] + strips[1:]
+
+
+def shares(arrangement, name):
+    """True when a device shares a region with a neighbouring gate at the gate pitch."""
+    x = arrangement.gates[name]
+    return any(abs(other - x) == FLOOR["gate_pitch"] for device, other in arrangement.gates.items() if device != name)
 
 
 # CHECK OF A GIVEN ORDER
@@ -483,7 +496,7 @@ def check(net_work, strips, wide, allow_met2=True):
     for k in range(len(right) - 1):
         if right_seq[k][3] != right_seq[k + 1][3]:
             gaps.append("break")
-        elif right[k].outer in wide:
+        elif right[k].outer in wide or f"{right[k].name}:{right[k].outer}" in wide:
             gaps.append("wide")
         else:
             gaps.append("share")
@@ -508,6 +521,8 @@ def main(argv=None):
     parser.add_argument("--met2", action="store_true", help="allow the one met2 segment of the fallback")
     parser.add_argument("--show", type=int, default=5, help="orders to print")
     parser.add_argument("--variant", default=None, help="pull-down variant, default the one sizing/CELL.yaml names")
+    parser.add_argument("--apart", action="append", default=[],
+                        help="a device that may share no region with a neighbour at the gate pitch, as one of another width")
     arguments = parser.parse_args(argv)
     try:
         sizing = None
@@ -522,6 +537,7 @@ def main(argv=None):
         return 1
 
     found, tried = search(net_work, allow_met2=arguments.met2)
+    found = [arrangement for arrangement in found if not any(shares(arrangement, name) for name in arguments.apart)]
     unique = []
     for arrangement in found:
         if all(arrangement.strips != other.strips for other in unique):
@@ -533,6 +549,7 @@ def main(argv=None):
         print(f"  network span {arrangement.width / 1000:.2f} um, arc risers {left} left and {right} right, {wired}")
         for strip in arrangement.strips:
             print("    " + " ".join(strip))
+        print("    wide: " + " ".join(arrangement.wide))
     return 0 if found else 1
 
 

@@ -43,15 +43,15 @@ def diffusion_span(row, width):
     return RULES["diff_top"] - width, RULES["diff_top"]
 
 
-def _strip_shapes(params):
-    row, gates, regions = params["row"], params["gates"], params["regions"]
+def strip_diffusion(row, gates):
+    """Diffusion boxes (x0, y0, x1, y1) of a strip, one for each gate, left to right.
+
+    Where two neighbouring gates differ in width, the wider diffusion stops 0.25 um past its own
+    gate, so that poly contacts can sit close to the narrower device.
+    """
     half = RULES["gate_length"] // 2
     end = RULES["diff_end"]
-    elements = {}
 
-    # DIFFUSION
-    # Where two neighbouring gates differ in width, the wider diffusion stops 0.25 um past its own
-    # gate, so that poly contacts can sit close to the narrower device.
     def edge(k):
         left, right = gates[k], gates[k + 1]
         if left["width"] > right["width"]:
@@ -60,10 +60,21 @@ def _strip_shapes(params):
             return max(right["x"] - half - RULES["diff_overhang"], left["x"] + half)
         return (left["x"] + right["x"]) // 2 // 5 * 5
 
+    boxes = []
     for k, gate in enumerate(gates):
         x0 = gate["x"] - half - end if k == 0 else edge(k - 1)
         x1 = gate["x"] + half + end if k == len(gates) - 1 else edge(k)
         y0, y1 = diffusion_span(row, gate["width"])
+        boxes.append((x0, y0, x1, y1))
+    return boxes
+
+
+def _strip_shapes(params):
+    row, gates, regions = params["row"], params["gates"], params["regions"]
+    elements = {}
+
+    # DIFFUSION
+    for k, (x0, y0, x1, y1) in enumerate(strip_diffusion(row, gates)):
         elements[f"diff{k}"] = rect(x0, y0, x1, y1, "diff")
 
     # CONTACTS

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from ondrip.layout.draw import Canvas, LayoutError
 from ondrip.layout.order import BAR, DOWN, LOWER, MET2, MID
-from ondrip.layout.primitives import diffusion_span, licon_rows
+from ondrip.layout.primitives import diffusion_span, licon_rows, strip_diffusion
 from ondrip.layout.template import (CLOCK_ROW, FLOOR, HIGH_SENSE_ROW, LEVELS, LOW_SENSE_ROW, LOWER_ROW,
                                     PAD_LICON, PIN_BAND, PIN_ROW, RULES, SHELL, SITE, rail)
 
@@ -22,7 +22,6 @@ LI_CEILING = rail("VPWR", "li1")[0] - LI_SPACE
 # and shorten the CLK piece by as much. nx_diff and ny_diff hang a diffusion tab under the strip
 # end of that net nearest the left, as deep as the trim.
 TRIMS = ("clk_t", "clk_f", "ny_t", "ny_f", "nx_diff", "ny_diff")
-TAB_GATE_SPACE = 75  # diffusion tab to the gate's poly
 
 
 @dataclass
@@ -98,6 +97,7 @@ class Stage(Canvas):
         self.probe_li = {}  # net to the li1 box of one contact, for its probe label
         self.trims = {name: round(cell.trims.get(name, 0) * 1000) for name in TRIMS}
         self.strip_ends = []  # (net, x of the gate, outward sign) of every strip end
+        self.p_diffusion = {}  # side to the diffusion boxes of its p strip
 
         by_net = {}
         for region in self.arrangement.regions:
@@ -132,6 +132,7 @@ class Stage(Canvas):
             for name, gate_x in zip(names, xs):
                 gates.append({"x": self.at(gate_x), "width": self._width(name), "net": None, "name": name})
             self.strip_ends += [(nets[0], xs[0], -1), (nets[-1], xs[-1], 1)]
+            self._check_widths(gates)
             for k, net in enumerate(nets):
                 if k == 0:
                     x = xs[0] - END_CONTACT
@@ -152,6 +153,19 @@ class Stage(Canvas):
                         self.probe_li[net] = (x, contact["li"])
             self.strip("n", gates, regions)
 
+    def _check_widths(self, gates):
+        """Refuses neighbours of two widths that sit too close for the wider one's diffusion.
+
+        The wider diffusion runs 0.25 um past its gate, and the narrower gate's poly above its own
+        diffusion must keep 0.075 um from it, which needs 0.475 um from gate to gate.
+        """
+        least = 2 * HALF_GATE + RULES["diff_overhang"] + RULES["poly_diff_space"]
+        for first, second in zip(gates, gates[1:]):
+            if first["width"] != second["width"] and abs(second["x"] - first["x"]) < least:
+                raise LayoutError(f"{self.cell.name}: {first['name']} ({first['width']} nm) and {second['name']} "
+                                  f"({second['width']} nm) share a region {abs(second['x'] - first['x'])} nm "
+                                  f"apart, which diffusions of two widths need {least} nm for")
+
     def diffusion_trims(self):
         """Diffusion tabs under a strip end of NX or NY, clear of the gate poly.
 
@@ -168,7 +182,7 @@ class Stage(Canvas):
             if not ends:
                 raise LayoutError(f"{self.cell.name}: no strip ends on {net}, so {trim} has no place")
             gate, sign = ends[0]
-            near = gate + sign * (HALF_GATE + TAB_GATE_SPACE)
+            near = gate + sign * (HALF_GATE + RULES["poly_diff_space"])
             far = gate + sign * (HALF_GATE + RULES["diff_end"])
             self.box(self.at(min(near, far)), RULES["diff_bottom"] - depth, self.at(max(near, far)),
                      RULES["diff_bottom"], "diff")
@@ -224,10 +238,12 @@ class Stage(Canvas):
                 for k, (offset, net) in enumerate(regions):
                     near = widths[max(0, k - 1):k + 1] if k < len(widths) else widths[-1:]
                     contacts.append(self._shell_contact(row, net, self.x(side, offset), min(near)))
-                if side == 0:
-                    self.strip(row, placed, contacts)
-                else:
-                    self.strip(row, placed[::-1], contacts[::-1])
+                if side == 1:
+                    placed, contacts = placed[::-1], contacts[::-1]
+                self._check_widths(placed)
+                self.strip(row, placed, contacts)
+                if row == "p":
+                    self.p_diffusion[side] = strip_diffusion(row, placed)
 
     def _shell_contact(self, row, net, x, width):
         bottom, top = diffusion_span(row, width)
@@ -258,7 +274,7 @@ class Stage(Canvas):
             self.box(inverter - HALF_GATE, bottom, inverter + HALF_GATE, top, "poly", half.sense)
             self.box(sense - HALF_GATE, bottom, sense + HALF_GATE, top, "poly", self.halves[1 - side].sense)
             pre_pad = precharge - inward * SHELL["precharge_pad"]
-            pre_y = self._precharge_pad_y(half.precharge)
+            pre_y = self._precharge_pad_y(side, pre_pad)
             self.box(precharge - HALF_GATE, pre_y, precharge + HALF_GATE, top, "poly", self.cell.clock)
 
             # CONTACTS
@@ -288,19 +304,19 @@ class Stage(Canvas):
             self.box(x - HALF_GATE, RULES["diff_bottom"] - RULES["poly_endcap"], x + HALF_GATE,
                      n_top[name] + RULES["poly_endcap"], "poly")
 
-    def _precharge_pad_y(self, device):
-        """Bottom of the precharge gate contact: under the upper CLK track, or low for a wide pfet.
+    def _precharge_pad_y(self, side, x):
+        """Bottom of the precharge gate contact: under the upper CLK track, or low beside wide pfets.
 
-        Under the upper track the contact keeps the 0.235 um of a poly contact beside p
-        diffusion only up to a 0.635 um pfet. A wider one takes its contact down onto the lower
-        CLK track, with the mcon over the licon, where its npc keeps the npc spacing from the
-        inverter's gate contact.
+        Under the upper track the contact must keep the 0.235 um of a poly contact beside p
+        diffusion from every p diffusion of its half, which a precharge pfet over 0.635 um or a
+        wide sense pfet breaks. The contact then sits on the lower CLK track, with its mcon over
+        the licon, where its npc keeps the npc spacing from the inverter's gate contact.
         """
-        high = CLOCK_ROW - HALF_LI
-        p_bottom = diffusion_span("p", round(device.width * 1000))[0]
-        if high + RULES["licon"] + RULES["licon_poly_pdiff"] <= p_bottom:
-            return high
-        return LOWER_ROW - HALF_LI
+        for y in (CLOCK_ROW - HALF_LI, LOWER_ROW - HALF_LI):
+            licon = (x - HALF_LI, y, x + HALF_LI, y + RULES["licon"])
+            if all(_apart(licon, box, RULES["licon_poly_pdiff"]) for box in self.p_diffusion[side]):
+                return y
+        raise LayoutError(f"{self.cell.name}: the precharge gate contact has no place clear of p diffusion")
 
     # SENSE ROWS
     def route_sense(self):
@@ -542,6 +558,13 @@ class Stage(Canvas):
             x, (bottom, top) = self.probe_li[net]
             self.label(net, [[self.at(x) - HALF_LI, bottom], [self.at(x) + HALF_LI, top]], pin=False)
         self.label_supplies()
+
+
+def _apart(first, second, space):
+    """True when two boxes keep a spacing along x or along y."""
+    dx = max(second[0] - first[2], first[0] - second[2])
+    dy = max(second[1] - first[3], first[1] - second[3])
+    return max(dx, dy) >= space
 
 
 def _clear(span, blocked):

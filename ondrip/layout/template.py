@@ -70,6 +70,7 @@ RULES = {
     "met2_width": 140,
     "met2_space": 140,
     "poly_space": 210,
+    "poly_diff_space": 75,       # poly over field to diffusion (poly.4)
     "licon_diff_least": 40,      # diffusion around a licon, with 0.06 um on an adjacent side
     "diff_bottom": 235,          # nfet diffusion starts here
     "diff_top": 2485,            # pfet diffusion ends here

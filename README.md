@@ -91,8 +91,8 @@ on its step or holds more fields than the header.
 | w_pre | precharge pfets MPT, MPF | 0.42 to 1.00 |
 | w_sap | sense pfets MSPT, MSPF | 0.42 to 0.97 |
 | w_san, w_san_f | sense nfets MSNT, MSNF | 0.36, 0.39, 0.42 to 0.65 |
-| w_eval | pull-down network and foot fingers | 0.36, 0.39, 0.42 to 0.65 |
-| w_bn | direct B_N device MBN | 0.36, 0.39, 0.42 to 0.65 |
+| w_eval | pull-down network and foot fingers, and MBN in the direct variants | 0.36, 0.39, 0.42 to 0.65 |
+| w_bn | B_N device MBN in the apart variants | 0.36, 0.39, 0.42 to 0.65 |
 | w_aon | always-on nfet MAON | 0.36, 0.39, 0.42 to 0.65 |
 
 The trims are drawn by the SABL stage and are zero in the committed cell, which draws no trim.
@@ -107,12 +107,20 @@ The topology file may name pull-down variants, each of which replaces some devic
 functions, and sizing/CELL.yaml names the chosen one. layout/CELL.yaml then holds a section for
 every variant: the top-level section draws the variant that its key variant names, and variants
 holds the others. The reader refuses a variant without a section, a section for an unknown
-variant and a sizing file that names an unknown variant. sabl_and2_1 has two.
+variant and a sizing file that names an unknown variant. sabl_and2_1 has four.
 
-| variant | direct device | X_N |
-|---|---|---|
-| b_direct | MBN joins NY to W, MA and MB in series on the true side | (A_N & B) \| B_N |
-| a_direct | MAN joins NY to W, MB and MA in series on the true side | (B_N & A) \| A_N |
+| variant | network | X_N | MBN | size |
+|---|---|---|---|---|
+| b_direct | MBN joins NY to W, MA and MB in series on the true side | (A_N & B) \| B_N | w_eval | 22 sites |
+| b_apart | as b_direct | (A_N & B) \| B_N | w_bn | 24 sites |
+| a_direct | MAN joins NY to W, MB and MA in series on the true side | (B_N & A) \| A_N | w_eval | 22 sites |
+| a_apart | as a_direct | (B_N & A) \| A_N | w_bn | 24 sites |
+
+In the direct variants MBN shares its NY region with MAN at the 0.46 um gate pitch. Diffusions of
+two widths need 0.475 um there, because the wider one runs 0.25 um past its gate and the narrower
+gate's poly must keep 0.075 um from it, so the stage refuses neighbours of two widths that sit
+closer, and MBN stays on w_eval. The apart variants widen that region to two pitches (the wide
+entry MBN:NY or MAN:NY of the section) and give MBN its own width.
 
 `python -m ondrip.candidate CELL NAME --set JSON` draws a candidate under its own cell name into
 build/candidates/{cdl,gds,lef}, with the widths, trims and variant of the JSON in place of those of
@@ -121,12 +129,16 @@ sizing/CELL.yaml. A point outside the bounds is refused. From Python,
 `ondrip.candidate.config_text` writes a signoff configuration that lists the drawn candidates, for
 `signoff extract` and `signoff run`.
 
-`make bounds` draws every cell at both ends of its bounds, for each variant, with four candidates a
+`make bounds` draws every cell at both ends of its bounds, for each variant, with six candidates a
 variant: every width and trim at its least value, every one at its greatest, the least widths with
-the greatest trims and the greatest widths with the least trims. A width's least value is its
-narrow width where it has one. Each candidate goes through our own poly licon and pin checks and
-through `signoff run --only drc,lvs`, and the target fails unless both checks pass and the run ends
-in SIGNOFF PARTIAL. `make test` runs it.
+the greatest trims, the greatest widths with the least trims, and two cases in which neighbouring
+variables in the order of the files sit at opposite ends, one way round and the other. A width's
+least value is its narrow width where it has one. It also draws 32 points inside the bounds from
+a fixed seed (`--sample 32 --seed 18`), the variants in turn, each variable at its least value,
+its greatest or a value of its grid. Each candidate goes through our own poly licon and pin
+checks and through `signoff run --only drc,lvs`, and the target fails unless both checks pass and
+the run ends in SIGNOFF PARTIAL. `make test` runs it. For sabl_and2_1 it draws 56 candidates and
+took 64 s on two cores (taskset -c 0,1).
 
 ## Cells
 
