@@ -18,6 +18,13 @@ def sizing(cell, root=".", widths=None, trims=None, variant=None):
     return given
 
 
+def describe(cell, name, widths=None, trims=None, variant=None, root="."):
+    """The checked cell description of a candidate, named as its drawing and netlists are."""
+    described = topology.load(cell, root, sizing(cell, root, widths, trims, variant))
+    described.name = name
+    return described
+
+
 def draw(cell, name, widths=None, trims=None, variant=None, root=".", out="build/candidates"):
     """Draws a candidate of a cell under its own name: CDL, GDS and LEF in out/cdl, out/gds, out/lef.
 
@@ -25,8 +32,7 @@ def draw(cell, name, widths=None, trims=None, variant=None, root=".", out="build
     pull-down variant. Raises TopologyError or LayoutError for a candidate outside the bounds.
     """
     root, out = Path(root), Path(root) / out
-    described = topology.load(cell, root, sizing(cell, root, widths, trims, variant))
-    described.name = name
+    described = describe(cell, name, widths, trims, variant, root)
     paths = {kind: out / kind / f"{name}.{kind}" for kind in ("cdl", "gds", "lef")}
     for path in paths.values():
         path.parent.mkdir(parents=True, exist_ok=True)

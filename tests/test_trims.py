@@ -171,6 +171,9 @@ def test_candidate_is_drawn_under_its_own_name(tmp_path):
     text = paths["cdl"].read_text()
     assert text.startswith(".SUBCKT cand_1 ") and "MBN NY B_N W VNB sky130_fd_pr__special_nfet_01v8 w=0.36" in text
     assert "MACRO cand_1" in paths["lef"].read_text()
+    described = candidate.describe(CELL, "cand_1", {"w_bn": 0.36}, {"clk_t": 0.2}, "b_apart")
+    assert (described.name, described.source, described.variant) == ("cand_1", CELL, "b_apart")
+    assert described.trims["clk_t"] == 0.2 and described.device("MBN").width == 0.36
 
 
 def test_candidate_outside_the_bounds_is_refused(tmp_path):
