@@ -279,6 +279,13 @@ and ss, 0.37% NSD and B less B_N at 0.045 fF. Swept alone from the committed poi
 and clk_t each stop the VPWR figure near 1.87% at tt, and a narrower B_N device lowers VPWR NED
 while the all-source figure rises with the pin difference.
 
+The three runs drew with an earlier generator, on which w_bn set MBN in the direct variants, where
+it shares its NY region with MAN at the gate pitch. Diffusions of two widths do not fit there, and
+the current generator refuses that drawing, so the third run's point is not a legal layout. Its
+counterpart on the current generator is the b_apart variant (24 sites), which no run has tried yet.
+The loop checks a candidate through the LVS match of `signoff extract` and the generator's own
+refusals, not through DRC.
+
 The project's own decks name the model files of a corner by `.include` lines, which
 `ondrip.spice.header` reads from that corner's section of the kit's combined library, as
 signoff's header does. ngspice parses a `.lib` line on the combined library in 6 to 13 s and
