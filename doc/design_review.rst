@@ -568,7 +568,7 @@ covers each, named as this step or a later one runs it.
      - medium
      - Each variable swept over its whole bound first, the tie band only at ranking, and at least 30 evaluations per variable.
      - The sizing loop's tests (tests/test_size.py: the order at each level in both orders, a tie inside the band that counts only at ranking, failed and garbage candidates, a budget stop by count, the records read back) and the run records of its Pareto tables in doc/pareto.
-     - Built. The loop sweeps every variable over its whole bound with half the budget and then refines, with at least 30 evaluations a variable. Three runs came to 1.47%, 1.39% and 1.04% at tt, so ``spec:sabl_and2_1_ned`` stays pending, and the chosen point is not committed (``open:sizing_loop``).
+     - Built. The loop sweeps every variable over its whole bound with half the budget and then refines, with at least 30 evaluations a variable. Three runs came to 1.47%, 1.39% and 1.04% at tt, so ``spec:sabl_and2_1_ned`` stays pending, and the chosen point is not committed (``open:sizing_loop``). The runs drew with an earlier generator that set MBN to w_bn beside MAN at the gate pitch, which the current generator refuses, so the 1.04% point is no legal layout and the runs are to be made again.
    * - 64
      - Loop before the redraw moves the wrong way (plan row 23). On the first drawing, narrowing B_N from 0.65 to 0.50 um raised the extracted NED from 8.58% to 8.79% at tt while the CDL fell from 2.97% to 1.44%.
      - medium
