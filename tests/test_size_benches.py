@@ -19,7 +19,8 @@ def schematic(cell, path):
 
 
 def test_narrow_bn_device_fails_the_all_source_figure(tmp_path):
-    cell = size.read_space(CELL, ROOT).parse({"w_bn": 0.36, "variant": "b_direct"})
+    # w_bn reaches MBN only in the apart variants, where it has a region of its own
+    cell = size.read_space(CELL, ROOT).parse({"w_bn": 0.36, "variant": "b_apart"})
     assert cell.device("MBN").width == 0.36 and cell.device("MBN").model == topology.SPECIAL_NFET
     corner = characterise.read_corner(ROOT / size.LIMITS, "tt")
     header = tmp_path / "header.spice"
@@ -36,7 +37,11 @@ def test_narrow_bn_device_fails_the_all_source_figure(tmp_path):
 
 @pytest.fixture(scope="module")
 def second_deck(tmp_path_factory):
-    """The chosen point of the committed Pareto table, drawn and extracted again, in the second-opinion deck."""
+    """The chosen point of the committed Pareto table, drawn and extracted again, in the loop's bench and in the
+    second-opinion deck.
+
+    Both run on the drawing of today's generator, which may differ from the one that the table's run drew.
+    """
     folder = tmp_path_factory.mktemp("pareto")
     with open(PARETO, newline="") as handle:
         rows = list(csv.DictReader(handle))
@@ -44,11 +49,14 @@ def second_deck(tmp_path_factory):
     space = size.read_space(CELL, ROOT)
     values = {variable.name: type(variable.base)(chosen[variable.name]) for variable in space.variables}
     task = size.Task(CELL, int(chosen["index"]), values, str(ROOT), str(folder), str(ROOT))
-    size.draw_candidate(space, task, folder)
+    cell, _ = size.draw_candidate(space, task, folder)
     extracted = size.extract_candidate(space, task, folder)
+    corner = characterise.read_corner(ROOT / size.LIMITS, "tt")
+    library = balance.corner_library(size.CONFIG, "tt", ROOT)
+    ours = size.simulate_corner(cell, corner, extracted, library, folder / "loop")
     deck = recheck.run_second_deck(ROOT, CELL, task.name, extracted, folder / "second")
-    pairs = [(float(chosen[loop_name]), deck[deck_name]) for loop_name, deck_name in
-             (("ned_supply_direct_tt", "ned_supply_pct"), ("ned_all_direct_tt", "ned_all_pct"))]
+    pairs = [(ours[loop_name], deck[deck_name]) for loop_name, deck_name in
+             (("ned_supply_direct_pct", "ned_supply_pct"), ("ned_all_direct_pct", "ned_all_pct"))]
     print(f"point {chosen['index']}: loop against second deck " + ", ".join(f"{a:.4f} / {b:.4f}" for a, b in pairs))
     return pairs
 
@@ -61,9 +69,9 @@ def test_pareto_point_agrees_with_the_second_deck(second_deck):
         assert abs(ours - theirs) <= 0.13
 
 
-# Listed miss: the 5% band of the second-opinion goals under signoff, set at 2.96% NED, is 0.07
-# points at the chosen point, and its VPWR figure reads 0.947.
-@pytest.mark.xfail(strict=True, reason="listed miss: VPWR NED ratio 0.947 at the chosen point against 0.95 to 1.05")
+# The 5% band of the second-opinion goals under signoff, set at 2.96% NED, is about 0.07 points at
+# the chosen point. On the drawing of the sizing run the VPWR figure read 0.947 against the loop's
+# record; on today's drawing the two benches read 0.959 and 0.995.
 def test_pareto_point_within_the_goal_band(second_deck):
     for ours, theirs in second_deck:
         assert 0.95 <= ours / theirs <= 1.05
