@@ -7,22 +7,21 @@ from ondrip.layout import draw, gds, lef
 from ondrip.topology import TopologyError, load
 
 
-def build(name, root=".", out="build"):
-    root, out = Path(root), Path(root) / out
-    cell = load(name, root)
-    paths = {
-        "cdl": out / "cdl" / f"{name}.cdl",
-        "gds": out / "gds" / f"{name}.gds",
-        "lef": out / "lef" / f"{name}.lef",
-    }
+def write_views(cell, plan, out):
+    """CDL, GDS and LEF of a checked cell description under out/cdl, out/gds and out/lef, named as the cell."""
+    paths = {kind: Path(out) / kind / f"{cell.name}.{kind}" for kind in ("cdl", "gds", "lef")}
     for path in paths.values():
         path.parent.mkdir(parents=True, exist_ok=True)
 
     netlist.write_cdl(cell, paths["cdl"])
-    design = draw.generate(cell, draw.load_plan(name, root))
-    gds.write(design, paths["gds"], name)
+    design = draw.generate(cell, plan)
+    gds.write(design, paths["gds"], cell.name)
     lef.write_lef(cell, paths["gds"], paths["lef"])
     return paths
+
+
+def build(name, root=".", out="build"):
+    return write_views(load(name, root), draw.load_plan(name, root), Path(root) / out)
 
 
 def main(argv=None):

@@ -4,8 +4,8 @@ import sys
 import time
 from pathlib import Path
 
-from ondrip import netlist, topology
-from ondrip.layout import draw as layout, gds, lef
+from ondrip import build, topology
+from ondrip.layout import draw as layout, lef
 
 
 def sizing(cell, root=".", widths=None, trims=None, variant=None):
@@ -31,16 +31,8 @@ def draw(cell, name, widths=None, trims=None, variant=None, root=".", out="build
     widths and trims map names to um and replace those of sizing/CELL.yaml, variant replaces its
     pull-down variant. Raises TopologyError or LayoutError for a candidate outside the bounds.
     """
-    root, out = Path(root), Path(root) / out
     described = describe(cell, name, widths, trims, variant, root)
-    paths = {kind: out / kind / f"{name}.{kind}" for kind in ("cdl", "gds", "lef")}
-    for path in paths.values():
-        path.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_cdl(described, paths["cdl"])
-    design = layout.generate(described, layout.load_plan(cell, root))
-    gds.write(design, paths["gds"], name)
-    lef.write_lef(described, paths["gds"], paths["lef"])
-    return paths
+    return build.write_views(described, layout.load_plan(cell, root), Path(root) / out)
 
 
 def config_text(names, out="build/candidates", name="ondrip_candidates", what="candidates"):
