@@ -276,15 +276,20 @@ def saved(cell):
     return names + ["i(vpwr)"]
 
 
-def transient(session, cell, vdd, sources, slots, name, options=OPTIONS, step=STEP_LIMIT):
+def session_transient(session, sources, vdd, end, names, name, options=OPTIONS, step=STEP_LIMIT):
+    """One transient of a pipe session: new sources, the run, the saved waves, and the waves cleared again."""
     session.command(f"option {options}")
     for port, source in sources.items():
         session.command(f"alter @v{port.lower()}[pwl] = {characterise.vector_text(source.pwl(vdd))}")
-    session.command(f"tran {step / 5:g}n {slots[-1].end:.6g}n 0 {step:g}n")
-    session.command(f"write {name}.raw {' '.join(saved(cell))}")
+    session.command(f"tran {step / 5:g}n {end:.6g}n 0 {step:g}n")
+    session.command(f"write {name}.raw {' '.join(names)}")
     session.command("destroy all")
     path = session.folder / f"{name}.raw"
     return characterise.Waves(spice.read_raw(path), vdd, path.name)
+
+
+def transient(session, cell, vdd, sources, slots, name, options=OPTIONS, step=STEP_LIMIT):
+    return session_transient(session, sources, vdd, slots[-1].end, saved(cell), name, options, step)
 
 
 def measure(cell, waves, slots):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ondrip import balance, characterise, liberty, spice, topology, verilog
+from ondrip import balance, characterise, constraint, liberty, spice, topology, verilog
 from ondrip.characterise import CharacteriseError, Source
 
 CELL = "sabl_and2_1"
@@ -141,15 +141,8 @@ def deck(cell, header, netlist, vdd):
 
 
 def transient(session, sources, timeline, vdd, name):
-    session.command(f"option {OPTIONS}")
-    for port, source in sources.items():
-        session.command(f"alter @v{port}[pwl] = {characterise.vector_text(source.pwl(vdd))}")
-    step = balance.STEP_LIMIT
-    session.command(f"tran {step / 5:g}n {timeline[-1].end:.6g}n 0 {step:g}n")
-    session.command(f"write {name}.raw v(a) v(clk_a) v(clk_b) i(vpwr_b)")
-    session.command("destroy all")
-    path = session.folder / f"{name}.raw"
-    return characterise.Waves(spice.read_raw(path), vdd, path.name)
+    return constraint.session_transient(session, sources, vdd, timeline[-1].end,
+                                        ["v(a)", "v(clk_a)", "v(clk_b)", "i(vpwr_b)"], name, OPTIONS, balance.STEP_LIMIT)
 
 
 # MEASUREMENT
