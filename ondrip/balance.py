@@ -4,7 +4,7 @@ import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -244,6 +244,7 @@ class Measured:
     residual: float  # share of VDD
     charges: dict  # input rail -> fC per rise
     order: list
+    wrong: list = field(default_factory=list)  # what is wrong in each cycle that evaluates wrong
 
 
 def output_problem(cell, rail, vector, time, wave, cycle, vdd):
@@ -259,21 +260,29 @@ def output_problem(cell, rail, vector, time, wave, cycle, vdd):
     return None
 
 
-def measure(cell, waves, timeline):
+def measure(cell, waves, timeline, count_wrong=False):
+    """Energies, residual and pin charges of every cycle.
+
+    A cycle whose outputs do not evaluate and precharge as the function says stops the run, or with
+    count_wrong is listed in Measured.wrong and measured like the others.
+    """
     vdd, time = waves.vdd, waves.time
     vectors = list(characterise.vectors(cell))
     supply = vdd * waves.delivered("pwr")
     clock = waves.delivered(cell.clock)
     supply_energy, every_energy, residual = [], [], 0.0
     charges = {rail: [] for pair in cell.inputs for rail in pair}
+    wrong = []
 
     for cycle in timeline:
         vector = vectors[cycle.vector]
         where = f"{cell.name} {waves.where}, cycle {cycle.index} at {cycle.start:.2f} ns"
-        for rail in characterise.output_rails(cell):
-            problem = output_problem(cell, rail, vector, time, waves.voltage(rail), cycle, vdd)
-            if problem:
-                raise BalanceError(f"{where}: {rail} {problem}")
+        problems = [f"{rail} {problem}" for rail in characterise.output_rails(cell)
+                    if (problem := output_problem(cell, rail, vector, time, waves.voltage(rail), cycle, vdd))]
+        if problems and not count_wrong:
+            raise BalanceError(f"{where}: {problems[0]}")
+        if problems:
+            wrong.append(f"{where}: {', '.join(problems)}")
 
         energy = characterise.integral(time, supply, cycle.start, cycle.end)
         drawn = vdd * characterise.integral(time, clock, cycle.start, cycle.fall)
@@ -293,7 +302,7 @@ def measure(cell, waves, timeline):
         if not values:
             raise BalanceError(f"{cell.name}: input {rail} never rose in the measured cycles")
     return Measured(supply_energy, every_energy, residual, {rail: float(np.mean(v)) for rail, v in charges.items()},
-                    [cycle.vector for cycle in timeline])
+                    [cycle.vector for cycle in timeline], wrong)
 
 
 def polarity_figures(measured, count):
@@ -322,6 +331,7 @@ def figures(cell, results, vdd, count, rails_capacitance=None):
         ("energy_all_fj", float(np.mean([m.every_source[inside] for m in results.values()]))),
         ("residual_pct", 100 * max(m.residual for m in results.values())),
         ("repeat_pct", max(value["repeat"] for value in each.values())),
+        ("wrong_cycles", sum(len(m.wrong) for m in results.values())),
     ]
     for name, value in each.items():
         rows += [(f"ned_supply_{name}_pct", value["ned_supply"]), (f"ned_all_{name}_pct", value["ned_all"])]
@@ -372,7 +382,7 @@ def plan(cell, library_path, fall_scale=1.0, reference=False, late=None):
 
 
 def balance(cell, header, netlist, library_path, vdd, folder, fall_scale=1.0, load=LOAD, reference=False,
-            late=None):
+            late=None, count_wrong=False):
     """Measured cycles of each transient, by name."""
     edges, transients = plan(cell, library_path, fall_scale, reference, late)
     folder = Path(folder)
@@ -382,7 +392,7 @@ def balance(cell, header, netlist, library_path, vdd, folder, fall_scale=1.0, lo
         path = folder / f"balance{index}.raw"
         try:
             waves = characterise.Waves(spice.read_raw(path), vdd, f"{path.name} ({transient.name})")
-            results[transient.name] = measure(cell, waves, transient.timeline)
+            results[transient.name] = measure(cell, waves, transient.timeline, count_wrong)
         except CharacteriseError as error:
             raise BalanceError(str(error)) from error
     return edges, transients, results
@@ -430,12 +440,13 @@ def corner_library(config, corner_name, root="."):
     return library
 
 
-def run_once(cell, header, netlist, library, vdd, folder, fall_scale, load, reference=False, late=None):
+def run_once(cell, header, netlist, library, vdd, folder, fall_scale, load, reference=False, late=None,
+             count_wrong=False):
     """Figures of one run and the lines that describe it."""
     if not Path(netlist).is_file():
         raise BalanceError(f"no netlist {netlist}")
     edges, transients, results = balance(cell, Path(header).resolve(), Path(netlist).resolve(), library, vdd,
-                                         folder, fall_scale, load, reference, late)
+                                         folder, fall_scale, load, reference, late, count_wrong)
     count = len(list(characterise.vectors(cell)))
     lines = [f"# {cell.name}, {load * 1e3:g} fF on each rail, CLK slew {CLOCK_SLEW:g} ns, inputs from {library}"]
     for rail, edge in edges.items():
@@ -446,6 +457,7 @@ def run_once(cell, header, netlist, library, vdd, folder, fall_scale, load, refe
         lines.append(f"# every input rises {late * 1e3:.1f} ps before CLK falls instead")
     for transient in transients:
         lines += report_cycles(cell, transient.name, results[transient.name], transient.timeline)
+        lines += [f"# {transient.name} wrong: {problem}" for problem in results[transient.name].wrong]
 
     if reference:
         direct = results["direct"]
@@ -462,22 +474,23 @@ def run_once(cell, header, netlist, library, vdd, folder, fall_scale, load, refe
     return rows, lines
 
 
-def mismatch_batch(cell, corner, netlist, library, folder, samples, jobs, fall_scale, load):
+def mismatch_batch(cell, corner, netlist, library, folder, samples, jobs, fall_scale, load, count_wrong=False):
     """One run for each seed from 1, each in its own folder; the mean plus three sigma of each figure."""
     def one(seed):
         where = Path(folder) / f"sample_{seed}"
         where.mkdir(parents=True, exist_ok=True)
         header = where / "header.spice"
         header.write_text(spice.header(corner, seed=seed))
-        rows, _ = run_once(cell, header, netlist, library, corner.vdd, where, fall_scale, load)
+        rows, _ = run_once(cell, header, netlist, library, corner.vdd, where, fall_scale, load,
+                           count_wrong=count_wrong)
         return dict(rows)
 
     if samples < 2:
         raise BalanceError("a mismatch batch needs at least two samples")
     with ThreadPoolExecutor(max_workers=jobs) as executor:
         results = list(executor.map(one, range(1, samples + 1)))
-    lines = [f"# sample {seed}: ned_pct {result['ned_pct']:.4g}, energy_fj {result['energy_fj']:.4g}"
-             for seed, result in enumerate(results, start=1)]
+    lines = [f"# sample {seed}: ned_pct {result['ned_pct']:.4g}, energy_fj {result['energy_fj']:.4g}, "
+             f"wrong_cycles {result['wrong_cycles']:g}" for seed, result in enumerate(results, start=1)]
     rows = []
     for name in results[0]:
         values = [result[name] for result in results]
@@ -511,6 +524,8 @@ def main(argv=None):
                         help="run the direct polarity again with a 1 ps step and reltol 1e-5, and print accuracy_pct")
     parser.add_argument("--samples", type=int, default=0, help="outside signoff, mismatch runs with seeds 1 to N")
     parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs of a mismatch batch")
+    parser.add_argument("--count-wrong", action="store_true",
+                        help="count the cycles that evaluate wrong in wrong_cycles instead of stopping at the first")
     arguments = parser.parse_args(argv)
 
     try:
@@ -523,20 +538,21 @@ def main(argv=None):
             library = corner_library(arguments.config, corner.name)
             if arguments.samples:
                 rows, lines = mismatch_batch(cell, corner, netlist, library, folder, arguments.samples,
-                                             arguments.jobs, arguments.fall_scale, arguments.load_pf)
+                                             arguments.jobs, arguments.fall_scale, arguments.load_pf,
+                                             arguments.count_wrong)
             else:
                 header = folder / "header.spice"
                 header.write_text(spice.header(corner))
                 rows, lines = run_once(cell, header, netlist, library, corner.vdd, folder,
                                        arguments.fall_scale, arguments.load_pf, arguments.reference,
-                                       arguments.late_ns)
+                                       arguments.late_ns, arguments.count_wrong)
             corner_name = corner.name
         else:
             corner_name = _environment("SIGNOFF_CORNER")
             rows, lines = run_once(cell, _environment("SIGNOFF_HEADER"), Path(_environment("SIGNOFF_NETLIST")),
                                    corner_library(arguments.config, corner_name), float(_environment("SIGNOFF_VDD")),
                                    Path(_environment("SIGNOFF_DIR")), arguments.fall_scale, arguments.load_pf,
-                                   arguments.reference, arguments.late_ns)
+                                   arguments.reference, arguments.late_ns, arguments.count_wrong)
     except (BalanceError, CharacteriseError, second_opinion.SecondOpinionError, spice.SpiceError,
             topology.TopologyError, extract.ExtractError, OSError) as error:
         print(f"balance: FAIL, {error}", file=sys.stderr)

@@ -266,6 +266,46 @@ def test_wrong_output_fails(cell, edges):
         balance.measure(cell, waves, timeline)
 
 
+def rail_high_in(waves, timeline, rail, cycle_index, level):
+    """Sets one output rail to level (share of VDD) over the evaluation of one cycle."""
+    cycle = timeline[cycle_index]
+    inside = (waves.time >= cycle.start + 0.5) & (waves.time <= cycle.fall + 0.2)
+    wave = waves.raw[f"v({rail.lower()})"].copy()
+    wave[inside] = level * VDD
+    waves.raw[f"v({rail.lower()})"] = wave
+
+
+# Cycle 1 holds A = 1 and B = 1, so X must rise and X_N must stay low.
+@pytest.mark.parametrize("rail, level, wrong", [("X", 0.899, 1), ("X", 0.901, 0), ("X_N", 0.101, 1), ("X_N", 0.099, 0)])
+def test_wrong_cycle_just_past_each_level_is_counted(cell, edges, rail, level, wrong):
+    _, timeline = balance.stimulus(cell, balance.cycles(4), edges)
+    vector = list(characterise.vectors(cell))[timeline[1].vector]
+    assert (vector["A"], vector["B"]) == (1, 1)
+    waves = synthetic_waves(cell, timeline, 10e-6)
+    rail_high_in(waves, timeline, rail, 1, level)
+    measured = balance.measure(cell, waves, timeline, count_wrong=True)
+    assert len(measured.wrong) == wrong
+    assert measured.supply == pytest.approx([72.0] * 18, rel=1e-6)
+    if wrong:
+        assert "cycle 1 " in measured.wrong[0] and rail in measured.wrong[0]
+        with pytest.raises(balance.BalanceError, match=f"cycle 1 at .*: {rail} "):
+            balance.measure(cell, waves, timeline)
+
+
+def test_wrong_cycles_add_up_over_the_polarities(cell, edges):
+    _, timeline = balance.stimulus(cell, balance.cycles(4), edges)
+    waves = synthetic_waves(cell, timeline, 10e-6)
+    clean = balance.measure(cell, waves, timeline, count_wrong=True)
+    for index in (1, 2):
+        rail_high_in(waves, timeline, "X_N", index, 1.0)
+    broken = balance.measure(cell, waves, timeline, count_wrong=True)
+    assert len(broken.wrong) == 2 and not clean.wrong
+    for first, second in ((clean, broken), (broken, clean)):
+        rows = dict(balance.figures(cell, {"direct": first, "swapped": second}, VDD, 4))
+        assert rows["wrong_cycles"] == 2
+    assert dict(balance.figures(cell, {"direct": clean}, VDD, 4))["wrong_cycles"] == 0
+
+
 def test_missing_vector_fails(cell, edges):
     _, timeline = balance.stimulus(cell, balance.cycles(4), edges)
     waves = synthetic_waves(cell, timeline, 10e-6)
@@ -351,19 +391,24 @@ def test_mismatch_batch_seeds_and_statistics(cell, tmp_path, monkeypatch):
     models.write_text("* models\n.lib tt_mm\n.param MC_MM_SWITCH=1\n.include mm.spice\n.endl tt_mm\n")
     seen = {}
 
-    def fake(cell, header, netlist, library, vdd, folder, fall_scale, load):
+    def fake(cell, header, netlist, library, vdd, folder, fall_scale, load, count_wrong):
         seed = int(Path(folder).name.split("_")[1])
         seen[seed] = Path(header).read_text()
-        return [("ned_pct", float(6 + seed)), ("energy_fj", 50.0)], []
+        assert count_wrong
+        return [("ned_pct", float(6 + seed)), ("energy_fj", 50.0), ("wrong_cycles", float(seed == 2))], []
 
     monkeypatch.setattr(balance, "run_once", fake)
-    rows, lines = balance.mismatch_batch(cell, corner, "cell.spice", TT_LIBRARY, tmp_path, 3, 2, 1.0, balance.LOAD)
+    rows, lines = balance.mismatch_batch(cell, corner, "cell.spice", TT_LIBRARY, tmp_path, 3, 2, 1.0, balance.LOAD,
+                                         count_wrong=True)
     assert sorted(seen) == [1, 2, 3]
     assert ".param MC_MM_SWITCH=1\n" in seen[2] and ".option seed=2" in seen[2]
     # 7, 8 and 9: mean 8, sample sigma 1
-    assert dict(rows) == pytest.approx({"ned_pct_mean": 8.0, "ned_pct_sigma": 1.0, "ned_pct_3sigma": 11.0,
-                                        "energy_fj_mean": 50.0, "energy_fj_sigma": 0.0, "energy_fj_3sigma": 50.0})
-    assert len(lines) == 3
+    rows = dict(rows)
+    assert {name: rows[name] for name in rows if not name.startswith("wrong")} == pytest.approx(
+        {"ned_pct_mean": 8.0, "ned_pct_sigma": 1.0, "ned_pct_3sigma": 11.0,
+         "energy_fj_mean": 50.0, "energy_fj_sigma": 0.0, "energy_fj_3sigma": 50.0})
+    assert rows["wrong_cycles_mean"] == pytest.approx(1 / 3)
+    assert len(lines) == 3 and lines[1].endswith("wrong_cycles 1")
 
 
 def test_mismatch_batch_of_one_fails(cell, tmp_path):
