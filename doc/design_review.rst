@@ -662,3 +662,23 @@ sabl_and2_1 cells, each named by the run that showed it.
      - DONT_BUFFER_PORTS, dont_touch on every rail net before the floorplan, and the rail-net check after every stage.
      - The fault ``unguarded_rails``, which runs ``make block`` on a patched copy in signoff's faults check.
      - Fixed, and caught in CI.
+
+Mismatch at both corners
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 17 15
+
+   * - \#
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 73
+     - At 0.42 um the sense nfets' Vt sigma is 55 mV, and seed 22 raised X for A = 0, B = 1 at tt, as did seeds 7 and 22 at ss.
+     - high
+     - Sense nfets at 0.65 um (32 mV).
+     - Row sabl_and2_1_wrong_cycles_mc.
+     - Fixed.

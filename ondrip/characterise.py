@@ -266,36 +266,48 @@ def pulse_widths(slew):
     return widths + [ramp]
 
 
-def pulse_run(cell, slew, phase, vector, other=None):
-    """Trials of shrinking clock pulses; high pulses evaluate one vector, low pulses alternate two."""
-    run = _run(cell, f"pulse_{phase}", slew, PULSE_LOAD, vector)
+def pulse_high_runs(cell, slew, vector):
+    """One run for each trial of a shrinking high pulse that evaluates one vector.
+
+    The inner nodes float while CLK is low and keep charging for far longer than one trial's gap, so
+    a trial after a short precharge evaluates faster. Each run therefore starts from the operating
+    point with CLK low and the vector applied, which is the state after the longest precharge.
+    """
+    runs = []
+    for width in pulse_widths(slew):
+        run = _run(cell, "pulse_high", slew, PULSE_LOAD, vector)
+        clock = run.sources[cell.clock]
+        clock.move(START, 1, run.ramp)
+        clock.move(START + width, 0, run.ramp)
+        run.end = START + width + run.ramp + PULSE_GAP
+        run.measures.append({"type": "pulse_high", "rise": START, "fall": START + width, "end": run.end,
+                             "width": width, "vector": vector})
+        runs.append(run)
+    return runs
+
+
+def pulse_low_run(cell, slew, vector, other):
+    """Trials of shrinking low pulses in one run, which alternate two vectors."""
+    run = _run(cell, "pulse_low", slew, PULSE_LOAD, vector)
     ramp = run.ramp
     clock = run.sources[cell.clock]
     quick = SLEWS[0] * RAMP
     time = START + PULSE_GAP
     current = vector
     for width in pulse_widths(slew):
-        if phase == "high":
-            clock.move(time, 1, ramp)
-            clock.move(time + width, 0, ramp)
-            end = time + width + ramp + PULSE_GAP
-            run.measures.append({"type": "pulse_high", "rise": time, "fall": time + width, "end": end,
-                                 "width": width, "vector": vector})
-            time = end
-        else:
-            following = other if current is vector else vector
-            clock.move(time, 1, ramp)
-            fall = time + ramp + PULSE_GAP
-            clock.move(fall, 0, ramp)
-            run.apply(following, fall + ramp, quick)
-            rise = fall + width
-            clock.move(rise, 1, ramp)
-            end = rise + ramp + PULSE_GAP
-            clock.move(end, 0, ramp)
-            run.measures.append({"type": "pulse_low", "fall": fall, "rise": rise, "end": end, "width": width,
-                                 "before": current, "after": following})
-            time = end + ramp + PULSE_GAP
-            current = following
+        following = other if current is vector else vector
+        clock.move(time, 1, ramp)
+        fall = time + ramp + PULSE_GAP
+        clock.move(fall, 0, ramp)
+        run.apply(following, fall + ramp, quick)
+        rise = fall + width
+        clock.move(rise, 1, ramp)
+        end = rise + ramp + PULSE_GAP
+        clock.move(end, 0, ramp)
+        run.measures.append({"type": "pulse_low", "fall": fall, "rise": rise, "end": end, "width": width,
+                             "before": current, "after": following})
+        time = end + ramp + PULSE_GAP
+        current = following
     run.end = time
     return run
 
@@ -324,11 +336,11 @@ def plan(cell):
     start = next(vector for vector in clocked if rises(cell, first_rail, vector))
     for slew in PULSE_SLEWS:
         for vector in clocked:
-            runs.append(pulse_run(cell, slew, "high", vector))
+            runs += pulse_high_runs(cell, slew, vector)
         # low pulses move from a vector that raises the first rail to every one that does not
         for vector in clocked:
             if not rises(cell, first_rail, vector):
-                runs.append(pulse_run(cell, slew, "low", start, vector))
+                runs.append(pulse_low_run(cell, slew, start, vector))
     return runs
 
 
@@ -551,6 +563,16 @@ def least_width(cell, waves, run, judge=None):
     return passing
 
 
+def least_high_widths(cell, trials):
+    """Least high pulse of each slew, the widest over the vectors; trials maps (slew, vector) to judged trials."""
+    widths = {}
+    for (slew, vector), judged in trials.items():
+        run = Run(f"pulse_high at {slew:g} ns, {vector}", slew, PULSE_LOAD, {}, sorted(judged, key=lambda trial: -trial["width"]))
+        width = least_width(cell, None, run, lambda trial: trial["passes"])
+        widths[slew] = max(widths.get(slew, 0.0), width)
+    return widths
+
+
 def keep_slowest(table, point, value):
     """Each table point keeps the slowest of the states measured there."""
     table[point] = np.fmax(table[point], value)
@@ -592,6 +614,7 @@ def summarise(cell, corner, runs, waves_of):
     input_tables = {}
     clock_charges, arrival_charges = [], {}
     pulses = {}
+    high_trials = {}
     toggles = []
     leakage = []
 
@@ -622,9 +645,14 @@ def summarise(cell, corner, runs, waves_of):
             toggles += measure_quiet(cell, waves, run)
         elif run.kind == "leakage":
             leakage.append({"state": run.measures[0]["state"], "power_nw": measure_leakage(cell, waves, run) * 1e9})
+        elif run.kind == "pulse_high":
+            measure = run.measures[0]
+            trial = {**measure, "passes": pulse_passes(cell, waves, measure)}
+            high_trials.setdefault((run.slew, condition_text(measure["vector"])), []).append(trial)
         else:
-            key = (run.kind.split("_")[1], run.slew)
-            pulses[key] = max(pulses.get(key, 0.0), least_width(cell, waves, run))
+            pulses[("low", run.slew)] = max(pulses.get(("low", run.slew), 0.0), least_width(cell, waves, run))
+
+    pulses.update({("high", slew): width for slew, width in least_high_widths(cell, high_trials).items()})
 
     def table(values, what):
         if np.isnan(values).any():

@@ -99,7 +99,22 @@ def test_plan_counts(cell):
     assert kinds.count("leakage") == 8
     assert kinds.count("table") == 49
     assert kinds.count("quiet") == 1
-    assert kinds.count("pulse_high") == 3 * 4 and kinds.count("pulse_low") == 3 * 3
+    trials = sum(len(characterise.pulse_widths(slew)) for slew in characterise.PULSE_SLEWS)
+    assert kinds.count("pulse_high") == 4 * trials and kinds.count("pulse_low") == 3 * 3
+
+
+def test_every_high_pulse_trial_starts_after_a_settled_precharge(cell):
+    vector = {"A": 0, "A_N": 1, "B": 1, "B_N": 0}
+    runs = characterise.pulse_high_runs(cell, 0.5, vector)
+    assert [run.measures[0]["width"] for run in runs] == characterise.pulse_widths(0.5)
+    for run in runs:
+        # the transient starts from the operating point of these levels
+        assert {port: source.points[0][1] for port, source in run.sources.items()} == {**vector, "CLK": 0}
+        clock = run.sources["CLK"].points
+        width, ramp = run.measures[0]["width"], run.ramp
+        assert clock[:3] == [(0.0, 0), (characterise.START, 0), (pytest.approx(characterise.START + ramp), 1)]
+        assert clock[-1] == (pytest.approx(characterise.START + width + ramp), 0)
+        assert all(len(run.sources[rail].points) == 1 for rail in vector)
 
 
 # MEASUREMENT
@@ -160,6 +175,24 @@ def test_least_width_stops_at_first_failure(cell):
     run.measures[0]["pass"] = False
     with pytest.raises(characterise.CharacteriseError, match="widest clock pulse fails"):
         characterise.least_width(cell, None, run, judge=lambda measure: measure["pass"])
+
+
+@pytest.mark.parametrize("slow", ["first", "second"])
+def test_least_high_width_takes_the_slowest_vector_in_either_order(cell, slow):
+    def trials(least):
+        return [{"width": width, "passes": width >= least} for width in (0.4, 1.0, 0.2, 0.3, 0.6)]
+
+    widths = {"first": 0.6 if slow == "first" else 0.3, "second": 0.3 if slow == "first" else 0.6}
+    found = characterise.least_high_widths(cell, {(0.01, name): trials(least) for name, least in widths.items()})
+    assert found == {0.01: 0.6}
+
+
+def test_least_high_width_stops_at_the_first_failure_by_width(cell):
+    judged = [{"width": 1.0, "passes": True}, {"width": 0.2, "passes": True}, {"width": 0.5, "passes": False}]
+    assert characterise.least_high_widths(cell, {(0.5, "A=1"): judged}) == {0.5: 1.0}
+    judged[0]["passes"] = False
+    with pytest.raises(characterise.CharacteriseError, match="pulse_high at 0.5 ns, A=1: even the widest"):
+        characterise.least_high_widths(cell, {(0.5, "A=1"): judged})
 
 
 def test_pulse_high_judgement_at_the_limits(cell):

@@ -88,9 +88,9 @@ def test_timing_outside_the_measured_cycles_is_left_out():
 
 def test_pin_capacitances_from_the_corner_liberty(cell):
     pins = drivers.pin_capacitances(TT_LIBRARY, cell)
-    assert pins["A"] == pytest.approx(0.0009400058)
-    assert pins["B_N"] == pytest.approx(0.0009303655)
-    assert pins["CLK"] == pytest.approx(0.0069844962)
+    assert pins["A"] == pytest.approx(0.0009413877)
+    assert pins["B_N"] == pytest.approx(0.0009292823)
+    assert pins["CLK"] == pytest.approx(0.0069985473)
 
 
 def test_missing_liberty_fails(cell, tmp_path):
@@ -104,9 +104,9 @@ def test_garbled_liberty_fails(cell):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("capacitance : 0.0009621997;", ""),
-    ("capacitance : 0.0009621997;", "capacitance : 0.0209616262;"),
-    ("capacitance : 0.0009621997;", "capacitance : -0.0009621997;"),
+    ("capacitance : 0.0009621022;", ""),
+    ("capacitance : 0.0009621022;", "capacitance : 0.0209616262;"),
+    ("capacitance : 0.0009621022;", "capacitance : -0.0009621022;"),
 ])
 def test_missing_or_impossible_pin_capacitance_fails(cell, tmp_path, old, new):
     text = TT_LIBRARY.read_text()

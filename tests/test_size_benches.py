@@ -71,7 +71,7 @@ def test_pareto_point_agrees_with_the_second_deck(second_deck):
 
 # The 5% band of the second-opinion goals under signoff, set at 2.96% NED, is about 0.07 points at
 # the chosen point. On the drawing of the sizing run the VPWR figure read 0.947 against the loop's
-# record; on today's drawing the two benches read 0.959 and 0.995.
+# record; on today's drawing and Liberty the two benches read 0.956 and 1.014.
 def test_pareto_point_within_the_goal_band(second_deck):
     for ours, theirs in second_deck:
         assert 0.95 <= ours / theirs <= 1.05
