@@ -57,17 +57,19 @@ Chain depth at ss
 -----------------
 
 A unit test times two unplaced chains of sabl_and2_1 at ss with an ideal clock of 0.2 ns
-transition, because an unplaced netlist has no clock tree to propagate. Each port rail rises 0.43
-ns after the rising edge and falls 0.71 ns after the falling edge, the CLK to X delays of an
-upstream cell at ss. Under the Liberty's constraint arcs a rail must rise about 1.73 ns before CLK
-falls and fall about 1.54 ns before it rises at these slews, so a 4 ns clock leaves no stage room
-and the case runs at 8 ns. There six stages pass (0.161 ns slack at the sixth) and a seventh
-fails (-0.170 ns at its A pin).
+transition, because an unplaced netlist has no clock tree to propagate. Each port rail rises 0.40
+ns after the rising edge and falls 0.77 ns after the falling edge, the CLK to X delays of an
+upstream cell at ss. Under the constraint arcs of the ss Liberty of commit bda7bfc a rail must
+rise about 1.69 ns before CLK falls and fall about 1.49 ns before it rises, at the 0.2 ns CLK
+transition and the rail slews of 0.07 to 0.08 ns in the chain. The case runs at 7.6 ns, which
+ends the 3.8 ns high phase about half a stage after the sixth stage. Timed as the test times it,
+with that Liberty, six stages pass (0.170 ns slack at the sixth) and a seventh fails (-0.132 ns at
+its A pin).
 
 The arcs were characterised with 2 ns phases, and their energy windows end a fixed time after the
 edge that opens the phase (the note on the constraint arcs, section Clock phases). The test
 therefore shows that the timer holds a chain to the arcs, not that six cells keep their bench
-energy at 8 ns. Under the energy criterion one cell fits the high phase at ss, at any period.
+energy at 7.6 ns. Under the energy criterion one cell fits the high phase at ss, at any period.
 
 Rail pairs
 ----------
@@ -78,10 +80,9 @@ estimate of its longest rail, into a report like the committed Routed rail pairs
 Figures
 -------
 
-The figures below are those of ``make block`` on main with the 14 ns clock, after the constraint
-arcs were merged (tree of c78b1a2 with the period and this note changed). The routing is the same
-as that of the block branch's 4 ns runs on 7998d97 and f84cf95, and so are the rail pairs and the
-power per cycle.
+The figures below are those of ``make block`` on the tree of commit bda7bfc, with the 14 ns clock.
+That commit left the LEF unchanged, and every rail pair of the new SPEF has the wire capacitance it
+had in the earlier run on 7998d97.
 
 .. list-table::
    :header-rows: 1
@@ -90,39 +91,37 @@ power per cycle.
      - tt
      - ss
    * - worst setup slack
-     - 2.422 ns at chain_12/A
-     - 0.488 ns at chain_12/A
+     - 2.5739 ns at chain_12/A
+     - 0.8611 ns at chain_12/A
    * - worst hold slack, output ports only
-     - 1.024 ns at y
-     - 1.603 ns at y
+     - 1.0505 ns at y
+     - 1.6594 ns at y
    * - worst pulse width slack, low
-     - 6.300 ns (0.719 ns required)
-     - 5.847 ns (1.178 ns required)
+     - 6.2850 ns (0.7341 ns required)
+     - 5.8465 ns (1.1789 ns required)
    * - high pulse required
-     - 0.465 to 0.466 ns
-     - 0.678 to 0.679 ns
+     - 0.4657 to 0.4666 ns
+     - 0.6784 to 0.6794 ns
    * - CLK slew at the cells
-     - 0.222 to 0.223 ns
-     - 0.344 to 0.345 ns
+     - 0.2224 to 0.2230 ns
+     - 0.3448 to 0.3458 ns
 
-Of the 84 setup checks, 80 end at sabl_and2_1 pins and 4 at output ports. At 4 ns the same
-Liberty gave -2.578 ns at tt and -4.512 ns at ss, both at chain_12/A. The 13-cell chain needs
-about 13.1 ns at ss and 9.1 ns at tt.
+Of the 84 setup checks, 80 end at sabl_and2_1 pins and 4 at output ports. Every setup check of the
+block spans half a period, so the period can shrink by twice the worst slack before one fails, and
+the 13-cell chain needs about 12.3 ns at ss and 8.9 ns at tt.
 
 The clock tree holds the nets CLK, clknet_0_CLK, clknet_1_0__leaf_CLK and clknet_1_1__leaf_CLK,
 and three sky130_fd_sc_hd__clkbuf_4 cells (clkbuf_0_CLK, clkbuf_1_0__f_CLK, clkbuf_1_1__f_CLK)
 with the 20 CLK pins as sinks.
 
-At tt the block draws 135.2 uW at 14 ns, 94.6 fJ per cycle for each of its 20 cells, of which the
-clock network takes 32.1 fJ. Each cell draws 58.2 to 74.1 fJ with the switching of its own rails
-(mean 62.6 fJ), against the balance bench's 55.47 fJ with 1.3 fF on each rail (spec row
-sabl_and2_1_energy, as Balance of sabl_and2_1 gives it for the sign-off run on commit ee90854). The
+At tt the block draws 138.6 uW at 14 ns, 97.0 fJ per cycle for each of its 20 cells, of which the
+clock network takes 32.1 fJ. Each cell draws 60.6 to 76.4 fJ with the switching of its own rails
+(mean 64.9 fJ), against the balance bench's 58.04 fJ with 1.3 fF on each rail (spec row
+sabl_and2_1_energy of ``signoff run signoff/ondrip.toml`` on the tree of commit bda7bfc). The
 routed rails are heavier, for example 4.07 fF on X of chain_0 and 2.03 fF on its X_N. The hand
-check of chain_0 gave 51.98 fJ internal and 9.89 fJ switching, 61.87 fJ, equal to OpenSTA's to four
-digits. ``make block`` does not read the bench's figure, because it runs before signoff; give
+check of chain_0 gave 54.31 fJ internal and 9.89 fJ switching, 64.20 fJ, equal to OpenSTA's to
+four digits. ``make block`` does not read the bench's figure, because it runs before signoff; give
 ``--bench`` a signoff report.json to compare.
 
 The largest rail pair difference is 3.393 fF, on the input ports b1 and b1_n. Among the 18 pairs
-that no port touches it is -2.225 fF, on s6 and s6_n.
-
-Timing, power and pairs took 3.5 s, 3.4 s and 2.2 s of wall time on two cores (taskset -c 0,1).
+that no port touches it is -2.223 fF, on s6 and s6_n.

@@ -49,11 +49,12 @@ Grid
 ----
 
 A scan starts on a 160 ps grid. When its first point already fails, it starts again on a grid four
-times finer (40, 10 and 2.5 ps), so the step never exceeds the window. The windows range from
-about 10 ps (a late fall of A moves the energy by about 5 fJ/ns) to 3 ns (a late rise of A_N at
-slow slews), so one fixed grid would either miss the short windows or cost hundreds of points on the
-long ones. A window's end is known to within its grid step, and a failure narrower than the step
-between two passing points is not seen. The grid of each value is in the characterisation result.
+times finer (40, 10 and 2.5 ps), so the step never exceeds the window. In the scans of
+``make views`` at bda7bfc the windows range from 7.5 ps (a late fall of A moves the energy by about
+10 fJ/ns at tt and 5 fJ/ns at ss) to 1.6 ns (a late fall of B at rail slew 0.01 ns), so one fixed
+grid would either miss the short windows or cost hundreds of points on the long ones. A window's
+end is known to within its grid step, and a failure narrower than the step between two passing
+points is not seen. The grid of each value is in the characterisation result.
 On the finest grid a failing first point leaves no arrival past
 the bench's and the characterisation stops with an error, and so does a scan that finds no failure
 before the end of its range. Neither ever writes a value.
@@ -73,8 +74,9 @@ the last run. A round is split into transients of at most 60 chained cycles, bec
 from 5 to 20 ps.
 
 At ss and the template point (0.01, 0.01), every one of the eight scans gave the same value with
-the bench's 5 ps step as with 20 ps (``python -m ondrip.constraint ss --compare 0.01 0.01``, 209
-cycles each, 42.9 s against 58.3 s). An earlier trial at reltol 1e-4 moved two of the eight by one
+the bench's 5 ps step as with 20 ps (``python -m ondrip.constraint ss --compare 0.01 0.01`` on the
+tables and extraction of ``make views`` at bda7bfc, 217 cycles each, 32.5 s against 53.1 s). An
+earlier trial at reltol 1e-4, on the cell with 0.42 um sense nfets, moved two of the eight by one
 80 ps step, because a grid point whose worst cycle sits within about 0.01 fJ of the bound can fall
 on either side, so reltol was kept.
 
@@ -84,10 +86,11 @@ Function check
 The residual, the highest of NX, NY, N1 and W as a share of VDD, is kept for every scan at the
 window's end. It is read at the 50% point of the CLK fall, because with a slow clock the foot stays
 on well into the fall ramp and a late rail may still be rising when the ramp starts. At that point
-the falling CLK has pulled every inner node a little below ground through the foot, so a fully
-discharged cell reads about -2% at CLK slew 0.01 ns. NED over the moved cycles of each template point and
-kind is kept at both ends of the window, at the bench's timing and at the constraint's arrival.
-Both are in the characterisation result (``constraints`` in build/characterise/CORNER/CELL.json).
+the falling CLK has pulled every inner node a little below ground through the foot, so at CLK slew
+0.01 ns the scans of ``make views`` at bda7bfc read -2.2% to -2.4% at tt and -1.3% to -2.1% at ss.
+NED over the moved cycles of each template point and kind is kept at both ends of the window, at
+the bench's timing and at the constraint's arrival. Both are in the characterisation result
+(``constraints`` in build/characterise/CORNER/CELL.json).
 
 Second simulation
 -----------------
@@ -107,53 +110,60 @@ outside beyond it, at ss.
 .. list-table::
    :header-rows: 1
 
-   * - at ss, ``signoff sim`` on commit 285f97d
+   * - at ss, ``signoff run`` on the tree of bda7bfc
      - rise (setup_falling)
      - fall (setup_rising)
    * - X's 20-80% time
-     - 70.8 ps
-     - 62.5 ps
+     - 71.0 ps
+     - 64.5 ps
    * - Liberty value at that slew
-     - 1.4506 ns
-     - 1.3069 ns
+     - 1.4019 ns
+     - 1.2530 ns
    * - largest change inside
-     - 0.109 fJ (goal at most 0.1, missed)
-     - 0.067 fJ
+     - 0.142 fJ (goal at most 0.1, missed)
+     - 0.057 fJ
    * - largest change outside
-     - 0.160 fJ
-     - 0.147 fJ
+     - 0.173 fJ
+     - 0.128 fJ
 
-The same bench at tt, where no row judges it, read 0.118 fJ inside and 0.309 fJ outside for the
-rise, and 0.101 fJ inside and 0.293 fJ outside for the fall. The inside points therefore sit at the
-0.1 fJ bound in the chain at both corners, with a real edge of 40 to 70 ps in place of the scan's
-ramps, and a margin of one grid step is not enough to keep them under it.
+At CLK slew 0.01 ns the rise value of A is 1.4617 ns at rail slews 0.01 and 1.5 ns but 0.9817 ns
+at 0.5 ns, so the linear reading at 71 ps gives 1.4019 ns, a window of 220 ps. The scan at
+(0.01, 0.01) passed its 160 ps point with 0.099 fJ and failed at 320 ps with 0.198 fJ, so the
+chain's rise inside, 210 ps after the bench's time, lies past the last arrival that the scan passed
+near that slew. The fall inside, 8 ps after the bench's time in a 10 ps window, stays under the
+bound.
 
-Runs of the same bench on edited copies of the ss Liberty (``--library``) read as follows. With
-both tables halved, inside moved by 0.174 fJ (rise) and 1.16 fJ (fall). With the two kinds
-swapped (the rise values under ``setup_rising`` and the fall values under ``setup_falling``),
-inside moved by 0.181 fJ and 1.09 fJ. With the fall table doubled, inside moved by 7.24 fJ. All
-of these break an inside goal. With the rise table doubled, A would have to rise 1 ns before the
-second cell's CLK rises, and the first cell, left with less than 0.5 ns of precharge, does not
-raise X at all, so the bench stops with an error and its rows fail.
+A run of the same bench at tt, where no row judges it, on the cell with 0.42 um sense nfets
+(recorded at a0f1bbd) read 0.118 fJ inside and 0.309 fJ outside for the rise, and 0.101 fJ inside
+and 0.293 fJ outside for the fall. The signoff run of bda7bfc ran the bench at ss only.
+
+Runs of the same bench on edited copies of the ss Liberty of the 0.42 um cell (``--library``,
+recorded at 4c4df46) read as follows. With both tables halved, inside moved by 0.174 fJ (rise) and
+1.16 fJ (fall). With the two kinds swapped (the rise values under ``setup_rising`` and the fall
+values under ``setup_falling``), inside moved by 0.181 fJ and 1.09 fJ. With the fall table doubled,
+inside moved by 7.24 fJ. All of these break an inside goal. With the rise table doubled, A would
+have to rise 1 ns before the second cell's CLK rises, and the first cell, left with less than 0.5
+ns of precharge, does not raise X at all, so the bench stops with an error and its rows fail.
 
 Results
 -------
 
 The tables, the grid of each scan, the residual and NED at both ends of every window are in the
-constraint scan report, which ``python -m ondrip.constraint tt ss`` writes from the results of
-``make views``. Two rebuilds of the views gave the same Liberty to every digit. The main points
-are these.
+constraint scan report (Constraint scan of sabl_and2_1), which ``python -m ondrip.constraint tt
+ss`` writes from the results of ``make views``, here those of bda7bfc. On the cell with 0.42 um
+sense nfets, two rebuilds of the views gave the same Liberty to every digit (recorded at 4c4df46).
+The main points at bda7bfc are these.
 
 - A late fall costs energy fastest. The fall windows of A and A_N are 7.5 to 10 ps at tt and 10
-  to 20 ps at ss, and those of B_N 10 to 40 ps. A late fall of B, whose device sits under N1,
-  moves the energy by about 0.1 fJ/ns, so at rail slew 0.01 ns its window is 1.1 to 1.6 ns, while
-  at slower rail slews it is 10 to 40 ps.
-- The rise windows are 40 to 480 ps, except A_N, whose window reaches 3.0 ns at tt and 2.7 ns at
-  ss at slow slews.
-- The residual at every window's end is at most 0.12% of VDD at tt and below zero at ss, so no
-  scanned arrival that passes on energy fails to discharge.
-- NED over the moved cycles is 2.6% to 7.7% at the bench's timing, and it moves by at most 0.33
-  points (tt) and 0.37 points (ss) between the two ends of a window.
+  to 30 ps at ss, and those of B_N 10 to 40 ps. A late fall of B, whose device sits under N1,
+  moves the energy by about 0.1 fJ/ns, so at rail slew 0.01 ns its window is 0.96 to 1.6 ns, while
+  at slower rail slews it is 20 to 40 ps.
+- The rise windows of A, B and B_N are 40 to 480 ps at tt and 120 to 640 ps at ss. The window of
+  A_N reaches 1.12 ns at tt and 1.44 ns at ss.
+- The residual at every window's end is below zero at both corners (at most -0.09% of VDD at tt
+  and -0.39% at ss), so no scanned arrival that passes on energy fails to discharge.
+- NED over the moved cycles is 1.6% to 6.8% at the bench's timing, and it moves by at most 0.25
+  points (tt) and 0.38 points (ss) between the two ends of a window.
 
 The Verilog model carries a ``$setup`` for each group, read from the table at 53 ps on both pins.
 signoff's liberty check passes with and without them, and checks their range when they are there.
@@ -163,9 +173,9 @@ Chain depth
 
 With a clock of 50% duty and high phase H, a chain of n cells fits when the CLK to output delay of
 the first cell, n - 1 input arc delays and the setup_falling value of the last input add up to no
-more than H. At ss, 53 ps slew and the stated 3.4 fF the Liberty gives 0.4005 ns (CLK to X_N,
-rising_edge), 0.3984 ns (B to X_N, the slowest input arc) and 1.5203 ns (the largest
-setup_falling, B_N, interpolated at 53 ps on both pins).
+more than H. At ss, 53 ps slew and the stated 3.4 fF the Liberty of bda7bfc gives 0.3709 ns (CLK
+to X_N, rising_edge), 0.3696 ns (B to X_N, the slowest input arc) and 1.5564 ns (the largest
+setup_falling, B, interpolated at 53 ps on both pins).
 
 .. list-table::
    :header-rows: 1
@@ -175,19 +185,20 @@ setup_falling, B_N, interpolated at 53 ps on both pins).
    * - 2 ns, the balance bench
      - 1
    * - 5 ns, a 10 ns period
-     - 8
+     - 9
 
-A second cell already misses at 2 ns, because a rise window of 120 ps or less is shorter than one
-input arc. The figure for 5 ns assumes that the window counts back from the CLK fall whatever the
-high phase. The phase study below shows that it does not, so at 5 ns the chain depth is also 1.
+A second cell already misses at 2 ns, because the rise window of B at ss, 120 to 160 ps at the
+template points next to 53 ps, is shorter than one input arc. The figure for 5 ns assumes that the
+window counts back from the CLK fall whatever the high phase. The phase study below shows that it
+does not, so at 5 ns the chain depth is also 1.
 
 Clock phases
 ------------
 
-We scanned one template point (CLK and rail slew 0.01 ns) again with both CLK phases lengthened
+One template point (CLK and rail slew 0.01 ns) was scanned again with both CLK phases lengthened
 from 2 to 5 ns, with ``python -m ondrip.constraint CORNER --compare 0.01 0.01 --stretch 0 3`` on
-the tables and extraction of ``make views`` on the arcs branch at 836cd06. The 2 ns runs
-reproduce the committed values to every digit.
+the tables and extraction of ``make views`` at bda7bfc (217 cycles at 2 ns and 321 at 5 ns at ss,
+258 and 338 at tt). The 2 ns runs reproduce the Liberty's values to every digit.
 
 .. list-table::
    :header-rows: 1
@@ -198,57 +209,57 @@ reproduce the committed values to every digit.
      - ss, 2 ns phases
      - ss, 5 ns phases
    * - A rise
-     - 1.6960
-     - 4.6960
-     - 1.4754
-     - 4.4754
+     - 1.6663
+     - 4.6663
+     - 1.4617
+     - 4.4617
    * - A_N rise
-     - 1.5675
-     - 4.5675
-     - 0.9423
-     - 0.9023
+     - 0.6209
+     - 4.1009
+     - 0.8107
+     - 3.3307
    * - B rise
-     - 1.6560
-     - 4.6560
-     - 1.4354
-     - 4.4354
+     - 1.6663
+     - 4.6663
+     - 1.5017
+     - 4.4617
    * - B_N rise
-     - 1.6875
-     - 4.6875
-     - 1.4223
-     - 4.4223
+     - 1.6209
+     - 4.6209
+     - 1.2907
+     - 4.2907
    * - A fall
-     - 1.5495
-     - 4.5495
-     - 1.3068
-     - 4.3068
+     - 1.5237
+     - 4.5237
+     - 1.2530
+     - 4.2530
    * - A_N fall
-     - 1.5392
-     - 4.5392
-     - 1.2652
-     - 4.2652
+     - 1.5124
+     - 4.5124
+     - 1.2116
+     - 4.2116
    * - B fall
-     - 0.4370
-     - 1.0370
-     - 0.3568
-     - 0.4768
+     - 0.4112
+     - 1.0112
+     - 0.3030
+     - 0.2630
    * - B_N fall
-     - 1.5367
-     - 4.5367
-     - 1.2452
-     - 4.2452
+     - 1.5099
+     - 4.5099
+     - 1.1916
+     - 4.1916
 
 Values in ns, as the Liberty counts them (a rise to the CLK fall, a fall to the next CLK rise).
-Thirteen of the sixteen values grow by exactly the 3 ns added to the phase. Their windows end a
+Eleven of the sixteen values grow by exactly the 3 ns added to the phase. Their windows end a
 fixed time after the edge that opens the phase (the CLK rise for a rising rail, the CLK fall for
 a falling one) and not a fixed time before the edge that closes it. The energy of these cycles
-moves with how long the evaluation or the precharge has run before the rail arrives. Only the
-long windows of the B fall at both corners and of the A_N rise at ss do not follow the opening
-edge.
+moves with how long the evaluation or the precharge has run before the rail arrives. The long
+windows of the B fall and of the A_N rise do not follow the opening edge at either corner, and the
+B rise at ss grows by 2.96 ns, because its 160 ps point failed at 2 ns and passed at 5 ns.
 
 The Liberty values therefore hold only at the bench's 2 ns phases. At any longer phase a timer
 passes arrivals that move a cycle by more than 0.1 fJ, and no chain of two sabl_and2_1 stays inside
-the window at any high phase, because the second cell's rails arrive one input arc (0.33 to 0.40
+the window at any high phase, because the second cell's rails arrive one input arc (0.30 to 0.37
 ns at ss) after the bench's time. The block runs at 14 ns with these arcs, so its setup slack does
 not show that its cells keep their bench energy. This is recorded in the changes to the plan and
 waits for a decision (``open:constraint_phases``).
@@ -256,13 +267,15 @@ waits for a decision (``open:constraint_phases``).
 Weaknesses
 ----------
 
-- The scan costs about 5 minutes of one core per corner (5 min 23 s at tt and 5 min 4 s at ss in
-  ``make views``, about 0.16 s per simulated cycle), which the characterisation budget does not
-  hold (pending as ``open:characterisation_budget``).
+- The scan costs 5 to 6 minutes of one core per corner (5 min 53 s at tt and 5 min 17 s at ss in
+  ``make views`` at bda7bfc, from the times of the files its session wrote, about 0.18 s per
+  simulated cycle), which the characterisation budget does not hold (pending as
+  ``open:characterisation_budget``).
 - The grid is coarse where the window is long (160 ps) and a window's end is known only to within
   a step. A failing region narrower than a step between two passing points would not be seen.
 - Each moved vector follows one predecessor, the vector that flips both pairs. Other
   predecessors are not scanned.
 - The values hold for the bench's 2 ns phases only (section Clock phases).
 - The three-point slew axis is read linearly by a timer. In the chain, a 71 ps rail took the rise
-  value 25 ps later than the 0.01 ns point, and the cycle inside the window moved by 0.109 fJ.
+  value 60 ps later than the 0.01 ns point at ss, and the cycle inside the window moved by
+  0.142 fJ.

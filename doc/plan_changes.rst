@@ -338,17 +338,18 @@ The plan's Characterisation section sets both constraint arcs by energy, at the 
 timing, and says that the ``setup_falling`` arcs hold every chain to the falling edge of its last
 cell, so that the block can state the chain depth that fits the high phase at ss. That rule
 cannot be met as written. The scan ran with the bench's 2 ns phases, and a study of one template
-point with 5 ns phases (the note on the constraint arcs, section Clock phases) moved 13 of the 16
+point with 5 ns phases (the note on the constraint arcs, section Clock phases) moved 11 of the 16
 values by exactly the 3 ns added. The energy windows end a fixed time after the edge that opens
 the phase, not a fixed time before the edge that closes it.
 
 - The Liberty values hold only at 2 ns phases. At a longer phase the timer passes arrivals that
   move a cycle by more than 0.1 fJ.
-- The rise windows are 40 to 480 ps past the bench's time, apart from A_N, and one input arc takes
-  0.33 to 0.40 ns at ss. A second cell in a chain is outside its window at any high phase, so the
+- The rise windows are 40 to 640 ps past the bench's time, apart from A_N, and one input arc takes
+  0.30 to 0.37 ns at ss. A second cell in a chain is outside its window at any high phase, so the
   chain depth under the plan's criterion is 1.
-- The block is routed at 14 ns, where its 13-cell chain passes the timer with 0.49 ns of setup
-  slack at ss. That slack does not show that the chain's cells keep their bench energy.
+- The block is routed at 14 ns, where its 13-cell chain passes the timer with 0.86 ns of setup
+  slack at ss (make block on the tree of bda7bfc). That slack does not show that the chain's
+  cells keep their bench energy.
 
 A decision is needed before the arcs can do what the plan asks. The choices we see are these.
 

@@ -114,8 +114,9 @@ shorter pulse as a violation. The figure is at most 1.25 times the least pulse, 
 the figure is at most 0.875 times the least pulse of the slowest vector.
 
 These figures come from the bench's own log (command.log) in ``signoff run
-signoff/ondrip.toml`` on commit ee90854, on the netlist extracted from the redrawn layout and on
-the committed Liberty files, whose pulse widths were taken at 3.4 fF.
+signoff/ondrip.toml`` on the tree of commit bda7bfc, on the netlist extracted from the redrawn
+layout with its sense nfets (MSNT and MSNF) at 0.65 um, and on the committed Liberty files, whose
+pulse widths were taken at 3.4 fF with each high-pulse trial started from the operating point.
 
 .. list-table::
    :header-rows: 1
@@ -124,33 +125,33 @@ the committed Liberty files, whose pulse widths were taken at 3.4 fF.
      - tt
      - ss
    * - least pulse, A and B high (X rises)
-     - 182.2 ps
-     - 323.9 ps
+     - 173.1 ps
+     - 301.7 ps
    * - least pulse, A high and B low
-     - 146.7 ps
-     - 255.7 ps
+     - 135.0 ps
+     - 230.8 ps
    * - least pulse, A low and B high
-     - 188.8 ps
-     - 333.0 ps
+     - 175.8 ps
+     - 306.5 ps
    * - least pulse, A and B low
-     - 146.1 ps
-     - 252.7 ps
+     - 132.4 ps
+     - 224.5 ps
    * - Liberty rise_constraint
      - 184.4 ps
      - 344.3 ps
    * - pulse_high_ratio
-     - 0.977
-     - 1.034
+     - 1.049
+     - 1.123
    * - every vector works at 0.7 times the Liberty figure
      - no
      - no
 
-The slowest vector of the redrawn cell is A low and B high at both corners. At tt the Liberty
-figure lies 2.3% under its least pulse, inside the 5% that the row allows below 1 for the
-differences between the two methods.
+The slowest vector is A low and B high at both corners. The Liberty figure lies above its least
+pulse at both corners, by 4.9% at tt and by 12.3% at ss, which is inside the 1.25 times that the
+characteriser's steps allow.
 
-The deck runs 52 transients, which took about 4 s at tt and 6 s at ss in this run, where
-signoff ran several benches at once.
+The deck runs 52 transients, which took about 4 s at each corner in this run, where signoff ran
+several benches at once.
 
 These checks of the method were earlier runs on the first drawing of the cell (18 sites), at tt
 with 0.5 fF on each rail, before the pulse load moved to 3.4 fF. The load rows use the bench's
@@ -187,8 +188,8 @@ stayed above 90% for 11 ps.
 Figures
 -------
 
-The bench prints these figures, here from the run on commit ee90854. A ratio is the Liberty
-value over the ngspice value.
+The bench prints these figures, here from the run on the tree of commit bda7bfc. A ratio is the
+Liberty value over the ngspice value.
 
 .. list-table::
    :header-rows: 1
@@ -199,24 +200,24 @@ value over the ngspice value.
      - ss, ngspice
    * - a_x_delay_ps
      - ps
-     - 217.9
-     - 370.1
+     - 208.7
+     - 344.8
    * - a_x_slew_ps
      - ps
-     - 73.1
-     - 112.3
+     - 74.3
+     - 116.9
    * - a_cap_ff
      - fF
-     - 1.029
-     - 1.030
+     - 1.024
+     - 1.026
    * - reference_cap_ratio
      -
      - 1.0000
      - 1.0000
    * - pulse_high_ps
      - ps
-     - 188.8
-     - 333.0
+     - 175.8
+     - 306.5
 
 It also prints a_x_delay_lib_ps, a_x_slew_lib_ps, a_cap_lib_ff and pulse_high_lib_ps as read
 from the Liberty, the ratios a_x_delay_ratio, a_x_slew_ratio, a_cap_ratio and pulse_high_ratio
@@ -231,20 +232,20 @@ pulse_high_short_ps), which a row holds at 0. Every row passes in this run.
      - ss
      - row
    * - a_x_delay_ratio
-     - 1.004
-     - 0.994
+     - 0.997
+     - 0.983
      - 0.9 to 1.1
    * - a_x_slew_ratio
-     - 1.008
-     - 1.006
+     - 0.995
+     - 0.970
      - 0.9 to 1.1
-   * - a_cap_ratio (Liberty 0.940 fF at tt, 0.930 fF at ss)
-     - 0.913
-     - 0.903
+   * - a_cap_ratio (Liberty 0.942 fF at tt, 0.929 fF at ss)
+     - 0.920
+     - 0.905
      - 0.85 to 1.15
    * - pulse_high_ratio
-     - 0.977
-     - 1.034
+     - 1.049
+     - 1.123
      - 0.95 to 1.35
 
 Energy balance
@@ -267,9 +268,9 @@ Two goals in signoff/ondrip.toml divide the balance bench's figure by the deck's
 ned_supply_direct_pct and ned_all_direct_pct against the deck's ned_supply_pct and
 ned_all_pct, and hold each ratio between 0.95 and 1.05. A goal reads the
 figures of spec rows, so each figure has a stretch row at tt, and the goals only run together
-with the spec group. These figures come from ``signoff run signoff/ondrip.toml`` on commit
-ee90854, on the netlist extracted from the redrawn layout. The deck took 3.9 s of analysis in
-ngspice.
+with the spec group. These figures come from ``signoff run signoff/ondrip.toml`` on the tree of
+commit bda7bfc, on the netlist extracted from the redrawn layout with its sense nfets at 0.65 um.
+The deck took 3.2 s of analysis in ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -279,16 +280,16 @@ ngspice.
      - deck
      - ratio
    * - ned_supply_pct
-     - 2.965
-     - 2.979
-     - 0.995
+     - 2.231
+     - 2.258
+     - 0.988
    * - ned_all_pct
-     - 2.573
-     - 2.538
-     - 1.014
+     - 2.374
+     - 2.324
+     - 1.021
 
 Both ratios lie inside the band, so both goals pass. In the direct run the extreme cycles of the
-redrawn cell differ by 1.67 fJ at tt, so the 5% band is about 0.08 fJ on one cycle.
+cell differ by 1.31 fJ at tt, so the 5% band is about 0.07 fJ on one cycle.
 
 The checks below were earlier runs on the first drawing of the cell (18 sites), at the earlier
 conditions of 3.4 fF on each rail and both rails of a pair on the later arc, when the two
@@ -360,15 +361,15 @@ Every cell and driver has a supply source of its own, with its VPB on it.
   0.38 fF). CLK is one ideal ramp for all three cells.
 - Kit drivers. Each input rail is driven by a sky130_fd_sc_hd__inv_1, and CLK by a clkinv_1
   followed by a clkinvlp_2. The inverter inputs are ideal ramps of 320 ps for a rising rail,
-  650 ps for a falling rail and 88.6 ps for CLK. On the redrawn cell these give rail edges of
-  46 to 50 ps and CLK edges of 59 to 63 ps from 20 to 80%, against the bench's 50.5 to 56.1 ps
-  and 53 ps. Each ramp starts early by its driver's delay, so that every rail and CLK crosses
+  650 ps for a falling rail and 88.6 ps for CLK. On the cell these give rail edges of 46 to
+  50 ps and CLK edges of 59 to 63 ps from 20 to 80%, against the bench's 49.5 to 58.0 ps and
+  53 ps. Each ramp starts early by its driver's delay, so that every rail and CLK crosses
   50% at the balance bench's time. A first session over four cycles measures these delays, and
   the bench fails when an edge of the whole run misses its time by more than 3 ps (2.5 ps in
   this run). A 0 V source between each driver and its pin reads the charge that the balance
   bench would count, in the bench's own windows.
-- Capacitors. The same drivers, fed by the same ramps, drive 6.98 fF on CLK (the Liberty's CLK
-  pin) and 0.939 fF on each rail (the mean of the four input pins).
+- Capacitors. The same drivers, fed by the same ramps, drive 7.00 fF on CLK (the Liberty's CLK
+  pin) and 0.938 fF on each rail (the mean of the four input pins).
 
 Both cells under test carry 1.30547 fF on X and X_N and see the balance bench's order of
 vectors, with its start-up cycle and its repeat. Each cycle is integrated from 1 ns before CLK
@@ -382,12 +383,12 @@ vector. A plain deck bench is treated differently: in a probe deck with one inv_
 dropped the same include and simulated its own Magic extraction of the kit's inv_1 layout in
 its place.
 
-These figures come from ``signoff run signoff/ondrip.toml`` on commit ee90854, on the netlist
-extracted from the redrawn layout, next to the balance bench's direct run in the same run.
-signoff ran the bench at tt only. In that run, beside other benches, it took about 55 s: 3 s to
-read the Liberty and write the first deck, 10 s for the calibration session and 41 s for the
-main session. In an earlier run on the first drawing of the cell (18 sites), alone under
-``signoff sim``, it took 44 s on one core.
+These figures come from ``signoff run signoff/ondrip.toml`` on the tree of commit bda7bfc, on
+the netlist extracted from the redrawn layout with its sense nfets at 0.65 um, next to the balance
+bench's direct run in the same run. signoff ran the bench at tt only. In that run, beside other
+benches, it took about 54 s: 3 s to read the Liberty and write the first deck, 10 s for the
+calibration session and 42 s for the main session. In an earlier run on the first drawing of the
+cell (18 sites), alone under ``signoff sim``, it took 44 s on one core.
 
 .. list-table::
    :header-rows: 1
@@ -397,39 +398,39 @@ main session. In an earlier run on the first drawing of the cell (18 sites), alo
      - this bench
      - ratio
    * - NED of VPWR, upstream sabl_and2_1 (ned_supply_chain_pct)
-     - 2.965%
-     - 3.115%
-     - 1.051
+     - 2.231%
+     - 2.532%
+     - 1.135
    * - NED of VPWR, kit drivers (ned_supply_drivers_pct)
-     - 2.965%
-     - 3.299%
-     - 1.113
+     - 2.231%
+     - 2.750%
+     - 1.233
    * - NED of VPWR and VDD times the pin charges in the bench's windows, kit drivers (ned_all_counted_pct)
-     - 2.573%
-     - 2.743%
-     - 1.066
+     - 2.374%
+     - 2.609%
+     - 1.099
    * - NED of VPWR and every driver supply (ned_all_drivers_pct)
-     - 2.573%
-     - 2.066%
-     - 0.803
+     - 2.374%
+     - 1.985%
+     - 0.836
    * - mean VPWR energy per cycle, chain
-     - 55.51 fJ
-     - 55.41 fJ
+     - 58.07 fJ
+     - 57.95 fJ
      -
    * - A pair, charge per rise over VDD, true less false
-     - -0.008 fF
-     - -0.007 fF (driver supplies), -0.012 fF (pins)
+     - -0.005 fF
+     - -0.004 fF (driver supplies), -0.008 fF (pins)
      -
    * - B pair, the same
-     - -0.020 fF
-     - -0.023 fF (driver supplies), -0.007 fF (pins)
+     - -0.015 fF
+     - -0.018 fF (driver supplies), -0.002 fF (pins)
      -
 
-The first three ratios (1.051, 1.113 and 1.066) miss the bands of their goals in this run
+The first three ratios (1.135, 1.233 and 1.099) miss the bands of their goals in this run
 (Goals and bands below).
 
 The balance bench prints a_pair_ff and b_pair_ff as the larger in magnitude of its two runs,
-which in this run are those of the swapped run (-0.020 and -0.032 fF). The direct run's figures
+which in this run are those of the swapped run (-0.018 and -0.027 fF). The direct run's figures
 in the table are its a_pair_direct_ff and b_pair_direct_ff, and its mean VPWR energy is that
 of the 16 measured cycles of the direct run in its log.
 
@@ -437,20 +438,21 @@ Chain
 ~~~~~
 
 The upstream edges differ from the bench's in two ways. An upstream with A held true discharges
-X_N through the B_N nfet alone, so X_N rises 39 to 42 ps before the slowest-vector arc that the
-bench uses, while X rises between 3.1 ps before and 0.3 ps after its arc. The rise skew of X
-less X_N at the pins is therefore 29.9 ps against the bench's -9.4 ps. On the precharge X falls
-2.0 to 4.2 ps later than its arc and X_N within 1 ps of its arc, a fall skew of -6.8 ps against
-the bench's -9.9 ps. The upstream's timing also follows the cell's data. The A rail rises 0.7
-to 1.5 ps before its arc in the cycles with B low and 2.4 to 3.1 ps before it in those with B
-high, because the pin of the cell under test loads the upstream differently in the two states.
-The widest spread of one rail's rise over the cycles is 2.4 ps (chain_rise_spread_ps).
+X_N through the B_N nfet alone, so X_N rises 39 to 43 ps before the slowest-vector arc that the
+bench uses, while X rises between 3.0 ps before and 0.4 ps after its arc. The rise skew of X
+less X_N at the pins is therefore 34.3 ps against the bench's -5.8 ps. On the precharge X falls
+1.9 to 4.1 ps later than its arc and X_N 0.4 to 1.7 ps earlier than its arc, a fall skew of
+-7.3 ps against the bench's -11.0 ps. The upstream's timing also follows the cell's data. The A
+rail rises 0.5 to 1.3 ps before its arc in the cycles with B low and 2.3 to 3.0 ps before it in
+those with B high, because the pin of the cell under test loads the upstream differently in the
+two states. The widest spread of one rail's rise over the cycles is 2.5 ps
+(chain_rise_spread_ps).
 
-Every measured cycle of the chain lies between 0.18 fJ below and 0.06 fJ above the bench's
-cycle of the same pair. The lowest cycles, with A and B high, drop by 0.06 to 0.17 fJ, while
-those with A high and B low move by 0.06 fJ at most. The highest less lowest cycle grows from
-1.67 to 1.75 fJ, so NED reads 5.1% above the bench, outside the band of its goal (Goals and
-bands below). The kit drivers below keep the bench's times and still read 11% above it, so the
+Every measured cycle of the chain lies between 0.27 fJ below and 0.07 fJ above the bench's
+cycle of the same pair. The lowest cycles, with A and B high, drop by 0.10 to 0.27 fJ, while
+those with A high and B low move by 0.10 fJ at most. The highest less lowest cycle grows from
+1.31 to 1.48 fJ, so NED reads 13.5% above the bench, outside the band of its goal (Goals and
+bands below). The kit drivers below keep the bench's times and still read 23% above it, so the
 time of the edges is not the only difference that moves the figure. In an earlier run on the
 first drawing of the cell (18 sites), the chain wired the other way round (X_N on the true
 rails, the swapped run) read 7.008% against the bench's 7.214%, or 3% below.
@@ -458,32 +460,32 @@ rails, the swapped run) read 7.008% against the bench's 7.214%, or 3% below.
 Kit drivers
 ~~~~~~~~~~~
 
-With the kit inverters the VPWR energy of every cycle lies 0.03 to 0.35 fJ below the bench's.
-The lowest cycles, with A and B high, drop most (0.24 to 0.35 fJ), so the highest less lowest
-cycle grows from 1.67 to 1.85 fJ and NED reads 11% above the bench. Counted as the bench
-counts, at the pins and in its windows, the real edges deliver 0.93 to 1.03 fJ a cycle less
-than the ideal ramps. With VPWR added, every cycle lies 1.06 to 1.29 fJ under the bench's
-all-source figure, most in the cycles with A and B high, and that NED reads 6.6% above the
+With the kit inverters the VPWR energy of every cycle lies up to 0.43 fJ below the bench's.
+The lowest cycles, with A and B high, drop most (0.26 to 0.43 fJ), so the highest less lowest
+cycle grows from 1.31 to 1.61 fJ and NED reads 23% above the bench. Counted as the bench
+counts, at the pins and in its windows, the real edges deliver 0.89 to 1.00 fJ a cycle less
+than the ideal ramps. With VPWR added, every cycle lies 0.96 to 1.34 fJ under the bench's
+all-source figure, most in the cycles with A and B high, and that NED reads 9.9% above the
 bench's.
 
-The driver supplies pay the counted charge and a part of their own, which is 31.4 fJ a cycle
-on average: 24.8 fJ of it in the CLK pair (46.5 fJ against 21.7 fJ counted) and 3.30 to
-3.35 fJ for each rising rail (6.14 to 6.46 fJ against 2.84 to 3.15 fJ counted). It pays for the
+The driver supplies pay the counted charge and a part of their own, which is 31.3 fJ a cycle
+on average: 24.8 fJ of it in the CLK pair (46.6 fJ against 21.8 fJ counted) and 3.26 to
+3.31 fJ for each rising rail (6.1 to 6.4 fJ against 2.8 to 3.1 fJ counted). It pays for the
 driver's own output node, for the current through both of its devices while the slow input
 passes, and for pin charge outside the bench's windows. On the capacitors every rail driver
-drew 5.746 to 5.748 fJ per rise and the highest less lowest cycle was 0.015 fJ (NED 0.026%),
+drew 5.743 to 5.746 fJ per rise and the highest less lowest cycle was 0.016 fJ (NED 0.028%),
 so the drivers themselves are balanced and their own part is the same in every cycle. Driving
-the cell, that part moved by 0.086 fJ from cycle to cycle (drivers_fixed_spread_fj), against
+the cell, that part moved by 0.089 fJ from cycle to cycle (drivers_fixed_spread_fj), against
 1.12 fJ for the counted charge (counted_spread_fj), so the data-dependent part of the driver
 energy matches VDD times the counted charge within about 8%. The B_N driver pays 0.05 fJ more
 per rise beyond its counted charge than the B driver, and the A and A_N drivers differ by
-0.015 fJ. The driver supplies therefore see the B pair 0.023 fF apart where the pins, in the
-bench's windows, show 0.007 fF. The A pair reads 0.007 fF at the supplies and 0.012 fF at the
+0.014 fJ. The driver supplies therefore see the B pair 0.018 fF apart where the pins, in the
+bench's windows, show 0.002 fF. The A pair reads 0.004 fF at the supplies and 0.008 fF at the
 pins. In both pairs the false rail draws more. We did not separate these parts.
 
-With the drivers' own part included, NED of every supply reads 2.07%, 0.80 times the bench's
-all-source figure. The highest less lowest cycle is 2.38 fJ against the bench's 2.18 fJ, but
-the drivers add 31.4 fJ to every cycle, which the bench's denominator lacks. This ratio has no
+With the drivers' own part included, NED of every supply reads 1.99%, 0.84 times the bench's
+all-source figure. The highest less lowest cycle is 2.34 fJ against the bench's 2.08 fJ, but
+the drivers add 31.3 fJ to every cycle, which the bench's denominator lacks. This ratio has no
 goal, since it measures the drivers chosen, not the cell.
 
 Goals and bands
@@ -549,9 +551,9 @@ load (1.06) and a factor of 2. The counted ratio read 1.024 to 1.026 with the dr
 swapped figure in place of the direct one would read 1.09. Every figure of the bench has a
 stretch row at tt.
 
-On the redrawn cell all three goals miss in the run on commit ee90854. The chain ratio reads
-1.051 and the kit drivers' VPWR ratio 1.113, against 0.99 to 1.035, and the counted ratio reads
-1.066 against 0.995 to 1.05. The bands were set on the first drawing, whose NED was 8.6%, so a
-disagreement of a given size in fJ now weighs about three times as much in each ratio. The
-three misses are listed in the pending list, under Second opinions that disagree, with what is
-known of their causes.
+On the cell with 0.65 um sense nfets all three goals miss in the run on the tree of commit
+bda7bfc. The chain ratio reads 1.135 and the kit drivers' VPWR ratio 1.233, against 0.99 to
+1.035, and the counted ratio reads 1.099 against 0.995 to 1.05. The bands were set on the first
+drawing, whose NED was 8.6%, while the bench now reads 2.23%, so a disagreement of a given size
+in fJ now weighs nearly four times as much in each ratio. The three misses are listed in the
+pending list, under Second opinions that disagree, with what is known of their causes.

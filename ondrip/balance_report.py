@@ -4,6 +4,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,8 @@ from ondrip.extract import _list_table, _paragraph
 
 RUN = Path("build/signoff/ondrip")
 CELL = "sabl_and2_1"
+LIMITS_FILE = Path("signoff/ondrip.limits.toml")
+MISMATCH_ROW = "sabl_and2_1_ned_mc"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 CYCLE = re.compile(r"^# (direct|swapped|reference) cycle +(\d+) (.*?) (start-up|measured|repeat) +"
                    r"VPWR +(\S+) fJ, every source +(\S+) fJ$")
@@ -81,11 +84,28 @@ def run_folder(run, bench, where):
     return Path(run) / "spec" / bench / where
 
 
-def samples(run, bench="balance_sabl_and2_1", corner="tt"):
+def row_samples(path=LIMITS_FILE, row=MISMATCH_ROW):
+    """Sample count of a [[spec]] row of the limits file."""
+    try:
+        with open(path, "rb") as handle:
+            rows = [entry for entry in tomllib.load(handle).get("spec", []) if entry.get("name") == row]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"cannot read {path}: {error}") from error
+    if len(rows) != 1 or not isinstance(rows[0].get("samples"), int):
+        raise ReportError(f"{path} has no row {row} with a count of samples")
+    return rows[0]["samples"]
+
+
+def samples(run, bench="balance_sabl_and2_1", corner="tt", count=None):
+    """Logs of the mismatch samples of one corner, seeds 1 to count, or every sample without a count."""
     folders = sorted(Path(run, "spec", bench).glob(f"{corner}_sample_*"),
                      key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
     if not folders:
-        raise ReportError(f"no mismatch samples of {bench} under {run}")
+        raise ReportError(f"no mismatch samples of {bench} at {corner} under {run}")
+    if count is not None:
+        folders = folders[:count]
+        if [int(folder.name.rsplit("_", 1)[1]) for folder in folders] != list(range(1, count + 1)):
+            raise ReportError(f"the run lacks some of the samples 1 to {count} of {bench} at {corner}")
     return [read_log(folder / "command.log") for folder in folders]
 
 
@@ -132,11 +152,16 @@ def input_pair_rows(run, cell, tt, ss):
     return rows
 
 
-def report_text(run, command, commit):
+def report_text(run, command, commit, count=None):
+    """The report; count is the number of mismatch samples of the NED row, by default the locked row's."""
     tt, cycles = read_log(run_folder(run, "balance_sabl_and2_1", "tt") / "command.log")
     ss, _ = read_log(run_folder(run, "balance_sabl_and2_1", "ss") / "command.log")
-    mismatch_logs = samples(run)
+    mismatch_logs = samples(run, count=count or row_samples())
     mismatch = [figures for figures, _ in mismatch_logs]
+    evaluated = {corner: [figures for figures, _ in samples(run, corner=corner)] for corner in ("tt", "ss")}
+    for corner, logs in evaluated.items():
+        if not all("wrong_cycles" in figures for figures in logs):
+            raise ReportError(f"a mismatch sample at {corner} printed no wrong_cycles")
     accuracy = {corner: read_log(run_folder(run, "balance_accuracy_sabl_and2_1", corner) / "command.log",
                                  "accuracy_pct")[0]["accuracy_pct"] for corner in ("tt", "ss")}
     try:
@@ -194,9 +219,13 @@ def report_text(run, command, commit):
     lines += _list_table(["figure", "unit", "mean", "sigma", "mean + 3 sigma", "least", "greatest"], rows)
     lines += _paragraph(
         "NED is the spread of the cycle energies over their largest, so it is skewed, and its mean plus three "
-        "sigma over 20 samples depends on the seeds. The difference between two cycles is closer to normal. "
-        "Taken over every pair of measured cycles of one polarity, the largest |mean| + 3 sigma of that "
+        f"sigma over {len(mismatch)} samples depends on the seeds. The difference between two cycles is closer to "
+        "normal. Taken over every pair of measured cycles of one polarity, the largest |mean| + 3 sigma of that "
         f"difference is {cycle_spread([cycles for _, cycles in mismatch_logs]):.3f}% of the mean VPWR energy.")
+    wrong = {corner: sum(figures["wrong_cycles"] for figures in logs) for corner, logs in evaluated.items()}
+    lines += _paragraph(
+        f"The run holds {len(evaluated['tt'])} samples at tt and {len(evaluated['ss'])} at ss for the row on "
+        f"evaluation, and {wrong['tt']:g} and {wrong['ss']:g} of their cycles evaluate wrong.")
 
     lines += ["Energy per cycle at tt", "----------------------", ""]
     lines += _paragraph("In the direct run the true inputs are driven with the timing of the driver's X and the "

@@ -56,7 +56,7 @@ def log_text(ned, cycles=TT_LOG, **more):
     return cycles + "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
 
 
-def write_run(root, sample_neds=(7.0, 8.0, 9.0), pairs_log=PAIRS_LOG):
+def write_run(root, sample_neds=(7.0, 8.0, 9.0), pairs_log=PAIRS_LOG, ss_wrong=(0, 0, 0)):
     spec = root / "spec"
     for bench, where, ned in (("balance_fall0_sabl_and2_1", "tt", 7.4), ("balance_fall2_sabl_and2_1", "tt", 7.5),
                               ("balance_heavy_sabl_and2_1", "tt", 3.9), ("balance_late_sabl_and2_1", "ss", 6.9)):
@@ -78,7 +78,11 @@ def write_run(root, sample_neds=(7.0, 8.0, 9.0), pairs_log=PAIRS_LOG):
     for index, ned in enumerate(sample_neds, start=1):
         folder = spec / "balance_sabl_and2_1" / f"tt_sample_{index}"
         folder.mkdir(parents=True)
-        (folder / "command.log").write_text(log_text(ned, cycle_lines(shift=index)))
+        (folder / "command.log").write_text(log_text(ned, cycle_lines(shift=index), wrong_cycles=0))
+    for index, wrong in enumerate(ss_wrong, start=1):
+        folder = spec / "balance_sabl_and2_1" / f"ss_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(log_text(8.0, cycle_lines(shift=index), wrong_cycles=wrong))
     (root / "report.json").write_text('{"version": "1.6c"}')
 
 
@@ -118,9 +122,10 @@ def test_statistics_against_hand_figures():
 
 def test_report_of_a_run(tmp_path):
     write_run(tmp_path)
-    text = balance_report.report_text(tmp_path, ["python", "-m", "ondrip.balance_report"], "abc1234")
+    text = balance_report.report_text(tmp_path, ["python", "-m", "ondrip.balance_report"], "abc1234", count=3)
     assert "on commit abc1234" in text and "signoff 1.6c" in text
     assert "3 samples at tt" in text
+    assert "holds 3 samples at tt and 3 at ss for the row on evaluation, and 0 and 0 of their cycles" in text
     assert "0.6 ns before CLK falls at ss, NED reads 6.900%" in text
     # NED row of the mismatch table: mean 8, sigma 1, mean + 3 sigma 11
     assert "     - 8.000\n     - 1.000\n     - 11.000\n     - 7.000\n     - 9.000" in text
@@ -128,7 +133,7 @@ def test_report_of_a_run(tmp_path):
 
 def test_input_pairs_beside_their_charge(tmp_path):
     write_run(tmp_path)
-    text = balance_report.report_text(tmp_path, ["python", "-m", "ondrip.balance_report"], "abc1234")
+    text = balance_report.report_text(tmp_path, ["python", "-m", "ondrip.balance_report"], "abc1234", count=3)
     rows = text.split("Input pairs\n-----------\n", 1)[1]
     assert "   * - A/A_N\n     - 0.436\n     - 0.453\n     - 0.110\n     - -0.017\n     - 0.096\n     - 0.088\n" in rows
     assert "   * - B/B_N\n     - 0.424\n     - 0.453\n     - 0.000\n     - -0.029\n     - -0.009\n     - 0.006\n" in rows
@@ -142,7 +147,7 @@ def test_input_pairs_beside_their_charge(tmp_path):
 def test_report_without_the_pair_figures_fails(tmp_path, log, words):
     write_run(tmp_path, pairs_log=log)
     with pytest.raises(balance_report.ReportError, match=words):
-        balance_report.report_text(tmp_path, ["python"], "abc1234")
+        balance_report.report_text(tmp_path, ["python"], "abc1234", count=3)
 
 
 def test_report_without_samples_fails(tmp_path):
@@ -165,3 +170,31 @@ def test_cycle_spread_against_hand_figure():
 def test_cycle_spread_of_one_sample_fails():
     with pytest.raises(balance_report.ReportError, match="do not form a table"):
         balance_report.cycle_spread([[("direct", 1, "", "measured", 50.0, 0.0)]])
+
+
+def test_nedrow_takes_the_first_samples_only(tmp_path):
+    # samples 1 to 3 read 7, 8 and 9; a fourth, beyond the row's count, must not move the table
+    write_run(tmp_path, sample_neds=(7.0, 8.0, 9.0, 30.0), ss_wrong=(0, 4, 1))
+    text = balance_report.report_text(tmp_path, ["python", "-m", "ondrip.balance_report"], "abc1234", count=3)
+    assert "     - 8.000\n     - 1.000\n     - 11.000\n     - 7.000\n     - 9.000" in text
+    assert "holds 4 samples at tt and 3 at ss for the row on evaluation, and 0 and 5 of their cycles" in text
+    with pytest.raises(balance_report.ReportError, match="lacks some of the samples 1 to 5"):
+        balance_report.report_text(tmp_path, ["python", "-m", "ondrip.balance_report"], "abc1234", count=5)
+
+
+def test_sample_count_of_the_locked_row(tmp_path):
+    assert balance_report.row_samples() == 20
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "sabl_and2_1_ned_mc"\nfigure = "x.y"\n')
+    with pytest.raises(balance_report.ReportError, match="count of samples"):
+        balance_report.row_samples(path)
+    with pytest.raises(balance_report.ReportError, match="cannot read"):
+        balance_report.row_samples(tmp_path / "none.toml")
+
+
+def test_sample_without_a_wrong_count_fails(tmp_path):
+    write_run(tmp_path)
+    log = tmp_path / "spec" / "balance_sabl_and2_1" / "ss_sample_2" / "command.log"
+    log.write_text(log.read_text().replace("wrong_cycles = 0\n", ""))
+    with pytest.raises(balance_report.ReportError, match="at ss printed no wrong_cycles"):
+        balance_report.report_text(tmp_path, ["python", "-m", "ondrip.balance_report"], "abc1234", count=3)

@@ -163,7 +163,7 @@ libraries, so a table compares point for point with a kit cell.
 |---|---|
 | CLK to each rail | `rising_edge` arc for evaluation, `falling_edge` arc for precharge, delay and transition tables of the slowest input vector |
 | input rail to its output rail | combinational, positive unate, rise tables only, for a rail that arrives while CLK is high and is the last one the pull-down network waits for |
-| CLK | `min_pulse_width` high and low at 0.01, 0.5 and 1.5 ns slew |
+| CLK | `min_pulse_width` high and low at 0.01, 0.5 and 1.5 ns slew, each high-pulse trial in its own transient from the operating point with CLK low, the state after the longest precharge |
 | input rail to CLK | `setup_falling` with a `rise_constraint` and `setup_rising` with a `fall_constraint`, on the kit's `vio_3_3_1` template, each the latest arrival that keeps every cycle's energy within 0.1 fJ of the balance bench's timing (doc/constraints.rst) |
 | input pins | charge over swing with CLK low, and the supply energy of each pair toggling with CLK low |
 | output pins | supply energy of evaluation and precharge from CLK, less the load's C V^2 |
@@ -175,21 +175,21 @@ wave from a rising CLK through the input arcs of the following cells.
 
 | figure at tt, 53 ps slew, 3.4 fF load | sabl_and2_1 | kit and2_1 |
 |---|---|---|
-| CLK to X, evaluation | 0.228 ns | |
-| CLK to X_N, evaluation | 0.238 ns | |
-| CLK to X, precharge | 0.405 ns | |
-| A to X, rising | 0.219 ns | 0.117 ns |
-| B to X, rising | 0.233 ns | 0.122 ns |
-| supply energy per cycle with X rising, load included | 63.8 fJ | 29.5 fJ per rise and fall of X |
-| CLK pin | 6.98 fF | |
-| pin A | 0.940 fF | 1.46 fF |
+| CLK to X, evaluation | 0.218 ns | |
+| CLK to X_N, evaluation | 0.223 ns | |
+| CLK to X, precharge | 0.431 ns | |
+| A to X, rising | 0.208 ns | 0.117 ns |
+| B to X, rising | 0.222 ns | 0.122 ns |
+| supply energy per cycle with X rising, load included | 66.3 fJ | 29.5 fJ per rise and fall of X |
+| CLK pin | 7.00 fF | |
+| pin A | 0.941 fF | 1.46 fF |
 
-The sabl_and2_1 figures are read from the committed Liberty files of the redrawn cell, which
-`make views` wrote and which the sign-off run on commit ee90854 found equal to the rebuilt ones.
+The sabl_and2_1 figures are read from the committed Liberty files, which `make views` wrote for
+commit bda7bfc and which the sign-off run on that tree found equal to the rebuilt ones.
 The energy is the rise_power and fall_power of X related to CLK at that point, plus the load's
 3.41 fF x (1.8 V)^2. The and2_1 figures come from the kit's tt library (its A-related tables).
 Note that sabl_and2_1 draws its energy in every cycle, while and2_1 draws it only when X
-toggles, and that the clock driver adds 6.98 fF x (1.8 V)^2 = 22.6 fJ per cycle to the SABL
+toggles, and that the clock driver adds 7.00 fF x (1.8 V)^2 = 22.7 fJ per cycle to the SABL
 figure.
 
 ## Balance
@@ -200,29 +200,37 @@ of vectors once, and integrates the supply current of each cycle from one rising
 the next. Each input rail rises and falls one upstream CLK-to-output delay after the CLK edges,
 read from the Liberty of the corner, with the true rails on the upstream X in one run and on
 its X_N in a second run, and each output rail carries 1.3 fF. signoff runs it as the command
-bench balance_sabl_and2_1 at tt, ss and 20 mismatch samples, on the netlist that
-`signoff extract` writes.
+bench balance_sabl_and2_1 at tt, at ss and over 25 mismatch samples at each corner, on the netlist
+that `signoff extract` writes. The NED row under mismatch takes the first 20 samples at tt. The
+bench also counts the cycles in which an output rail does not evaluate or precharge as the
+function says, and two rows hold that count at zero, at nominal devices and in every sample.
 
 | figure | tt | ss | limit |
 |---|---|---|---|
-| NED, the worst of VPWR alone and every source, both runs | 2.96% | 2.56% | 1% at tt |
-| NED under mismatch, mean plus three sigma of 20 samples | 7.62% | | reported |
-| NSD | 1.02% | 0.88% | reported |
-| energy per cycle from VPWR | 55.5 fJ | 44.2 fJ | |
-| highest inner node at the end of evaluation, of VDD | under 0.0001% | 0.0014% | 10% |
+| NED, the worst of VPWR alone and every source, both runs | 2.37% | 2.28% | 1% at tt |
+| NED under mismatch, mean plus three sigma of 20 samples | 3.01% | | reported |
+| cycles that evaluate wrong, nominal and in 25 samples | 0 | 0 | 0 |
+| NSD | 0.80% | 0.76% | reported |
+| energy per cycle from VPWR | 58.0 fJ | 46.9 fJ | |
+| highest inner node at the end of evaluation, of VDD | under 0.0001% | 0.0017% | 10% |
 
-These figures are from `signoff run signoff/ondrip.toml` on commit ee90854, and the balance
-report (Balance of sabl_and2_1, Energy per cycle at tt) holds the whole table with the energy of
-every cycle. The redrawn sabl_and2_1 still misses the 1% NED limit. Its CDL reads 2.92% at tt
-and 2.86% at ss at the same widths (runs of `signoff sim --schematic`), so the layout adds
-0.05 points at tt and takes 0.30 off at ss.
+These figures are from `signoff run signoff/ondrip.toml` on the tree of commit bda7bfc, and the
+balance report (Balance of sabl_and2_1, Energy per cycle at tt) holds the whole table with the
+energy of every cycle. sabl_and2_1 still misses the 1% NED limit. Its CDL reads 2.73% at tt and
+2.69% at ss at the same widths (runs of `signoff sim --schematic`), so the layout takes 0.36
+points off at tt and 0.41 at ss.
+
+The sense nfets are 0.65 um wide because of mismatch. The kit's models give an nfet_01v8 of
+0.42 x 0.15 um a Vt sigma of 55 mV and one of 0.65 um 32 mV. A high Vt on MSNF is the marginal
+case, because NX carries 1.9 fF less wiring than NY and follows NY closely through the always-on
+nfet in the cycles that raise X_N, so the sense pair gets little of the network's differential.
 
 The spread that is left is the pull-down network's own. The energy of a cycle is set by its
 vector, and the vector before it moves it by 0.11 fJ at most at tt. In the direct run at tt
-every cycle with B = 0 draws 55.62 to 56.30 fJ from VPWR and every cycle with B = 1 draws 54.63
-to 55.51 fJ, and A = 0 adds another 0.6 to 0.9 fJ. A = B = 0 is therefore the heaviest vector,
+every cycle with B = 0 draws 58.22 to 58.71 fJ from VPWR and every cycle with B = 1 draws 57.40
+to 57.97 fJ, and A = 0 adds another 0.3 to 0.6 fJ. A = B = 0 is therefore the heaviest vector,
 and A = B = 1, the only one that raises X, is the lightest. The three vectors that raise X_N
-differ among themselves by up to 0.9 fJ, so the spread is not a matter of which rail rises
+differ among themselves by up to 0.8 fJ, so the spread is not a matter of which rail rises
 alone. The swapped run at tt and both runs at ss also put every cycle with B = 0 above every
 cycle with B = 1, with A = B = 0 the heaviest. After `make test`, `python -m ondrip.balance_report`
 rewrites the balance report from the run's logs.
@@ -275,9 +283,10 @@ sweep. None reaches 1% at tt, and no chosen point is in sizing/sabl_and2_1.yaml 
 
 The chosen point of the third run is w_san 0.44, w_san_f 0.50, w_bn 0.39 (a special nfet), clk_t
 0.56 and the b_direct variant, with 54.5 fJ per evaluation at tt, 477 ps and 848 ps of delay at tt
-and ss, 0.37% NSD and B less B_N at 0.045 fF. Swept alone from the committed point, w_san, w_pre
-and clk_t each stop the VPWR figure near 1.87% at tt, and a narrower B_N device lowers VPWR NED
-while the all-source figure rises with the pin difference.
+and ss, 0.37% NSD and B less B_N at 0.045 fF. Swept alone from the point committed then (sense
+nfets at 0.42 um), w_san, w_pre and clk_t each stop the VPWR figure near 1.87% at tt, and a
+narrower B_N device lowers VPWR NED while the all-source figure rises with the pin difference.
+The loop simulates nominal devices only, so none of its points has been run under mismatch.
 
 The three runs drew with an earlier generator, on which w_bn set MBN in the direct variants, where
 it shares its NY region with MAN at the gate pitch. Diffusions of two widths do not fit there, and
