@@ -42,6 +42,27 @@ PULSE_STEP = 0.005  # ns, largest time step
 PULSE_SHORT = 0.7  # share of the Liberty figure that must disturb the cell
 WIDTH_TOLERANCE = 1e-4  # relative, for six printed digits
 
+# WAIT AND PRECHARGE
+# A rail may arrive anywhere in the high phase, and the floating sense nodes drift while the cell
+# waits, so A to X is taken at both ends of the arrivals that a timer passes at the block's 14 ns
+# clock, in the second of two cycles. From the operating point the nodes have already drifted, so
+# the first cycle sets the state that a cell in use starts from. Arrivals run between 50% points.
+WAIT_SLEW = 0.01  # ns, A's slew and the table point
+WAIT_LOAD = 0.0005  # pF on each measured rail, the table point
+WAIT_CLOCK_SLEW = 0.0531329  # ns
+WAIT_EARLY = 0.3  # ns
+WAIT_LATE = 5.5  # ns
+WAIT_PERIOD = 14.0  # ns, the block's clock, with equal phases
+WAIT_START = 1.0  # ns, first CLK rise
+WAIT_B_AFTER = 0.15  # ns from the CLK rise to the rise of B, 50% points
+WAIT_RAILS_FALL = 0.5  # ns from the CLK fall to the fall of every rail, 50% points
+PRECHARGE_SLEW = 0.0531329  # ns, CLK fall, the table point
+PRECHARGE_VECTORS = ("p10", "p01", "p00")  # A and B of the instances that raise X_N
+WAIT_MEASURES = tuple(f"{arrival}_{name}" for arrival in ("early", "late")
+                      for name in ("delay", "slew", "x_before", "xn_peak"))
+WAIT_MEASURES += tuple(f"{vector}_{name}" for vector in PRECHARGE_VECTORS
+                       for name in ("top", "x_peak", "delay", "slew"))
+
 
 class SecondOpinionError(Exception):
     pass
@@ -301,6 +322,38 @@ def liberty_figures(library, cell, slew_ns, load_pf, output="X", related="A", ed
     )
 
 
+def edge_tables(cell, output, timing_type, edge, related="CLK"):
+    """Delay and transition tables of a CLK edge arc."""
+    pins = cell.get_groups("pin", output)
+    if len(pins) != 1:
+        raise SecondOpinionError(f"pin {output} is defined {len(pins)} times")
+    groups = [timing for timing in pins[0].get_groups("timing")
+              if related in _text(timing.get("related_pin", "")).split()
+              and _text(timing.get("timing_type", "")) == timing_type]
+    if len(groups) != 1:
+        raise SecondOpinionError(f"{related} to {output}: {len(groups)} {timing_type} timing groups")
+    tables = []
+    for name in (f"cell_{edge}", f"{edge}_transition"):
+        found = groups[0].get_groups(name)
+        if len(found) != 1:
+            raise SecondOpinionError(f"{related} to {output}: {name} appears {len(found)} times in {timing_type}")
+        tables.append(found[0])
+    return tables
+
+
+def wait_liberty(library, cell, slew_ns=WAIT_SLEW, load_pf=WAIT_LOAD, precharge_slew_ns=PRECHARGE_SLEW):
+    """Table delay and transition, in ns, of A to X at the wait point and of the X_N precharge edge."""
+    time_scale, capacitance_scale = units(library)
+    found = {}
+    for name, tables, slew, load in (
+            ("a_x", arc_tables(cell, "X", "A", "rise"), slew_ns, load_pf),
+            ("x_n_fall", edge_tables(cell, "X_N", "falling_edge", "fall"), precharge_slew_ns, load_pf)):
+        delay, transition = (table_value(library, table, slew / time_scale, load / capacitance_scale) * time_scale
+                             for table in tables)
+        found[name] = (delay, transition)
+    return found
+
+
 def pulse_constraint(library, cell, pin, transition, constraint="rise_constraint"):
     pins = cell.get_groups("pin", pin)
     if len(pins) != 1:
@@ -380,6 +433,98 @@ def fill_template(template_path, deck_path, values):
         raise SecondOpinionError(f"cannot fill deck template {template_path}: {error}") from error
     Path(deck_path).write_text(text)
     return values
+
+
+def _pwl(points, vdd):
+    return " ".join(f"{time:.9g}n {level * vdd:.9g}" for time, level in points)
+
+
+def write_wait_deck(template_path, deck_path, header, netlist, vdd, library, slew_ns=WAIT_SLEW, load_pf=WAIT_LOAD,
+                    precharge_slew_ns=PRECHARGE_SLEW):
+    limits = thresholds(library)
+    fall = {name: _number(library, f"{name}_pct_fall") for name in
+            ("input_threshold", "output_threshold", "slew_lower_threshold", "slew_upper_threshold")}
+    clock_ramp = ramp_ns(WAIT_CLOCK_SLEW, limits)
+    ramp = ramp_ns(slew_ns, limits)
+    precharge_ramp = ramp_ns(precharge_slew_ns, limits)
+    rises = (WAIT_START, WAIT_START + WAIT_PERIOD)
+    clock, rail_b, rail_a = [(0.0, 0)], [(0.0, 0)], {"early": [(0.0, 0)], "late": [(0.0, 0)]}
+    for cycle, rise in enumerate(rises):
+        fall_time = rise + WAIT_PERIOD / 2
+        clock += [(rise, 0), (rise + clock_ramp, 1), (fall_time, 1), (fall_time + clock_ramp, 0)]
+        middle = rise + clock_ramp * limits.input_rise / 100
+        down = fall_time + clock_ramp * fall["input_threshold"] / 100 + WAIT_RAILS_FALL - ramp / 2
+        up = middle + WAIT_B_AFTER - ramp / 2
+        rail_b += [(up, 0), (up + ramp, 1), (down, 1), (down + ramp, 0)]
+        for arrival, after in (("early", WAIT_EARLY), ("late", WAIT_LATE)):
+            start = up if cycle == 0 else middle + after - ramp * limits.input_rise / 100
+            rail_a[arrival] += [(start, 0), (start + ramp, 1), (down, 1), (down + ramp, 0)]
+    last_fall = rises[-1] + WAIT_PERIOD / 2
+    values = {
+        "header": header,
+        "netlist": netlist,
+        "vdd": f"{vdd:g}",
+        "clock_ramp": f"{clock_ramp:.9g}",
+        "b_after": f"{WAIT_B_AFTER:g}",
+        "rails_fall": f"{WAIT_RAILS_FALL:g}",
+        "second_rise": f"{rises[-1]:.9g}",
+        "clock_fall": f"{last_fall:.9g}",
+        "clock_points": _pwl(clock, vdd),
+        "b_points": _pwl(rail_b, vdd),
+        "early_points": _pwl(rail_a["early"], vdd),
+        "late_points": _pwl(rail_a["late"], vdd),
+        "early_start": f"{rail_a['early'][-4][0]:.9g}",
+        "late_start": f"{rail_a['late'][-4][0]:.9g}",
+        "early": f"{WAIT_EARLY:g}",
+        "late": f"{WAIT_LATE:g}",
+        "load_farad": f"{load_pf * 1e-12:.9g}",
+        "precharge_ramp": f"{precharge_ramp:.9g}",
+        "precharge_top": f"{1.0 + precharge_ramp:.9g}",
+        "precharge_end": f"{3.0 + precharge_ramp:.9g}",
+        "stop": f"{last_fall + clock_ramp + WAIT_RAILS_FALL + 1.0:.9g}",
+        "input_level": f"{vdd * limits.input_rise / 100:.9g}",
+        "output_level": f"{vdd * limits.output_rise / 100:.9g}",
+        "slew_low": f"{vdd * limits.slew_low / 100:.9g}",
+        "slew_high": f"{vdd * limits.slew_high / 100:.9g}",
+        "clock_level": f"{vdd * fall['input_threshold'] / 100:.9g}",
+        "output_fall_level": f"{vdd * fall['output_threshold'] / 100:.9g}",
+        "fall_slew_low": f"{vdd * fall['slew_lower_threshold'] / 100:.9g}",
+        "fall_slew_high": f"{vdd * fall['slew_upper_threshold'] / 100:.9g}",
+    }
+    return fill_template(template_path, deck_path, values)
+
+
+def wait_figures(measures, vdd, liberty):
+    """Each table value's error against the run, in percent of the run, with the run's own figures."""
+    limit = LEVEL_LIMIT * vdd
+    simulated = {}
+    for arrival in ("early", "late"):
+        if measures[f"{arrival}_x_before"] > limit:
+            raise SecondOpinionError(f"X of the {arrival} instance rose before A arrived")
+        if measures[f"{arrival}_xn_peak"] > limit:
+            raise SecondOpinionError(f"X_N of the {arrival} instance rose while A evaluated X")
+        simulated[f"a_x_{arrival}"] = (measures[f"{arrival}_delay"] * 1e9, measures[f"{arrival}_slew"] * 1e9)
+    # the table holds the slowest vector, so the slowest instance is compared
+    for vector in PRECHARGE_VECTORS:
+        if measures[f"{vector}_top"] < vdd - limit or measures[f"{vector}_x_peak"] > limit:
+            raise SecondOpinionError(f"instance {vector} did not raise X_N alone before CLK fell")
+    simulated["x_n_fall"] = (max(measures[f"{vector}_delay"] for vector in PRECHARGE_VECTORS) * 1e9,
+                             max(measures[f"{vector}_slew"] for vector in PRECHARGE_VECTORS) * 1e9)
+    figures = []
+    for name, (delay, transition) in simulated.items():
+        if not delay > 0 or not transition > 0:
+            raise SecondOpinionError(f"{name}: the run gives a delay of {delay:.4g} ns and a transition of {transition:.4g} ns")
+        table_delay, table_transition = liberty["x_n_fall" if name == "x_n_fall" else "a_x"]
+        figures += [
+            (f"{name}_delay_ps", delay * 1e3),
+            (f"{name}_delay_error_pct", 100 * (table_delay - delay) / delay),
+            (f"{name}_slew_ps", transition * 1e3),
+            (f"{name}_slew_error_pct", 100 * (table_transition - transition) / transition),
+        ]
+    figures += [("a_x_wait_lib_delay_ps", liberty["a_x"][0] * 1e3), ("a_x_wait_lib_slew_ps", liberty["a_x"][1] * 1e3),
+                ("x_n_fall_lib_delay_ps", liberty["x_n_fall"][0] * 1e3),
+                ("x_n_fall_lib_slew_ps", liberty["x_n_fall"][1] * 1e3)]
+    return figures
 
 
 def narrowest_ns(liberty):
@@ -602,9 +747,14 @@ def main(argv=None):
     parser.add_argument("--pulse-deck", type=Path)
     parser.add_argument("--pulse-transition-ns", type=float, default=0.01)
     parser.add_argument("--pulse-load-pf", type=float, default=0.00340849)
+    parser.add_argument("--wait-deck", type=Path)
+    parser.add_argument("--wait-slew-ns", type=float, default=WAIT_SLEW)
+    parser.add_argument("--wait-load-pf", type=float, default=WAIT_LOAD)
+    parser.add_argument("--precharge-slew-ns", type=float, default=PRECHARGE_SLEW)
     arguments = parser.parse_args(argv)
     template = arguments.deck or Path("benches") / f"second_opinion_{arguments.cell}.sp"
     pulse_template = arguments.pulse_deck or Path("benches") / f"second_opinion_pulse_{arguments.cell}.sp"
+    wait_template = arguments.wait_deck or Path("benches") / f"second_opinion_wait_{arguments.cell}.sp"
 
     try:
         corner = _environment("SIGNOFF_CORNER")
@@ -629,6 +779,12 @@ def main(argv=None):
         write_pulse_deck(pulse_template, pulse_deck, header, netlist, vdd, pulse, arguments.pulse_load_pf)
         thresholds, pulse_report = pulse_figures(read_trials(run_ngspice(pulse_deck, folder)), vdd, pulse)
         figures += pulse_report
+
+        wait_deck = folder / "second_opinion_wait.sp"
+        wait_point = (arguments.wait_slew_ns, arguments.wait_load_pf, arguments.precharge_slew_ns)
+        write_wait_deck(wait_template, wait_deck, header, netlist, vdd, library, *wait_point)
+        figures += wait_figures(read_measures(run_ngspice(wait_deck, folder), WAIT_MEASURES), vdd,
+                                wait_liberty(library, cell, *wait_point))
     except SecondOpinionError as error:
         sys.stderr.write(f"second opinion: FAIL, {error}\n")
         return 1
@@ -637,6 +793,9 @@ def main(argv=None):
     print(f"# least CLK high pulse at {arguments.pulse_transition_ns:g} ns, load {arguments.pulse_load_pf:g} pF, "
           "by vector (A, B): " + ", ".join(f"({a}, {b}) {width * 1e3:.1f} ps"
                                            for (a, b), width in zip(PULSE_VECTORS, thresholds)))
+    print(f"# A to X at {arguments.wait_slew_ns:g} ns and {arguments.wait_load_pf:g} pF with A {WAIT_EARLY:g} and "
+          f"{WAIT_LATE:g} ns after CLK ({WAIT_CLOCK_SLEW:g} ns), CLK to X_N fall at {arguments.precharge_slew_ns:g} ns "
+          "with the inputs held, slowest vector")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

@@ -518,7 +518,7 @@ def test_pulse_deck_filled(tmp_path):
 # COMMAND LINE
 
 def run_main(monkeypatch, tmp_path, log, corner="tt", vdd="1.8", temp="25", pulse_log="pulse_tt.out",
-             config="corners.toml"):
+             config="corners.toml", wait_log="wait_tt.out"):
     monkeypatch.chdir(CASES)
     for name, value in {"SIGNOFF_CORNER": corner, "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp,
                         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
@@ -526,11 +526,13 @@ def run_main(monkeypatch, tmp_path, log, corner="tt", vdd="1.8", temp="25", puls
         monkeypatch.setenv(name, value)
 
     def run_ngspice(deck, folder):
-        return (CASES / (pulse_log if "pulse" in Path(deck).name else log)).read_text()
+        name = Path(deck).name
+        return (CASES / (pulse_log if "pulse" in name else wait_log if "wait" in name else log)).read_text()
 
     monkeypatch.setattr(second_opinion, "run_ngspice", run_ngspice)
     return second_opinion.main(["--config", str(config), "--deck", str(DECK), "--pulse-deck", str(PULSE_DECK),
-                                "--slew-ns", "0.05", "--load-pf", "0.004"])
+                                "--wait-deck", str(WAIT_DECK), "--slew-ns", "0.05", "--load-pf", "0.004",
+                                "--wait-slew-ns", "0.01", "--wait-load-pf", "0.001", "--precharge-slew-ns", "0.05"])
 
 
 def test_command_prints_ratios(monkeypatch, tmp_path, capsys):
@@ -544,8 +546,21 @@ def test_command_prints_ratios(monkeypatch, tmp_path, capsys):
     assert float(printed["pulse_high_lib_ps"]) == pytest.approx(150.884, rel=1e-5)
     assert float(printed["pulse_high_ratio"]) == pytest.approx(150.884 / 144.956, rel=1e-5)
     assert printed["pulse_high_short_works"] == "0"
+    # small.lib gives A to X 200 ps and 60 ps at (0.01, 0.001), and the X_N precharge 390 ps and
+    # 62.5 ps at (0.05, 0.001); the slowest instance falls in 400 ps and 50 ps
+    assert float(printed["a_x_early_delay_error_pct"]) == pytest.approx(100.0)
+    assert float(printed["a_x_late_delay_error_pct"]) == pytest.approx(100 * (200 - 120) / 120)
+    assert float(printed["a_x_late_slew_error_pct"]) == pytest.approx(50.0)
+    assert float(printed["x_n_fall_delay_error_pct"]) == pytest.approx(100 * (390 - 400) / 400)
+    assert float(printed["x_n_fall_slew_error_pct"]) == pytest.approx(100 * (62.5 - 50) / 50)
     assert (tmp_path / "second_opinion.sp").exists()
     assert (tmp_path / "second_opinion_pulse.sp").exists()
+    assert (tmp_path / "second_opinion_wait.sp").exists()
+
+
+def test_command_fails_on_a_cut_wait_run(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, "run_tt.out", wait_log="run_cut.out") == 1
+    assert "FAIL" in capsys.readouterr().err
 
 
 def test_command_fails_on_failed_measure(monkeypatch, tmp_path, capsys):
@@ -587,3 +602,115 @@ def test_command_fails_on_garbled_pulse_output(monkeypatch, tmp_path, capsys):
 def test_command_fails_outside_signoff(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert second_opinion.main(["--config", str(CASES / "corners.toml")]) == 1
+
+
+# WAIT AND PRECHARGE
+
+TT_LIBRARY = Path(__file__).parent.parent / "lib" / "ondrip__tt_025C_1v80.lib"
+WAIT_DECK = Path(__file__).parent.parent / "benches" / "second_opinion_wait_sabl_and2_1.sp"
+
+
+def committed():
+    library = second_opinion.read_library(TT_LIBRARY)
+    return library, library.get_group("cell", "sabl_and2_1")
+
+
+def wait_measures(**changes):
+    measures = {name: 0.0 for name in second_opinion.WAIT_MEASURES}
+    for arrival in ("early", "late"):
+        measures.update({f"{arrival}_delay": 100e-12, f"{arrival}_slew": 40e-12})
+    for vector in second_opinion.PRECHARGE_VECTORS:
+        measures.update({f"{vector}_top": 1.8, f"{vector}_delay": 400e-12, f"{vector}_slew": 50e-12})
+    measures.update(changes)
+    return measures
+
+
+LIBERTY = {"a_x": (0.105, 0.038), "x_n_fall": (0.380, 0.0525)}
+
+
+def test_wait_liberty_reads_the_tables_that_ondrip_liberty_reads():
+    from ondrip import liberty
+    library, cell = committed()
+    found = second_opinion.wait_liberty(library, cell)
+    group = liberty.find_cell(liberty.load(TT_LIBRARY), "sabl_and2_1")
+    arc = liberty.arcs(liberty.find_pin(group, "X"), "A")[0]
+    edge = liberty.arcs(liberty.find_pin(group, "X_N"), "CLK", "falling_edge")[0]
+    assert found["a_x"] == pytest.approx((liberty.table_value(arc, "cell_rise", 0.01, 0.0005),
+                                          liberty.table_value(arc, "rise_transition", 0.01, 0.0005)))
+    assert found["x_n_fall"] == pytest.approx((liberty.table_value(edge, "cell_fall", 0.0531329, 0.0005),
+                                               liberty.table_value(edge, "fall_transition", 0.0531329, 0.0005)))
+
+
+def test_wait_liberty_without_the_precharge_arc_fails(tmp_path):
+    text = TT_LIBRARY.read_text()
+    assert text.count('timing_type : "falling_edge";') == 2
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace('timing_type : "falling_edge";', 'timing_type : "rising_edge";'))
+    library = second_opinion.read_library(path)
+    with pytest.raises(SecondOpinionError, match="0 falling_edge timing groups"):
+        second_opinion.wait_liberty(library, library.get_group("cell", "sabl_and2_1"))
+
+
+def test_wait_errors_against_hand_figures():
+    found = dict(second_opinion.wait_figures(wait_measures(late_delay=120e-12), 1.8, LIBERTY))
+    # the table's 105 ps over 100 ps is 5% long, over 120 ps 12.5% short
+    assert found["a_x_early_delay_error_pct"] == pytest.approx(5.0)
+    assert found["a_x_late_delay_error_pct"] == pytest.approx(-12.5)
+    assert found["a_x_late_delay_ps"] == pytest.approx(120.0)
+    assert found["a_x_early_slew_error_pct"] == pytest.approx(-5.0)
+    assert found["x_n_fall_delay_error_pct"] == pytest.approx(-5.0)
+    assert found["x_n_fall_slew_error_pct"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("slow", second_opinion.PRECHARGE_VECTORS)
+def test_precharge_takes_the_slowest_instance(slow):
+    found = dict(second_opinion.wait_figures(wait_measures(**{f"{slow}_slew": 60e-12, f"{slow}_delay": 500e-12}),
+                                             1.8, LIBERTY))
+    assert found["x_n_fall_slew_ps"] == pytest.approx(60.0) and found["x_n_fall_delay_ps"] == pytest.approx(500.0)
+
+
+@pytest.mark.parametrize("changes, match", [
+    ({"p01_top": 1.6}, "p01 did not raise X_N"),
+    ({"p00_x_peak": 0.19}, "p00 did not raise X_N"),
+    ({"late_x_before": 0.19}, "late instance rose before A"),
+    ({"early_xn_peak": 0.19}, "X_N of the early instance"),
+    ({"early_slew": 0.0}, "a_x_early"),
+])
+def test_wait_run_that_did_not_evaluate_fails(changes, match):
+    with pytest.raises(SecondOpinionError, match=match):
+        second_opinion.wait_figures(wait_measures(**changes), 1.8, LIBERTY)
+
+
+def test_wait_rails_just_under_the_limit_pass():
+    second_opinion.wait_figures(wait_measures(p01_top=1.62, late_x_before=0.18, p00_x_peak=0.18), 1.8, LIBERTY)
+
+
+def test_missing_wait_measure_fails():
+    text = "".join(f"{name} = 1e-10\n" for name in second_opinion.WAIT_MEASURES if name != "p10_slew")
+    with pytest.raises(SecondOpinionError, match="p10_slew appears 0 times"):
+        second_opinion.read_measures(text, second_opinion.WAIT_MEASURES)
+
+
+def test_wait_deck_places_the_late_rail(tmp_path):
+    library, _ = committed()
+    deck = tmp_path / "wait.sp"
+    values = second_opinion.write_wait_deck(WAIT_DECK, deck, "h.spice", "n.spice", 1.8, library)
+    text = deck.read_text()
+    assert "${" not in text and "$" not in text
+
+    def points(name):
+        numbers = [float(word.rstrip("n")) for word in values[name].split()]
+        return list(zip(numbers[0::2], numbers[1::2]))
+
+    clock, late, early = points("clock_points"), points("late_points"), points("early_points")
+    for wave in (clock, late, early, points("b_points")):
+        assert all(first[0] <= second[0] for first, second in zip(wave, wave[1:]))
+    # the second CLK rise starts one 14 ns period after the first, and A's 50% point follows
+    # that of CLK by the late or early time
+    second_rise = clock[5][0]
+    assert second_rise == pytest.approx(second_opinion.WAIT_START + second_opinion.WAIT_PERIOD)
+    clock_middle = (clock[5][0] + clock[6][0]) / 2
+    assert (late[-4][0] + late[-3][0]) / 2 - clock_middle == pytest.approx(second_opinion.WAIT_LATE)
+    assert (early[-4][0] + early[-3][0]) / 2 - clock_middle == pytest.approx(second_opinion.WAIT_EARLY)
+    assert late[-3][1] == early[-3][1] == 1.8 and clock[7][1] == 1.8
+    assert float(values["late_start"]) == pytest.approx(late[-4][0])

@@ -7,8 +7,11 @@ library ("small") {
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
   slew_lower_threshold_pct_rise : 20;
   slew_upper_threshold_pct_rise : 80;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1.0;
   lu_table_template ("delay_3x3") {
     variable_1 : "input_net_transition";
@@ -60,6 +63,11 @@ library ("small") {
   }
   pin ("X_N") {
     direction : "output"; function : "(CLK&(A_N|B_N))";
+    timing () {
+      related_pin : "CLK"; timing_sense : "positive_unate"; timing_type : "falling_edge";
+      cell_fall ("delay_3x3") { index_1 ("0.01, 0.05, 0.2"); index_2 ("0.001, 0.004, 0.02"); values ("0.380, 0.381, 0.382", "0.390, 0.391, 0.392", "0.400, 0.401, 0.402"); }
+      fall_transition ("delay_3x3") { index_1 ("0.01, 0.05, 0.2"); index_2 ("0.001, 0.004, 0.02"); values ("0.0525, 0.0535, 0.0545", "0.0625, 0.0635, 0.0645", "0.0725, 0.0735, 0.0745"); }
+    }
     timing () {
       related_pin : "A_N"; timing_sense : "positive_unate"; timing_type : "combinational";
       cell_rise ("delay_3x3") { index_1 ("0.01, 0.05, 0.2"); index_2 ("0.001, 0.004, 0.02"); values ("0.100, 0.101, 0.102", "0.110, 0.111, 0.112", "0.120, 0.121, 0.122"); }
