@@ -663,8 +663,8 @@ sabl_and2_1 cells, each named by the run that showed it.
      - The fault ``unguarded_rails``, which runs ``make block`` on a patched copy in signoff's faults check.
      - Fixed, and caught in CI.
 
-Mismatch at both corners
-------------------------
+Mismatch and waiting
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -682,3 +682,9 @@ Mismatch at both corners
      - Sense nfets at 0.65 um (32 mV).
      - Row sabl_and2_1_wrong_cycles_mc.
      - Fixed.
+   * - 74
+     - The sense nodes drift while the cell waits, so A to X at ss spans 263.6 to 293.3 ps over passable arrivals, beyond one table value.
+     - high
+     - Tables cover an early and a late run.
+     - Rows sabl_and2_1_a_x_early and a_x_late.
+     - Open, decision needed.

@@ -360,3 +360,41 @@ A decision is needed before the arcs can do what the plan asks. The choices we s
 - Judge the window by the spread of the energies across vectors (NED at the arrival against NED
   at the bench's time) instead of the shift of each vector, so that a common shift along a chain
   is allowed.
+
+Input arcs against the wait
+---------------------------
+
+The plan's Characterisation section takes each input arc for a rail that arrives while CLK is high
+and is the last one that the pull-down network waits for, and the statement of work holds every
+arc within 5% or 2 ps of ngspice. While the cell waits, its sense nodes float and drift, so the arc
+depends on when the rail arrives and on what the cell did before. A timer passes a rail anywhere
+from the CLK rise to the 7 ns high phase of the block's clock less the setup_falling value, which is
+6.38 ns at most. One table value covers two runs only where the slower is at most 1.105 times the
+faster.
+
+The characteriser now runs every input arc with the rail early (0.3 ns) and late (6.5 ns) after a
+7 ns low phase, and writes the value that lies within 5% or 2 ps of both. At every grid point of
+both corners one value does, and the widest case is A to X at ss, 0.01 ns and 0.5 fF, with 266.1
+and 293.3 ps (4.87%, the characterisation that wrote the committed Liberty). The second-opinion
+bench runs the same point after another history, a first cycle in which A and B raise X and rails
+that fall 0.5 ns after CLK, and reads 263.6 ps at 0.3 ns and 287.4 ps at 5.5 ns. Over both, the
+arc spans 263.6 to 293.3 ps, 1.113 times, and no table value meets the rule for every arrival that
+a timer passes. The bench's early row misses by 5.83% at ss. At tt the same spans fit (3.99% and
+-2.53% in the bench).
+
+Most of the drift comes early in the wait. A script outside the project's benches ran the 7 x 7
+grid at ss on the extracted netlist of bda7bfc, with the other rails set while CLK was low and a
+3.7 ns low phase, and read A to X at 0.01 ns and 0.5 fF as 267.0, 285.4, 291.9 and 292.8 ps with
+the rail's 50% point about 0.35, 3.0, 5.5 and 6.0 ns after that of CLK. The precharge edges were mended apart from this: the
+inputs of the next cycle now move 2.5 ns after the CLK fall ramp, and the characterisation fails
+when an output has not fallen under 10% of VDD by then.
+
+A decision is needed. The choices we see are these.
+
+- A keeper on each sense node, a weak pfet from VPWR whose gate is the node's own output rail, so
+  that the node holds while the cell waits. This changes the shell, the energy and the balance of
+  every cell, and needs the review of an architecture change.
+- A bound on the arrival of every SABL input after the CLK rise in the block's own timing, the
+  second choice of the decision on the constraint arcs above, with the tables taken up to that
+  bound. From the study a bound near 3 ns at ss lets one value cover the spread, and the block's
+  13-cell chain, about 3.9 ns of input arcs at ss, then needs registers in its path.

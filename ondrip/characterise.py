@@ -32,8 +32,10 @@ LOGIC_LOW, LOGIC_HIGH = 0.1, 0.9
 # TIMELINE (ns)
 START = 1.0
 HALF = 5.0            # least half period, stretched by two ramps of the slew
-SETTLE = 0.5          # after the clock's fall ramp before inputs move
-ARRIVAL = 0.3         # after the clock's rise ramp before a late input rises
+# The inputs of the next cycle move this long after the CLK fall ramp. At ss the slowest grid point
+# (1.5 ns, 158 fF) takes the rail under 10% of VDD about 1.8 ns after the ramp, and the measured
+# precharge edge must see every input held.
+SETTLE = 2.5
 QUIET = 2.0           # each input toggle of the quiet run
 LEAKAGE_TIME = 200.0  # after the clock edge, before the standing current is read
 LEAKAGE_SETTLED = 0.05  # largest change over the second half of that time
@@ -41,6 +43,24 @@ PULSE_GAP = 2.5       # settling around every pulse width trial
 PULSE_RATIO = 0.8
 PULSE_EXCESS = (1.0, 0.03)  # ns above the clock's ramp, first and last trial
 MAX_STEP = 0.1
+
+# INPUT ARCS
+# A rail may arrive anywhere in the high phase of the block's 14 ns clock, and the floating sense
+# nodes drift while the cell waits, so the later rail is slower. Each arc is run with its rail early
+# and late after a precharge of that clock, and the table holds a value that lies within the rule
+# of both runs. As in use, every input is low while CLK is low and the other rails rise just after
+# CLK. CLK and those rails ramp at one slew, since a chip's CLK does not follow the rail.
+ARC_PHASE = 7.0  # ns, the least low phase before an input-arc cycle
+ARC_CLOCK_SLEW = SLEWS[2]  # ns, CLK and the other rails
+SIDE_ARRIVAL = 0.15  # ns between the 50% points of CLK and the other rails
+# The early rail's 50% point comes this long after that of CLK, unless its ramp would then start
+# before CLK has risen, when it starts at the end of the CLK ramp.
+EARLY_ARRIVAL = 0.3  # ns
+# The block's high phase less the least setup_falling value of the Liberty (0.62 ns, A_N at tt)
+# is the latest arrival that a timer passes, 6.38 ns. Arrivals run between 50% points.
+LATE_ARRIVAL = 6.5  # ns
+LATE_TAIL = 6.0  # ns of CLK high after a late rail, for the slowest output edge
+ARC_RULE = (0.05, 0.002)  # share of the run and ns, either of which a table value may lie off
 
 OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12"
 LEAKAGE_GMIN = 1e-15
@@ -200,37 +220,55 @@ def _run(cell, kind, slew, load, first):
 
 
 def table_run(cell, slew, load):
-    """Clock cycles over every vector, then every late-arriving input."""
+    """Clock cycles over every vector, then every input arc with its rail early and late in the phase."""
     clocked = list(vectors(cell))
     run = _run(cell, "table", slew, load, clocked[-1])
     ramp = run.ramp
     half = HALF + 2 * ramp
+    arc_ramp = ARC_CLOCK_SLEW * RAMP
     clock = run.sources[cell.clock]
-    time = START
+    time, fallen = START, START + ramp
+    cycles = []
 
-    def cycle(vector, arriving=None):
-        nonlocal time
-        start = time
-        run.apply(vector, start + ramp + SETTLE, ramp)
-        clock.move(start + half, 1, ramp)
-        clock.move(start + 2 * half, 0, ramp)
-        if arriving is not None:
-            run.sources[arriving].move(start + half + ramp + ARRIVAL, 1, ramp)
-        time += 2 * half
-        return start
+    def cycle(vector, clock_ramp, low, high):
+        nonlocal time, fallen
+        run.apply(vector, fallen + SETTLE, ramp)
+        rise = time + low
+        clock.move(rise, 1, clock_ramp)
+        clock.move(rise + high, 0, clock_ramp)
+        entry = {"vector": vector, "rise": rise, "fall": rise + high, "clock_ramp": clock_ramp,
+                 "moves": rise + high + clock_ramp + SETTLE}
+        cycles.append(entry)
+        time, fallen = rise + high, rise + high + clock_ramp
+        return entry
 
     # the prelude holds the last vector, so the first measured cycle follows a real one
-    cycle(clocked[-1])
+    cycle(clocked[-1], ramp, half, half)
     for vector in clocked:
-        start = cycle(vector)
-        run.measures.append({"type": "clock", "start": start, "half": half, "vector": vector})
+        entry = cycle(vector, ramp, half, half)
+        entry["type"] = "clock"
+        run.measures.append(entry)
+    low = max(half, ARC_PHASE)
     for (rail, output), arrivals in input_arcs(cell).items():
         for arrived in arrivals:
-            start = cycle({**arrived, rail: 0}, arriving=rail)
-            run.measures.append({"type": "input", "start": start, "half": half, "vector": arrived,
-                                 "rail": rail, "output": output, "arrival": start + half + ramp + ARRIVAL})
+            for kind in ("early", "late"):
+                high = half if kind == "early" else LATE_ARRIVAL + ramp + LATE_TAIL
+                entry = cycle({name: 0 for name in arrived}, arc_ramp, low, high)
+                middle = entry["rise"] + arc_ramp / 2
+                for side, level in arrived.items():
+                    if level and side != rail:
+                        run.sources[side].move(middle + SIDE_ARRIVAL - arc_ramp / 2, 1, arc_ramp)
+                if kind == "early":
+                    arrival = max(middle + EARLY_ARRIVAL - ramp / 2, entry["rise"] + arc_ramp)
+                else:
+                    arrival = middle + LATE_ARRIVAL - ramp / 2
+                run.sources[rail].move(arrival, 1, ramp)
+                entry.update(type="input", vector=arrived, rail=rail, output=output, kind=kind, arrival=arrival)
+                run.measures.append(entry)
     # one more precharge ends the last cycle
     run.end = time + half
+    for entry, following in zip(cycles, cycles[1:] + [{"rise": run.end}]):
+        entry["end"] = following["rise"]
     return run
 
 
@@ -464,20 +502,23 @@ def measure_table(cell, waves, run):
     clock_current = waves.delivered(cell.clock)
     clocked, arrivals = [], []
     for measure in run.measures:
-        start, half = measure["start"], measure["half"]
-        rise, fall, end = start + half, start + 2 * half, start + 3 * half
+        rise, fall, end, clock_ramp = measure["rise"], measure["fall"], measure["end"], measure["clock_ramp"]
         vector = measure["vector"]
 
         if measure["type"] == "clock":
             entry = {"vector": vector, "rails": {}}
             for rail in output_rails(cell):
                 wave = waves.voltage(rail)
-                what = f"{cell.name} {waves.where}, clock cycle at {start:.2f} ns, {rail}"
+                what = f"{cell.name} {waves.where}, clock cycle at {rise:.2f} ns, {rail}"
                 if rises(cell, rail, vector):
-                    delay_rise, slew_rise = edge(waves, wave, True, rise + ramp / 2, rise, fall, what)
-                    delay_fall, slew_fall = edge(waves, wave, False, fall + ramp / 2, fall, end, what)
-                    if peak(time, wave, rise, fall + ramp / 2) < LOGIC_HIGH * vdd:
+                    delay_rise, slew_rise = edge(waves, wave, True, rise + clock_ramp / 2, rise, fall, what)
+                    delay_fall, slew_fall = edge(waves, wave, False, fall + clock_ramp / 2, fall, end, what)
+                    if peak(time, wave, rise, fall + clock_ramp / 2) < LOGIC_HIGH * vdd:
                         raise CharacteriseError(f"{what} stays under {LOGIC_HIGH:.0%} of VDD")
+                    low = crossing(time, wave, LOGIC_LOW * vdd, False, fall, end)
+                    if low is None or low >= measure["moves"]:
+                        raise CharacteriseError(f"{what}: the inputs move at {measure['moves']:.3f} ns, before the "
+                                                f"precharge edge ends under {LOGIC_LOW:.0%} of VDD")
                     entry["rails"][rail] = {"delay_rise": delay_rise, "slew_rise": slew_rise,
                                             "delay_fall": delay_fall, "slew_fall": slew_fall}
                 elif peak(time, wave, rise, end) > LOGIC_LOW * vdd:
@@ -490,15 +531,15 @@ def measure_table(cell, waves, run):
 
         else:
             rail, output, arrival = measure["rail"], measure["output"], measure["arrival"]
-            what = f"{cell.name} {waves.where}, arc {rail} to {output} at {start:.2f} ns"
+            what = f"{cell.name} {waves.where}, arc {rail} to {output} with the {measure['kind']} rail at {rise:.2f} ns"
             delay, slew = edge(waves, waves.voltage(output), True, arrival + ramp / 2, arrival, fall, what)
             if peak(time, waves.voltage(output), rise, arrival) > LOGIC_LOW * vdd:
                 raise CharacteriseError(f"{what}: {output} rises before {rail} arrives")
             for other in output_rails(cell):
                 if other != output and peak(time, waves.voltage(other), rise, fall) > LOGIC_LOW * vdd:
                     raise CharacteriseError(f"{what}: {other} rises too")
-            arrivals.append({"rail": rail, "output": output, "vector": vector, "delay": delay, "slew": slew,
-                             "charge": integral(time, waves.delivered(rail), arrival, fall)})
+            arrivals.append({"rail": rail, "output": output, "vector": vector, "kind": measure["kind"], "delay": delay,
+                             "slew": slew, "charge": integral(time, waves.delivered(rail), arrival, fall)})
     return clocked, arrivals
 
 
@@ -573,6 +614,33 @@ def least_high_widths(cell, trials):
     return widths
 
 
+def cover(first, second, what=""):
+    """One value within ARC_RULE of two runs, or an error where none is.
+
+    The harmonic mean lies the same share from both, and the mean the same time, which serves where
+    the 2 ps bound is the larger one.
+    """
+    share, least = ARC_RULE
+    low, high = sorted((float(first), float(second)))
+    if not low > 0:
+        raise CharacteriseError(f"{what}: a run gives {low:g} ns")
+    for value in (2 * low * high / (low + high), (low + high) / 2):
+        if all(abs(value - run) <= max(share * run, least) + 1e-12 for run in (low, high)):
+            return value
+    raise CharacteriseError(f"{what}: the runs give {low * 1e3:.1f} and {high * 1e3:.1f} ps, which no value covers within "
+                            f"{share:.0%} or {least * 1e3:g} ps")
+
+
+def covering(early, late, what):
+    """The covering value of every table point of two runs."""
+    values = np.full(early.shape, np.nan)
+    for point in np.ndindex(early.shape):
+        if not (np.isnan(early[point]) or np.isnan(late[point])):
+            values[point] = cover(early[point], late[point], f"{what} at slew {SLEWS[point[0]]:g} ns and "
+                                                            f"load {LOADS[point[1]]:g} pF")
+    return values
+
+
 def keep_slowest(table, point, value):
     """Each table point keeps the slowest of the states measured there."""
     table[point] = np.fmax(table[point], value)
@@ -636,10 +704,12 @@ def summarise(cell, corner, runs, waves_of):
                 power[rail]["rise"][point] = np.mean([rise for rise, _ in pairs]) - run.load * 1e-12 * vdd ** 2
                 power[rail]["fall"][point] = np.mean([fall for _, fall in pairs])
             for entry in arrivals:
-                tables = input_tables.setdefault((entry["rail"], entry["output"]), {"delay": empty(), "slew": empty()})
-                keep_slowest(tables["delay"], point, entry["delay"])
-                keep_slowest(tables["slew"], point, entry["slew"])
-                if point == (0, 0):
+                tables = input_tables.setdefault((entry["rail"], entry["output"]),
+                                                 {(key, kind): empty() for key in ("delay", "slew")
+                                                  for kind in ("early", "late")})
+                keep_slowest(tables[("delay", entry["kind"])], point, entry["delay"])
+                keep_slowest(tables[("slew", entry["kind"])], point, entry["slew"])
+                if point == (0, 0) and entry["kind"] == "early":
                     arrival_charges.setdefault(entry["rail"], []).append(entry["charge"])
         elif run.kind == "quiet":
             toggles += measure_quiet(cell, waves, run)
@@ -697,8 +767,11 @@ def summarise(cell, corner, runs, waves_of):
                        for rail, tables in clock_tables.items()},
         "clock_power": {rail: {key: table(values * 1e12, f"{rail} {key} energy") for key, values in entry.items()}
                         for rail, entry in power.items()},
-        "input_arcs": [{"rail": rail, "output": output, "delay": table(tables["delay"], f"{rail} to {output}"),
-                        "slew": table(tables["slew"], f"{rail} to {output} slew")}
+        "input_arcs": [{"rail": rail, "output": output,
+                        **{key: table(covering(tables[(key, "early")], tables[(key, "late")], f"{rail} to {output} {key}"),
+                                      f"{rail} to {output} {key}") for key in ("delay", "slew")},
+                        **{f"{key}_{kind}": table(tables[(key, kind)], f"{rail} to {output} {key}, {kind} rail")
+                           for key in ("delay", "slew") for kind in ("early", "late")}}
                        for (rail, output), tables in input_tables.items()],
         "pins": pins,
         "pulse_high": [pulses[("high", slew)] for slew in PULSE_SLEWS],

@@ -67,6 +67,10 @@ def test_source_joins_edges_at_one_time():
     assert values[-2] > 1e-3 and values[-1] == 0.0
 
 
+def level(source, time):
+    return np.interp(time, *zip(*source.points))
+
+
 def test_table_run_timeline(cell):
     run = characterise.table_run(cell, characterise.SLEWS[2], characterise.LOADS[2])
     clock = run.sources["CLK"].points
@@ -78,12 +82,60 @@ def test_table_run_timeline(cell):
             continue
         rail = measure["rail"]
         pair = next(pair for pair in cell.inputs if rail in pair)
-        arrival = measure["arrival"]
-        rise = measure["start"] + measure["half"]
-        assert arrival > rise + run.ramp
+        arrival, rise = measure["arrival"], measure["rise"]
+        assert arrival > rise + measure["clock_ramp"]
         for other in pair:
-            assert np.interp(arrival - 1e-6, *zip(*run.sources[other].points)) == 0
-    assert run.end > max(measure["start"] for measure in run.measures) + 3 * run.measures[-1]["half"] - 1e-9
+            assert level(run.sources[other], arrival - 1e-6) == 0
+    assert run.end >= run.measures[-1]["fall"] + run.ramp
+
+
+def test_every_input_arc_runs_early_and_late_with_one_clock_slew(cell):
+    run = characterise.table_run(cell, characterise.SLEWS[6], characterise.LOADS[0])
+    arcs = [measure for measure in run.measures if measure["type"] == "input"]
+    cases = sum(len(vectors) for vectors in characterise.input_arcs(cell).values())
+    assert [measure["kind"] for measure in arcs] == ["early", "late"] * cases
+    ramp = characterise.ARC_CLOCK_SLEW * characterise.RAMP
+    for measure in arcs:
+        assert measure["clock_ramp"] == pytest.approx(ramp)
+        middle = measure["rise"] + ramp / 2
+        if measure["kind"] == "late":
+            # the rail's 50% point comes LATE_ARRIVAL after that of CLK
+            assert measure["arrival"] + run.ramp / 2 - middle == pytest.approx(characterise.LATE_ARRIVAL)
+        else:
+            # a 2.5 ns ramp would start before CLK, so it starts at the end of the CLK ramp
+            assert measure["arrival"] == pytest.approx(measure["rise"] + ramp)
+        # every input is low while CLK is low, and the other rails rise just after CLK
+        for name, source in run.sources.items():
+            if name == "CLK":
+                continue
+            assert level(source, measure["rise"]) == 0
+            if measure["vector"][name] and name != measure["rail"]:
+                assert level(source, middle + characterise.SIDE_ARRIVAL) == pytest.approx(0.5)
+                assert level(source, middle + characterise.SIDE_ARRIVAL + ramp) == 1
+        assert measure["fall"] > measure["arrival"] + run.ramp + characterise.LATE_TAIL - 1e-9
+        # the low phase before the cycle holds the block's phase, and the side inputs are set inside it
+        assert measure["rise"] - run.sources["CLK"].points[0][0] > characterise.ARC_PHASE
+    clocked = [measure for measure in run.measures if measure["type"] == "clock"]
+    assert all(measure["clock_ramp"] == pytest.approx(run.ramp) for measure in clocked)
+
+
+def test_early_rail_of_a_fast_slew_comes_its_time_after_clk(cell):
+    run = characterise.table_run(cell, characterise.SLEWS[0], characterise.LOADS[0])
+    ramp = characterise.ARC_CLOCK_SLEW * characterise.RAMP
+    early = [measure for measure in run.measures if measure.get("kind") == "early"]
+    for measure in early:
+        middle = measure["rise"] + ramp / 2
+        assert measure["arrival"] + run.ramp / 2 - middle == pytest.approx(characterise.EARLY_ARRIVAL)
+
+
+def test_inputs_hold_through_every_precharge_edge(cell):
+    run = characterise.table_run(cell, characterise.SLEWS[6], characterise.LOADS[6])
+    # the last cycle ends the run, and nothing moves after it
+    for measure in run.measures[:-1]:
+        moved = [time for source in run.sources.values() if source is not run.sources["CLK"]
+                 for time, _ in source.points if measure["fall"] < time < measure["end"]]
+        assert moved and min(moved) >= measure["moves"] - 1e-9
+        assert measure["moves"] == pytest.approx(measure["fall"] + measure["clock_ramp"] + characterise.SETTLE)
 
 
 def test_pulse_widths_end_at_the_ramp():
@@ -257,3 +309,80 @@ def test_deck_runs_every_plan_entry(cell):
     assert text.count("\ntran ") == len(runs)
     assert text.count("write run") == len(runs)
     assert text.index("option gmin=1e-15") < text.index("option gmin=1e-12")
+
+
+# INPUT ARCS OVER THE ARRIVALS
+
+@pytest.mark.parametrize("early, late", [(0.100, 0.1105), (0.1105, 0.100)])
+def test_cover_just_inside_the_share_in_either_order(early, late):
+    value = characterise.cover(early, late)
+    assert value == pytest.approx(2 * 0.100 * 0.1105 / 0.2105)
+    assert abs(value - 0.100) <= 0.05 * 0.100 and abs(value - 0.1105) <= 0.05 * 0.1105
+
+
+def test_cover_just_past_the_share_fails():
+    # 0.1106 over 0.100 is 5.03% on either side of the harmonic mean, and 5.3 ps from the mean
+    with pytest.raises(characterise.CharacteriseError, match="100.0 and 110.6 ps"):
+        characterise.cover(0.100, 0.1106, "A to X")
+
+
+def test_cover_takes_the_mean_where_two_ps_is_the_larger_bound():
+    assert characterise.cover(0.034, 0.030) == pytest.approx(0.032)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.cover(0.030, 0.0341)
+
+
+def test_cover_of_a_run_without_an_edge_fails():
+    with pytest.raises(characterise.CharacteriseError, match="a run gives 0"):
+        characterise.cover(0.0, 0.1)
+
+
+def test_covering_keeps_missing_points_and_names_the_point():
+    early = np.array([[0.100, np.nan], [0.200, 0.300]])
+    late = np.array([[0.104, 0.1], [0.200, 0.400]])
+    with pytest.raises(characterise.CharacteriseError, match="at slew 0.0230506 ns and load 0.00130547 pF"):
+        characterise.covering(early, late, "A to X")
+    late[1, 1] = 0.310
+    values = characterise.covering(early, late, "A to X")
+    assert np.isnan(values[0, 1]) and values[1, 0] == pytest.approx(0.200)
+    assert values[0, 0] == pytest.approx(2 * 0.100 * 0.104 / 0.204)
+
+
+def precharge_case(cell, under):
+    """One clock cycle in which X rises, then falls under 10% of VDD at the time given."""
+    vector = {"A": 1, "A_N": 0, "B": 1, "B_N": 0}
+    moves = 3.1 + characterise.SETTLE
+    measure = {"type": "clock", "vector": vector, "rise": 1.0, "fall": 3.0, "end": moves + 3.0, "clock_ramp": 0.1,
+               "moves": moves}
+    run = characterise.Run("table", 0.0531329, 0.0005, {}, [measure])
+    time = np.linspace(0.0, moves + 3.0, 20001)
+    x = np.interp(time, [0, 1.1, 1.3, 3.1, under - 0.5, under, under + 0.2], [0, 0, VDD, VDD, 0.5 * VDD, 0.1 * VDD, 0])
+    zero = np.zeros_like(time)
+    raw = {"v(x)": x, "v(x_n)": zero, "i(vdd)": zero, "i(vclk)": zero}
+    return run, waves(time, **raw)
+
+
+def test_inputs_that_move_before_the_precharge_edge_ends_fail(cell):
+    moves = 3.1 + characterise.SETTLE
+    run, case = precharge_case(cell, moves - 0.01)
+    clocked, _ = characterise.measure_table(cell, case, run)
+    assert clocked[0]["rails"]["X"]["delay_fall"] > 0
+    run, case = precharge_case(cell, moves + 0.01)
+    with pytest.raises(characterise.CharacteriseError, match="inputs move at .* before the precharge edge ends"):
+        characterise.measure_table(cell, case, run)
+
+
+def test_late_arrival_covers_what_a_timer_passes_at_the_block_clock():
+    import re
+    from ondrip import liberty
+    root = Path(__file__).resolve().parents[1]
+    period = float(re.search(r"^set period (\S+)$", (root / "block" / "ondrip_block.sdc").read_text(), re.M).group(1))
+    assert characterise.ARC_PHASE == pytest.approx(period / 2)
+    least = []
+    for path in sorted((root / "lib").glob("*.lib")):
+        group = liberty.find_cell(liberty.load(path), "sabl_and2_1")
+        for rail in ("A", "A_N", "B", "B_N"):
+            _, _, values = liberty.constraint_table(liberty.find_pin(group, rail), "CLK", "setup_falling", "rise_constraint")
+            least.append(float(np.min(values)))
+    assert len(least) == 8
+    assert period / 2 - min(least) <= characterise.LATE_ARRIVAL

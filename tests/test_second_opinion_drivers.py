@@ -90,7 +90,7 @@ def test_pin_capacitances_from_the_corner_liberty(cell):
     pins = drivers.pin_capacitances(TT_LIBRARY, cell)
     assert pins["A"] == pytest.approx(0.0009413877)
     assert pins["B_N"] == pytest.approx(0.0009292823)
-    assert pins["CLK"] == pytest.approx(0.0069985473)
+    assert pins["CLK"] == pytest.approx(0.0069960994)
 
 
 def test_missing_liberty_fails(cell, tmp_path):

@@ -45,21 +45,21 @@ module sabl_and2_1 (
 
     specify
         // delays in ns from the Liberty tables at slew 53.1329 ps and load 3.40849 fF
-        (CLK => X) = (0.218, 0.431);
-        (A => X) = 0.208;
-        (B => X) = 0.222;
-        (CLK => X_N) = (0.223, 0.442);
+        (CLK => X) = (0.221, 0.431);
+        (A => X) = 0.212;
+        (B => X) = 0.227;
+        (CLK => X_N) = (0.226, 0.442);
         (A_N => X_N) = 0.210;
-        (B => X_N) = 0.224;
-        (B_N => X_N) = 0.185;
+        (B => X_N) = 0.227;
+        (B_N => X_N) = 0.187;
         // setup in ns from the constraint tables at slew 53.1329 ps on CLK and on the rail
-        $setup(posedge A, negedge CLK, 1.700);
+        $setup(posedge A, negedge CLK, 1.697);
         $setup(negedge A, posedge CLK, 1.577);
-        $setup(posedge A_N, negedge CLK, 0.827);
+        $setup(posedge A_N, negedge CLK, 0.811);
         $setup(negedge A_N, posedge CLK, 1.566);
-        $setup(posedge B, negedge CLK, 1.726);
+        $setup(posedge B, negedge CLK, 1.723);
         $setup(negedge B, posedge CLK, 0.548);
-        $setup(posedge B_N, negedge CLK, 1.677);
+        $setup(posedge B_N, negedge CLK, 1.675);
         $setup(negedge B_N, posedge CLK, 1.562);
     endspecify
 
