@@ -50,7 +50,7 @@ Grid
 
 A scan starts on a 160 ps grid. When its first point already fails, it starts again on a grid four
 times finer (40, 10 and 2.5 ps), so the step never exceeds the window. In the scans of
-``make views`` at bda7bfc the windows range from 7.5 ps (a late fall of A moves the energy by about
+``make views`` at 4ddc4ef the windows range from 7.5 ps (a late fall of A moves the energy by about
 10 fJ/ns at tt and 5 fJ/ns at ss) to 1.6 ns (a late fall of B at rail slew 0.01 ns), so one fixed
 grid would either miss the short windows or cost hundreds of points on the long ones. A window's
 end is known to within its grid step, and a failure narrower than the step between two passing
@@ -75,7 +75,7 @@ from 5 to 20 ps.
 
 At ss and the template point (0.01, 0.01), every one of the eight scans gave the same value with
 the bench's 5 ps step as with 20 ps (``python -m ondrip.constraint ss --compare 0.01 0.01`` on the
-tables and extraction of ``make views`` at bda7bfc, 217 cycles each, 32.5 s against 53.1 s). An
+tables and extraction of ``make views`` at 4ddc4ef, 217 cycles each, 34.5 s against 57.2 s). An
 earlier trial at reltol 1e-4, on the cell with 0.42 um sense nfets, moved two of the eight by one
 80 ps step, because a grid point whose worst cycle sits within about 0.01 fJ of the bound can fall
 on either side, so reltol was kept.
@@ -87,7 +87,7 @@ The residual, the highest of NX, NY, N1 and W as a share of VDD, is kept for eve
 window's end. It is read at the 50% point of the CLK fall, because with a slow clock the foot stays
 on well into the fall ramp and a late rail may still be rising when the ramp starts. At that point
 the falling CLK has pulled every inner node a little below ground through the foot, so at CLK slew
-0.01 ns the scans of ``make views`` at bda7bfc read -2.2% to -2.4% at tt and -1.3% to -2.1% at ss.
+0.01 ns the scans of ``make views`` at 4ddc4ef read -2.2% to -2.4% at tt and -1.3% to -2.1% at ss.
 NED over the moved cycles of each template point and kind is kept at both ends of the window, at
 the bench's timing and at the constraint's arrival. Both are in the characterisation result
 (``constraints`` in build/characterise/CORNER/CELL.json).
@@ -110,32 +110,32 @@ outside beyond it, at ss.
 .. list-table::
    :header-rows: 1
 
-   * - at ss, ``signoff run`` on the tree of bda7bfc
+   * - at ss, ``signoff run`` on the tree of 4ddc4ef
      - rise (setup_falling)
      - fall (setup_rising)
    * - X's 20-80% time
-     - 71.0 ps
-     - 64.5 ps
+     - 71.1 ps
+     - 64.4 ps
    * - Liberty value at that slew
-     - 1.4019 ns
-     - 1.2530 ns
+     - 1.3963 ns
+     - 1.2547 ns
    * - largest change inside
-     - 0.142 fJ (goal at most 0.1, missed)
-     - 0.057 fJ
+     - 0.140 fJ (goal at most 0.1, missed)
+     - 0.058 fJ
    * - largest change outside
-     - 0.173 fJ
-     - 0.128 fJ
+     - 0.169 fJ
+     - 0.129 fJ
 
-At CLK slew 0.01 ns the rise value of A is 1.4617 ns at rail slews 0.01 and 1.5 ns but 0.9817 ns
-at 0.5 ns, so the linear reading at 71 ps gives 1.4019 ns, a window of 220 ps. The scan at
-(0.01, 0.01) passed its 160 ps point with 0.099 fJ and failed at 320 ps with 0.198 fJ, so the
+At CLK slew 0.01 ns the rise value of A is 1.4562 ns at rail slews 0.01 and 1.5 ns but 0.9762 ns
+at 0.5 ns, so the linear reading at 71 ps gives 1.3963 ns, a window of 220 ps. The scan at
+(0.01, 0.01) passed its 160 ps point with 0.096 fJ and failed at 320 ps with 0.197 fJ, so the
 chain's rise inside, 210 ps after the bench's time, lies past the last arrival that the scan passed
 near that slew. The fall inside, 8 ps after the bench's time in a 10 ps window, stays under the
 bound.
 
 A run of the same bench at tt, where no row judges it, on the cell with 0.42 um sense nfets
 (recorded at a0f1bbd) read 0.118 fJ inside and 0.309 fJ outside for the rise, and 0.101 fJ inside
-and 0.293 fJ outside for the fall. The signoff run of bda7bfc ran the bench at ss only.
+and 0.293 fJ outside for the fall. The signoff run of 4ddc4ef ran the bench at ss only.
 
 Runs of the same bench on edited copies of the ss Liberty of the 0.42 um cell (``--library``,
 recorded at 4c4df46) read as follows. With both tables halved, inside moved by 0.174 fJ (rise) and
@@ -150,20 +150,20 @@ Results
 
 The tables, the grid of each scan, the residual and NED at both ends of every window are in the
 constraint scan report (Constraint scan of sabl_and2_1), which ``python -m ondrip.constraint tt
-ss`` writes from the results of ``make views``, here those of bda7bfc. On the cell with 0.42 um
+ss`` writes from the results of ``make views``, here those of 4ddc4ef. On the cell with 0.42 um
 sense nfets, two rebuilds of the views gave the same Liberty to every digit (recorded at 4c4df46).
-The main points at bda7bfc are these.
+The main points at 4ddc4ef are these.
 
 - A late fall costs energy fastest. The fall windows of A and A_N are 7.5 to 10 ps at tt and 10
   to 30 ps at ss, and those of B_N 10 to 40 ps. A late fall of B, whose device sits under N1,
-  moves the energy by about 0.1 fJ/ns, so at rail slew 0.01 ns its window is 0.96 to 1.6 ns, while
-  at slower rail slews it is 20 to 40 ps.
+  moves the energy by 0.06 to 0.09 fJ/ns, so at rail slew 0.01 ns its window is 1.12 to 1.6 ns,
+  while at slower rail slews it is 20 to 40 ps.
 - The rise windows of A, B and B_N are 40 to 480 ps at tt and 120 to 640 ps at ss. The window of
   A_N reaches 1.12 ns at tt and 1.44 ns at ss.
 - The residual at every window's end is below zero at both corners (at most -0.09% of VDD at tt
   and -0.39% at ss), so no scanned arrival that passes on energy fails to discharge.
 - NED over the moved cycles is 1.6% to 6.8% at the bench's timing, and it moves by at most 0.25
-  points (tt) and 0.38 points (ss) between the two ends of a window.
+  points (tt) and 0.37 points (ss) between the two ends of a window.
 
 The Verilog model carries a ``$setup`` for each group, read from the table at 53 ps on both pins.
 signoff's liberty check passes with and without them, and checks their range when they are there.
@@ -173,8 +173,8 @@ Chain depth
 
 With a clock of 50% duty and high phase H, a chain of n cells fits when the CLK to output delay of
 the first cell, n - 1 input arc delays and the setup_falling value of the last input add up to no
-more than H. At ss, 53 ps slew and the stated 3.4 fF the Liberty of bda7bfc gives 0.3709 ns (CLK
-to X_N, rising_edge), 0.3696 ns (B to X_N, the slowest input arc) and 1.5564 ns (the largest
+more than H. At ss, 53 ps slew and the stated 3.4 fF the Liberty of 4ddc4ef gives 0.3754 ns (CLK
+to X_N, rising_edge), 0.3767 ns (B to X, the slowest input arc) and 1.5509 ns (the largest
 setup_falling, B, interpolated at 53 ps on both pins).
 
 .. list-table::
@@ -197,7 +197,7 @@ Clock phases
 
 One template point (CLK and rail slew 0.01 ns) was scanned again with both CLK phases lengthened
 from 2 to 5 ns, with ``python -m ondrip.constraint CORNER --compare 0.01 0.01 --stretch 0 3`` on
-the tables and extraction of ``make views`` at bda7bfc (217 cycles at 2 ns and 321 at 5 ns at ss,
+the tables and extraction of ``make views`` at 4ddc4ef (217 cycles at 2 ns and 321 at 5 ns at ss,
 258 and 338 at tt). The 2 ns runs reproduce the Liberty's values to every digit.
 
 .. list-table::
@@ -209,45 +209,45 @@ the tables and extraction of ``make views`` at bda7bfc (217 cycles at 2 ns and 3
      - ss, 2 ns phases
      - ss, 5 ns phases
    * - A rise
-     - 1.6663
-     - 4.6663
-     - 1.4617
-     - 4.4617
+     - 1.6633
+     - 4.6633
+     - 1.4562
+     - 4.4562
    * - A_N rise
-     - 0.6209
-     - 4.1009
-     - 0.8107
-     - 3.3307
+     - 0.6186
+     - 3.9386
+     - 0.8066
+     - 3.3266
    * - B rise
-     - 1.6663
-     - 4.6663
-     - 1.5017
-     - 4.4617
+     - 1.6633
+     - 4.6633
+     - 1.4962
+     - 4.4562
    * - B_N rise
-     - 1.6209
-     - 4.6209
-     - 1.2907
-     - 4.2907
+     - 1.6186
+     - 4.6186
+     - 1.2866
+     - 4.2866
    * - A fall
-     - 1.5237
-     - 4.5237
-     - 1.2530
-     - 4.2530
+     - 1.5238
+     - 4.5238
+     - 1.2547
+     - 4.2547
    * - A_N fall
-     - 1.5124
-     - 4.5124
-     - 1.2116
-     - 4.2116
+     - 1.5123
+     - 4.5123
+     - 1.2223
+     - 4.2223
    * - B fall
-     - 0.4112
-     - 1.0112
-     - 0.3030
-     - 0.2630
+     - 0.4113
+     - 1.0113
+     - 0.1447
+     - 0.2647
    * - B_N fall
-     - 1.5099
-     - 4.5099
-     - 1.1916
-     - 4.1916
+     - 1.5098
+     - 4.5098
+     - 1.2023
+     - 4.2023
 
 Values in ns, as the Liberty counts them (a rise to the CLK fall, a fall to the next CLK rise).
 Eleven of the sixteen values grow by exactly the 3 ns added to the phase. Their windows end a
@@ -259,7 +259,7 @@ B rise at ss grows by 2.96 ns, because its 160 ps point failed at 2 ns and passe
 
 The Liberty values therefore hold only at the bench's 2 ns phases. At any longer phase a timer
 passes arrivals that move a cycle by more than 0.1 fJ, and no chain of two sabl_and2_1 stays inside
-the window at any high phase, because the second cell's rails arrive one input arc (0.30 to 0.37
+the window at any high phase, because the second cell's rails arrive one input arc (0.30 to 0.38
 ns at ss) after the bench's time. The block runs at 14 ns with these arcs, so its setup slack does
 not show that its cells keep their bench energy. This is recorded in the changes to the plan and
 waits for a decision (``open:constraint_phases``).
@@ -267,9 +267,9 @@ waits for a decision (``open:constraint_phases``).
 Weaknesses
 ----------
 
-- The scan costs 5 to 6 minutes of one core per corner (5 min 53 s at tt and 5 min 17 s at ss in
-  ``make views`` at bda7bfc, from the times of the files its session wrote, about 0.18 s per
-  simulated cycle), which the characterisation budget does not hold (pending as
+- The scan costs about 5 to 6 minutes of one core per corner (6 min 16 s at tt and 4 min 54 s at
+  ss in ``make views`` at 4ddc4ef, from the times of the files its session wrote, 0.18 s at tt and
+  0.16 s at ss per simulated cycle), which the characterisation budget does not hold (pending as
   ``open:characterisation_budget``).
 - The grid is coarse where the window is long (160 ps) and a window's end is known only to within
   a step. A failing region narrower than a step between two passing points would not be seen.
@@ -278,4 +278,4 @@ Weaknesses
 - The values hold for the bench's 2 ns phases only (section Clock phases).
 - The three-point slew axis is read linearly by a timer. In the chain, a 71 ps rail took the rise
   value 60 ps later than the 0.01 ns point at ss, and the cycle inside the window moved by
-  0.142 fJ.
+  0.140 fJ.

@@ -345,10 +345,10 @@ the phase, not a fixed time before the edge that closes it.
 - The Liberty values hold only at 2 ns phases. At a longer phase the timer passes arrivals that
   move a cycle by more than 0.1 fJ.
 - The rise windows are 40 to 640 ps past the bench's time, apart from A_N, and one input arc takes
-  0.30 to 0.37 ns at ss. A second cell in a chain is outside its window at any high phase, so the
+  0.30 to 0.38 ns at ss. A second cell in a chain is outside its window at any high phase, so the
   chain depth under the plan's criterion is 1.
-- The block is routed at 14 ns, where its 13-cell chain passes the timer with 0.86 ns of setup
-  slack at ss (make block on the tree of bda7bfc). That slack does not show that the chain's
+- The block is routed at 14 ns, where its 13-cell chain passes the timer with 0.74 ns of setup
+  slack at ss (make block on the tree of 4ddc4ef). That slack does not show that the chain's
   cells keep their bench energy.
 
 A decision is needed before the arcs can do what the plan asks. The choices we see are these.

@@ -5,9 +5,10 @@ signoff's arcs check does not simulate the arcs from an input rail, because no a
 sequence shows them, and it does not simulate pulse widths either. The bench
 ``second_opinion_sabl_and2_1`` therefore simulates one point of the A to X arc and the
 capacitance of pin A in a deck of its own (benches/second_opinion_sabl_and2_1.sp), and the
-least CLK high pulse in a second deck (benches/second_opinion_pulse_sabl_and2_1.sp). Both run on
-the extracted netlist that signoff hands the bench, and the figures are compared with the
-Liberty of the same corner. signoff runs the bench once at tt and once at ss.
+least CLK high pulse in a second deck (benches/second_opinion_pulse_sabl_and2_1.sp), and A to X
+after a long wait and the X_N precharge edge in a third. All run on the extracted netlist that
+signoff hands the bench, and the figures are compared with the Liberty of the same corner.
+signoff runs the bench once at tt and once at ss.
 
 Arc
 ---
@@ -20,9 +21,51 @@ and transition are taken at the thresholds that the Liberty states. The point is
 fails when the Liberty has no such grid point.
 
 The bench fails when X rises above 10% of VDD before A arrives, when X_N rises above 10% of
-VDD, or when X ends below 90% of VDD. In an earlier run on the first drawing of the cell
-(18 sites), moving the arrival of A from 0.2 to 3 ns after the CLK edge moved the delay by
-0.35 ps at tt, and loading X_N as well moved it by less than 0.01 ps.
+VDD, or when X ends below 90% of VDD. The run starts from the operating point, where the sense
+nodes have already drifted as far as they go, so it does not show how the arc moves with the
+wait. In an earlier run on the first drawing of the cell (18 sites), loading X_N as well moved
+the delay by less than 0.01 ps.
+
+Wait and precharge
+------------------
+
+A third deck (benches/second_opinion_wait_sabl_and2_1.sp) runs two cycles of the block's 14 ns
+clock, with 53 ps CLK ramps. In both, B rises 0.15 ns after CLK and every rail falls 0.5 ns after
+CLK falls, as the rails of upstream cells do. In the first cycle A rises with B, so X evaluates
+and the inner nodes enter the second cycle as in use. In the second, the 50% point of A comes
+0.3 ns after that of CLK in one instance and 5.5 ns after it in another, with a 0.01 ns slew and
+0.5 fF on X. Three more instances hold the vectors that raise X_N through the whole run, and CLK
+falls with a 0.053 ns slew. The slowest of them is compared with the CLK to X_N precharge arc at
+0.053 ns and 0.5 fF. Six rows hold each table value within 5% of its run, which is more than
+2 ps at these points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - A to X, A 0.3 ns after CLK
+     - 155.8 ps, table +3.99%
+     - 263.6 ps, table +5.83% (missed)
+   * - A to X, A 5.5 ns after CLK
+     - 166.2 ps, table -2.53%
+     - 287.4 ps, table -2.91%
+   * - X rise transition, early and late
+     - table +2.02% and +1.14%
+     - table +2.30% and +1.01%
+   * - CLK to X_N precharge, inputs held
+     - 407.8 ps, table -0.10%
+     - 681.0 ps, table -0.10%
+   * - X_N fall transition, inputs held
+     - 51.4 ps, table +1.00%
+     - 74.9 ps, table +1.47%
+
+The characteriser's table value at ss, 279.0 ps, lies within 5% of its own early and late runs
+(266.1 and 293.3 ps), which follow a cycle of another vector. After the first cycle of this deck
+the early arc is faster, and no single value covers the whole span (changes to the plan, Input
+arcs against the wait). These figures come from the bench's log in ``signoff run
+signoff/ondrip.toml`` on the tree of commit 4ddc4ef.
 
 Pin capacitance
 ---------------
@@ -114,7 +157,7 @@ shorter pulse as a violation. The figure is at most 1.25 times the least pulse, 
 the figure is at most 0.875 times the least pulse of the slowest vector.
 
 These figures come from the bench's own log (command.log) in ``signoff run
-signoff/ondrip.toml`` on the tree of commit bda7bfc, on the netlist extracted from the redrawn
+signoff/ondrip.toml`` on the tree of commit 4ddc4ef, on the netlist extracted from the redrawn
 layout with its sense nfets (MSNT and MSNF) at 0.65 um, and on the committed Liberty files, whose
 pulse widths were taken at 3.4 fF with each high-pulse trial started from the operating point.
 
@@ -150,8 +193,8 @@ The slowest vector is A low and B high at both corners. The Liberty figure lies 
 pulse at both corners, by 4.9% at tt and by 12.3% at ss, which is inside the 1.25 times that the
 characteriser's steps allow.
 
-The deck runs 52 transients, which took about 4 s at each corner in this run, where signoff ran
-several benches at once.
+The deck runs 52 transients, which took about 4 s at tt and 5 s at ss in this run, where signoff
+ran several benches at once.
 
 These checks of the method were earlier runs on the first drawing of the cell (18 sites), at tt
 with 0.5 fF on each rail, before the pulse load moved to 3.4 fF. The load rows use the bench's
@@ -188,7 +231,7 @@ stayed above 90% for 11 ps.
 Figures
 -------
 
-The bench prints these figures, here from the run on the tree of commit bda7bfc. A ratio is the
+The bench prints these figures, here from the run on the tree of commit 4ddc4ef. A ratio is the
 Liberty value over the ngspice value.
 
 .. list-table::
@@ -222,7 +265,11 @@ Liberty value over the ngspice value.
 It also prints a_x_delay_lib_ps, a_x_slew_lib_ps, a_cap_lib_ff and pulse_high_lib_ps as read
 from the Liberty, the ratios a_x_delay_ratio, a_x_slew_ratio, a_cap_ratio and pulse_high_ratio
 that the rows bind, and pulse_high_short_works (1 when every vector works at
-pulse_high_short_ps), which a row holds at 0. Every row passes in this run.
+pulse_high_short_ps), which a row holds at 0. The wait deck adds a_x_early_delay_ps,
+a_x_late_delay_ps and x_n_fall_delay_ps with their slews, each with the error of the table value
+in percent that a row binds, and the table values as a_x_wait_lib_delay_ps, a_x_wait_lib_slew_ps,
+x_n_fall_lib_delay_ps and x_n_fall_lib_slew_ps. In this run every row passes except that of the
+early A to X delay at ss (Wait and precharge).
 
 .. list-table::
    :header-rows: 1
@@ -232,12 +279,12 @@ pulse_high_short_ps), which a row holds at 0. Every row passes in this run.
      - ss
      - row
    * - a_x_delay_ratio
-     - 0.997
-     - 0.983
+     - 1.016
+     - 1.017
      - 0.9 to 1.1
    * - a_x_slew_ratio
-     - 0.995
-     - 0.970
+     - 0.994
+     - 0.971
      - 0.9 to 1.1
    * - a_cap_ratio (Liberty 0.942 fF at tt, 0.929 fF at ss)
      - 0.920
@@ -269,8 +316,9 @@ ned_supply_direct_pct and ned_all_direct_pct against the deck's ned_supply_pct a
 ned_all_pct, and hold each ratio between 0.95 and 1.05. A goal reads the
 figures of spec rows, so each figure has a stretch row at tt, and the goals only run together
 with the spec group. These figures come from ``signoff run signoff/ondrip.toml`` on the tree of
-commit bda7bfc, on the netlist extracted from the redrawn layout with its sense nfets at 0.65 um.
-The deck took 3.2 s of analysis in ngspice.
+commit 4ddc4ef, on the netlist extracted from the redrawn layout with its sense nfets at 0.65 um,
+with the deck's times typed from the tt Liberty of that commit. The deck took 4.2 s of analysis
+in ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -280,16 +328,16 @@ The deck took 3.2 s of analysis in ngspice.
      - deck
      - ratio
    * - ned_supply_pct
-     - 2.231
-     - 2.258
-     - 0.988
+     - 2.242
+     - 2.261
+     - 0.992
    * - ned_all_pct
-     - 2.374
-     - 2.324
-     - 1.021
+     - 2.378
+     - 2.298
+     - 1.035
 
 Both ratios lie inside the band, so both goals pass. In the direct run the extreme cycles of the
-cell differ by 1.31 fJ at tt, so the 5% band is about 0.07 fJ on one cycle.
+cell differ by 1.32 fJ at tt, so the 5% band is about 0.07 fJ on one cycle.
 
 The checks below were earlier runs on the first drawing of the cell (18 sites), at the earlier
 conditions of 3.4 fF on each rail and both rails of a pair on the later arc, when the two
@@ -362,10 +410,10 @@ Every cell and driver has a supply source of its own, with its VPB on it.
 - Kit drivers. Each input rail is driven by a sky130_fd_sc_hd__inv_1, and CLK by a clkinv_1
   followed by a clkinvlp_2. The inverter inputs are ideal ramps of 320 ps for a rising rail,
   650 ps for a falling rail and 88.6 ps for CLK. On the cell these give rail edges of 46 to
-  50 ps and CLK edges of 59 to 63 ps from 20 to 80%, against the bench's 49.5 to 58.0 ps and
+  50 ps and CLK edges of 59 to 63 ps from 20 to 80%, against the bench's 49.5 to 57.9 ps and
   53 ps. Each ramp starts early by its driver's delay, so that every rail and CLK crosses
   50% at the balance bench's time. A first session over four cycles measures these delays, and
-  the bench fails when an edge of the whole run misses its time by more than 3 ps (2.5 ps in
+  the bench fails when an edge of the whole run misses its time by more than 3 ps (2.4 ps in
   this run). A 0 V source between each driver and its pin reads the charge that the balance
   bench would count, in the bench's own windows.
 - Capacitors. The same drivers, fed by the same ramps, drive 7.00 fF on CLK (the Liberty's CLK
@@ -383,11 +431,11 @@ vector. A plain deck bench is treated differently: in a probe deck with one inv_
 dropped the same include and simulated its own Magic extraction of the kit's inv_1 layout in
 its place.
 
-These figures come from ``signoff run signoff/ondrip.toml`` on the tree of commit bda7bfc, on
+These figures come from ``signoff run signoff/ondrip.toml`` on the tree of commit 4ddc4ef, on
 the netlist extracted from the redrawn layout with its sense nfets at 0.65 um, next to the balance
 bench's direct run in the same run. signoff ran the bench at tt only. In that run, beside other
-benches, it took about 54 s: 3 s to read the Liberty and write the first deck, 10 s for the
-calibration session and 42 s for the main session. In an earlier run on the first drawing of the
+benches, it took about 63 s: 3 s to read the Liberty and write the first deck, 11 s for the
+calibration session and 49 s for the main session. In an earlier run on the first drawing of the
 cell (18 sites), alone under ``signoff sim``, it took 44 s on one core.
 
 .. list-table::
@@ -398,39 +446,39 @@ cell (18 sites), alone under ``signoff sim``, it took 44 s on one core.
      - this bench
      - ratio
    * - NED of VPWR, upstream sabl_and2_1 (ned_supply_chain_pct)
-     - 2.231%
-     - 2.532%
-     - 1.135
+     - 2.242%
+     - 2.535%
+     - 1.131
    * - NED of VPWR, kit drivers (ned_supply_drivers_pct)
-     - 2.231%
-     - 2.750%
-     - 1.233
+     - 2.242%
+     - 2.748%
+     - 1.226
    * - NED of VPWR and VDD times the pin charges in the bench's windows, kit drivers (ned_all_counted_pct)
-     - 2.374%
-     - 2.609%
-     - 1.099
+     - 2.378%
+     - 2.600%
+     - 1.093
    * - NED of VPWR and every driver supply (ned_all_drivers_pct)
-     - 2.374%
-     - 1.985%
-     - 0.836
+     - 2.378%
+     - 1.982%
+     - 0.834
    * - mean VPWR energy per cycle, chain
-     - 58.07 fJ
+     - 58.08 fJ
      - 57.95 fJ
      -
    * - A pair, charge per rise over VDD, true less false
      - -0.005 fF
-     - -0.004 fF (driver supplies), -0.008 fF (pins)
+     - -0.004 fF (driver supplies), -0.006 fF (pins)
      -
    * - B pair, the same
-     - -0.015 fF
-     - -0.018 fF (driver supplies), -0.002 fF (pins)
+     - -0.014 fF
+     - -0.018 fF (driver supplies), -0.001 fF (pins)
      -
 
-The first three ratios (1.135, 1.233 and 1.099) miss the bands of their goals in this run
+The first three ratios (1.131, 1.226 and 1.093) miss the bands of their goals in this run
 (Goals and bands below).
 
 The balance bench prints a_pair_ff and b_pair_ff as the larger in magnitude of its two runs,
-which in this run are those of the swapped run (-0.018 and -0.027 fF). The direct run's figures
+which in this run are those of the swapped run (-0.019 and -0.027 fF). The direct run's figures
 in the table are its a_pair_direct_ff and b_pair_direct_ff, and its mean VPWR energy is that
 of the 16 measured cycles of the direct run in its log.
 
@@ -438,20 +486,20 @@ Chain
 ~~~~~
 
 The upstream edges differ from the bench's in two ways. An upstream with A held true discharges
-X_N through the B_N nfet alone, so X_N rises 39 to 43 ps before the slowest-vector arc that the
-bench uses, while X rises between 3.0 ps before and 0.4 ps after its arc. The rise skew of X
-less X_N at the pins is therefore 34.3 ps against the bench's -5.8 ps. On the precharge X falls
-1.9 to 4.1 ps later than its arc and X_N 0.4 to 1.7 ps earlier than its arc, a fall skew of
--7.3 ps against the bench's -11.0 ps. The upstream's timing also follows the cell's data. The A
-rail rises 0.5 to 1.3 ps before its arc in the cycles with B low and 2.3 to 3.0 ps before it in
-those with B high, because the pin of the cell under test loads the upstream differently in the
+X_N through the B_N nfet alone, so X_N rises 41.9 to 45.5 ps before the slowest-vector arc that
+the bench uses, while X rises 2.6 to 6.0 ps before its arc. The rise skew of X less X_N at the
+pins is therefore 34.3 ps against the bench's -5.3 ps. On the precharge X falls 1.9 to 4.1 ps
+later than its arc and X_N 0.6 to 2.0 ps earlier than its arc, a fall skew of -7.3 ps against
+the bench's -11.3 ps. The upstream's timing also follows the cell's data. The A rail rises 3.5
+to 4.3 ps before its arc in the cycles with B low and 5.3 to 6.0 ps before it in those with B
+high, because the pin of the cell under test loads the upstream differently in the
 two states. The widest spread of one rail's rise over the cycles is 2.5 ps
 (chain_rise_spread_ps).
 
 Every measured cycle of the chain lies between 0.27 fJ below and 0.07 fJ above the bench's
 cycle of the same pair. The lowest cycles, with A and B high, drop by 0.10 to 0.27 fJ, while
 those with A high and B low move by 0.10 fJ at most. The highest less lowest cycle grows from
-1.31 to 1.48 fJ, so NED reads 13.5% above the bench, outside the band of its goal (Goals and
+1.32 to 1.49 fJ, so NED reads 13.1% above the bench, outside the band of its goal (Goals and
 bands below). The kit drivers below keep the bench's times and still read 23% above it, so the
 time of the edges is not the only difference that moves the figure. In an earlier run on the
 first drawing of the cell (18 sites), the chain wired the other way round (X_N on the true
@@ -460,31 +508,31 @@ rails, the swapped run) read 7.008% against the bench's 7.214%, or 3% below.
 Kit drivers
 ~~~~~~~~~~~
 
-With the kit inverters the VPWR energy of every cycle lies up to 0.43 fJ below the bench's.
-The lowest cycles, with A and B high, drop most (0.26 to 0.43 fJ), so the highest less lowest
-cycle grows from 1.31 to 1.61 fJ and NED reads 23% above the bench. Counted as the bench
-counts, at the pins and in its windows, the real edges deliver 0.89 to 1.00 fJ a cycle less
-than the ideal ramps. With VPWR added, every cycle lies 0.96 to 1.34 fJ under the bench's
-all-source figure, most in the cycles with A and B high, and that NED reads 9.9% above the
-bench's.
+With the kit inverters the VPWR energy of a cycle lies between 0.43 fJ below the bench's and
+0.001 fJ above it. The lowest cycles, with A and B high, drop most (0.25 to 0.43 fJ), so the
+highest less lowest cycle grows from 1.32 to 1.61 fJ and NED reads 23% above the bench. Counted
+as the bench counts, at the pins and in its windows, the real edges deliver 0.89 to 1.00 fJ a
+cycle less than the ideal ramps. With VPWR added, every cycle lies 0.97 to 1.33 fJ under the
+bench's all-source figure, most in the cycles with A and B high, and that NED reads 9.3% above
+the bench's.
 
 The driver supplies pay the counted charge and a part of their own, which is 31.3 fJ a cycle
 on average: 24.8 fJ of it in the CLK pair (46.6 fJ against 21.8 fJ counted) and 3.26 to
 3.31 fJ for each rising rail (6.1 to 6.4 fJ against 2.8 to 3.1 fJ counted). It pays for the
 driver's own output node, for the current through both of its devices while the slow input
 passes, and for pin charge outside the bench's windows. On the capacitors every rail driver
-drew 5.743 to 5.746 fJ per rise and the highest less lowest cycle was 0.016 fJ (NED 0.028%),
+drew 5.743 to 5.746 fJ per rise and the highest less lowest cycle was 0.014 fJ (NED 0.023%),
 so the drivers themselves are balanced and their own part is the same in every cycle. Driving
-the cell, that part moved by 0.089 fJ from cycle to cycle (drivers_fixed_spread_fj), against
-1.12 fJ for the counted charge (counted_spread_fj), so the data-dependent part of the driver
-energy matches VDD times the counted charge within about 8%. The B_N driver pays 0.05 fJ more
+the cell, that part moved by 0.092 fJ from cycle to cycle (drivers_fixed_spread_fj), against
+1.11 fJ for the counted charge (counted_spread_fj), so the data-dependent part of the driver
+energy matches VDD times the counted charge within about 8%. The B_N driver pays 0.06 fJ more
 per rise beyond its counted charge than the B driver, and the A and A_N drivers differ by
-0.014 fJ. The driver supplies therefore see the B pair 0.018 fF apart where the pins, in the
-bench's windows, show 0.002 fF. The A pair reads 0.004 fF at the supplies and 0.008 fF at the
+0.009 fJ. The driver supplies therefore see the B pair 0.018 fF apart where the pins, in the
+bench's windows, show 0.001 fF. The A pair reads 0.004 fF at the supplies and 0.006 fF at the
 pins. In both pairs the false rail draws more. We did not separate these parts.
 
-With the drivers' own part included, NED of every supply reads 1.99%, 0.84 times the bench's
-all-source figure. The highest less lowest cycle is 2.34 fJ against the bench's 2.08 fJ, but
+With the drivers' own part included, NED of every supply reads 1.98%, 0.83 times the bench's
+all-source figure. The highest less lowest cycle is 2.33 fJ against the bench's 2.08 fJ, but
 the drivers add 31.3 fJ to every cycle, which the bench's denominator lacks. This ratio has no
 goal, since it measures the drivers chosen, not the cell.
 
@@ -552,8 +600,8 @@ swapped figure in place of the direct one would read 1.09. Every figure of the b
 stretch row at tt.
 
 On the cell with 0.65 um sense nfets all three goals miss in the run on the tree of commit
-bda7bfc. The chain ratio reads 1.135 and the kit drivers' VPWR ratio 1.233, against 0.99 to
-1.035, and the counted ratio reads 1.099 against 0.995 to 1.05. The bands were set on the first
-drawing, whose NED was 8.6%, while the bench now reads 2.23%, so a disagreement of a given size
+4ddc4ef. The chain ratio reads 1.131 and the kit drivers' VPWR ratio 1.226, against 0.99 to
+1.035, and the counted ratio reads 1.093 against 0.995 to 1.05. The bands were set on the first
+drawing, whose NED was 8.6%, while the bench now reads 2.24%, so a disagreement of a given size
 in fJ now weighs nearly four times as much in each ratio. The three misses are listed in the
 pending list, under Second opinions that disagree, with what is known of their causes.

@@ -20,7 +20,7 @@ TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
 BOUND = 0.1  # fJ
 # A scan starts on the coarsest grid and takes the next finer one while its first point already
 # fails, so that the step never exceeds the window. A late fall of A moves the energy by 5 to
-# 10 fJ/ns, one of B by 0.1 fJ/ns, and a late rise of A_N at slow slews stays within 0.1 fJ for
+# 10 fJ/ns, one of B by under 0.1 fJ/ns, and a late rise of A_N at slow slews stays within 0.1 fJ for
 # up to about 1.4 ns.
 GRIDS = (0.16, 0.04, 0.01, 0.0025)  # ns between arrivals
 # A round adds as many grid points to an open scan as it has passed so far, up to BATCH.

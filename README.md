@@ -161,13 +161,27 @@ libraries, so a table compares point for point with a kit cell.
 
 | group | content |
 |---|---|
-| CLK to each rail | `rising_edge` arc for evaluation, `falling_edge` arc for precharge, delay and transition tables of the slowest input vector |
-| input rail to its output rail | combinational, positive unate, rise tables only, for a rail that arrives while CLK is high and is the last one the pull-down network waits for |
+| CLK to each rail | `rising_edge` arc for evaluation, `falling_edge` arc for precharge, delay and transition tables of the slowest input vector, with every input held through the measured edge |
+| input rail to its output rail | combinational, positive unate, rise tables only, for a rail that arrives while CLK is high and is the last one the pull-down network waits for, anywhere from 0.3 ns after the CLK rise to 6.5 ns after it |
 | CLK | `min_pulse_width` high and low at 0.01, 0.5 and 1.5 ns slew, each high-pulse trial in its own transient from the operating point with CLK low, the state after the longest precharge |
 | input rail to CLK | `setup_falling` with a `rise_constraint` and `setup_rising` with a `fall_constraint`, on the kit's `vio_3_3_1` template, each the latest arrival that keeps every cycle's energy within 0.1 fJ of the balance bench's timing (doc/constraints.rst) |
 | input pins | charge over swing with CLK low, and the supply energy of each pair toggling with CLK low |
 | output pins | supply energy of evaluation and precharge from CLK, less the load's C V^2 |
 | leakage | every legal vector with CLK low and high, reached by a transient |
+
+The sense nodes float while the cell waits for its last rail, and they drift, so a rail that
+arrives late in the high phase evaluates more slowly. The characteriser therefore runs every input
+arc twice after a 7 ns low phase, the block's clock, with the rail's 50% point 0.3 ns and 6.5 ns
+after that of CLK. 6.5 ns is the 7 ns high phase less the least setup_falling value of the
+Liberty, and a slow rail whose ramp would start before CLK has risen starts at the end of the CLK
+ramp instead. As in use, every input is low while CLK is low, and the other rails rise 0.15 ns
+after CLK. CLK and those rails ramp at 53 ps, whatever the slew of the arc. The table holds the one
+value that lies within 5% or 2 ps of both runs, and the characterisation stops where no value
+does. The arc also depends on what the cell did in the cycle before. After a cycle that raised X,
+A to X at ss, 0.01 ns and 0.5 fF is 263.6 ps with A 0.3 ns after CLK, and the table's 279.0 ps
+is 5.83% long, so this arc misses the 5% rule there. That row is pending on a decision (changes
+to the plan, Input arcs against the wait). For the CLK arcs, the inputs of the next cycle move 2.5 ns after the CLK fall ramp, and an
+arc fails when its output has not fallen under 10% of VDD by then.
 
 Because the CLK arcs are edge arcs, a static timer ends the clock at CLK and launches X and
 X_N as data. OpenSTA lists every CLK pin as a register clock pin and times the evaluation
@@ -175,17 +189,17 @@ wave from a rising CLK through the input arcs of the following cells.
 
 | figure at tt, 53 ps slew, 3.4 fF load | sabl_and2_1 | kit and2_1 |
 |---|---|---|
-| CLK to X, evaluation | 0.218 ns | |
-| CLK to X_N, evaluation | 0.223 ns | |
+| CLK to X, evaluation | 0.221 ns | |
+| CLK to X_N, evaluation | 0.226 ns | |
 | CLK to X, precharge | 0.431 ns | |
-| A to X, rising | 0.208 ns | 0.117 ns |
-| B to X, rising | 0.222 ns | 0.122 ns |
-| supply energy per cycle with X rising, load included | 66.3 fJ | 29.5 fJ per rise and fall of X |
+| A to X, rising | 0.212 ns | 0.117 ns |
+| B to X, rising | 0.227 ns | 0.122 ns |
+| supply energy per cycle with X rising, load included | 66.5 fJ | 29.5 fJ per rise and fall of X |
 | CLK pin | 7.00 fF | |
 | pin A | 0.941 fF | 1.46 fF |
 
 The sabl_and2_1 figures are read from the committed Liberty files, which `make views` wrote for
-commit bda7bfc and which the sign-off run on that tree found equal to the rebuilt ones.
+commit 4ddc4ef and which the sign-off run on that tree found equal to the rebuilt ones.
 The energy is the rise_power and fall_power of X related to CLK at that point, plus the load's
 3.41 fF x (1.8 V)^2. The and2_1 figures come from the kit's tt library (its A-related tables).
 Note that sabl_and2_1 draws its energy in every cycle, while and2_1 draws it only when X
@@ -207,18 +221,18 @@ function says, and two rows hold that count at zero, at nominal devices and in e
 
 | figure | tt | ss | limit |
 |---|---|---|---|
-| NED, the worst of VPWR alone and every source, both runs | 2.37% | 2.28% | 1% at tt |
-| NED under mismatch, mean plus three sigma of 20 samples | 3.01% | | reported |
+| NED, the worst of VPWR alone and every source, both runs | 2.38% | 2.27% | 1% at tt |
+| NED under mismatch, mean plus three sigma of 20 samples | 3.02% | | reported |
 | cycles that evaluate wrong, nominal and in 25 samples | 0 | 0 | 0 |
-| NSD | 0.80% | 0.76% | reported |
-| energy per cycle from VPWR | 58.0 fJ | 46.9 fJ | |
+| NSD | 0.80% | 0.75% | reported |
+| energy per cycle from VPWR | 58.0 fJ | 46.8 fJ | |
 | highest inner node at the end of evaluation, of VDD | under 0.0001% | 0.0017% | 10% |
 
-These figures are from `signoff run signoff/ondrip.toml` on the tree of commit bda7bfc, and the
+These figures are from `signoff run signoff/ondrip.toml` on the tree of commit 4ddc4ef, and the
 balance report (Balance of sabl_and2_1, Energy per cycle at tt) holds the whole table with the
 energy of every cycle. sabl_and2_1 still misses the 1% NED limit. Its CDL reads 2.73% at tt and
-2.69% at ss at the same widths (runs of `signoff sim --schematic`), so the layout takes 0.36
-points off at tt and 0.41 at ss.
+2.67% at ss at the same widths (runs of `signoff sim --schematic`), so the layout takes 0.35
+points off at tt and 0.40 at ss.
 
 The sense nfets are 0.65 um wide because of mismatch. The kit's models give an nfet_01v8 of
 0.42 x 0.15 um a Vt sigma of 55 mV and one of 0.65 um 32 mV. A high Vt on MSNF is the marginal
@@ -227,10 +241,10 @@ nfet in the cycles that raise X_N, so the sense pair gets little of the network'
 
 The spread that is left is the pull-down network's own. The energy of a cycle is set by its
 vector, and the vector before it moves it by 0.11 fJ at most at tt. In the direct run at tt
-every cycle with B = 0 draws 58.22 to 58.71 fJ from VPWR and every cycle with B = 1 draws 57.40
-to 57.97 fJ, and A = 0 adds another 0.3 to 0.6 fJ. A = B = 0 is therefore the heaviest vector,
+every cycle with B = 0 draws 58.22 to 58.72 fJ from VPWR and every cycle with B = 1 draws 57.40
+to 57.98 fJ, and A = 0 adds another 0.3 to 0.6 fJ. A = B = 0 is therefore the heaviest vector,
 and A = B = 1, the only one that raises X, is the lightest. The three vectors that raise X_N
-differ among themselves by up to 0.8 fJ, so the spread is not a matter of which rail rises
+differ among themselves by up to 0.85 fJ, so the spread is not a matter of which rail rises
 alone. The swapped run at tt and both runs at ss also put every cycle with B = 0 above every
 cycle with B = 1, with A = B = 0 the heaviest. After `make test`, `python -m ondrip.balance_report`
 rewrites the balance report from the run's logs.
@@ -356,8 +370,8 @@ make          # rebuild every cell into build/
 make test     # rebuild every cell, route the block, own checks, unit tests, then signoff
 ```
 
-`make` draws, extracts and characterises every cell. The characterisation takes about 1.5
-minutes per corner on one core for the tables and about 5 more for the scan of the constraint
+`make` draws, extracts and characterises every cell. The characterisation takes about 2.5
+minutes per corner on one core for the tables and 5 to 6 more for the scan of the constraint
 arcs, and the corners run in parallel. `make views` copies the
 built LEF, Liberty and Verilog into lef/, lib/ and verilog/ and writes the pair capacitance
 report doc/pair_capacitance.rst. CI never runs it, and the sign-off configuration holds the
