@@ -403,6 +403,16 @@ def ramp_ns(slew_ns, limits):
     return slew_ns / limits.slew_derate / ((limits.slew_high - limits.slew_low) / 100)
 
 
+def rise_levels(vdd, limits):
+    """Deck values of the rising thresholds, in volts."""
+    return {
+        "input_level": f"{vdd * limits.input_rise / 100:.9g}",
+        "output_level": f"{vdd * limits.output_rise / 100:.9g}",
+        "slew_low": f"{vdd * limits.slew_low / 100:.9g}",
+        "slew_high": f"{vdd * limits.slew_high / 100:.9g}",
+    }
+
+
 def write_deck(template_path, deck_path, header, netlist, vdd, slew_ns, load_pf, limits):
     ramp = ramp_ns(slew_ns, limits)
     values = {
@@ -417,10 +427,7 @@ def write_deck(template_path, deck_path, header, netlist, vdd, slew_ns, load_pf,
         "current_end": f"{CURRENT_START + CURRENT_RISE:.9g}",
         "reference_farad": f"{REFERENCE_CAPACITANCE:.9g}",
         "stop": f"{ARRIVAL + ramp + 4.0:.9g}",
-        "input_level": f"{vdd * limits.input_rise / 100:.9g}",
-        "output_level": f"{vdd * limits.output_rise / 100:.9g}",
-        "slew_low": f"{vdd * limits.slew_low / 100:.9g}",
-        "slew_high": f"{vdd * limits.slew_high / 100:.9g}",
+        **rise_levels(vdd, limits),
         "end_probe": f"{ARRIVAL + ramp + 3.9:.9g}",
     }
     return fill_template(template_path, deck_path, values)
@@ -482,10 +489,7 @@ def write_wait_deck(template_path, deck_path, header, netlist, vdd, library, sle
         "precharge_top": f"{1.0 + precharge_ramp:.9g}",
         "precharge_end": f"{3.0 + precharge_ramp:.9g}",
         "stop": f"{last_fall + clock_ramp + WAIT_RAILS_FALL + 1.0:.9g}",
-        "input_level": f"{vdd * limits.input_rise / 100:.9g}",
-        "output_level": f"{vdd * limits.output_rise / 100:.9g}",
-        "slew_low": f"{vdd * limits.slew_low / 100:.9g}",
-        "slew_high": f"{vdd * limits.slew_high / 100:.9g}",
+        **rise_levels(vdd, limits),
         "clock_level": f"{vdd * fall['input_threshold'] / 100:.9g}",
         "output_fall_level": f"{vdd * fall['output_threshold'] / 100:.9g}",
         "fall_slew_low": f"{vdd * fall['slew_lower_threshold'] / 100:.9g}",
