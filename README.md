@@ -180,8 +180,10 @@ value that lies within 5% or 2 ps of both runs, and the characterisation stops w
 does. The arc also depends on what the cell did in the cycle before. After a cycle that raised X,
 A to X at ss, 0.01 ns and 0.5 fF is 263.6 ps with A 0.3 ns after CLK, and the table's 279.0 ps
 is 5.83% long, so this arc misses the 5% rule there. That row is pending on a decision (changes
-to the plan, Input arcs against the wait). For the CLK arcs, the inputs of the next cycle move 2.5 ns after the CLK fall ramp, and an
-arc fails when its output has not fallen under 10% of VDD by then.
+to the plan, Input arcs against the wait).
+
+For the CLK arcs, the inputs of the next cycle move 2.5 ns after the CLK fall ramp, and an arc
+fails when its output has not fallen under 10% of VDD by then.
 
 Because the CLK arcs are edge arcs, a static timer ends the clock at CLK and launches X and
 X_N as data. OpenSTA lists every CLK pin as a register clock pin and times the evaluation
