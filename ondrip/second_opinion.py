@@ -279,15 +279,19 @@ def arc_group(cell, output, related):
     return groups[0]
 
 
-def arc_tables(cell, output, related, edge):
-    group = arc_group(cell, output, related)
+def delay_tables(group, edge, where):
+    """The delay and transition tables of one timing group."""
     tables = []
     for name in (f"cell_{edge}", f"{edge}_transition"):
         found = group.get_groups(name)
         if len(found) != 1:
-            raise SecondOpinionError(f"{related} to {output}: {name} appears {len(found)} times")
+            raise SecondOpinionError(f"{where}: {name} appears {len(found)} times")
         tables.append(found[0])
     return tables
+
+
+def arc_tables(cell, output, related, edge):
+    return delay_tables(arc_group(cell, output, related), edge, f"{related} to {output}")
 
 
 def pin_capacitance(cell, pin, key):
@@ -332,13 +336,7 @@ def edge_tables(cell, output, timing_type, edge, related="CLK"):
               and _text(timing.get("timing_type", "")) == timing_type]
     if len(groups) != 1:
         raise SecondOpinionError(f"{related} to {output}: {len(groups)} {timing_type} timing groups")
-    tables = []
-    for name in (f"cell_{edge}", f"{edge}_transition"):
-        found = groups[0].get_groups(name)
-        if len(found) != 1:
-            raise SecondOpinionError(f"{related} to {output}: {name} appears {len(found)} times in {timing_type}")
-        tables.append(found[0])
-    return tables
+    return delay_tables(groups[0], edge, f"{related} to {output}, {timing_type}")
 
 
 def wait_liberty(library, cell, slew_ns=WAIT_SLEW, load_pf=WAIT_LOAD, precharge_slew_ns=PRECHARGE_SLEW):
