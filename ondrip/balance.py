@@ -27,6 +27,14 @@ START = 1.0
 HIGH = 2.0
 LOW = 2.0
 
+# SLOW RAILS
+# The tables take input slews up to 1.5 ns, and the cell's own X rises that slowly at the largest
+# loads. These runs feed every rail one straight ramp of each slew, arriving 1.5 ns after CLK and
+# falling 1.5 ns after it falls, with phases long enough for the slowest ramp.
+SLOW_SLEWS = (0.5, 1.0, 1.5)  # ns, 20-80%
+SLOW_AFTER = 1.5  # ns, between 50% points
+SLOW_PHASE = 5.0  # ns, high and low
+
 # SIMULATION
 STEP_LIMIT = 0.005  # ns
 OPTIONS = "method=gear reltol=3e-5 chgtol=1e-16 abstol=1e-12"
@@ -166,20 +174,20 @@ class Cycle:
     rails: dict  # rail -> (start of its rise, start of its fall), for the rails that rise
 
 
-def stimulus(cell, order, edges, fall_scale=1.0, late=None):
+def stimulus(cell, order, edges, fall_scale=1.0, late=None, high=HIGH, low=LOW):
     """Sources and cycles; edges gives each input rail its own driver edges.
 
     With late (ns), every rail rises that long before CLK falls, measured between 50% points,
-    as the last cell of a long chain sees its inputs.
+    as the last cell of a long chain sees its inputs. high and low are the CLK phases (ns).
     """
     vectors = list(characterise.vectors(cell))
     clock_ramp = CLOCK_SLEW * characterise.RAMP
-    period = HIGH + LOW
+    period = high + low
     sources = {port: Source(0) for port in characterise.driven(cell)}
     timeline = []
     for index, vector in enumerate(order):
         start = START + index * period
-        fall = start + HIGH
+        fall = start + high
         sources[cell.clock].move(start, 1, clock_ramp)
         sources[cell.clock].move(fall, 0, clock_ramp)
         rails = {}
@@ -381,10 +389,40 @@ def plan(cell, library_path, fall_scale=1.0, reference=False, late=None):
     return edges, transients
 
 
+def slow_plan(cell, slews, after=SLOW_AFTER, phase=SLOW_PHASE):
+    """One transient for each slew (ns, 20-80%), every rail on the same ramp, with phases of phase ns."""
+    if not slews:
+        raise BalanceError("slow rails need at least one slew")
+    order = cycles(len(list(characterise.vectors(cell))))
+    transients = []
+    for slew in slews:
+        if not slew > 0:
+            raise BalanceError(f"a rail slew must be positive, not {slew:g} ns")
+        edge = Edges(after, slew * characterise.RAMP, after, slew * characterise.RAMP)
+        edges = {rail: edge for pair in cell.inputs for rail in pair}
+        sources, timeline = stimulus(cell, order, edges, high=phase, low=phase)
+        transients.append(Transient(slow_name(slew), sources, timeline))
+    return transients
+
+
+def slow_name(slew):
+    return f"slew_{slew * 1e3:.0f}ps"
+
+
+def slow_figures(results):
+    """Wrong cycles of every slow run together and of each run."""
+    rows = [("wrong_cycles", sum(len(m.wrong) for m in results.values()))]
+    rows += [(f"wrong_cycles_{name}", len(measured.wrong)) for name, measured in results.items()]
+    return rows
+
+
 def balance(cell, header, netlist, library_path, vdd, folder, fall_scale=1.0, load=LOAD, reference=False,
-            late=None, count_wrong=False):
-    """Measured cycles of each transient, by name."""
-    edges, transients = plan(cell, library_path, fall_scale, reference, late)
+            late=None, count_wrong=False, slews=None):
+    """Measured cycles of each transient, by name; with slews, the slow-rail runs instead of the bench's."""
+    if slews:
+        edges, transients = None, slow_plan(cell, slews)
+    else:
+        edges, transients = plan(cell, library_path, fall_scale, reference, late)
     folder = Path(folder)
     spice.run(deck(cell, header, netlist, transients, vdd, load), folder, "balance")
     results = {}
@@ -441,13 +479,20 @@ def corner_library(config, corner_name, root="."):
 
 
 def run_once(cell, header, netlist, library, vdd, folder, fall_scale, load, reference=False, late=None,
-             count_wrong=False):
+             count_wrong=False, slews=None):
     """Figures of one run and the lines that describe it."""
     if not Path(netlist).is_file():
         raise BalanceError(f"no netlist {netlist}")
     edges, transients, results = balance(cell, Path(header).resolve(), Path(netlist).resolve(), library, vdd,
-                                         folder, fall_scale, load, reference, late, count_wrong)
+                                         folder, fall_scale, load, reference, late, count_wrong, slews)
     count = len(list(characterise.vectors(cell)))
+    if slews:
+        lines = [f"# {cell.name}, {load * 1e3:g} fF on each rail, CLK slew {CLOCK_SLEW:g} ns, phases of "
+                 f"{SLOW_PHASE:g} ns, every rail rising {SLOW_AFTER:g} ns after CLK and falling {SLOW_AFTER:g} ns "
+                 f"after it falls, at slews (20-80%) of {', '.join(f'{slew:g}' for slew in slews)} ns"]
+        for transient in transients:
+            lines += [f"# {transient.name} wrong: {problem}" for problem in results[transient.name].wrong]
+        return slow_figures(results), lines
     lines = [f"# {cell.name}, {load * 1e3:g} fF on each rail, CLK slew {CLOCK_SLEW:g} ns, inputs from {library}"]
     for rail, edge in edges.items():
         lines.append(f"# {DRIVER} {rail}: rises {edge.rise_delay * 1e3:.1f} ps after CLK with a "
@@ -474,23 +519,27 @@ def run_once(cell, header, netlist, library, vdd, folder, fall_scale, load, refe
     return rows, lines
 
 
-def mismatch_batch(cell, corner, netlist, library, folder, samples, jobs, fall_scale, load, count_wrong=False):
+def mismatch_batch(cell, corner, netlist, library, folder, samples, jobs, fall_scale, load, count_wrong=False,
+                   slews=None):
     """One run for each seed from 1, each in its own folder; the mean plus three sigma of each figure."""
     def one(seed):
         where = Path(folder) / f"sample_{seed}"
         where.mkdir(parents=True, exist_ok=True)
         header = where / "header.spice"
         header.write_text(spice.header(corner, seed=seed))
+        arguments = {"slews": slews} if slews else {}
         rows, _ = run_once(cell, header, netlist, library, corner.vdd, where, fall_scale, load,
-                           count_wrong=count_wrong)
+                           count_wrong=count_wrong, **arguments)
         return dict(rows)
 
     if samples < 2:
         raise BalanceError("a mismatch batch needs at least two samples")
     with ThreadPoolExecutor(max_workers=jobs) as executor:
         results = list(executor.map(one, range(1, samples + 1)))
-    lines = [f"# sample {seed}: ned_pct {result['ned_pct']:.4g}, energy_fj {result['energy_fj']:.4g}, "
-             f"wrong_cycles {result['wrong_cycles']:g}" for seed, result in enumerate(results, start=1)]
+    shown = [name for name in ("ned_pct", "energy_fj") if name in results[0]]
+    lines = [f"# sample {seed}: " + ", ".join([f"{name} {result[name]:.4g}" for name in shown]
+                                             + [f"wrong_cycles {result['wrong_cycles']:g}"])
+             for seed, result in enumerate(results, start=1)]
     rows = []
     for name in results[0]:
         values = [result[name] for result in results]
@@ -526,8 +575,17 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs of a mismatch batch")
     parser.add_argument("--count-wrong", action="store_true",
                         help="count the cycles that evaluate wrong in wrong_cycles instead of stopping at the first")
+    parser.add_argument("--slow-rails", action="store_true",
+                        help=f"count the wrong cycles with every rail at slews of "
+                             f"{', '.join(f'{slew:g}' for slew in SLOW_SLEWS)} ns instead of the driver's edges")
     arguments = parser.parse_args(argv)
 
+    slews = SLOW_SLEWS if arguments.slow_rails else None
+    if slews and (arguments.reference or arguments.late_ns is not None or arguments.fall_scale != 1.0):
+        print("balance: FAIL, --slow-rails sets every edge itself and takes no --reference, --late-ns or --fall-scale",
+              file=sys.stderr)
+        return 1
+    count_wrong = arguments.count_wrong or bool(slews)
     try:
         cell = topology.load(arguments.cell)
         if arguments.corner:
@@ -539,20 +597,20 @@ def main(argv=None):
             if arguments.samples:
                 rows, lines = mismatch_batch(cell, corner, netlist, library, folder, arguments.samples,
                                              arguments.jobs, arguments.fall_scale, arguments.load_pf,
-                                             arguments.count_wrong)
+                                             count_wrong, slews)
             else:
                 header = folder / "header.spice"
                 header.write_text(spice.header(corner))
                 rows, lines = run_once(cell, header, netlist, library, corner.vdd, folder,
                                        arguments.fall_scale, arguments.load_pf, arguments.reference,
-                                       arguments.late_ns, arguments.count_wrong)
+                                       arguments.late_ns, count_wrong, slews)
             corner_name = corner.name
         else:
             corner_name = _environment("SIGNOFF_CORNER")
             rows, lines = run_once(cell, _environment("SIGNOFF_HEADER"), Path(_environment("SIGNOFF_NETLIST")),
                                    corner_library(arguments.config, corner_name), float(_environment("SIGNOFF_VDD")),
                                    Path(_environment("SIGNOFF_DIR")), arguments.fall_scale, arguments.load_pf,
-                                   arguments.reference, arguments.late_ns, arguments.count_wrong)
+                                   arguments.reference, arguments.late_ns, count_wrong, slews)
     except (BalanceError, CharacteriseError, second_opinion.SecondOpinionError, spice.SpiceError,
             topology.TopologyError, extract.ExtractError, OSError) as error:
         print(f"balance: FAIL, {error}", file=sys.stderr)

@@ -350,6 +350,70 @@ def test_reference_run_repeats_the_direct_stimulus(cell):
     assert "option method=gear reltol=1e-5" in text and " 0 0.001n" in text
 
 
+# SLOW RAILS
+
+def test_slow_rails_ramp_every_rail_at_each_slew(cell):
+    transients = balance.slow_plan(cell, (0.5, 1.5))
+    assert [transient.name for transient in transients] == ["slew_500ps", "slew_1500ps"]
+    clock_ramp = balance.CLOCK_SLEW * characterise.RAMP
+    for slew, transient in zip((0.5, 1.5), transients):
+        timeline = transient.timeline
+        assert len(timeline) == 18 and timeline[1].start - timeline[0].start == pytest.approx(10.0)
+        for cycle in timeline:
+            assert cycle.fall - cycle.start == pytest.approx(5.0)
+            for up, down in cycle.rails.values():
+                # 50% points 1.5 ns after those of CLK, on a 0-100% ramp of slew / 0.6
+                ramp = slew / 0.6
+                assert up + ramp / 2 == pytest.approx(cycle.start + clock_ramp / 2 + 1.5)
+                assert down + ramp / 2 == pytest.approx(cycle.fall + clock_ramp / 2 + 1.5)
+        values = transient.sources["A"].pwl(VDD)
+        points = list(zip(values[0::2], values[1::2]))
+        rise = next(index for index in range(1, len(points)) if points[index][1] > points[index - 1][1])
+        assert points[rise][0] - points[rise - 1][0] == pytest.approx(slew / 0.6 * 1e-9)
+
+
+def test_slow_rail_that_starts_before_clk_fails(cell):
+    # The ramp starts half its length before its 50% point, which lies 1.544 ns after CLK starts
+    # to rise: a 1.86 ns slew ramps 3.10 ns and starts 6 ps too early, while 1.85 ns fits.
+    with pytest.raises(balance.BalanceError, match="must rise while CLK is high"):
+        balance.slow_plan(cell, (1.86,))
+    assert len(balance.slow_plan(cell, (1.85,))) == 1
+
+
+@pytest.mark.parametrize("slews", [(), (0.5, 0.0), (-1.0,)])
+def test_slow_rails_need_positive_slews(cell, slews):
+    with pytest.raises(balance.BalanceError, match="slew"):
+        balance.slow_plan(cell, slews)
+
+
+def test_slow_figures_add_the_wrong_cycles_of_every_run(cell):
+    transients = balance.slow_plan(cell, (0.5, 1.0))
+    timeline = transients[0].timeline
+    waves = synthetic_waves(cell, timeline, 10e-6)
+    clean = balance.measure(cell, waves, timeline, count_wrong=True)
+    rail_high_in(waves, timeline, "X_N", 1, 1.0)
+    broken = balance.measure(cell, waves, timeline, count_wrong=True)
+    for first, second in ((clean, broken), (broken, clean)):
+        rows = dict(balance.slow_figures({"slew_500ps": first, "slew_1000ps": second}))
+        assert rows["wrong_cycles"] == 1
+        assert rows["wrong_cycles_slew_500ps"] + rows["wrong_cycles_slew_1000ps"] == 1
+    assert dict(balance.slow_figures({"slew_500ps": clean}))["wrong_cycles"] == 0
+
+
+def test_slow_rails_take_no_driver_timing_options(monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert balance.main(["sabl_and2_1", "--slow-rails", "--reference"]) == 1
+    assert "--slow-rails sets every edge itself" in capsys.readouterr().err
+
+
+def test_slow_rails_without_a_netlist_fail(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(ROOT)
+    arguments = ["sabl_and2_1", "--slow-rails", "--corner", "ss", "--netlist", str(tmp_path / "none.spice"),
+                 "--folder", str(tmp_path)]
+    assert balance.main(arguments) == 1
+    assert "no netlist" in capsys.readouterr().err
+
+
 # RAIL DIFFERENCE
 
 def test_rail_difference_of_an_extracted_netlist(cell):
