@@ -406,3 +406,85 @@ fallen, so it follows the resolution time, which mismatch moves. NED under misma
 keepers' gates held off, and a weaker keeper does not help by itself: limiters of 4 um length,
 whose channels hold charge behind the keeper, read 6.40% (studies outside the project's benches on
 the extracted netlist of commit 1c4e584). This is open (design review, row 75).
+
+Keepers against slow input rails
+--------------------------------
+
+With input rails of 0.5 to 1.5 ns, sabl_and2_1 evaluates the wrong rail in mismatch sample 1 at
+tt and at ss (row sabl_and2_1_wrong_cycles_slow_mc). The keepers cause it, since the same draw
+with their gates on VPWR evaluates every cycle right. The CLK edge lifts both sense nodes about
+0.2 V over VPWR. The keepers pull them back and keep feeding them while a slow rail turns the
+network on, so at the rail's 50% point in a (0, 0) cycle at tt the nodes differ by 17.6 mV,
+against 113 mV with the keepers' gates on VPWR. The sense nfets of sample 1 differ by 165 mV of
+threshold, MSNF being the high one.
+
+We measured keeper variants as edits of the extracted netlist of commit 8c910d1. Each edit keeps
+every device in its place, so each keeps its mismatch draw. The wrong cycles are those of the
+slow-rail bench in sample 1. The spread is the widest difference between the characteriser's
+early and late runs of an input arc; one table value covers both runs only while it stays under
+10.5%. NED is the balance bench's, nominal at tt and ss and over 20 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - keeper
+     - wrong cycles, tt / ss
+     - spread, tt / ss
+     - NED, tt / ss / mismatch
+   * - as built: gate on X, three limiters on VGND
+     - 34 / 12
+     - 4.2% / 6.5%
+     - 2.38% / 1.94% / 6.13%
+   * - gates on VPWR, so no keeper
+     - 0 / 0
+     - 11.1% / 17.5%
+     -
+   * - limiters 0.25 um long
+     - 34 / 12
+     -
+     -
+   * - limiters 2 um long (1.5 ns rails only)
+     - 8 / not run
+     -
+     -
+   * - first limiter on the other side's network node (NY for OUT_T, NX for OUT_F)
+     - 0 / 0
+     - 6.1% / 9.1%
+     - 2.43% / 2.46% / 5.53%
+   * - the same at 0.84 um
+     - 4 / 11
+     -
+     -
+   * - all three limiters on the other side's node
+     - 0 / 0
+     - 9.0% / 13.1%
+     -
+   * - first limiter on the own side's node (NX for OUT_T)
+     - 0 / 0
+     - 10.3% / 15.8%
+     -
+   * - both first limiters on NY
+     - 0 / 0
+     - 8.0% / 12.7%
+     - 2.57% / 2.52% /
+
+Only the first limiter on the other side's network node passes both, and it also evaluated right
+in all 25 samples at each corner. While the cell waits, that gate sits about one nfet threshold
+under the sense node, so the keeper holds the node against leakage but no longer pulls it down
+from the CLK edge. Once one side's network conducts, the keeper of the other node gets stronger.
+The figures leave out the wiring that the new gates would add.
+
+Its routes do not fit the floor plan. NY could reach the true keeper on the lower met1 track,
+which would carry NY instead of CLK over the true half. NX has no region on the false side of the
+network, since it stands only between MSNT and MA. Across the network the li1 levels and the met1
+rows are taken, the one met2 segment that the plan allows carries N1, and the pin rows must stay
+free.
+
+A decision is needed before the keepers can be mended. The choices we see are these.
+
+- A second met2 segment in the cell, which carries NX to the false keeper.
+- A network order with an NX region on the false side, for instance a second always-on nfet in
+  place of MAON_DUMMY, which changes the circuit.
+- Keepers beside the network, which brings X and X_N across the shell halves.
+
+Until then the keepers stay as built, and the row stays open.

@@ -239,19 +239,26 @@ bench balance_sabl_and2_1 at tt, at ss and over 25 mismatch samples at each corn
 that `signoff extract` writes. The NED row under mismatch takes the first 20 samples at tt. The
 bench also counts the cycles in which an output rail does not evaluate or precharge as the
 function says, and two rows hold that count at zero, at nominal devices and in every sample.
+A second command bench, slow_rails_sabl_and2_1 (`python -m ondrip.balance CELL --slow-rails`),
+counts the same wrong cycles with every input rail on a straight ramp of 0.5, 1.0 and 1.5 ns
+(20-80%), arriving 1.5 ns after CLK rises and falling 1.5 ns after it falls, with 5 ns phases,
+over 25 mismatch samples at tt and at ss.
 
 | figure | tt | ss | limit |
 |---|---|---|---|
 | NED, the worst of VPWR alone and every source, both runs | 2.38% | 1.94% | 1% at tt |
 | NED under mismatch, mean plus three sigma of 20 samples | 6.13% | | reported |
 | cycles that evaluate wrong, nominal and in 25 samples | 0 | 0 | 0 |
+| the same with rails of 0.5 to 1.5 ns, in 25 samples | fails, 34 in sample 1 | fails, 12 in sample 1 | 0 |
 | NSD | 0.83% | 0.65% | reported |
 | energy per cycle from VPWR | 74.5 fJ | 59.5 fJ | |
 | highest inner node at the end of evaluation, of VDD | under 0.0001% | 0.011% | 10% |
 
-These figures are from `signoff run signoff/ondrip.toml` on the tree of commit 1c4e584, and the
-balance report (Balance of sabl_and2_1, Energy per cycle at tt) holds the whole table with the
-energy of every cycle. sabl_and2_1 still misses the 1% NED limit.
+These figures are from `signoff run signoff/ondrip.toml` on the tree of commit 1c4e584, apart
+from the slow-rail row, which `signoff sim signoff/ondrip.toml slow_rails_sabl_and2_1 --samples 25`
+gave at each corner on the same cell. The balance report (Balance of sabl_and2_1, Energy per
+cycle at tt) holds the whole table with the energy of every cycle. sabl_and2_1 still misses the
+1% NED limit, and it evaluates the wrong rail with slow rails in sample 1.
 
 The sense nfets are 0.65 um wide because of mismatch. The kit's models give an nfet_01v8 of
 0.42 x 0.15 um a Vt sigma of 55 mV and one of 0.65 um 32 mV. A high Vt on MSNF is the marginal
@@ -262,6 +269,15 @@ The keepers set NED under mismatch. While the sense pair resolves, the keeper of
 still conducts, and its current flows through the losing sense nfet and the always-on nfet into
 the network until the winning node has fallen, so the energy of a cycle follows how fast the pair
 resolves, which mismatch moves (changes to the plan, Keepers on the sense nodes).
+
+With slow rails the keepers make the cell fail under mismatch. The CLK edge lifts both sense
+nodes about 0.25 V over VPWR, and without keepers they stay there until the network conducts.
+The keepers pull them back to VPWR and keep feeding them while a slow rail turns the network on,
+so the sense pair starts to regenerate from a difference of about 17 mV instead of about 113 mV
+(the (0, 0) cycle at tt, at the rail's 50% point). In sample 1 the sense nfets' thresholds differ
+by 165 mV (MSNF high), and every cycle that must raise X_N raises X. The mend found so far needs
+the network's top nodes routed to the keepers at the far ends of the cell, which waits for a
+decision (changes to the plan, Keepers against slow input rails).
 
 At nominal devices the vector that raises X is the lightest. In the direct run at tt the cycles
 of A = B = 1 draw 73.53 to 73.63 fJ from VPWR, those of A = 1, B = 0 74.36 to 74.37 fJ, those of
