@@ -527,9 +527,8 @@ def mismatch_batch(cell, corner, netlist, library, folder, samples, jobs, fall_s
         where.mkdir(parents=True, exist_ok=True)
         header = where / "header.spice"
         header.write_text(spice.header(corner, seed=seed))
-        arguments = {"slews": slews} if slews else {}
         rows, _ = run_once(cell, header, netlist, library, corner.vdd, where, fall_scale, load,
-                           count_wrong=count_wrong, **arguments)
+                           count_wrong=count_wrong, slews=slews)
         return dict(rows)
 
     if samples < 2:
@@ -593,7 +592,7 @@ def main(argv=None):
             folder = arguments.folder or Path("build/balance") / corner.name / cell.name
             folder.mkdir(parents=True, exist_ok=True)
             netlist = arguments.netlist or Path("build/extracted") / f"{cell.name}.spice"
-            library = corner_library(arguments.config, corner.name)
+            library = None if slews else corner_library(arguments.config, corner.name)
             if arguments.samples:
                 rows, lines = mismatch_batch(cell, corner, netlist, library, folder, arguments.samples,
                                              arguments.jobs, arguments.fall_scale, arguments.load_pf,
@@ -608,7 +607,8 @@ def main(argv=None):
         else:
             corner_name = _environment("SIGNOFF_CORNER")
             rows, lines = run_once(cell, _environment("SIGNOFF_HEADER"), Path(_environment("SIGNOFF_NETLIST")),
-                                   corner_library(arguments.config, corner_name), float(_environment("SIGNOFF_VDD")),
+                                   None if slews else corner_library(arguments.config, corner_name),
+                                   float(_environment("SIGNOFF_VDD")),
                                    Path(_environment("SIGNOFF_DIR")), arguments.fall_scale, arguments.load_pf,
                                    arguments.reference, arguments.late_ns, count_wrong, slews)
     except (BalanceError, CharacteriseError, second_opinion.SecondOpinionError, spice.SpiceError,

@@ -406,6 +406,22 @@ def test_slow_rails_take_no_driver_timing_options(monkeypatch, capsys):
     assert "--slow-rails sets every edge itself" in capsys.readouterr().err
 
 
+def test_slow_rails_under_signoff_read_no_liberty(monkeypatch, tmp_path, capsys):
+    def refuse(*arguments):
+        raise balance.BalanceError("the Liberty was read")
+
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(balance, "corner_library", refuse)
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_DIR", str(tmp_path)),
+                        ("SIGNOFF_HEADER", str(tmp_path / "header.spice")),
+                        ("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))):
+        monkeypatch.setenv(name, value)
+    assert balance.main(["sabl_and2_1", "--slow-rails"]) == 1
+    assert "no netlist" in capsys.readouterr().err
+    assert balance.main(["sabl_and2_1"]) == 1
+    assert "the Liberty was read" in capsys.readouterr().err
+
+
 def test_slow_rails_without_a_netlist_fail(monkeypatch, tmp_path, capsys):
     monkeypatch.chdir(ROOT)
     arguments = ["sabl_and2_1", "--slow-rails", "--corner", "ss", "--netlist", str(tmp_path / "none.spice"),
@@ -455,10 +471,10 @@ def test_mismatch_batch_seeds_and_statistics(cell, tmp_path, monkeypatch):
     models.write_text("* models\n.lib tt_mm\n.param MC_MM_SWITCH=1\n.include mm.spice\n.endl tt_mm\n")
     seen = {}
 
-    def fake(cell, header, netlist, library, vdd, folder, fall_scale, load, count_wrong):
+    def fake(cell, header, netlist, library, vdd, folder, fall_scale, load, count_wrong, slews):
         seed = int(Path(folder).name.split("_")[1])
         seen[seed] = Path(header).read_text()
-        assert count_wrong
+        assert count_wrong and slews is None
         return [("ned_pct", float(6 + seed)), ("energy_fj", 50.0), ("wrong_cycles", float(seed == 2))], []
 
     monkeypatch.setattr(balance, "run_once", fake)
