@@ -469,7 +469,9 @@ early and late runs of an input arc; one table value covers both runs only while
      - 2.57% / 2.52% /
 
 Only the first limiter on the other side's network node passes both, and it also evaluated right
-in all 25 samples at each corner. While the cell waits, that gate sits about one nfet threshold
+in all 25 samples at each corner. With Liberty files written from its own tables, the eight
+second-opinion rows of A to X and B to X after the wait read at most 4.76% (B to X early at ss)
+against 5%. While the cell waits, that gate sits about one nfet threshold
 under the sense node, so the keeper holds the node against leakage but no longer pulls it down
 from the CLK edge. Once one side's network conducts, the keeper of the other node gets stronger.
 The figures leave out the wiring that the new gates would add.
