@@ -34,6 +34,9 @@ LOW = 2.0
 SLOW_SLEWS = (0.5, 1.0, 1.5)  # ns, 20-80%
 SLOW_AFTER = 1.5  # ns, between 50% points
 SLOW_PHASE = 5.0  # ns, high and low
+# A wrong cycle needs no energy accuracy, so these runs take a coarser step limit. Sample 1 of the
+# cell of commit 8c910d1 gave the same counts at 5, 10 and 20 ps.
+SLOW_STEP = 0.01  # ns
 
 # SIMULATION
 STEP_LIMIT = 0.005  # ns
@@ -401,7 +404,7 @@ def slow_plan(cell, slews, after=SLOW_AFTER, phase=SLOW_PHASE):
         edge = Edges(after, slew * characterise.RAMP, after, slew * characterise.RAMP)
         edges = {rail: edge for pair in cell.inputs for rail in pair}
         sources, timeline = stimulus(cell, order, edges, high=phase, low=phase)
-        transients.append(Transient(slow_name(slew), sources, timeline))
+        transients.append(Transient(slow_name(slew), sources, timeline, step=SLOW_STEP))
     return transients
 
 

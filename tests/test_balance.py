@@ -372,6 +372,14 @@ def test_slow_rails_ramp_every_rail_at_each_slew(cell):
         assert points[rise][0] - points[rise - 1][0] == pytest.approx(slew / 0.6 * 1e-9)
 
 
+def test_slow_rails_take_a_coarser_step(cell):
+    transients = balance.slow_plan(cell, balance.SLOW_SLEWS)
+    text = balance.deck(cell, "header.spice", "cell.spice", transients, VDD)
+    assert text.count(" 0 0.01n") == 3 and " 0 0.005n" not in text
+    _, bench = balance.plan(cell, TT_LIBRARY)
+    assert all(transient.step == balance.STEP_LIMIT for transient in bench)
+
+
 def test_slow_rail_that_starts_before_clk_fails(cell):
     # The ramp starts half its length before its 50% point, which lies 1.544 ns after CLK starts
     # to rise: a 1.86 ns slew ramps 3.10 ns and starts 6 ps too early, while 1.85 ns fits.
