@@ -271,7 +271,7 @@ the network until the winning node has fallen, so the energy of a cycle follows 
 resolves, which mismatch moves (changes to the plan, Keepers on the sense nodes).
 
 With slow rails the keepers make the cell fail under mismatch. The CLK edge lifts both sense
-nodes about 0.25 V over VPWR, and without keepers they stay there until the network conducts.
+nodes about 0.2 V over VPWR, and without keepers they stay there until the network conducts.
 The keepers pull them back to VPWR and keep feeding them while a slow rail turns the network on,
 so the sense pair starts to regenerate from a difference of about 17 mV instead of about 113 mV
 (the (0, 0) cycle at tt, at the rail's 50% point). In sample 1 the sense nfets' thresholds differ
