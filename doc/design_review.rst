@@ -759,11 +759,11 @@ A fresh reviewer read the statement of work, the plan and the changes to the pla
      - Row open:constraint_phases.
      - Open.
    * - 84
-     - The keeper's fight delays the winning node, so the losing node and its rail may droop or glitch. With rails of 0.5 to 1.5 ns, sample 1 raises X where X_N must rise.
+     - The keeper's fight delays the winning node, so the losing node and its rail may droop or glitch. Sample 1 raises X for X_N with 0.5 to 1.5 ns rails.
      - high
-     - None yet. The mend found needs a routing decision (changes to the plan, Keepers against slow input rails).
-     - Rows wrong_cycles and wrong_cycles_mc, zero with the bench's rails; row wrong_cycles_slow_mc, 34 at tt and 12 at ss in sample 1.
-     - Open, failing with slow rails.
+     - None yet; needs a routing decision (changes to the plan, Keepers against slow input rails).
+     - Row wrong_cycles_slow_mc: 34 at tt, 12 at ss in sample 1.
+     - Open.
    * - 85
      - A keeper gate on the other rail passes LVS and logic, and only raises the energy.
      - medium
