@@ -392,8 +392,8 @@ def plan(cell, library_path, fall_scale=1.0, reference=False, late=None):
     return edges, transients
 
 
-def slow_plan(cell, slews, after=SLOW_AFTER, phase=SLOW_PHASE):
-    """One transient for each slew (ns, 20-80%), every rail on the same ramp, with phases of phase ns."""
+def slow_plan(cell, slews):
+    """One transient for each slew (ns, 20-80%), every rail on the same ramp."""
     if not slews:
         raise BalanceError("slow rails need at least one slew")
     order = cycles(len(list(characterise.vectors(cell))))
@@ -401,9 +401,9 @@ def slow_plan(cell, slews, after=SLOW_AFTER, phase=SLOW_PHASE):
     for slew in slews:
         if not slew > 0:
             raise BalanceError(f"a rail slew must be positive, not {slew:g} ns")
-        edge = Edges(after, slew * characterise.RAMP, after, slew * characterise.RAMP)
+        edge = Edges(SLOW_AFTER, slew * characterise.RAMP, SLOW_AFTER, slew * characterise.RAMP)
         edges = {rail: edge for pair in cell.inputs for rail in pair}
-        sources, timeline = stimulus(cell, order, edges, high=phase, low=phase)
+        sources, timeline = stimulus(cell, order, edges, high=SLOW_PHASE, low=SLOW_PHASE)
         transients.append(Transient(slow_name(slew), sources, timeline, step=SLOW_STEP))
     return transients
 
